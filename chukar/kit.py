@@ -1,0 +1,162 @@
+# ----------------------------------------------------------------------------
+# kit.py    IHP SG13G2 rules, layers, models and PCells
+# ----------------------------------------------------------------------------
+
+import functools
+import json
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
+from pathlib import Path
+
+from chukar.units import parse_si
+
+KIT_NAME = "ihp-sg13g2"
+GRID_NM = 5
+
+
+class KitError(RuntimeError):
+    """The kit is missing, incomplete or not the one the library draws for."""
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    return Path(root)
+
+
+@dataclass(frozen=True)
+class Kit:
+    root: Path
+    name: str = KIT_NAME
+
+    # ------------------------------------------------------------------------
+    # Files
+    # ------------------------------------------------------------------------
+
+    @property
+    def base(self) -> Path:
+        return self.root / self.name
+
+    @property
+    def klayout_python(self) -> Path:
+        return self.base / "libs.tech" / "klayout" / "python"
+
+    @property
+    def tech_file(self) -> Path:
+        return self.klayout_python / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+
+    @property
+    def layer_file(self) -> Path:
+        return self.base / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
+
+    @property
+    def models(self) -> Path:
+        return self.base / "libs.tech" / "ngspice" / "models"
+
+    @property
+    def osdi(self) -> Path:
+        return self.base / "libs.tech" / "ngspice" / "osdi"
+
+    def require(self, path: Path) -> Path:
+        if not path.is_file():
+            raise KitError(f"kit file missing: {path}")
+        return path
+
+    # ------------------------------------------------------------------------
+    # Rules
+    # ------------------------------------------------------------------------
+
+    @functools.cached_property
+    def params(self) -> dict:
+        if self.name != KIT_NAME:
+            raise KitError(f"kit {self.name!r} is not {KIT_NAME}, the only kit drawn for")
+        path = self.require(self.tech_file)
+        try:
+            return json.loads(path.read_text())["techParams"]
+        except (json.JSONDecodeError, KeyError) as error:
+            raise KitError(f"unreadable technology file {path}: {error}") from error
+
+    def rule_nm(self, name: str) -> int:
+        """A length rule in nanometres, such as Mim_a."""
+        try:
+            value = self.params[name]
+        except KeyError:
+            raise KitError(f"rule {name} is not in {self.tech_file}") from None
+        nm = round(float(value) * 1000)
+        if abs(nm - float(value) * 1000) > 1e-6:
+            raise KitError(f"rule {name} = {value} um is not a whole number of nm")
+        return nm
+
+    def length_nm(self, name: str) -> int:
+        """A PCell length limit given as a string ('0.15u') in nanometres."""
+        try:
+            value = self.params[name]
+        except KeyError:
+            raise KitError(f"parameter {name} is not in {self.tech_file}") from None
+        return round(parse_si(value) * 1e9)
+
+    def value(self, name: str) -> float:
+        """A PCell figure given as an SI string ('1.5m') as a float."""
+        try:
+            return parse_si(self.params[name])
+        except KeyError:
+            raise KitError(f"parameter {name} is not in {self.tech_file}") from None
+
+    @property
+    def grid_nm(self) -> int:
+        return round(float(self.params["grid"]) * 1000)
+
+    # ------------------------------------------------------------------------
+    # Layers
+    # ------------------------------------------------------------------------
+
+    @functools.cached_property
+    def layers(self) -> dict:
+        """Layer name ('Metal1.drawing') to (layer, datatype)."""
+        path = self.require(self.layer_file)
+        table = {}
+        for entry in ElementTree.parse(path).getroot().iter("properties"):
+            name, source = entry.findtext("name"), entry.findtext("source")
+            if not name or not source or "/" not in source:
+                continue
+            layer, datatype = source.split("@")[0].split("/")
+            table[name.strip()] = (int(layer), int(datatype))
+        return table
+
+    def layer(self, name: str) -> tuple:
+        if "." not in name:
+            name += ".drawing"
+        try:
+            return self.layers[name]
+        except KeyError:
+            raise KitError(f"layer {name} is not in {self.layer_file}") from None
+
+    # ------------------------------------------------------------------------
+    # PCells
+    # ------------------------------------------------------------------------
+
+    def device_library(self):
+        """The SG13_dev PCell library, loaded into klayout.db."""
+        import klayout.db as db
+
+        library = db.Library.library_by_name("SG13_dev")
+        if library is not None:
+            return library
+        self.require(self.tech_file)
+        for path in (self.klayout_python, self.klayout_python / "pycell4klayout-api" / "source" / "python"):
+            if str(path) not in sys.path:
+                sys.path.append(str(path))
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        library = db.Library.library_by_name("SG13_dev")
+        if library is None:
+            raise KitError("the SG13_dev PCell library did not register")
+        return library
+
+
+@functools.lru_cache(maxsize=None)
+def default_kit() -> Kit:
+    return Kit(pdk_root())

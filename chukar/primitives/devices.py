@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------------
+# devices.py    kit devices with their sizes
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from chukar.kit import Kit, default_kit
+from chukar.units import nm_to_spice
+
+
+def check_length(kit: Kit, name: str, value) -> None:
+    """Lengths are whole nanometres on the kit's grid."""
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{name} must be an integer number of nm, not {value!r}")
+    if value <= 0:
+        raise ValueError(f"{name} = {value} nm must be positive")
+    if value % kit.grid_nm:
+        raise ValueError(f"grid: {name} = {value} nm is off the {kit.grid_nm} nm grid")
+
+
+def check_count(name: str, value, least: int, most: int, rule: str) -> None:
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ValueError(f"{name} must be an integer, not {value!r}")
+    if not least <= value <= most:
+        raise ValueError(f"{rule}: {name} = {value} lies outside {least} to {most}")
+
+
+# ----------------------------------------------------------------------------
+# MOS transistor
+# ----------------------------------------------------------------------------
+
+MOS_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+@dataclass(frozen=True)
+class MosDevice:
+    kind: str
+    w_nm: int
+    l_nm: int
+    fingers: int = 1
+    kit: Kit = field(default_factory=default_kit, compare=False, repr=False)
+
+    def __post_init__(self):
+        if self.kind not in MOS_MODELS:
+            raise ValueError(f"MOS kind {self.kind!r} is neither nmos nor pmos")
+        check_length(self.kit, "w_nm", self.w_nm)
+        check_length(self.kit, "l_nm", self.l_nm)
+        check_count("fingers", self.fingers, 1, int(self.kit.params[f"{self.kind}_maxNG"]), f"{self.kind}_maxNG")
+
+        if self.l_nm < self.kit.rule_nm("Gat_a"):
+            raise ValueError(f"Gat_a: l_nm = {self.l_nm} is below the minimum gate length")
+        if self.l_nm > self.kit.length_nm(f"{self.kind}_maxL"):
+            raise ValueError(f"{self.kind}_maxL: l_nm = {self.l_nm} is above the PCell's longest gate")
+
+        if self.w_nm % self.fingers:
+            raise ValueError(f"w_nm = {self.w_nm} does not split into {self.fingers} equal fingers")
+        finger = self.w_nm // self.fingers
+        if finger < self.kit.rule_nm("Act_a"):
+            raise ValueError(f"Act_a: finger width {finger} nm is below the minimum Activ width")
+        if finger > self.kit.length_nm(f"{self.kind}_maxW"):
+            raise ValueError(f"{self.kind}_maxW: finger width {finger} nm is above the PCell's widest finger")
+
+        # the kit's PCell draws no contacts on such a finger
+        if finger % 10:
+            raise ValueError(f"{self.kind} PCell: finger width {finger} nm is not a multiple of 10 nm")
+
+    @property
+    def model(self) -> str:
+        return MOS_MODELS[self.kind]
+
+    @property
+    def finger_nm(self) -> int:
+        return self.w_nm // self.fingers
+
+    def spice(self, name: str, drain: str, gate: str, source: str, body: str) -> str:
+        return (
+            f"X{name} {drain} {gate} {source} {body} {self.model} "
+            f"w={nm_to_spice(self.w_nm)} l={nm_to_spice(self.l_nm)} ng={self.fingers}"
+        )
+
+    def pcell_params(self) -> dict:
+        return {"w": nm_to_spice(self.w_nm), "l": nm_to_spice(self.l_nm), "ng": self.fingers}
+
+
+# ----------------------------------------------------------------------------
+# MIM capacitor
+# ----------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class MimDevice:
+    w_nm: int
+    l_nm: int
+    kit: Kit = field(default_factory=default_kit, compare=False, repr=False)
+
+    def __post_init__(self):
+        check_length(self.kit, "w_nm", self.w_nm)
+        check_length(self.kit, "l_nm", self.l_nm)
+        least = self.kit.rule_nm("Mim_a")
+        for name, value in (("w_nm", self.w_nm), ("l_nm", self.l_nm)):
+            if value < least:
+                raise ValueError(f"Mim_a: {name} = {value} is below the minimum MIM width {least} nm")
+        area_um2 = self.w_nm * self.l_nm * 1e-6
+        if area_um2 < float(self.kit.params["Mim_f"]):
+            raise ValueError(f"Mim_f: MIM area {area_um2:.4f} um2 is below the minimum area")
+        if area_um2 > float(self.kit.params["Mim_g"]):
+            raise ValueError(f"Mim_g: MIM area {area_um2:.1f} um2 is above the maximum area")
+
+    @property
+    def cap_f(self) -> float:
+        """Nominal capacitance from the kit's area and perimeter figures."""
+        w_m, l_m = self.w_nm * 1e-9, self.l_nm * 1e-9
+        return self.kit.value("cmim_caspec") * w_m * l_m + self.kit.value("cmim_cpspec") * 2 * (w_m + l_m)
+
+    @property
+    def area_cap_f(self) -> float:
+        """The area part, the one that the MIM corners move."""
+        return self.kit.value("cmim_caspec") * self.w_nm * self.l_nm * 1e-18
+
+    def spice(self, name: str, top: str, bottom: str) -> str:
+        return f"X{name} {top} {bottom} cap_cmim w={nm_to_spice(self.w_nm)} l={nm_to_spice(self.l_nm)}"
+
+    def pcell_params(self) -> dict:
+        return {"w": nm_to_spice(self.w_nm), "l": nm_to_spice(self.l_nm)}
+
+
+# ----------------------------------------------------------------------------
+# Substrate and well taps
+# ----------------------------------------------------------------------------
+
+TAP_CELLS = {"ptap": "ptap1", "ntap": "ntap1"}
+
+
+@dataclass(frozen=True)
+class Tap:
+    kind: str
+    w_nm: int
+    l_nm: int
+    kit: Kit = field(default_factory=default_kit, compare=False, repr=False)
+
+    def __post_init__(self):
+        if self.kind not in TAP_CELLS:
+            raise ValueError(f"tap kind {self.kind!r} is neither ptap nor ntap")
+        check_length(self.kit, "w_nm", self.w_nm)
+        check_length(self.kit, "l_nm", self.l_nm)
+        cell = TAP_CELLS[self.kind]
+        least = self.kit.length_nm(f"{cell}_minLW")
+        for name, value in (("w_nm", self.w_nm), ("l_nm", self.l_nm)):
+            if value < least:
+                raise ValueError(f"{cell}_minLW: {name} = {value} is below {least} nm")
+
+        # the buried layer under an ntap1 needs this width
+        if self.kind == "ntap":
+            nbl = self.kit.rule_nm("NBL_a")
+            for name, value in (("w_nm", self.w_nm), ("l_nm", self.l_nm)):
+                if value < nbl:
+                    raise ValueError(f"NBL_a: ntap {name} = {value} is below {nbl} nm")
+
+    @property
+    def pcell(self) -> str:
+        return TAP_CELLS[self.kind]
+
+    def pcell_params(self) -> dict:
+        return {"w": nm_to_spice(self.w_nm), "l": nm_to_spice(self.l_nm)}

@@ -1,0 +1,238 @@
+# ----------------------------------------------------------------------------
+# layout.py    GDS drawing on the kit's layers
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from chukar.kit import Kit
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+
+# rule names for cut size, cut space and the metal enclosures of each via
+VIA_RULES = {
+    "Via1": ("V1_a", "V1_b"),
+    "Via2": ("Vn_a", "Vn_b"),
+    "Via3": ("Vn_a", "Vn_b"),
+    "Via4": ("Vn_a", "Vn_b"),
+}
+METAL_RULES = {
+    "Metal1": ("M1_a", "M1_b", "M1_d"),
+    "Metal2": ("Mn_a", "Mn_b", "Mn_d"),
+    "Metal3": ("Mn_a", "Mn_b", "Mn_d"),
+    "Metal4": ("Mn_a", "Mn_b", "Mn_d"),
+    "Metal5": ("Mn_a", "Mn_b", "Mn_d"),
+    "TopMetal1": ("TM1_a", "TM1_b", None),
+}
+
+# every enclosure is drawn at the endcap value, which meets the side rules too
+ENDCAP_ENCLOSURE = {"Via1": "V1_c1", "Via2": "Vn_c1", "Via3": "Vn_c1", "Via4": "Vn_c1"}
+
+
+@dataclass(frozen=True)
+class Rect:
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+
+    def __post_init__(self):
+        if self.x2 < self.x1 or self.y2 < self.y1:
+            raise ValueError(f"inverted rectangle {self}")
+
+    @property
+    def width(self) -> int:
+        return self.x2 - self.x1
+
+    @property
+    def height(self) -> int:
+        return self.y2 - self.y1
+
+    @property
+    def cx(self) -> int:
+        return (self.x1 + self.x2) // 2
+
+    @property
+    def cy(self) -> int:
+        return (self.y1 + self.y2) // 2
+
+    def grown(self, dx: int, dy: int | None = None) -> "Rect":
+        dy = dx if dy is None else dy
+        return Rect(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
+
+    def moved(self, dx: int, dy: int) -> "Rect":
+        return Rect(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+
+    def mirrored_x(self) -> "Rect":
+        return Rect(-self.x2, self.y1, -self.x1, self.y2)
+
+    def joined(self, other: "Rect") -> "Rect":
+        return Rect(min(self.x1, other.x1), min(self.y1, other.y1), max(self.x2, other.x2), max(self.y2, other.y2))
+
+    def box(self) -> db.Box:
+        return db.Box(self.x1, self.y1, self.x2, self.y2)
+
+    @staticmethod
+    def of(box: db.Box) -> "Rect":
+        return Rect(box.left, box.bottom, box.right, box.top)
+
+
+def snap(value: int, grid: int = 5) -> int:
+    return grid * round(value / grid)
+
+
+class Canvas:
+    """One GDS cell being drawn, in integer nanometres."""
+
+    def __init__(self, kit: Kit, name: str, layout: db.Layout | None = None):
+        self.kit = kit
+        if layout is None:
+            layout = db.Layout()
+            layout.dbu = 0.001
+            layout.technology_name = "sg13g2"
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.pins: dict[str, list[tuple[str, Rect]]] = {}
+
+    def layer(self, name: str) -> int:
+        number, datatype = self.kit.layer(name)
+        return self.layout.layer(number, datatype)
+
+    def rule(self, name: str) -> int:
+        return self.kit.rule_nm(name)
+
+    # ------------------------------------------------------------------------
+    # Shapes
+    # ------------------------------------------------------------------------
+
+    def rect(self, layer: str, rect: Rect) -> Rect:
+        self.cell.shapes(self.layer(layer)).insert(rect.box())
+        return rect
+
+    def polygon(self, layer: str, points: list[tuple[int, int]]) -> None:
+        self.cell.shapes(self.layer(layer)).insert(db.Polygon([db.Point(x, y) for x, y in points]))
+
+    def pin(self, name: str, layer: str, rect: Rect) -> None:
+        """Port shape with its pin purpose and text, on metal in this cell."""
+        self.rect(layer, rect)
+        self.rect(f"{layer}.pin", rect)
+        self.cell.shapes(self.layer(f"{layer}.text")).insert(db.Text(name, db.Trans(rect.cx, rect.cy)))
+        self.pins.setdefault(name, []).append((layer, rect))
+
+    def region(self, layer: str) -> db.Region:
+        return db.Region(self.cell.begin_shapes_rec(self.layer(layer)))
+
+    # ------------------------------------------------------------------------
+    # Vias
+    # ------------------------------------------------------------------------
+
+    def cuts(self, via: str, area: Rect) -> int:
+        """Fill area with a centred array of cuts, returning the count."""
+        size_rule, space_rule = VIA_RULES[via]
+        size, space = self.rule(size_rule), self.rule(space_rule)
+        columns = max(0, (area.width + space) // (size + space))
+        rows = max(0, (area.height + space) // (size + space))
+        if not columns or not rows:
+            raise ValueError(f"{via}: {area} holds no cut of {size} nm")
+
+        # wide arrays need the larger space in one direction
+        if via == "Via1" and columns > 3 and rows > 3:
+            wide = self.rule("V1_b1")
+            rows = max(1, (area.height + wide) // (size + wide))
+            row_pitch = size + wide
+        elif via in ("Via2", "Via3", "Via4") and columns > 3 and rows > 3:
+            wide = self.rule("Vn_b1")
+            rows = max(1, (area.height + wide) // (size + wide))
+            row_pitch = size + wide
+        else:
+            row_pitch = size + space
+        pitch = size + space
+        x0 = snap(area.cx - (columns * pitch - space) // 2)
+        y0 = snap(area.cy - (rows * row_pitch - (row_pitch - size)) // 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = x0 + column * pitch, y0 + row * row_pitch
+                self.rect(via, Rect(x, y, x + size, y + size))
+        return columns * rows
+
+    def via(self, lower: str, area: Rect) -> None:
+        """Cuts from one metal to the next, with both metals drawn over area."""
+        via = VIAS[lower]
+        upper = METALS[METALS.index(lower) + 1]
+        self.rect(lower, area)
+        self.rect(upper, area)
+        self.cuts(via, area.grown(-self.rule(ENDCAP_ENCLOSURE[via])))
+
+    def stack(self, lower: str, upper: str, area: Rect) -> None:
+        """Vias from lower up to upper metal over one area."""
+        start, stop = METALS.index(lower), METALS.index(upper)
+        for index in range(start, stop):
+            self.via(METALS[index], area)
+
+    def contacts(self, area: Rect) -> None:
+        """Cont cuts over area (on Activ or GatPoly), with Metal1 over them."""
+        size, space = self.rule("Cnt_a"), self.rule("Cnt_b")
+        inner = area.grown(-self.rule("M1_c1"))
+        columns = max(0, (inner.width + space) // (size + space))
+        rows = max(0, (inner.height + space) // (size + space))
+        if not columns or not rows:
+            raise ValueError(f"Cont: {area} holds no contact")
+        if columns > 4 and rows > 4:
+            space_rows = self.rule("Cnt_b1")
+        else:
+            space_rows = space
+        rows = max(1, (inner.height + space_rows) // (size + space_rows))
+        x0 = snap(inner.cx - (columns * (size + space) - space) // 2)
+        y0 = snap(inner.cy - (rows * (size + space_rows) - space_rows) // 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = x0 + column * (size + space), y0 + row * (size + space_rows)
+                self.rect("Cont", Rect(x, y, x + size, y + size))
+        self.rect("Metal1", area)
+
+    # ------------------------------------------------------------------------
+    # Kit devices
+    # ------------------------------------------------------------------------
+
+    def device(self, pcell: str, params: dict, x: int, y: int, rotation: int = 0, mirror: bool = False):
+        """Place a kit PCell and return its shapes per layer in this cell's frame."""
+        library = self.kit.device_library()
+        variant = self.layout.create_cell(pcell, library.name(), params)
+        if variant is None:
+            raise ValueError(f"the kit has no PCell {pcell}")
+        transform = db.Trans(rotation, mirror, x, y)
+        self.cell.insert(db.CellInstArray(variant.cell_index(), transform))
+        return PlacedDevice(self, variant, transform)
+
+    # ------------------------------------------------------------------------
+    # Output
+    # ------------------------------------------------------------------------
+
+    def bbox(self) -> Rect:
+        return Rect.of(self.cell.bbox())
+
+    def write(self, path) -> None:
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        # fixed time stamps so that two builds give equal files
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)
+
+
+class PlacedDevice:
+    """A placed PCell, read back through its own shapes."""
+
+    def __init__(self, canvas: Canvas, variant: db.Cell, transform: db.Trans):
+        self.canvas = canvas
+        self.variant = variant
+        self.transform = transform
+
+    def shapes(self, layer: str) -> list[Rect]:
+        index = self.canvas.layer(layer)
+        region = db.Region(self.variant.begin_shapes_rec(index)).merged().transformed(self.transform)
+        return sorted((Rect.of(polygon.bbox()) for polygon in region.each()), key=lambda r: (r.x1, r.y1))
+
+    def bbox(self) -> Rect:
+        return Rect.of(self.variant.bbox().transformed(self.transform))
