@@ -213,6 +213,13 @@ class Canvas:
     def bbox(self) -> Rect:
         return Rect.of(self.cell.bbox())
 
+    def to_origin(self) -> None:
+        """Move the drawing so that its box starts at (0, 0), as LEF expects."""
+        box = self.bbox()
+        dx, dy = -box.x1, -box.y1
+        self.cell.transform(db.Trans(dx, dy))
+        self.pins = {name: [(layer, rect.moved(dx, dy)) for layer, rect in shapes] for name, shapes in self.pins.items()}
+
     def write(self, path) -> None:
         options = db.SaveLayoutOptions()
         options.format = "GDS2"

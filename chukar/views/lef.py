@@ -26,8 +26,11 @@ def macro(canvas: Canvas, directions: dict[str, tuple[str, str]]) -> str:
     directions maps each port to (DIRECTION, USE); supplies default to power and ground.
     """
     origin = canvas.bbox()
+    if (origin.x1, origin.y1) != (0, 0):
+        raise ValueError(f"{canvas.cell.name}: the drawing starts at ({origin.x1}, {origin.y1}), not at the origin")
     name = canvas.cell.name
     lines = [
+        f"# {name}: written by chukar/build.py from the cell's description",
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',

@@ -1,0 +1,61 @@
+# ----------------------------------------------------------------------------
+# build.py    writes every view of every cell
+# ----------------------------------------------------------------------------
+
+import argparse
+from pathlib import Path
+
+from chukar.kit import Kit, default_kit
+from chukar.primitives.devices import MimDevice, MosDevice
+from chukar.primitives.switched_cap import SwitchedCapUnit
+from chukar.sizing import unit
+
+
+def switched_cap(name: str, sizes: "unit.UnitSizes", kit: Kit) -> SwitchedCapUnit:
+    return SwitchedCapUnit(
+        name=name,
+        mim=MimDevice(sizes.mim_side_nm, sizes.mim_side_nm, kit),
+        switch=MosDevice("nmos", sizes.switch_w_nm, sizes.switch_l_nm, 1, kit),
+        pull_down=MosDevice("nmos", sizes.pull_down_w_nm, sizes.pull_down_l_nm, 1, kit),
+        pull_up=MosDevice("pmos", sizes.pull_up_w_nm, sizes.pull_up_l_nm, 1, kit),
+        kit=kit,
+    )
+
+
+def cells(kit: Kit | None = None) -> list:
+    kit = kit or default_kit()
+    return [
+        switched_cap("sc_unit", unit.COARSE, kit),
+        switched_cap("sc_fine", unit.FINE, kit),
+    ]
+
+
+def build(out: Path, kit: Kit | None = None) -> list[Path]:
+    """Write build/spice, build/gds and build/lef for every cell."""
+    written = []
+    for folder in ("spice", "gds", "lef"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    for cell in cells(kit):
+        spice = out / "spice" / f"{cell.name}.spice"
+        spice.write_text(cell.spice())
+
+        # the netlist above never reads the layout
+        canvas = cell.layout()
+        gds = out / "gds" / f"{cell.name}.gds"
+        canvas.write(gds)
+        lef = out / "lef" / f"{cell.name}.lef"
+        lef.write_text(cell.lef(canvas))
+        written += [spice, gds, lef]
+    return written
+
+
+def main() -> None:
+    parser = argparse.ArgumentParser(description="Write the netlist, GDS and LEF of every cell.")
+    parser.add_argument("--out", type=Path, default=Path("build"))
+    arguments = parser.parse_args()
+    for path in build(arguments.out):
+        print(path)
+
+
+if __name__ == "__main__":
+    main()

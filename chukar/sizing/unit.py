@@ -1,0 +1,428 @@
+# ----------------------------------------------------------------------------
+# unit.py    switched-capacitor unit sizes and figures
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from chukar import spice
+from chukar.kit import Kit, KitError, default_kit
+from chukar.primitives.devices import MimDevice, MosDevice, check_length
+from chukar.spice import TYPICAL, Corner, SpiceError
+from chukar.views.netlist import subcircuit
+
+FREQUENCY_HZ = 5e9
+OMEGA = 2 * math.pi * FREQUENCY_HZ
+PROBE_V = 1e-3
+SWEEP_STEP_V = 0.01
+RISE_FRACTION = 1 - math.exp(-1)
+
+# Metal5 to substrate under the bottom plate, in the units of Magic's table
+EXTRACT_FILE = ("libs.tech", "magic", "ihp-sg13g2-extract.tech")
+
+# Via stack from the Metal5 bottom plate down to the three drains, and the
+# short Metal1 strap between them. An estimate until the cell is extracted.
+DROP_WIRING_F = 0.2e-15
+
+PORTS = ("P", "N", "B", "VDD", "VSS")
+
+
+class SizingError(RuntimeError):
+    """Sizing that did not reach its target."""
+
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class UnitSizes:
+    mim_side_nm: int
+    switch_w_nm: int
+    switch_l_nm: int
+    pull_down_w_nm: int
+    pull_down_l_nm: int
+    pull_up_w_nm: int
+    pull_up_l_nm: int
+    kit: Kit = field(default_factory=default_kit, compare=False, repr=False)
+
+    def __post_init__(self):
+        for item in dataclasses.fields(self):
+            if item.name != "kit":
+                check_length(self.kit, item.name, getattr(self, item.name))
+
+        # build every device once so the kit's rules apply here
+        self.mim, self.switch, self.pull_down, self.pull_up
+
+    @property
+    def mim(self) -> MimDevice:
+        return MimDevice(self.mim_side_nm, self.mim_side_nm, kit=self.kit)
+
+    @property
+    def switch(self) -> MosDevice:
+        return MosDevice("nmos", self.switch_w_nm, self.switch_l_nm, kit=self.kit)
+
+    @property
+    def pull_down(self) -> MosDevice:
+        return MosDevice("nmos", self.pull_down_w_nm, self.pull_down_l_nm, kit=self.kit)
+
+    @property
+    def pull_up(self) -> MosDevice:
+        return MosDevice("pmos", self.pull_up_w_nm, self.pull_up_l_nm, kit=self.kit)
+
+    def replace(self, **changes) -> "UnitSizes":
+        return dataclasses.replace(self, **changes)
+
+
+def long_channel_nm(kit: Kit, kind: str, wanted_nm: int = 10_000) -> int:
+    """The wanted bias-device length, or the PCell's longest gate if shorter."""
+    return min(wanted_nm, kit.length_nm(f"{kind}_maxL"))
+
+
+def provisional(kit: Kit, mim_side_nm: int, switch_w_nm: int) -> UnitSizes:
+    return UnitSizes(
+        mim_side_nm=mim_side_nm,
+        switch_w_nm=switch_w_nm,
+        switch_l_nm=130,
+        pull_down_w_nm=150,
+        pull_down_l_nm=long_channel_nm(kit, "nmos"),
+        pull_up_w_nm=300,
+        pull_up_l_nm=long_channel_nm(kit, "pmos"),
+        kit=kit,
+    )
+
+
+COARSE = provisional(default_kit(), 2800, 4900)
+FINE = provisional(default_kit(), 1400, 1220)
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+
+def bottom_plate_cap_f(sizes: UnitSizes) -> float:
+    """Metal5 bottom plate to substrate, plate enclosing the MIM by Mim_c."""
+    kit = sizes.kit
+    path = kit.require(kit.base.joinpath(*EXTRACT_FILE))
+    text = path.read_text()
+    figures = {}
+    for key in ("defaultareacap", "defaultperimeter"):
+        match = re.search(rf"^\s*{key}\s+allm5\s+metal5\s+([0-9.]+)\s*$", text, re.MULTILINE)
+        if not match:
+            raise KitError(f"{key} of Metal5 is not in {path}")
+        figures[key] = float(match.group(1))
+
+    # Magic's table holds aF/um2 and aF/um
+    side_um = (sizes.mim_side_nm + 2 * kit.rule_nm("Mim_c")) / 1000
+    area_af = figures["defaultareacap"] * side_um**2
+    fringe_af = figures["defaultperimeter"] * 4 * side_um
+    return (area_af + fringe_af) * 1e-18
+
+
+def wiring_cap_f(sizes: UnitSizes) -> float:
+    """Estimated wiring on one switch terminal, plate and via drop."""
+    return bottom_plate_cap_f(sizes) + DROP_WIRING_F
+
+
+def unit_netlist(sizes: UnitSizes, name: str = "sc_unit") -> str:
+    """The unit with its estimated terminal wiring, for the benches here."""
+    wiring = f"{wiring_cap_f(sizes):.6g}"
+    lines = [
+        sizes.mim.spice("CP", "P", "TP"),
+        sizes.mim.spice("CN", "N", "TN"),
+        sizes.switch.spice("SW", "TP", "B", "TN", "VSS"),
+        sizes.pull_down.spice("DP", "TP", "B", "VSS", "VSS"),
+        sizes.pull_down.spice("DN", "TN", "B", "VSS", "VSS"),
+        sizes.pull_up.spice("UP", "TP", "B", "VDD", "VDD"),
+        sizes.pull_up.spice("UN", "TN", "B", "VDD", "VDD"),
+        f"CWP TP VSS {wiring}",
+        f"CWN TN VSS {wiring}",
+    ]
+    return subcircuit(name, PORTS, lines, title="switched-capacitor unit with estimated terminal wiring")
+
+
+def bias_deck(sizes: UnitSizes, corner: Corner, kit: Kit) -> str:
+    vdd = corner.vdd_v
+    half = PROBE_V / 2
+    return "\n".join(
+        [
+            f"* unit bias devices at {corner.name}",
+            *spice.header(corner, kit),
+            "",
+            "* supplies",
+            f"VDD vdd 0 {vdd:g}",
+            f"VON on 0 {vdd:g}",
+            "VOFF off 0 0",
+            "",
+            "* switch on, both terminals near VSS",
+            f"VSA sa 0 {half:g}",
+            f"VSB sb 0 {-half:g}",
+            sizes.switch.spice("SW", "sa", "on", "sb", "0"),
+            "",
+            "* pull-down on, drain near VSS",
+            f"VPD pd 0 {PROBE_V:g}",
+            sizes.pull_down.spice("DP", "pd", "on", "0", "0"),
+            "",
+            "* pull-up on, drain near VDD, then swept for the rise",
+            f"VPU pu 0 {vdd - PROBE_V:g}",
+            sizes.pull_up.spice("UP", "pu", "off", "vdd", "vdd"),
+            "",
+            ".control",
+            "op",
+            f"let switch_on_ohm = {PROBE_V:g} / -i(vsa)",
+            f"let pull_down_ohm = {PROBE_V:g} / -i(vpd)",
+            f"let pull_up_ohm = {PROBE_V:g} / i(vpu)",
+            "print switch_on_ohm pull_down_ohm pull_up_ohm",
+            f"dc vpu 0 {vdd:g} {SWEEP_STEP_V:g}",
+            "wrdata pull_up.dat i(vpu)",
+            ".endc",
+            ".end",
+        ]
+    )
+
+
+def terminal_deck(sizes: UnitSizes, corner: Corner, kit: Kit) -> str:
+    vdd = corner.vdd_v
+    return "\n".join(
+        [
+            f"* unit terminal capacitance at {corner.name}, bit low",
+            *spice.header(corner, kit),
+            "",
+            f"VDD vdd 0 {vdd:g}",
+            "VB b 0 0",
+            "",
+            "* TP driven, TN held",
+            f"VTP tp 0 DC {vdd:g} AC 1",
+            f"VTN tn 0 DC {vdd:g} AC 0",
+            sizes.switch.spice("SW", "tp", "b", "tn", "0"),
+            sizes.pull_down.spice("DP", "tp", "b", "0", "0"),
+            sizes.pull_down.spice("DN", "tn", "b", "0", "0"),
+            sizes.pull_up.spice("UP", "tp", "b", "vdd", "vdd"),
+            sizes.pull_up.spice("UN", "tn", "b", "vdd", "vdd"),
+            "",
+            "* MIM alone",
+            "VM m 0 DC 0 AC 1",
+            sizes.mim.spice("CM", "m", "0"),
+            "",
+            ".control",
+            f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
+            f"let omega = {OMEGA:.10g}",
+            "let device_cap_f = -imag(i(vtp)) / omega",
+            "let switch_off_cds_f = imag(i(vtn)) / omega",
+            "let mim_cap_f = -imag(i(vm)) / omega",
+            "print device_cap_f switch_off_cds_f mim_cap_f",
+            ".endc",
+            ".end",
+        ]
+    )
+
+
+def unit_deck(sizes: UnitSizes, corner: Corner, kit: Kit) -> str:
+    vdd = corner.vdd_v
+    return "\n".join(
+        [
+            f"* unit differential impedance at {corner.name}",
+            *spice.header(corner, kit),
+            "",
+            unit_netlist(sizes),
+            f"VDD vdd 0 {vdd:g}",
+            f"VBON bon 0 {vdd:g}",
+            "VBOFF boff 0 0",
+            "",
+            "* 1 V differential on each copy",
+            "VPON pon 0 DC 0 AC 0.5 0",
+            "VNON non 0 DC 0 AC 0.5 180",
+            "VPOFF poff 0 DC 0 AC 0.5 0",
+            "VNOFF noff 0 DC 0 AC 0.5 180",
+            "XON pon non bon vdd 0 sc_unit",
+            "XOFF poff noff boff vdd 0 sc_unit",
+            "",
+            ".control",
+            f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
+            f"let omega = {OMEGA:.10g}",
+            "let z_on = 1 / -i(vpon)",
+            "let z_off = 1 / -i(vpoff)",
+            "let on_cap_f = -1 / (omega * imag(z_on))",
+            "let off_cap_f = -1 / (omega * imag(z_off))",
+            "let on_q = -imag(z_on) / real(z_on)",
+            "let off_q = -imag(z_off) / real(z_off)",
+            "let on_series_ohm = real(z_on)",
+            "let off_series_ohm = real(z_off)",
+            "print on_cap_f off_cap_f on_q off_q on_series_ohm off_series_ohm",
+            ".endc",
+            ".end",
+        ]
+    )
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class UnitFigures:
+    corner: str
+    switch_on_ohm: float
+    pull_down_ohm: float
+    pull_up_ohm: float
+    mim_cap_f: float
+    wiring_cap_f: float
+    switch_off_cds_f: float
+    terminal_cap_f: float
+    on_cap_f: float
+    off_cap_f: float
+    step_cap_f: float
+    on_q: float
+    off_q: float
+    bias_time_constant_s: float
+    bias_rise_s: float
+
+    def __post_init__(self):
+        for item in dataclasses.fields(self):
+            value = getattr(self, item.name)
+            if item.name != "corner" and not (math.isfinite(value) and value > 0):
+                raise SizingError(f"unit figure {item.name} = {value} is not a positive number")
+
+
+def rise_time_s(voltage_v: np.ndarray, current_a: np.ndarray, cap_f: float, final_v: float) -> float:
+    """Time for a current I(V) to charge cap_f from 0 V to final_v."""
+    if voltage_v[0] > 0 or voltage_v[-1] < final_v:
+        raise SizingError(f"the pull-up sweep does not cover 0 to {final_v:.3f} V")
+    if np.any(current_a[voltage_v <= final_v] <= 0):
+        raise SizingError("the pull-up current is not positive below the rise level")
+    grid = np.append(voltage_v[voltage_v < final_v], final_v)
+    inverse = np.interp(grid, voltage_v, 1 / np.where(current_a > 0, current_a, np.nan))
+    return float(cap_f * np.trapezoid(inverse, grid))
+
+
+def read_sweep(path: Path) -> tuple[np.ndarray, np.ndarray]:
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no sweep file {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SpiceError(f"unreadable sweep file {path}: {error}") from error
+    if table.shape[1] != 2 or table.shape[0] < 3 or not np.all(np.isfinite(table)):
+        raise SpiceError(f"sweep file {path} does not hold two finite columns")
+    return table[:, 0], table[:, 1]
+
+
+def unit_figures(sizes: UnitSizes, corner: Corner = TYPICAL, kit: Kit | None = None, folder=None) -> UnitFigures:
+    """Figures of one unit at one corner, from three small ngspice runs."""
+    if folder is None:
+        raise SizingError("unit_figures needs a folder for its ngspice runs")
+    kit = kit or sizes.kit
+    folder = Path(folder)
+
+    # bias devices
+    bias = spice.run(
+        bias_deck(sizes, corner, kit),
+        folder / "bias",
+        expect=("switch_on_ohm", "pull_down_ohm", "pull_up_ohm"),
+    )
+    voltage_v, current_a = read_sweep(folder / "bias" / "pull_up.dat")
+
+    # terminal and MIM
+    terminal = spice.run(
+        terminal_deck(sizes, corner, kit),
+        folder / "terminal",
+        expect=("device_cap_f", "switch_off_cds_f", "mim_cap_f"),
+    )
+    wiring = wiring_cap_f(sizes)
+    terminal_cap = terminal["device_cap_f"] + wiring
+
+    # whole unit
+    unit = spice.run(
+        unit_deck(sizes, corner, kit),
+        folder / "unit",
+        expect=("on_cap_f", "off_cap_f", "on_q", "off_q"),
+    )
+
+    # The terminal charges through the pull-up with the MIM's far plate held
+    # by the tank, so the MIM counts in full.
+    charged = terminal_cap + terminal["mim_cap_f"]
+    return UnitFigures(
+        corner=corner.name,
+        switch_on_ohm=bias["switch_on_ohm"],
+        pull_down_ohm=bias["pull_down_ohm"],
+        pull_up_ohm=bias["pull_up_ohm"],
+        mim_cap_f=terminal["mim_cap_f"],
+        wiring_cap_f=wiring,
+        switch_off_cds_f=terminal["switch_off_cds_f"],
+        terminal_cap_f=terminal_cap,
+        on_cap_f=unit["on_cap_f"],
+        off_cap_f=unit["off_cap_f"],
+        step_cap_f=unit["on_cap_f"] - unit["off_cap_f"],
+        on_q=unit["on_q"],
+        off_q=unit["off_q"],
+        bias_time_constant_s=bias["pull_up_ohm"] * charged,
+        bias_rise_s=rise_time_s(voltage_v, current_a, charged, RISE_FRACTION * corner.vdd_v),
+    )
+
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+
+def round_to(value: float, step: int) -> int:
+    return int(step * round(value / step))
+
+
+def size_unit(
+    step_target_f: float,
+    corner: Corner = TYPICAL,
+    kit: Kit | None = None,
+    folder=None,
+    start: UnitSizes | None = None,
+    q_target: float = 40.0,
+    step_tolerance: float = 0.02,
+    q_tolerance: float = 0.1,
+    rounds: int = 8,
+) -> tuple[UnitSizes, UnitFigures]:
+    """Square MIM side and switch width for a differential step at a corner."""
+    if folder is None:
+        raise SizingError("size_unit needs a folder for its ngspice runs")
+    if not step_target_f > 0:
+        raise SizingError(f"step target {step_target_f} F must be positive")
+    kit = kit or default_kit()
+    folder = Path(folder)
+    sizes = start or (COARSE if step_target_f > 2.5e-15 else FINE)
+    sizes = sizes.replace(kit=kit)
+    grid = kit.grid_nm
+
+    for attempt in range(rounds):
+        figures = unit_figures(sizes, corner, kit, folder / f"round_{attempt}")
+        step_error = figures.step_cap_f / step_target_f - 1
+        q_error = figures.on_q / q_target - 1
+        if abs(step_error) <= step_tolerance and abs(q_error) <= q_tolerance:
+            return sizes, figures
+
+        # MIM side from the step, which grows about as the plate area
+        side = round_to(sizes.mim_side_nm * math.sqrt(step_target_f / figures.step_cap_f), grid)
+
+        # Switch width from the on-state Q, which goes as W over the MIM
+        # capacitance. Fingers of the kit's PCell need a 10 nm multiple.
+        width = sizes.switch_w_nm
+        if abs(q_error) > q_tolerance / 2:
+            mim_ratio = MimDevice(side, side, kit=kit).cap_f / sizes.mim.cap_f
+            width = round_to(width * q_target / figures.on_q * mim_ratio, 10)
+
+        # MimDevice raises ValueError with the rule's name for a side it refuses
+        following = sizes.replace(mim_side_nm=side, switch_w_nm=width)
+        if following == sizes:
+            raise SizingError(
+                f"unit sizing is stuck at {sizes.mim_side_nm} nm, {sizes.switch_w_nm} nm with a step of "
+                f"{figures.step_cap_f * 1e15:.3f} fF against {step_target_f * 1e15:.3f} fF"
+            )
+        sizes = following
+
+    raise SizingError(f"unit sizing did not meet {step_target_f * 1e15:.3f} fF within {rounds} rounds")

@@ -1,0 +1,253 @@
+# ----------------------------------------------------------------------------
+# spice.py    running ngspice on the kit's models
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from chukar.kit import Kit, default_kit
+
+PROCESSES = ("tt", "ss", "ff")
+PASSIVE_CORNERS = {"typ": "typ", "typical": "typ", "bcs": "bcs", "wcs": "wcs"}
+CORNER_KEYS = {"name", "process", "vdd", "temp", "cap", "res"}
+
+DECK_NAME = "deck.cir"
+LOG_NAME = "ngspice.log"
+OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi")
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that failed or did not print what it was asked for."""
+
+
+class CornerError(ValueError):
+    """A corner table that is missing or cannot be read."""
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd_v: float
+    temp_c: float
+    cap: str = "typ"
+    res: str = "typ"
+
+    def __post_init__(self):
+        if not isinstance(self.name, str) or not re.fullmatch(r"[A-Za-z0-9_]+", self.name):
+            raise CornerError(f"corner name {self.name!r} must be letters, digits and underscores")
+        if self.process not in PROCESSES:
+            raise CornerError(f"corner {self.name}: process {self.process!r} is not one of {PROCESSES}")
+        for key in ("vdd_v", "temp_c"):
+            value = getattr(self, key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise CornerError(f"corner {self.name}: {key} = {value!r} is not a number")
+        if not 0.5 <= self.vdd_v <= 2.0:
+            raise CornerError(f"corner {self.name}: vdd_v = {self.vdd_v} V is not a supply of the lv devices")
+        if not -60 <= self.temp_c <= 175:
+            raise CornerError(f"corner {self.name}: temp_c = {self.temp_c} C is outside -60 to 175 C")
+        for key in ("cap", "res"):
+            value = getattr(self, key)
+            if value not in ("typ", "bcs", "wcs"):
+                raise CornerError(f"corner {self.name}: {key} = {value!r} is not typ, bcs or wcs")
+
+
+TYPICAL = Corner("tt", "tt", 1.2, 27.0)
+
+
+def corner_from_table(table, where: str = "corner") -> Corner:
+    """One [[corner]] table of a limits file."""
+    if not isinstance(table, dict):
+        raise CornerError(f"{where} is not a table")
+    unknown = set(table) - CORNER_KEYS
+    if unknown:
+        raise CornerError(f"{where}: unknown keys {sorted(unknown)}")
+    missing = {"name", "process", "vdd", "temp"} - set(table)
+    if missing:
+        raise CornerError(f"{where}: missing keys {sorted(missing)}")
+
+    passive = {}
+    for key in ("cap", "res"):
+        value = table.get(key, "typ")
+        if value not in PASSIVE_CORNERS:
+            raise CornerError(f"{where}: {key} = {value!r} is not typical, bcs or wcs")
+        passive[key] = PASSIVE_CORNERS[value]
+
+    return Corner(
+        name=table["name"],
+        process=table["process"],
+        vdd_v=table["vdd"],
+        temp_c=table["temp"],
+        **passive,
+    )
+
+
+def corners_from_limits(path) -> list[Corner]:
+    """The [[corner]] tables of a limits file such as signoff/dco.limits.toml."""
+    path = Path(path)
+    if not path.is_file():
+        raise CornerError(f"limits file missing: {path}")
+    try:
+        document = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path} is not valid TOML: {error}") from error
+
+    tables = document.get("corner")
+    if not isinstance(tables, list) or not tables:
+        raise CornerError(f"{path} holds no [[corner]] tables")
+    corners = [corner_from_table(table, f"{path}, corner {index + 1}") for index, table in enumerate(tables)]
+
+    names = [corner.name for corner in corners]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise CornerError(f"{path}: corner names used twice: {repeated}")
+    return corners
+
+
+# ----------------------------------------------------------------------------
+# Deck header
+# ----------------------------------------------------------------------------
+
+
+def header(corner: Corner, kit: Kit | None = None) -> list[str]:
+    """Model libraries, temperature and the OSDI preamble for one corner."""
+    kit = kit or default_kit()
+    models = {name: kit.require(kit.models / name) for name in ("cornerMOSlv.lib", "cornerCAP.lib", "cornerRES.lib")}
+    osdi = [kit.require(kit.osdi / name) for name in OSDI_FILES]
+
+    # The PSP models are compiled OSDI modules. They must be loaded with
+    # pre_osdi, which runs before the netlist is parsed; a plain osdi command
+    # in .control comes too late and the sg13_lv_* subcircuits fail to parse.
+    return [
+        f".lib {models['cornerMOSlv.lib']} mos_{corner.process}",
+        f".lib {models['cornerCAP.lib']} cap_{corner.cap}",
+        f".lib {models['cornerRES.lib']} res_{corner.res}",
+        f".temp {corner.temp_c:g}",
+        ".option itl1=100 itl2=50 itl4=10",
+        ".control",
+        *(f"pre_osdi {path}" for path in osdi),
+        "set num_threads=1",
+        ".endc",
+    ]
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# lines that mean the run cannot be trusted
+ERROR_LINES = [
+    re.compile(pattern, re.IGNORECASE)
+    for pattern in (
+        r"^\s*error\b",
+        r"\bmeas\w*\b.*\bfailed\b",
+        r"simulation\(s\) aborted",
+        r"simulation interrupted",
+        r"can't find model",
+        r"unknown (model|parameter|subcircuit|device)",
+        r"is not a valid .* line",
+        r"timestep too small",
+        r"singular matrix",
+        r"not available or has zero length",
+        r"no such (vector|command|function)",
+        r"undefined (parameter|variable|subcircuit)",
+        r"could not find",
+        r"\bnot found\b",
+    )
+]
+
+FIGURE_LINE = re.compile(r"^\s*([a-z_@][a-z0-9_.@\[\]():#]*)\s*=\s*(\S+)(?:\s.*)?$")
+
+SPICE_INIT = "set num_threads=1\nset rndseed=1\n"
+
+
+def figures_from_output(text: str) -> tuple[dict, dict]:
+    """Printed 'name = number' lines, and the names whose value is no number."""
+    figures, garbled = {}, {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name, token = match.groups()
+        try:
+            value = float(token.rstrip(","))
+        except ValueError:
+            garbled[name] = token
+            continue
+        if not math.isfinite(value):
+            garbled[name] = token
+            continue
+        if name in figures and figures[name] != value:
+            garbled[name] = f"printed twice ({figures[name]:g} and {value:g})"
+            continue
+        figures[name] = value
+    return figures, garbled
+
+
+def run(deck_text: str, folder, expect=(), timeout_s: float | None = None) -> dict:
+    """Run one deck in its own folder and return the figures it printed."""
+    folder = Path(folder)
+    lines = deck_text.splitlines()
+    if not lines or lines[0].lstrip().startswith("."):
+        raise SpiceError("the first line of a deck is its title, and this deck has none")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / DECK_NAME
+    log = folder / LOG_NAME
+    log.unlink(missing_ok=True)
+    deck.write_text(deck_text if deck_text.endswith("\n") else deck_text + "\n")
+
+    # ngspice reads .spiceinit from the folder it runs in before the deck, so
+    # every run gets one thread and a fixed seed whatever the deck says
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", DECK_NAME],
+            cwd=folder,
+            env=environment,
+            capture_output=True,
+            text=True,
+            timeout=timeout_s,
+        )
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran longer than {timeout_s} s in {folder}") from None
+
+    output = result.stdout + "\n" + result.stderr
+    log.write_text(output)
+
+    # exit status
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode} in {folder}: {last_lines(output)}")
+
+    # error lines
+    for line in output.splitlines():
+        if any(pattern.search(line) for pattern in ERROR_LINES):
+            raise SpiceError(f"ngspice reported '{line.strip()}' in {folder}")
+
+    # figures
+    figures, garbled = figures_from_output(result.stdout)
+    for name in expect:
+        if name in garbled:
+            raise SpiceError(f"figure {name} = {garbled[name]} is not a number in {folder}")
+        if name not in figures:
+            raise SpiceError(f"figure {name} was not printed in {folder}")
+    return figures
+
+
+def last_lines(text: str, count: int = 6) -> str:
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    return " | ".join(lines[-count:]) or "no output"
