@@ -7,14 +7,14 @@ MACRO sc_fine
     CLASS BLOCK ;
     ORIGIN 0 0 ;
     FOREIGN sc_fine 0 0 ;
-    SIZE 9.500 BY 14.080 ;
+    SIZE 9.500 BY 7.770 ;
     SYMMETRY X Y ;
     PIN B
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
         LAYER Metal3 ;
-        RECT 0.000 7.240 9.500 7.640 ;
+        RECT 0.000 3.830 9.500 4.230 ;
         END
     END B
     PIN N
@@ -22,7 +22,7 @@ MACRO sc_fine
         USE SIGNAL ;
         PORT
         LAYER TopMetal1 ;
-        RECT 6.605 0.030 8.245 13.620 ;
+        RECT 6.755 0.030 8.395 7.310 ;
         END
     END N
     PIN P
@@ -30,7 +30,7 @@ MACRO sc_fine
         USE SIGNAL ;
         PORT
         LAYER TopMetal1 ;
-        RECT 1.255 0.030 2.895 13.620 ;
+        RECT 1.105 0.030 2.745 7.310 ;
         END
     END P
     PIN VDD
@@ -38,7 +38,7 @@ MACRO sc_fine
         USE POWER ;
         PORT
         LAYER Metal1 ;
-        RECT 0.000 12.840 9.500 13.620 ;
+        RECT 0.000 6.530 9.500 7.310 ;
         END
     END VDD
     PIN VSS
@@ -51,60 +51,60 @@ MACRO sc_fine
     END VSS
     OBS
         LAYER Metal1 ;
-        RECT 2.520 0.810 2.780 1.760 ;
-        RECT 6.720 0.810 6.980 1.760 ;
-        RECT 1.100 1.480 1.500 1.880 ;
-        RECT 8.000 1.480 8.400 1.880 ;
-        RECT 3.300 6.130 3.700 6.185 ;
-        RECT 4.350 5.720 4.640 6.185 ;
-        RECT 3.300 6.185 4.640 6.475 ;
-        RECT 3.300 6.475 3.700 6.530 ;
-        RECT 4.350 6.475 4.640 6.940 ;
-        RECT 4.860 5.720 5.150 6.185 ;
-        RECT 5.800 6.130 6.200 6.185 ;
-        RECT 4.860 6.185 6.200 6.475 ;
-        RECT 5.800 6.475 6.200 6.530 ;
-        RECT 4.860 6.475 5.150 6.940 ;
-        RECT 1.620 7.240 2.020 7.640 ;
-        RECT 2.895 7.240 3.295 7.640 ;
-        RECT 4.550 7.240 4.950 7.640 ;
-        RECT 6.205 7.240 6.605 7.640 ;
-        RECT 7.480 7.240 7.880 7.640 ;
-        RECT 2.450 11.920 2.850 12.320 ;
-        RECT 6.650 11.920 7.050 12.320 ;
-        RECT 1.150 11.980 1.450 12.840 ;
-        RECT 8.050 11.980 8.350 12.840 ;
-        RECT 0.880 13.620 1.720 13.810 ;
-        RECT 7.780 13.620 8.620 13.810 ;
+        RECT 1.100 2.110 1.500 2.510 ;
+        RECT 8.000 2.110 8.400 2.510 ;
+        RECT 2.520 0.810 2.780 3.390 ;
+        RECT 6.720 0.810 6.980 3.390 ;
+        RECT 3.300 2.720 3.700 2.775 ;
+        RECT 4.415 2.310 4.575 2.775 ;
+        RECT 3.300 2.775 4.575 3.065 ;
+        RECT 3.300 3.065 3.700 3.120 ;
+        RECT 4.415 3.065 4.575 3.530 ;
+        RECT 4.925 2.310 5.085 2.775 ;
+        RECT 5.800 2.720 6.200 2.775 ;
+        RECT 4.925 2.775 6.200 3.065 ;
+        RECT 5.800 3.065 6.200 3.120 ;
+        RECT 4.925 3.065 5.085 3.530 ;
+        RECT 1.545 3.830 1.945 4.230 ;
+        RECT 2.895 3.830 3.295 4.230 ;
+        RECT 4.550 3.830 4.950 4.230 ;
+        RECT 6.205 3.830 6.605 4.230 ;
+        RECT 7.555 3.830 7.955 4.230 ;
+        RECT 2.450 4.550 2.850 4.950 ;
+        RECT 6.650 4.550 7.050 4.950 ;
+        RECT 1.170 5.670 1.430 6.530 ;
+        RECT 8.070 5.670 8.330 6.530 ;
+        RECT 0.880 7.310 1.720 7.500 ;
+        RECT 7.780 7.310 8.620 7.500 ;
         LAYER Metal2 ;
-        RECT 1.100 1.480 1.500 1.880 ;
-        RECT 8.000 1.480 8.400 1.880 ;
-        RECT 3.300 6.130 3.700 6.530 ;
-        RECT 5.800 6.130 6.200 6.530 ;
-        RECT 1.620 7.240 2.020 7.640 ;
-        RECT 2.895 7.240 3.295 7.640 ;
-        RECT 4.550 7.240 4.950 7.640 ;
-        RECT 6.205 7.240 6.605 7.640 ;
-        RECT 7.480 7.240 7.880 7.640 ;
-        RECT 2.450 11.920 2.850 12.320 ;
-        RECT 6.650 11.920 7.050 12.320 ;
+        RECT 1.100 2.110 1.500 2.510 ;
+        RECT 8.000 2.110 8.400 2.510 ;
+        RECT 3.300 2.720 3.700 3.120 ;
+        RECT 5.800 2.720 6.200 3.120 ;
+        RECT 1.545 3.830 1.945 4.230 ;
+        RECT 2.895 3.830 3.295 4.230 ;
+        RECT 4.550 3.830 4.950 4.230 ;
+        RECT 6.205 3.830 6.605 4.230 ;
+        RECT 7.555 3.830 7.955 4.230 ;
+        RECT 2.450 4.550 2.850 4.950 ;
+        RECT 6.650 4.550 7.050 4.950 ;
         LAYER Metal3 ;
-        RECT 1.100 1.480 1.500 1.880 ;
-        RECT 8.000 1.480 8.400 1.880 ;
-        RECT 3.300 6.130 3.700 6.530 ;
-        RECT 5.800 6.130 6.200 6.530 ;
-        RECT 2.450 11.920 2.850 12.320 ;
-        RECT 6.650 11.920 7.050 12.320 ;
+        RECT 1.100 2.110 1.500 2.510 ;
+        RECT 8.000 2.110 8.400 2.510 ;
+        RECT 3.300 2.720 3.700 3.120 ;
+        RECT 5.800 2.720 6.200 3.120 ;
+        RECT 2.450 4.550 2.850 4.950 ;
+        RECT 6.650 4.550 7.050 4.950 ;
         LAYER Metal4 ;
-        RECT 1.100 1.480 1.500 1.880 ;
-        RECT 8.000 1.480 8.400 1.880 ;
-        RECT 3.300 6.130 3.700 6.530 ;
-        RECT 5.800 6.130 6.200 6.530 ;
-        RECT 2.450 11.920 2.850 12.320 ;
-        RECT 6.650 11.920 7.050 12.320 ;
+        RECT 1.100 2.110 1.500 2.510 ;
+        RECT 8.000 2.110 8.400 2.510 ;
+        RECT 3.300 2.720 3.700 3.120 ;
+        RECT 5.800 2.720 6.200 3.120 ;
+        RECT 2.450 4.550 2.850 4.950 ;
+        RECT 6.650 4.550 7.050 4.950 ;
         LAYER Metal5 ;
-        RECT 0.100 1.430 4.050 12.640 ;
-        RECT 5.450 1.430 9.400 12.640 ;
+        RECT 0.100 1.430 3.750 6.330 ;
+        RECT 5.750 1.430 9.400 6.330 ;
     END
 END sc_fine
 

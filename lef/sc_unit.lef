@@ -7,14 +7,14 @@ MACRO sc_unit
     CLASS BLOCK ;
     ORIGIN 0 0 ;
     FOREIGN sc_unit 0 0 ;
-    SIZE 9.600 BY 14.080 ;
+    SIZE 11.000 BY 10.670 ;
     SYMMETRY X Y ;
     PIN B
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
         LAYER Metal3 ;
-        RECT 0.000 9.080 9.600 9.480 ;
+        RECT 0.000 6.730 11.000 7.130 ;
         END
     END B
     PIN N
@@ -22,7 +22,7 @@ MACRO sc_unit
         USE SIGNAL ;
         PORT
         LAYER TopMetal1 ;
-        RECT 6.240 0.030 8.760 13.620 ;
+        RECT 7.240 0.030 10.160 10.210 ;
         END
     END N
     PIN P
@@ -30,7 +30,7 @@ MACRO sc_unit
         USE SIGNAL ;
         PORT
         LAYER TopMetal1 ;
-        RECT 0.840 0.030 3.360 13.620 ;
+        RECT 0.840 0.030 3.760 10.210 ;
         END
     END P
     PIN VDD
@@ -38,7 +38,7 @@ MACRO sc_unit
         USE POWER ;
         PORT
         LAYER Metal1 ;
-        RECT 0.000 12.840 9.600 13.620 ;
+        RECT 0.000 9.430 11.000 10.210 ;
         END
     END VDD
     PIN VSS
@@ -46,65 +46,65 @@ MACRO sc_unit
         USE GROUND ;
         PORT
         LAYER Metal1 ;
-        RECT 0.000 0.030 9.600 0.810 ;
+        RECT 0.000 0.030 11.000 0.810 ;
         END
     END VSS
     OBS
         LAYER Metal1 ;
-        RECT 2.570 0.810 2.830 1.760 ;
-        RECT 6.770 0.810 7.030 1.760 ;
-        RECT 1.150 1.480 1.550 1.880 ;
-        RECT 8.050 1.480 8.450 1.880 ;
-        RECT 3.350 6.130 3.750 6.185 ;
-        RECT 4.400 3.880 4.690 6.185 ;
-        RECT 3.350 6.185 4.690 6.475 ;
-        RECT 3.350 6.475 3.750 6.530 ;
-        RECT 4.400 6.475 4.690 8.780 ;
-        RECT 4.910 3.880 5.200 6.185 ;
-        RECT 5.850 6.130 6.250 6.185 ;
-        RECT 4.910 6.185 6.250 6.475 ;
-        RECT 5.850 6.475 6.250 6.530 ;
-        RECT 4.910 6.475 5.200 8.780 ;
-        RECT 1.670 9.080 2.070 9.480 ;
-        RECT 2.945 9.080 3.345 9.480 ;
-        RECT 4.600 9.080 5.000 9.480 ;
-        RECT 6.255 9.080 6.655 9.480 ;
-        RECT 7.530 9.080 7.930 9.480 ;
-        RECT 2.500 11.920 2.900 12.320 ;
-        RECT 6.700 11.920 7.100 12.320 ;
-        RECT 1.200 11.980 1.500 12.840 ;
-        RECT 8.100 11.980 8.400 12.840 ;
-        RECT 0.930 13.620 1.770 13.810 ;
-        RECT 7.830 13.620 8.670 13.810 ;
+        RECT 1.850 5.010 2.250 5.410 ;
+        RECT 8.750 5.010 9.150 5.410 ;
+        RECT 3.270 0.810 3.530 6.290 ;
+        RECT 7.470 0.810 7.730 6.290 ;
+        RECT 4.050 3.780 4.450 3.835 ;
+        RECT 5.165 1.530 5.325 3.835 ;
+        RECT 4.050 3.835 5.325 4.125 ;
+        RECT 4.050 4.125 4.450 4.180 ;
+        RECT 5.165 4.125 5.325 6.430 ;
+        RECT 5.675 1.530 5.835 3.835 ;
+        RECT 6.550 3.780 6.950 3.835 ;
+        RECT 5.675 3.835 6.950 4.125 ;
+        RECT 6.550 4.125 6.950 4.180 ;
+        RECT 5.675 4.125 5.835 6.430 ;
+        RECT 2.295 6.730 2.695 7.130 ;
+        RECT 3.645 6.730 4.045 7.130 ;
+        RECT 5.300 6.730 5.700 7.130 ;
+        RECT 6.955 6.730 7.355 7.130 ;
+        RECT 8.305 6.730 8.705 7.130 ;
+        RECT 3.200 7.450 3.600 7.850 ;
+        RECT 7.400 7.450 7.800 7.850 ;
+        RECT 1.920 8.570 2.180 9.430 ;
+        RECT 8.820 8.570 9.080 9.430 ;
+        RECT 1.630 10.210 2.470 10.400 ;
+        RECT 8.530 10.210 9.370 10.400 ;
         LAYER Metal2 ;
-        RECT 1.150 1.480 1.550 1.880 ;
-        RECT 8.050 1.480 8.450 1.880 ;
-        RECT 3.350 6.130 3.750 6.530 ;
-        RECT 5.850 6.130 6.250 6.530 ;
-        RECT 1.670 9.080 2.070 9.480 ;
-        RECT 2.945 9.080 3.345 9.480 ;
-        RECT 4.600 9.080 5.000 9.480 ;
-        RECT 6.255 9.080 6.655 9.480 ;
-        RECT 7.530 9.080 7.930 9.480 ;
-        RECT 2.500 11.920 2.900 12.320 ;
-        RECT 6.700 11.920 7.100 12.320 ;
+        RECT 4.050 3.780 4.450 4.180 ;
+        RECT 6.550 3.780 6.950 4.180 ;
+        RECT 1.850 5.010 2.250 5.410 ;
+        RECT 8.750 5.010 9.150 5.410 ;
+        RECT 2.295 6.730 2.695 7.130 ;
+        RECT 3.645 6.730 4.045 7.130 ;
+        RECT 5.300 6.730 5.700 7.130 ;
+        RECT 6.955 6.730 7.355 7.130 ;
+        RECT 8.305 6.730 8.705 7.130 ;
+        RECT 3.200 7.450 3.600 7.850 ;
+        RECT 7.400 7.450 7.800 7.850 ;
         LAYER Metal3 ;
-        RECT 1.150 1.480 1.550 1.880 ;
-        RECT 8.050 1.480 8.450 1.880 ;
-        RECT 3.350 6.130 3.750 6.530 ;
-        RECT 5.850 6.130 6.250 6.530 ;
-        RECT 2.500 11.920 2.900 12.320 ;
-        RECT 6.700 11.920 7.100 12.320 ;
+        RECT 4.050 3.780 4.450 4.180 ;
+        RECT 6.550 3.780 6.950 4.180 ;
+        RECT 1.850 5.010 2.250 5.410 ;
+        RECT 8.750 5.010 9.150 5.410 ;
+        RECT 3.200 7.450 3.600 7.850 ;
+        RECT 7.400 7.450 7.800 7.850 ;
         LAYER Metal4 ;
-        RECT 1.150 1.480 1.550 1.880 ;
-        RECT 8.050 1.480 8.450 1.880 ;
-        RECT 3.350 6.130 3.750 6.530 ;
-        RECT 5.850 6.130 6.250 6.530 ;
-        RECT 2.500 11.920 2.900 12.320 ;
-        RECT 6.700 11.920 7.100 12.320 ;
+        RECT 4.050 3.780 4.450 4.180 ;
+        RECT 6.550 3.780 6.950 4.180 ;
+        RECT 1.850 5.010 2.250 5.410 ;
+        RECT 8.750 5.010 9.150 5.410 ;
+        RECT 3.200 7.450 3.600 7.850 ;
+        RECT 7.400 7.450 7.800 7.850 ;
         LAYER Metal5 ;
-        RECT 0.100 1.430 4.100 12.640 ;
-        RECT 5.500 1.430 9.500 12.640 ;
+        RECT 0.100 1.430 4.500 9.230 ;
+        RECT 6.500 1.430 10.900 9.230 ;
     END
 END sc_unit
 

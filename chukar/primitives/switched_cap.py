@@ -17,7 +17,7 @@ DIRECTIONS = {"P": ("INOUT", "SIGNAL"), "N": ("INOUT", "SIGNAL"), "B": ("INPUT",
 # ----------------------------------------------------------------------------
 # The unit is mirror-symmetric about x = 0: the P side lies at negative x.
 
-PLATE_GAP_NM      = 1400   # between the two Metal5 bottom plates
+PLATE_GAP_NM      = 2000   # between the two Metal5 bottom plates
 SWITCH_LANDING_NM = 1250   # switch terminal stack, from the axis
 PULL_DOWN_X_NM    = 2100
 PULL_UP_X_NM      = 3450
@@ -87,34 +87,43 @@ class SwitchedCapUnit:
         canvas = Canvas(self.kit, self.name)
         half_width = self.half_width_nm
 
-        # switch, gate on the axis
-        probe = Canvas(self.kit, "probe")
-        switch_shapes = probe.device("nmos", self.switch.pcell_params(), 0, 0)
-        switch_gate = switch_shapes.shapes("GatPoly")[0]
-        long_length = max(self.pull_down.l_nm, self.pull_up.l_nm) + 800
-        switch_height = switch_shapes.shapes("Activ")[0].height
-        switch_y = snap(DEVICE_BOTTOM_NM + max(0, (long_length - switch_height) // 2 - 600))
-        switch = canvas.device("nmos", self.switch.pcell_params(), -switch_gate.cx, switch_y)
+        # bit line height: above the switch, and on every long gate
+        switch_probe = Canvas(self.kit, "probe").device("nmos", self.switch.pcell_params(), 0, 0)
+        switch_gate = switch_probe.shapes("GatPoly")[0]
+        switch_height = switch_probe.shapes("Activ")[0].height
+        long_half = max(device.l_nm for device in (self.pull_down, self.pull_up)) // 2 + 600
+        bus_y = snap(max(DEVICE_BOTTOM_NM + switch_height + 300 + PAD_NM // 2, DEVICE_BOTTOM_NM + long_half + 400))
+
+        # switch, gate on the axis, gate pad on the bit line
+        pad_bottom = bus_y - PAD_NM // 2
+        switch = canvas.device("nmos", self.switch.pcell_params(), -switch_gate.cx, pad_bottom - 300 - switch_height)
         activ = switch.shapes("Activ")[0]
         gate = switch.shapes("GatPoly")[0]
-
-        # bit line height, from the switch gate pad
-        pad_bottom = activ.y2 + 300
-        bus_y = pad_bottom + PAD_NM // 2
         canvas.rect("GatPoly", Rect(gate.x1, gate.y2 - 10, gate.x2, pad_bottom + 10))
         self.gate_pad(canvas, Rect(-PAD_NM // 2, pad_bottom, PAD_NM // 2, pad_bottom + PAD_NM))
 
         # terminals of the switch
         strips = switch.shapes("Metal1")
         for side, strip in ((-1, strips[0]), (1, strips[-1])):
-            wide = Rect(strip.cx - 145, strip.y1, strip.cx + 145, strip.y2)
-            canvas.rect("Metal1", wide)
             landing = self.side_rect(side, SWITCH_LANDING_NM, activ.cy, STACK_NM, STACK_NM)
-            jog = Rect(min(wide.cx, landing.cx), activ.cy - 145, max(wide.cx, landing.cx), activ.cy + 145)
+            jog = Rect(min(strip.x1, landing.cx), activ.cy - 145, max(strip.x2, landing.cx), activ.cy + 145)
             canvas.rect("Metal1", jog)
             canvas.stack("Metal1", "Metal5", landing)
 
-        rail_y = max(self.long_devices(canvas, side, bus_y) for side in (-1, 1))
+        # pull-downs and pull-ups, then the supply rail above all of them
+        pull_ups = []
+        rail_y = bus_y + PAD_NM // 2 + 400
+        for side in (-1, 1):
+            for device, column in ((self.pull_down, PULL_DOWN_X_NM), (self.pull_up, PULL_UP_X_NM)):
+                placed, centre, bottom, top = self.long_device(canvas, device, side, column, bus_y)
+                if device.kind == "nmos":
+                    rail_y = max(rail_y, top.cy + STACK_NM // 2 + 400)
+                else:
+                    rail_y = max(rail_y, top.y2 + 700)
+                    pull_ups.append((placed, centre, top))
+        rail_y = snap(rail_y)
+        for placed, centre, top in pull_ups:
+            self.pull_up_well(canvas, placed, centre, top, rail_y)
 
         # rails and taps
         ptap = Tap("ptap", 2 * half_width - 400, RAIL_NM, self.kit)
@@ -127,6 +136,8 @@ class SwitchedCapUnit:
         plate_top = rail_y - 200
         plate_bottom = DEVICE_BOTTOM_NM - 100
         plate_middle = (plate_top + plate_bottom) // 2
+        if plate_top - plate_bottom < self.mim.l_nm + 2 * self.kit.rule_nm("Mim_c"):
+            raise ValueError(f"{self.name}: a MIM of {self.mim.l_nm} nm is taller than its plate")
         for side, port in ((-1, "P"), (1, "N")):
             inner, outer = PLATE_GAP_NM // 2, half_width - 100
             plate = Rect(-outer, plate_bottom, -inner, plate_top) if side < 0 else Rect(inner, plate_bottom, outer, plate_top)
@@ -150,37 +161,33 @@ class SwitchedCapUnit:
         canvas.contacts(pad)
         canvas.stack("Metal1", "Metal3", pad)
 
-    def long_devices(self, canvas: Canvas, side: int, bus_y: int) -> int:
-        """Pull-down and pull-up of one side, drawn standing; returns the height of the supply rail."""
-        rail_y = 0
-        for device, column in ((self.pull_down, PULL_DOWN_X_NM), (self.pull_up, PULL_UP_X_NM)):
-            probe = Canvas(self.kit, "probe")
-            shapes = probe.device(device.kind, device.pcell_params(), 0, 0, rotation=1)
-            gate = shapes.shapes("GatPoly")[0]
-            x = side * column - gate.cx
-            placed = canvas.device(device.kind, device.pcell_params(), x, DEVICE_BOTTOM_NM, rotation=1)
-            gate = placed.shapes("GatPoly")[0]
-            contacts = placed.shapes("Metal1")
-            bottom, top = contacts[0], contacts[-1]
+    def long_device(self, canvas: Canvas, device: MosDevice, side: int, column: int, bus_y: int):
+        """A pull-down or pull-up drawn standing, its gate centred on the bit line."""
+        probe = Canvas(self.kit, "probe").device(device.kind, device.pcell_params(), 0, 0, rotation=1)
+        gate = probe.shapes("GatPoly")[0]
+        placed = canvas.device(device.kind, device.pcell_params(), side * column - gate.cx, bus_y - gate.cy, rotation=1)
+        gate = placed.shapes("GatPoly")[0]
+        contacts = placed.shapes("Metal1")
+        bottom, top = contacts[0], contacts[-1]
+        if bottom.y1 < RAIL_NM + 400:
+            raise ValueError(f"{self.name}: the {device.kind} of L = {device.l_nm} nm reaches into the ground rail")
 
-            # gate pad on the side facing the switch
-            if side < 0:
-                pad = Rect(gate.x2 - 10, bus_y - PAD_NM // 2, gate.x2 - 10 + PAD_NM, bus_y + PAD_NM // 2)
-            else:
-                pad = Rect(gate.x1 + 10 - PAD_NM, bus_y - PAD_NM // 2, gate.x1 + 10, bus_y + PAD_NM // 2)
-            self.gate_pad(canvas, pad)
+        # gate pad on the side facing the switch
+        if side < 0:
+            pad = Rect(gate.x2 - 10, bus_y - PAD_NM // 2, gate.x2 - 10 + PAD_NM, bus_y + PAD_NM // 2)
+        else:
+            pad = Rect(gate.x1 + 10 - PAD_NM, bus_y - PAD_NM // 2, gate.x1 + 10, bus_y + PAD_NM // 2)
+        self.gate_pad(canvas, pad)
 
-            centre = gate.cx
-            if device.kind == "nmos":
-                # source down to the ground rail, drain up to the plate
-                canvas.rect("Metal1", Rect(bottom.x1, RAIL_NM - 10, bottom.x2, bottom.y2))
-                canvas.stack("Metal1", "Metal5", Rect(centre - STACK_NM // 2, top.cy - STACK_NM // 2, centre + STACK_NM // 2, top.cy + STACK_NM // 2))
-            else:
-                # drain down to the plate, source up to the supply rail
-                canvas.stack("Metal1", "Metal5", Rect(centre - STACK_NM // 2, bottom.cy - STACK_NM // 2, centre + STACK_NM // 2, bottom.cy + STACK_NM // 2))
-                rail_y = snap(top.y2 + 700)
-                self.pull_up_well(canvas, placed, centre, top, rail_y)
-        return rail_y
+        centre = gate.cx
+        if device.kind == "nmos":
+            # source down to the ground rail, drain up to the plate
+            canvas.rect("Metal1", Rect(bottom.x1, RAIL_NM - 10, bottom.x2, bottom.y2))
+            canvas.stack("Metal1", "Metal5", Rect(centre - STACK_NM // 2, top.cy - STACK_NM // 2, centre + STACK_NM // 2, top.cy + STACK_NM // 2))
+        else:
+            # drain down to the plate; the source goes up to the supply rail later
+            canvas.stack("Metal1", "Metal5", Rect(centre - STACK_NM // 2, bottom.cy - STACK_NM // 2, centre + STACK_NM // 2, bottom.cy + STACK_NM // 2))
+        return placed, centre, bottom, top
 
     def pull_up_well(self, canvas: Canvas, placed, centre: int, source: Rect, tap_y: int) -> None:
         """NWell column from below the pull-up to its tap under the supply rail."""

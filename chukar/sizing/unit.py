@@ -58,7 +58,8 @@ class UnitSizes:
                 check_length(self.kit, item.name, getattr(self, item.name))
 
         # build every device once so the kit's rules apply here
-        self.mim, self.switch, self.pull_down, self.pull_up
+        for device in ("mim", "switch", "pull_down", "pull_up"):
+            getattr(self, device)
 
     @property
     def mim(self) -> MimDevice:
@@ -131,17 +132,20 @@ def wiring_cap_f(sizes: UnitSizes) -> float:
     return bottom_plate_cap_f(sizes) + DROP_WIRING_F
 
 
-def unit_netlist(sizes: UnitSizes, name: str = "sc_unit") -> str:
+def unit_netlist(sizes: UnitSizes, name: str = "sc_unit", nqs: bool = False) -> str:
     """The unit with its estimated terminal wiring, for the benches here."""
     wiring = f"{wiring_cap_f(sizes):.6g}"
+
+    # rfmode=1 selects the kit's RF models, which are non-quasi-static
+    mos_tail = " rfmode=1" if nqs else ""
     lines = [
         sizes.mim.spice("CP", "P", "TP"),
         sizes.mim.spice("CN", "N", "TN"),
-        sizes.switch.spice("SW", "TP", "B", "TN", "VSS"),
-        sizes.pull_down.spice("DP", "TP", "B", "VSS", "VSS"),
-        sizes.pull_down.spice("DN", "TN", "B", "VSS", "VSS"),
-        sizes.pull_up.spice("UP", "TP", "B", "VDD", "VDD"),
-        sizes.pull_up.spice("UN", "TN", "B", "VDD", "VDD"),
+        sizes.switch.spice("SW", "TP", "B", "TN", "VSS") + mos_tail,
+        sizes.pull_down.spice("DP", "TP", "B", "VSS", "VSS") + mos_tail,
+        sizes.pull_down.spice("DN", "TN", "B", "VSS", "VSS") + mos_tail,
+        sizes.pull_up.spice("UP", "TP", "B", "VDD", "VDD") + mos_tail,
+        sizes.pull_up.spice("UN", "TN", "B", "VDD", "VDD") + mos_tail,
         f"CWP TP VSS {wiring}",
         f"CWN TN VSS {wiring}",
     ]
@@ -215,9 +219,8 @@ def terminal_deck(sizes: UnitSizes, corner: Corner, kit: Kit) -> str:
             f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
             f"let omega = {OMEGA:.10g}",
             "let device_cap_f = -imag(i(vtp)) / omega",
-            "let switch_off_cds_f = imag(i(vtn)) / omega",
             "let mim_cap_f = -imag(i(vm)) / omega",
-            "print device_cap_f switch_off_cds_f mim_cap_f",
+            "print device_cap_f mim_cap_f",
             ".endc",
             ".end",
         ]
@@ -226,40 +229,41 @@ def terminal_deck(sizes: UnitSizes, corner: Corner, kit: Kit) -> str:
 
 def unit_deck(sizes: UnitSizes, corner: Corner, kit: Kit) -> str:
     vdd = corner.vdd_v
-    return "\n".join(
-        [
-            f"* unit differential impedance at {corner.name}",
-            *spice.header(corner, kit),
+    states = (("on", "bon", "sc_unit"), ("off", "boff", "sc_unit"), ("off_nqs", "boff", "sc_unit_nqs"))
+    lines = [
+        f"* unit differential impedance at {corner.name}",
+        *spice.header(corner, kit),
+        "",
+        unit_netlist(sizes),
+        unit_netlist(sizes, "sc_unit_nqs", nqs=True),
+        f"VDD vdd 0 {vdd:g}",
+        f"VBON bon 0 {vdd:g}",
+        "VBOFF boff 0 0",
+    ]
+
+    # 1 V differential on each copy
+    for state, bit, cell in states:
+        lines += [
             "",
-            unit_netlist(sizes),
-            f"VDD vdd 0 {vdd:g}",
-            f"VBON bon 0 {vdd:g}",
-            "VBOFF boff 0 0",
-            "",
-            "* 1 V differential on each copy",
-            "VPON pon 0 DC 0 AC 0.5 0",
-            "VNON non 0 DC 0 AC 0.5 180",
-            "VPOFF poff 0 DC 0 AC 0.5 0",
-            "VNOFF noff 0 DC 0 AC 0.5 180",
-            "XON pon non bon vdd 0 sc_unit",
-            "XOFF poff noff boff vdd 0 sc_unit",
-            "",
-            ".control",
-            f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
-            f"let omega = {OMEGA:.10g}",
-            "let z_on = 1 / -i(vpon)",
-            "let z_off = 1 / -i(vpoff)",
-            "let on_cap_f = -1 / (omega * imag(z_on))",
-            "let off_cap_f = -1 / (omega * imag(z_off))",
-            "let on_q = -imag(z_on) / real(z_on)",
-            "let off_q = -imag(z_off) / real(z_off)",
-            "let on_series_ohm = real(z_on)",
-            "let off_series_ohm = real(z_off)",
-            "print on_cap_f off_cap_f on_q off_q on_series_ohm off_series_ohm",
-            ".endc",
-            ".end",
+            f"VP{state} p{state} 0 DC 0 AC 0.5 0",
+            f"VN{state} n{state} 0 DC 0 AC 0.5 180",
+            f"X{state} p{state} n{state} {bit} vdd 0 {cell}",
         ]
-    )
+
+    lines += [
+        "",
+        ".control",
+        f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
+        f"let omega = {OMEGA:.10g}",
+    ]
+    for state, _, _ in states:
+        lines += [
+            f"let z_{state} = 1 / -i(vp{state})",
+            f"let {state}_cap_f = -1 / (omega * imag(z_{state}))",
+            f"let {state}_q = -imag(z_{state}) / real(z_{state})",
+            f"print {state}_cap_f {state}_q",
+        ]
+    return "\n".join(lines + [".endc", ".end"])
 
 
 # ----------------------------------------------------------------------------
@@ -275,13 +279,14 @@ class UnitFigures:
     pull_up_ohm: float
     mim_cap_f: float
     wiring_cap_f: float
-    switch_off_cds_f: float
     terminal_cap_f: float
     on_cap_f: float
     off_cap_f: float
     step_cap_f: float
     on_q: float
     off_q: float
+    off_cap_nqs_f: float
+    off_q_nqs: float
     bias_time_constant_s: float
     bias_rise_s: float
 
@@ -334,7 +339,7 @@ def unit_figures(sizes: UnitSizes, corner: Corner = TYPICAL, kit: Kit | None = N
     terminal = spice.run(
         terminal_deck(sizes, corner, kit),
         folder / "terminal",
-        expect=("device_cap_f", "switch_off_cds_f", "mim_cap_f"),
+        expect=("device_cap_f", "mim_cap_f"),
     )
     wiring = wiring_cap_f(sizes)
     terminal_cap = terminal["device_cap_f"] + wiring
@@ -343,7 +348,7 @@ def unit_figures(sizes: UnitSizes, corner: Corner = TYPICAL, kit: Kit | None = N
     unit = spice.run(
         unit_deck(sizes, corner, kit),
         folder / "unit",
-        expect=("on_cap_f", "off_cap_f", "on_q", "off_q"),
+        expect=("on_cap_f", "off_cap_f", "on_q", "off_q", "off_nqs_cap_f", "off_nqs_q"),
     )
 
     # The terminal charges through the pull-up with the MIM's far plate held
@@ -356,13 +361,14 @@ def unit_figures(sizes: UnitSizes, corner: Corner = TYPICAL, kit: Kit | None = N
         pull_up_ohm=bias["pull_up_ohm"],
         mim_cap_f=terminal["mim_cap_f"],
         wiring_cap_f=wiring,
-        switch_off_cds_f=terminal["switch_off_cds_f"],
         terminal_cap_f=terminal_cap,
         on_cap_f=unit["on_cap_f"],
         off_cap_f=unit["off_cap_f"],
         step_cap_f=unit["on_cap_f"] - unit["off_cap_f"],
         on_q=unit["on_q"],
         off_q=unit["off_q"],
+        off_cap_nqs_f=unit["off_nqs_cap_f"],
+        off_q_nqs=unit["off_nqs_q"],
         bias_time_constant_s=bias["pull_up_ohm"] * charged,
         bias_rise_s=rise_time_s(voltage_v, current_a, charged, RISE_FRACTION * corner.vdd_v),
     )
@@ -375,6 +381,25 @@ def unit_figures(sizes: UnitSizes, corner: Corner = TYPICAL, kit: Kit | None = N
 
 def round_to(value: float, step: int) -> int:
     return int(step * round(value / step))
+
+
+def series_step_f(mim_f: float, terminal_f: float) -> float:
+    """Differential step of two MIMs whose bottom plates see terminal_f when off."""
+    return mim_f / 2 - mim_f * terminal_f / (mim_f + terminal_f) / 2
+
+
+def mim_for_step_f(step_f: float, terminal_f: float, correction: float = 1.0) -> float:
+    """The MIM that gives step_f, from step = correction * C_m^2 / 2 (C_m + C_t)."""
+    scale = 2 * step_f / correction
+    return (scale + math.sqrt(scale**2 + 4 * scale * terminal_f)) / 2
+
+
+def side_for_cap_nm(cap_f: float, kit: Kit) -> int:
+    """Square MIM side on the grid for a nominal capacitance."""
+    area = kit.value("cmim_caspec")
+    perimeter = 4 * kit.value("cmim_cpspec")
+    side_m = (-perimeter + math.sqrt(perimeter**2 + 4 * area * cap_f)) / (2 * area)
+    return round_to(side_m * 1e9, kit.grid_nm)
 
 
 def size_unit(
@@ -397,7 +422,6 @@ def size_unit(
     folder = Path(folder)
     sizes = start or (COARSE if step_target_f > 2.5e-15 else FINE)
     sizes = sizes.replace(kit=kit)
-    grid = kit.grid_nm
 
     for attempt in range(rounds):
         figures = unit_figures(sizes, corner, kit, folder / f"round_{attempt}")
@@ -406,15 +430,16 @@ def size_unit(
         if abs(step_error) <= step_tolerance and abs(q_error) <= q_tolerance:
             return sizes, figures
 
-        # MIM side from the step, which grows about as the plate area
-        side = round_to(sizes.mim_side_nm * math.sqrt(step_target_f / figures.step_cap_f), grid)
+        # MIM for the step, the series model corrected by what was measured
+        correction = figures.step_cap_f / series_step_f(figures.mim_cap_f, figures.terminal_cap_f)
+        mim_f = mim_for_step_f(step_target_f, figures.terminal_cap_f, correction)
+        side = side_for_cap_nm(mim_f * sizes.mim.cap_f / figures.mim_cap_f, kit)
 
         # Switch width from the on-state Q, which goes as W over the MIM
         # capacitance. Fingers of the kit's PCell need a 10 nm multiple.
         width = sizes.switch_w_nm
         if abs(q_error) > q_tolerance / 2:
-            mim_ratio = MimDevice(side, side, kit=kit).cap_f / sizes.mim.cap_f
-            width = round_to(width * q_target / figures.on_q * mim_ratio, 10)
+            width = round_to(width * q_target / figures.on_q * mim_f / figures.mim_cap_f, 10)
 
         # MimDevice raises ValueError with the rule's name for a side it refuses
         following = sizes.replace(mim_side_nm=side, switch_w_nm=width)

@@ -1,0 +1,33 @@
+# ----------------------------------------------------------------------------
+# Makefile    views, sizing summary and tests
+# ----------------------------------------------------------------------------
+
+PYTHON ?= python3
+
+.PHONY: all views sizing lef test pytest signoff clean
+
+all: views sizing
+
+views:
+	$(PYTHON) -m chukar.build --out build
+
+sizing:
+	$(PYTHON) -m chukar.sizing.summary
+
+# committed LEF views, compared with the built ones by sign-off
+lef: views
+	cp build/lef/*.lef lef/
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: views
+	signoff run signoff/dco.toml
+
+test: views
+	$(PYTHON) -m pytest -q
+	status=0; signoff run signoff/dco.toml || status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build
