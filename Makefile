@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all views sizing lef test pytest signoff clean
+.PHONY: all views sizing lef characterise test pytest signoff clean
 
 all: views sizing
 
@@ -17,6 +17,9 @@ sizing:
 # committed LEF views, compared with the built ones by sign-off
 lef: views
 	cp build/lef/*.lef lef/
+
+characterise: views
+	$(PYTHON) -m chukar.measure.sc_unit
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -36,6 +36,8 @@ let qoff = imag(y) / real(y)
 print coff qoff
 
 * bit falls at 1 ns, terminals rise to VDD; bit rises at 61 ns, they fall
+* (the run starts from the DC value of VB, so it is set back first)
+alter VB dc = $vdd
 tran 10p 120n
 meas tran rise_s trig v(b) val=$half fall=1 targ v(xu.tp) val=$rise63 rise=1
 meas tran fall_s trig v(b) val=$half rise=1 targ v(xu.tp) val=$fall63 fall=1

@@ -9,6 +9,7 @@ from chukar.kit import Kit, default_kit
 from chukar.primitives.devices import MimDevice, MosDevice
 from chukar.primitives.switched_cap import SwitchedCapUnit
 from chukar.sizing import unit
+from chukar.sizing.summary import unit_steps_f
 
 
 def switched_cap(name: str, sizes: "unit.UnitSizes", kit: Kit) -> SwitchedCapUnit:
@@ -22,12 +23,11 @@ def switched_cap(name: str, sizes: "unit.UnitSizes", kit: Kit) -> SwitchedCapUni
     )
 
 
-def cells(kit: Kit | None = None) -> list:
+def cells(out: Path, kit: Kit | None = None) -> list:
+    """Every cell, sized afresh by the sizing code."""
     kit = kit or default_kit()
-    return [
-        switched_cap("sc_unit", unit.COARSE, kit),
-        switched_cap("sc_fine", unit.FINE, kit),
-    ]
+    sized = unit.sized_units(unit_steps_f(), out / "sizing", kit=kit)
+    return [switched_cap(name, sizes, kit) for name, (sizes, _) in sized.items()]
 
 
 def build(out: Path, kit: Kit | None = None) -> list[Path]:
@@ -35,7 +35,7 @@ def build(out: Path, kit: Kit | None = None) -> list[Path]:
     written = []
     for folder in ("spice", "gds", "lef"):
         (out / folder).mkdir(parents=True, exist_ok=True)
-    for cell in cells(kit):
+    for cell in cells(out, kit):
         spice = out / "spice" / f"{cell.name}.spice"
         spice.write_text(cell.spice())
 

@@ -12,12 +12,12 @@ from pathlib import Path
 
 from chukar.kit import Kit, default_kit
 
-PROCESSES = ("tt", "ss", "ff")
+PROCESSES       = ("tt", "ss", "ff")
 PASSIVE_CORNERS = {"typ": "typ", "typical": "typ", "bcs": "bcs", "wcs": "wcs"}
-CORNER_KEYS = {"name", "process", "vdd", "temp", "cap", "res"}
+CORNER_KEYS     = {"name", "process", "vdd", "temp", "cap", "res"}
 
-DECK_NAME = "deck.cir"
-LOG_NAME = "ngspice.log"
+DECK_NAME  = "deck.cir"
+LOG_NAME   = "ngspice.log"
 OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi")
 
 
@@ -125,9 +125,9 @@ def header(corner: Corner, kit: Kit | None = None) -> list[str]:
     models = {name: kit.require(kit.models / name) for name in ("cornerMOSlv.lib", "cornerCAP.lib", "cornerRES.lib")}
     osdi = [kit.require(kit.osdi / name) for name in OSDI_FILES]
 
-    # The PSP models are compiled OSDI modules. They must be loaded with
-    # pre_osdi, which runs before the netlist is parsed; a plain osdi command
-    # in .control comes too late and the sg13_lv_* subcircuits fail to parse.
+    # Load the PSP modules with pre_osdi, which runs before the netlist is
+    # parsed. A plain osdi command in .control comes too late, and the
+    # sg13_lv_* subcircuits then fail to parse.
     return [
         f".lib {models['cornerMOSlv.lib']} mos_{corner.process}",
         f".lib {models['cornerCAP.lib']} cap_{corner.cap}",

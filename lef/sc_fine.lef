@@ -55,16 +55,16 @@ MACRO sc_fine
         RECT 8.000 2.110 8.400 2.510 ;
         RECT 2.520 0.810 2.780 3.390 ;
         RECT 6.720 0.810 6.980 3.390 ;
-        RECT 3.300 2.720 3.700 2.775 ;
-        RECT 4.415 2.310 4.575 2.775 ;
-        RECT 3.300 2.775 4.575 3.065 ;
-        RECT 3.300 3.065 3.700 3.120 ;
-        RECT 4.415 3.065 4.575 3.530 ;
-        RECT 4.925 2.310 5.085 2.775 ;
-        RECT 5.800 2.720 6.200 2.775 ;
-        RECT 4.925 2.775 6.200 3.065 ;
-        RECT 5.800 3.065 6.200 3.120 ;
-        RECT 4.925 3.065 5.085 3.530 ;
+        RECT 3.300 2.355 3.700 2.410 ;
+        RECT 4.415 1.580 4.575 2.410 ;
+        RECT 3.300 2.410 4.575 2.700 ;
+        RECT 3.300 2.700 3.700 2.755 ;
+        RECT 4.415 2.700 4.575 3.530 ;
+        RECT 4.925 1.580 5.085 2.410 ;
+        RECT 5.800 2.355 6.200 2.410 ;
+        RECT 4.925 2.410 6.200 2.700 ;
+        RECT 5.800 2.700 6.200 2.755 ;
+        RECT 4.925 2.700 5.085 3.530 ;
         RECT 1.545 3.830 1.945 4.230 ;
         RECT 2.895 3.830 3.295 4.230 ;
         RECT 4.550 3.830 4.950 4.230 ;
@@ -79,8 +79,8 @@ MACRO sc_fine
         LAYER Metal2 ;
         RECT 1.100 2.110 1.500 2.510 ;
         RECT 8.000 2.110 8.400 2.510 ;
-        RECT 3.300 2.720 3.700 3.120 ;
-        RECT 5.800 2.720 6.200 3.120 ;
+        RECT 3.300 2.355 3.700 2.755 ;
+        RECT 5.800 2.355 6.200 2.755 ;
         RECT 1.545 3.830 1.945 4.230 ;
         RECT 2.895 3.830 3.295 4.230 ;
         RECT 4.550 3.830 4.950 4.230 ;
@@ -91,15 +91,15 @@ MACRO sc_fine
         LAYER Metal3 ;
         RECT 1.100 2.110 1.500 2.510 ;
         RECT 8.000 2.110 8.400 2.510 ;
-        RECT 3.300 2.720 3.700 3.120 ;
-        RECT 5.800 2.720 6.200 3.120 ;
+        RECT 3.300 2.355 3.700 2.755 ;
+        RECT 5.800 2.355 6.200 2.755 ;
         RECT 2.450 4.550 2.850 4.950 ;
         RECT 6.650 4.550 7.050 4.950 ;
         LAYER Metal4 ;
         RECT 1.100 2.110 1.500 2.510 ;
         RECT 8.000 2.110 8.400 2.510 ;
-        RECT 3.300 2.720 3.700 3.120 ;
-        RECT 5.800 2.720 6.200 3.120 ;
+        RECT 3.300 2.355 3.700 2.755 ;
+        RECT 5.800 2.355 6.200 2.755 ;
         RECT 2.450 4.550 2.850 4.950 ;
         RECT 6.650 4.550 7.050 4.950 ;
         LAYER Metal5 ;

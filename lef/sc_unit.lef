@@ -7,14 +7,14 @@ MACRO sc_unit
     CLASS BLOCK ;
     ORIGIN 0 0 ;
     FOREIGN sc_unit 0 0 ;
-    SIZE 11.000 BY 10.670 ;
+    SIZE 10.880 BY 11.590 ;
     SYMMETRY X Y ;
     PIN B
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
         LAYER Metal3 ;
-        RECT 0.000 6.730 11.000 7.130 ;
+        RECT 0.000 7.650 10.880 8.050 ;
         END
     END B
     PIN N
@@ -22,7 +22,7 @@ MACRO sc_unit
         USE SIGNAL ;
         PORT
         LAYER TopMetal1 ;
-        RECT 7.240 0.030 10.160 10.210 ;
+        RECT 7.180 0.030 10.040 11.130 ;
         END
     END N
     PIN P
@@ -30,7 +30,7 @@ MACRO sc_unit
         USE SIGNAL ;
         PORT
         LAYER TopMetal1 ;
-        RECT 0.840 0.030 3.760 10.210 ;
+        RECT 0.840 0.030 3.700 11.130 ;
         END
     END P
     PIN VDD
@@ -38,7 +38,7 @@ MACRO sc_unit
         USE POWER ;
         PORT
         LAYER Metal1 ;
-        RECT 0.000 9.430 11.000 10.210 ;
+        RECT 0.000 10.350 10.880 11.130 ;
         END
     END VDD
     PIN VSS
@@ -46,65 +46,65 @@ MACRO sc_unit
         USE GROUND ;
         PORT
         LAYER Metal1 ;
-        RECT 0.000 0.030 11.000 0.810 ;
+        RECT 0.000 0.030 10.880 0.810 ;
         END
     END VSS
     OBS
         LAYER Metal1 ;
-        RECT 1.850 5.010 2.250 5.410 ;
-        RECT 8.750 5.010 9.150 5.410 ;
-        RECT 3.270 0.810 3.530 6.290 ;
-        RECT 7.470 0.810 7.730 6.290 ;
-        RECT 4.050 3.780 4.450 3.835 ;
-        RECT 5.165 1.530 5.325 3.835 ;
-        RECT 4.050 3.835 5.325 4.125 ;
-        RECT 4.050 4.125 4.450 4.180 ;
-        RECT 5.165 4.125 5.325 6.430 ;
-        RECT 5.675 1.530 5.835 3.835 ;
-        RECT 6.550 3.780 6.950 3.835 ;
-        RECT 5.675 3.835 6.950 4.125 ;
-        RECT 6.550 4.125 6.950 4.180 ;
-        RECT 5.675 4.125 5.835 6.430 ;
-        RECT 2.295 6.730 2.695 7.130 ;
-        RECT 3.645 6.730 4.045 7.130 ;
-        RECT 5.300 6.730 5.700 7.130 ;
-        RECT 6.955 6.730 7.355 7.130 ;
-        RECT 8.305 6.730 8.705 7.130 ;
-        RECT 3.200 7.450 3.600 7.850 ;
-        RECT 7.400 7.450 7.800 7.850 ;
-        RECT 1.920 8.570 2.180 9.430 ;
-        RECT 8.820 8.570 9.080 9.430 ;
-        RECT 1.630 10.210 2.470 10.400 ;
-        RECT 8.530 10.210 9.370 10.400 ;
+        RECT 1.790 5.930 2.190 6.330 ;
+        RECT 8.690 5.930 9.090 6.330 ;
+        RECT 3.210 0.810 3.470 7.210 ;
+        RECT 7.410 0.810 7.670 7.210 ;
+        RECT 3.990 4.240 4.390 4.295 ;
+        RECT 5.105 1.530 5.265 4.295 ;
+        RECT 3.990 4.295 5.265 4.585 ;
+        RECT 3.990 4.585 4.390 4.640 ;
+        RECT 5.105 4.585 5.265 7.350 ;
+        RECT 5.615 1.530 5.775 4.295 ;
+        RECT 6.490 4.240 6.890 4.295 ;
+        RECT 5.615 4.295 6.890 4.585 ;
+        RECT 6.490 4.585 6.890 4.640 ;
+        RECT 5.615 4.585 5.775 7.350 ;
+        RECT 2.235 7.650 2.635 8.050 ;
+        RECT 3.585 7.650 3.985 8.050 ;
+        RECT 5.240 7.650 5.640 8.050 ;
+        RECT 6.895 7.650 7.295 8.050 ;
+        RECT 8.245 7.650 8.645 8.050 ;
+        RECT 3.140 8.370 3.540 8.770 ;
+        RECT 7.340 8.370 7.740 8.770 ;
+        RECT 1.860 9.490 2.120 10.350 ;
+        RECT 8.760 9.490 9.020 10.350 ;
+        RECT 1.570 11.130 2.410 11.320 ;
+        RECT 8.470 11.130 9.310 11.320 ;
         LAYER Metal2 ;
-        RECT 4.050 3.780 4.450 4.180 ;
-        RECT 6.550 3.780 6.950 4.180 ;
-        RECT 1.850 5.010 2.250 5.410 ;
-        RECT 8.750 5.010 9.150 5.410 ;
-        RECT 2.295 6.730 2.695 7.130 ;
-        RECT 3.645 6.730 4.045 7.130 ;
-        RECT 5.300 6.730 5.700 7.130 ;
-        RECT 6.955 6.730 7.355 7.130 ;
-        RECT 8.305 6.730 8.705 7.130 ;
-        RECT 3.200 7.450 3.600 7.850 ;
-        RECT 7.400 7.450 7.800 7.850 ;
+        RECT 3.990 4.240 4.390 4.640 ;
+        RECT 6.490 4.240 6.890 4.640 ;
+        RECT 1.790 5.930 2.190 6.330 ;
+        RECT 8.690 5.930 9.090 6.330 ;
+        RECT 2.235 7.650 2.635 8.050 ;
+        RECT 3.585 7.650 3.985 8.050 ;
+        RECT 5.240 7.650 5.640 8.050 ;
+        RECT 6.895 7.650 7.295 8.050 ;
+        RECT 8.245 7.650 8.645 8.050 ;
+        RECT 3.140 8.370 3.540 8.770 ;
+        RECT 7.340 8.370 7.740 8.770 ;
         LAYER Metal3 ;
-        RECT 4.050 3.780 4.450 4.180 ;
-        RECT 6.550 3.780 6.950 4.180 ;
-        RECT 1.850 5.010 2.250 5.410 ;
-        RECT 8.750 5.010 9.150 5.410 ;
-        RECT 3.200 7.450 3.600 7.850 ;
-        RECT 7.400 7.450 7.800 7.850 ;
+        RECT 3.990 4.240 4.390 4.640 ;
+        RECT 6.490 4.240 6.890 4.640 ;
+        RECT 1.790 5.930 2.190 6.330 ;
+        RECT 8.690 5.930 9.090 6.330 ;
+        RECT 3.140 8.370 3.540 8.770 ;
+        RECT 7.340 8.370 7.740 8.770 ;
         LAYER Metal4 ;
-        RECT 4.050 3.780 4.450 4.180 ;
-        RECT 6.550 3.780 6.950 4.180 ;
-        RECT 1.850 5.010 2.250 5.410 ;
-        RECT 8.750 5.010 9.150 5.410 ;
-        RECT 3.200 7.450 3.600 7.850 ;
-        RECT 7.400 7.450 7.800 7.850 ;
+        RECT 3.990 4.240 4.390 4.640 ;
+        RECT 6.490 4.240 6.890 4.640 ;
+        RECT 1.790 5.930 2.190 6.330 ;
+        RECT 8.690 5.930 9.090 6.330 ;
+        RECT 3.140 8.370 3.540 8.770 ;
+        RECT 7.340 8.370 7.740 8.770 ;
         LAYER Metal5 ;
-        RECT 0.100 1.430 4.500 9.230 ;
-        RECT 6.500 1.430 10.900 9.230 ;
+        RECT 0.100 1.430 4.440 10.150 ;
+        RECT 6.440 1.430 10.780 10.150 ;
     END
 END sc_unit
 

@@ -206,5 +206,7 @@ def test_summary_rows():
 def test_summary_prints(capsys):
     summary.main()
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == len(summary.rows())
+    assert len(lines) > len(summary.rows())
     assert any(line.startswith("L, current sheet") for line in lines)
+    assert any(line.startswith("sc_unit step") for line in lines)
+    assert any(line.startswith("sc_fine off-state Q, NQS models") for line in lines)

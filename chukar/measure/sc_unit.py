@@ -13,6 +13,7 @@ from pathlib import Path
 from chukar import build, spice
 from chukar.kit import default_kit
 from chukar.sizing import unit
+from chukar.sizing.summary import unit_steps_f
 
 BENCH = Path("benches/sc_unit.sp")
 FIGURES = ("con", "qon", "coff", "qoff", "rise_s", "fall_s")
@@ -93,14 +94,14 @@ def main() -> None:
     corners = [corner for corner in spice.corners_from_limits(arguments.limits) if corner.name in wanted]
     if len(corners) != len(wanted):
         raise CharacterisationError(f"corners {wanted} are not all in {arguments.limits}")
-    sizes = {"sc_unit": unit.COARSE, "sc_fine": unit.FINE}
-    netlists = extract(list(sizes), arguments.config)
+    sized = unit.sized_units(unit_steps_f(), arguments.out / "sizing", kit=kit)
+    netlists = extract(list(sized), arguments.config)
 
     rows = []
     for cell, netlist in netlists.items():
         for corner in corners:
             measured = measure(cell, netlist, corner, arguments.out / cell / corner.name, kit)
-            expected = unit.unit_figures(sizes[cell], corner, kit, arguments.out / cell / corner.name / "sizing")
+            expected = unit.unit_figures(sized[cell][0], corner, kit, arguments.out / cell / corner.name / "sizing")
             rows.append(
                 {
                     **asdict(measured),
@@ -110,6 +111,7 @@ def main() -> None:
                     "sized_on_q": expected.on_q,
                     "sized_off_q": expected.off_q,
                     "sized_time_constant_s": expected.bias_time_constant_s,
+                    "sized_rise_63_s": expected.bias_rise_63_s,
                 }
             )
 
@@ -130,7 +132,7 @@ def main() -> None:
         print(
             f"{'  sized':21} {row['sized_on_cap_f'] * 1e15:7.3f} {row['sized_off_cap_f'] * 1e15:7.3f} "
             f"{row['sized_step_cap_f'] * 1e15:8.3f} {row['sized_on_q']:6.1f} {row['sized_off_q']:6.1f} "
-            f"{row['sized_time_constant_s'] * 1e9:8.3f}"
+            f"{row['sized_rise_63_s'] * 1e9:8.3f}"
         )
     print(f"wrote {table}")
 

@@ -2,6 +2,7 @@
 # unit.py    switched-capacitor unit sizes and figures
 # ----------------------------------------------------------------------------
 
+import argparse
 import dataclasses
 import math
 import re
@@ -16,13 +17,13 @@ from chukar.primitives.devices import MimDevice, MosDevice, check_length
 from chukar.spice import TYPICAL, Corner, SpiceError
 from chukar.views.netlist import subcircuit
 
-FREQUENCY_HZ = 5e9
-OMEGA = 2 * math.pi * FREQUENCY_HZ
-PROBE_V = 1e-3
-SWEEP_STEP_V = 0.01
+FREQUENCY_HZ  = 5e9
+OMEGA         = 2 * math.pi * FREQUENCY_HZ
+PROBE_V       = 1e-3
+SWEEP_STEP_V  = 0.01
 RISE_FRACTION = 1 - math.exp(-1)
 
-# Metal5 to substrate under the bottom plate, in the units of Magic's table
+# Magic's extraction table, source of the Metal5 to substrate figures
 EXTRACT_FILE = ("libs.tech", "magic", "ihp-sg13g2-extract.tech")
 
 # Via stack from the Metal5 bottom plate down to the three drains, and the
@@ -81,9 +82,13 @@ class UnitSizes:
         return dataclasses.replace(self, **changes)
 
 
-def long_channel_nm(kit: Kit, kind: str, wanted_nm: int = 10_000) -> int:
-    """The wanted bias-device length, or the PCell's longest gate if shorter."""
-    return min(wanted_nm, kit.length_nm(f"{kind}_maxL"))
+# Bias devices at the narrowest width. The pull-down is kept short so that a
+# switch turning on gets its terminals to VSS within about a nanosecond. The
+# pull-up is longer because its inverted channel loads the off-state terminal:
+# longer raises the off-state Q and lowers the step, and slows the rise.
+BIAS_W_NM      = 150
+PULL_DOWN_L_NM = 1000
+PULL_UP_L_NM   = 3000
 
 
 def provisional(kit: Kit, mim_side_nm: int, switch_w_nm: int) -> UnitSizes:
@@ -91,14 +96,15 @@ def provisional(kit: Kit, mim_side_nm: int, switch_w_nm: int) -> UnitSizes:
         mim_side_nm=mim_side_nm,
         switch_w_nm=switch_w_nm,
         switch_l_nm=130,
-        pull_down_w_nm=150,
-        pull_down_l_nm=long_channel_nm(kit, "nmos"),
-        pull_up_w_nm=300,
-        pull_up_l_nm=long_channel_nm(kit, "pmos"),
+        pull_down_w_nm=BIAS_W_NM,
+        pull_down_l_nm=PULL_DOWN_L_NM,
+        pull_up_w_nm=BIAS_W_NM,
+        pull_up_l_nm=PULL_UP_L_NM,
         kit=kit,
     )
 
 
+# starting points of the sizing loop
 COARSE = provisional(default_kit(), 2800, 4900)
 FINE = provisional(default_kit(), 1400, 1220)
 
@@ -170,22 +176,29 @@ def bias_deck(sizes: UnitSizes, corner: Corner, kit: Kit) -> str:
             f"VSB sb 0 {-half:g}",
             sizes.switch.spice("SW", "sa", "on", "sb", "0"),
             "",
-            "* pull-down on, drain near VSS",
-            f"VPD pd 0 {PROBE_V:g}",
-            sizes.pull_down.spice("DP", "pd", "on", "0", "0"),
+            "* pull-downs on, drains either side of VSS",
+            f"VPDA pda 0 {half:g}",
+            f"VPDB pdb 0 {-half:g}",
+            sizes.pull_down.spice("DPA", "pda", "on", "0", "0"),
+            sizes.pull_down.spice("DPB", "pdb", "on", "0", "0"),
             "",
-            "* pull-up on, drain near VDD, then swept for the rise",
-            f"VPU pu 0 {vdd - PROBE_V:g}",
-            sizes.pull_up.spice("UP", "pu", "off", "vdd", "vdd"),
+            "* pull-ups on, drains either side of VDD, the first swept for the rise",
+            f"VPUA pua 0 {vdd - half:g}",
+            f"VPUB pub 0 {vdd + half:g}",
+            sizes.pull_up.spice("UPA", "pua", "off", "vdd", "vdd"),
+            sizes.pull_up.spice("UPB", "pub", "off", "vdd", "vdd"),
             "",
+            # Gate tunnelling at 125 C is comparable with the channel current
+            # of the long devices at 1 mV, so each resistance is taken from
+            # the difference of two drain currents, in which it cancels.
             ".control",
             "op",
-            f"let switch_on_ohm = {PROBE_V:g} / -i(vsa)",
-            f"let pull_down_ohm = {PROBE_V:g} / -i(vpd)",
-            f"let pull_up_ohm = {PROBE_V:g} / i(vpu)",
+            f"let switch_on_ohm = {PROBE_V:g} / ((i(vsb) - i(vsa)) / 2)",
+            f"let pull_down_ohm = {PROBE_V:g} / (i(vpdb) - i(vpda))",
+            f"let pull_up_ohm = {PROBE_V:g} / (i(vpua) - i(vpub))",
             "print switch_on_ohm pull_down_ohm pull_up_ohm",
-            f"dc vpu 0 {vdd:g} {SWEEP_STEP_V:g}",
-            "wrdata pull_up.dat i(vpu)",
+            f"dc vpua 0 {vdd:g} {SWEEP_STEP_V:g}",
+            "wrdata pull_up.dat i(vpua)",
             ".endc",
             ".end",
         ]
@@ -241,6 +254,10 @@ def unit_deck(sizes: UnitSizes, corner: Corner, kit: Kit) -> str:
         "VBOFF boff 0 0",
     ]
 
+    # The long pull-up is inverted when the bit is low, and at 5 GHz its
+    # channel is a distributed RC line. The quasi-static models miss that
+    # loss, so the off state is also solved with the kit's NQS models.
+
     # 1 V differential on each copy
     for state, bit, cell in states:
         lines += [
@@ -273,6 +290,17 @@ def unit_deck(sizes: UnitSizes, corner: Corner, kit: Kit) -> str:
 
 @dataclass(frozen=True)
 class UnitFigures:
+    """Figures of one unit at one corner, taken at 5 GHz.
+
+    Capacitances and Qs of the on and off states are differential, from P to
+    N, and the step is on minus off. terminal_cap_f is TP to AC ground with
+    the bit low and TN held, estimated wiring included. bias_time_constant_s
+    is pull_up_ohm * (terminal_cap_f + mim_cap_f), the small-signal settling
+    near VDD. bias_rise_63_s integrates C dV / I(V) of the swept pull-up from
+    0 V to 63 % of VDD, because the pull-up is saturated over most of that
+    swing. The _nqs figures use the kit's RF models with rfmode=1.
+    """
+
     corner: str
     switch_on_ohm: float
     pull_down_ohm: float
@@ -288,7 +316,7 @@ class UnitFigures:
     off_cap_nqs_f: float
     off_q_nqs: float
     bias_time_constant_s: float
-    bias_rise_s: float
+    bias_rise_63_s: float
 
     def __post_init__(self):
         for item in dataclasses.fields(self):
@@ -301,11 +329,11 @@ def rise_time_s(voltage_v: np.ndarray, current_a: np.ndarray, cap_f: float, fina
     """Time for a current I(V) to charge cap_f from 0 V to final_v."""
     if voltage_v[0] > 0 or voltage_v[-1] < final_v:
         raise SizingError(f"the pull-up sweep does not cover 0 to {final_v:.3f} V")
-    if np.any(current_a[voltage_v <= final_v] <= 0):
-        raise SizingError("the pull-up current is not positive below the rise level")
     grid = np.append(voltage_v[voltage_v < final_v], final_v)
-    inverse = np.interp(grid, voltage_v, 1 / np.where(current_a > 0, current_a, np.nan))
-    return float(cap_f * np.trapezoid(inverse, grid))
+    current = np.interp(grid, voltage_v, current_a)
+    if np.any(current <= 0):
+        raise SizingError("the pull-up current is not positive below the rise level")
+    return float(cap_f * np.trapezoid(1 / current, grid))
 
 
 def read_sweep(path: Path) -> tuple[np.ndarray, np.ndarray]:
@@ -328,12 +356,14 @@ def unit_figures(sizes: UnitSizes, corner: Corner = TYPICAL, kit: Kit | None = N
     folder = Path(folder)
 
     # bias devices
+    sweep = folder / "bias" / "pull_up.dat"
+    sweep.unlink(missing_ok=True)
     bias = spice.run(
         bias_deck(sizes, corner, kit),
         folder / "bias",
         expect=("switch_on_ohm", "pull_down_ohm", "pull_up_ohm"),
     )
-    voltage_v, current_a = read_sweep(folder / "bias" / "pull_up.dat")
+    voltage_v, current_a = read_sweep(sweep)
 
     # terminal and MIM
     terminal = spice.run(
@@ -370,7 +400,7 @@ def unit_figures(sizes: UnitSizes, corner: Corner = TYPICAL, kit: Kit | None = N
         off_cap_nqs_f=unit["off_nqs_cap_f"],
         off_q_nqs=unit["off_nqs_q"],
         bias_time_constant_s=bias["pull_up_ohm"] * charged,
-        bias_rise_s=rise_time_s(voltage_v, current_a, charged, RISE_FRACTION * corner.vdd_v),
+        bias_rise_63_s=rise_time_s(voltage_v, current_a, charged, RISE_FRACTION * corner.vdd_v),
     )
 
 
@@ -451,3 +481,46 @@ def size_unit(
         sizes = following
 
     raise SizingError(f"unit sizing did not meet {step_target_f * 1e15:.3f} fF within {rounds} rounds")
+
+
+def sized_units(steps_f: dict[str, float], folder, corner: Corner = TYPICAL, kit: Kit | None = None) -> dict:
+    """Sizes and figures of each cell, by name, for its differential step."""
+    starts = {"sc_unit": COARSE, "sc_fine": FINE}
+    result = {}
+    for name, step_f in steps_f.items():
+        if name not in starts:
+            raise SizingError(f"no starting sizes for cell {name}")
+        result[name] = size_unit(step_f, corner, kit, Path(folder) / name, start=starts[name])
+    return result
+
+
+def pull_up_sweep(sizes: UnitSizes, lengths_nm, folder, corner: Corner = TYPICAL) -> list[tuple[int, UnitFigures]]:
+    """The unit's figures for several pull-up lengths, other sizes fixed."""
+    return [
+        (length, unit_figures(sizes.replace(pull_up_l_nm=length), corner, sizes.kit, Path(folder) / f"pull_up_{length}"))
+        for length in lengths_nm
+    ]
+
+
+def main() -> None:
+    parser = argparse.ArgumentParser(description="Pull-up length sweep of the sized switched-capacitor units.")
+    parser.add_argument("--lengths", default="1000,2000,3000,5000", help="pull-up lengths in nm")
+    parser.add_argument("--out", type=Path, default=Path("build/sizing/pull_up_sweep"))
+    arguments = parser.parse_args()
+    lengths = [int(item) for item in arguments.lengths.split(",")]
+
+    from chukar.sizing.summary import unit_steps_f
+
+    sized = sized_units(unit_steps_f(), arguments.out / "sized")
+    print(f"{'cell':8} {'L um':>5} {'step fF':>8} {'off fF':>7} {'Q off':>6} {'Q off NQS':>10} {'tau ns':>7} {'rise ns':>8}")
+    for name, (sizes, _) in sized.items():
+        for length, figures in pull_up_sweep(sizes, lengths, arguments.out / name):
+            print(
+                f"{name:8} {length / 1000:5g} {figures.step_cap_f * 1e15:8.3f} {figures.off_cap_f * 1e15:7.3f} "
+                f"{figures.off_q:6.1f} {figures.off_q_nqs:10.1f} {figures.bias_time_constant_s * 1e9:7.2f} "
+                f"{figures.bias_rise_63_s * 1e9:8.2f}"
+            )
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,149 @@
+===============================
+chukar-tank design review table
+===============================
+
+1 Findings of the architecture review
+=====================================
+
+The architecture was revised after one review round held on the first plan. Each finding
+of that round has a row below with the case that failed, its severity, the fix, and the
+test or run that covers it. Where the part that covers a finding is not built yet, the
+row names that part and the row of ``signoff/pending`` that keeps it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 28 35
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A core with both pairs coupled directly stacks 1.25 to 1.47 V of Vgs at SS, -40 C
+       against a 1.08 V supply, and the tail sets nothing.
+     - high
+     - NMOS pair coupled through MIM capacitors and biased from a replica voltage, so the
+       stack is Vsg,p + Vds,n + Vds,tail.
+     - Not covered yet. The DC-point test of the core sizing and the schematic start-up runs
+       at both SS, 1.08 V corners come with the core sizing (pending ``open:sizing``,
+       ``open:cell:xpair_n``).
+   * - 2
+     - A start-up margin of 2.5 needs at least 720 fF of core capacitance, so f_top reaches
+       only 5.39 GHz at TT.
+     - high
+     - Margin target 1.5 with gm from an AC solve at the DC point; every fixed capacitance
+       listed; inductor Q of 12 or more.
+     - Not covered yet. The capacitance budget test and the schematic range runs come with
+       the core sizing (pending ``open:sizing``, ``open:model:inductor2``).
+   * - 3
+     - The listed loads give 360 to 520 fF against 822 fF needed, so f_bottom is missed by
+       0.6 to 1.2 GHz.
+     - high
+     - Fixed MIM capacitor takes the remainder; the window moves every MIM by 10 %; TT
+       targets 5.55 and 4.62 GHz.
+     - The window part: ``tests/test_sizing_window.py`` (targets, step ratios 1.32 and
+       0.76, MIM moved by 10 % both ways). The budget part comes with the core sizing and
+       ``tank_cap`` (pending ``open:sizing``, ``open:cell:tank_cap``).
+   * - 4
+     - The directly coupled core pushes by 100 to 418 MHz/V.
+     - high
+     - The AC-coupled core runs current-limited (58 to 63 MHz/V in the probe).
+     - Not covered yet. Schematic pushing runs come with the core sizing, and the pushing
+       row with the top cell (pending ``dco:spec:pushing``).
+   * - 5
+     - MIM corners tied to MOS corners never run the worst case of f_bottom (SS with MIM
+       bcs) or of f_top (FF with MIM wcs).
+     - high
+     - Both crossings are corners of their own; ss_125_1v08 added; inductor model with a
+       temperature coefficient.
+     - The corner tables of both locked limits files, compared by ``signoff lock`` in every
+       CI run. ``tests/test_spice.py`` reads them into the benches' corners. The inductor
+       part is pending ``open:model:inductor2``.
+   * - 6
+     - The CI budget does not close on 2 cores, and ngspice ran two threads per run.
+     - high
+     - ``num_threads=1`` in every run; transistor-free dummies; short sweep runs; each issue
+       records its rate and CI time.
+     - Every deck of the project runs through ``chukar/spice.py``, which sets one thread
+       (``tests/test_spice.py``). CI time and core-minutes are recorded in each closing
+       note.
+   * - 7
+     - A 63-unit bank with small bias devices settles over about 6 ns, so a 4 ns window
+       reads a step of the wrong sign; single-rail bias leaves a terminal floating.
+     - high
+     - Each switch terminal has an NMOS pull-down and a PMOS pull-up gated by the same bit;
+       each code is measured from its own operating point after a settling time from the
+       sizing code.
+     - Both pulls are in ``sc_unit`` and ``sc_fine`` (LVS in sign-off). The bias time
+       constant comes from ``chukar/sizing/unit.py`` and is measured after extraction
+       (switched-capacitor unit report, section 3). The carry test on the bank comes with
+       ``coarse_bank`` (pending ``open:cell:coarse_bank``, ``dco:spec:carry_*``).
+   * - 8
+     - A dead oscillator reads as 11.9 GHz or 6.3 GHz from zero crossings of noise.
+     - medium
+     - Every window reports amplitude and crossing count, and below 0.1 V or 10 crossings
+       no frequency is printed.
+     - Not covered yet. The frequency measurement and its flat, noise-only and truncated
+       cases come with the first oscillator bench (pending ``dco:spec:f_top`` and the other
+       rows of the top cell).
+   * - 9
+     - Pushing at VDD plus and minus 30 mV runs the block at 1.05 V, outside the supply
+       range.
+     - medium
+     - The slope is taken over 60 mV inside 1.08 to 1.32 V.
+     - Not covered yet. The pushing bench at the 1.08 V and 1.32 V corners comes with the
+       top cell (pending ``dco:spec:pushing``).
+   * - 10
+     - A layout fault in the top cell reaches no spec row through the project's own
+       netlist.
+     - medium
+     - The fault's build re-runs the layout writer and the extraction; where sign-off refuses
+       the netlist, the entry points at the check that fails, with a 'tool:' row.
+     - Not covered yet. The fault entry comes with the top cell (pending
+       ``open:fault:msb_open``).
+
+2 Cases of the second plan review
+=================================
+
+A second review read the plan and the specification without simulating. The three cases
+below held for the plan. None of the parts that they concern is built yet, so each is
+entered here as a rule for that part, and the pending row that holds the part open is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 40 20
+
+   * - No.
+     - Case
+     - Rule for the part
+     - Pending row
+   * - 1
+     - The tank routes on Metal5 (about 0.09 ohm/sq) add about 1.8 ohm and 50 pH to the
+       loop of a 1.1 nH inductor with 2.9 ohm, so the tank Q falls by about a third and
+       f_top by about 2 %, while the budget counts the routes only as capacitance.
+     - ``diff_route`` carries the tank on TopMetal1 or TopMetal2, short and wide. Its
+       series R and L are figures of the sizing code and are written into the top netlist
+       that every bench simulates.
+     - ``open:cell:diff_route``, ``open:sizing``
+   * - 2
+     - Bits 3 to 5 rise at seven carries (16 codes with codes 0 and 63), but the carry
+       budget holds 8 codes, so the carries with the smallest steps (up to 55-56) are not
+       run, and a weak bit 3 passes at 7-8 while it fails at 55-56.
+     - The carry bench runs all seven carries and codes 0 and 63, 16 codes in all, and the
+       CI budget holds 10 samples x 16 codes x 5 ns, about 17 core-minutes.
+     - ``dco:spec:carry_min``, ``dco:spec:carry_max``
+   * - 3
+     - A jitter record of 200 ns cannot hold noise at a 1 MHz offset, so upconverted
+       flicker is missed and the phase-noise figure can read about 9 dB low.
+     - The phase-noise bench takes the bias and core flicker at 1 MHz from ``.noise``,
+       multiplies it by simulated frequency sensitivities, and adds the resulting phase
+       noise to the jitter figure before ``pn_1mhz_dbc`` is printed. The Leeson comparison
+       states that it holds no flicker.
+     - ``open:stretch:phase_noise``
+
+The arithmetic of case 1 was repeated for the sized tank: at 5 GHz, 1.1 nH has a reactance
+of 34.6 ohm, so Q = 12 leaves 2.88 ohm, and 1.8 ohm more gives an inductor Q of 7.4, which
+is 0.62 of its value. The other two cases were checked against architecture sections 6
+and 10 only.

@@ -1,0 +1,207 @@
+# ----------------------------------------------------------------------------
+# test_spice.py    ngspice runner, corners and deck header
+# ----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import pytest
+
+from chukar import spice
+from chukar.kit import Kit, KitError, default_kit, pdk_root
+from chukar.spice import Corner, CornerError, SpiceError
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "dco.limits.toml"
+
+DIVIDER = """* divider
+V1 a 0 DC 1.2
+R1 a b 1k
+R2 b 0 3k
+.control
+op
+let ratio = v(b) / v(a)
+print ratio
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return default_kit()
+
+
+def write_limits(tmp_path, corner_text: str) -> Path:
+    path = tmp_path / "dco.limits.toml"
+    path.write_text('kind = "analog"\n\n[[corner]]\n' + corner_text)
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+
+def test_run_returns_printed_figures(tmp_path):
+    figures = spice.run(DIVIDER, tmp_path / "divider", expect=("ratio",))
+    assert figures["ratio"] == pytest.approx(0.75, rel=1e-6)
+    assert (tmp_path / "divider" / "deck.cir").is_file()
+    assert "ratio" in (tmp_path / "divider" / "ngspice.log").read_text()
+
+
+def test_run_has_one_thread_and_a_fixed_seed(tmp_path):
+    deck = "* settings\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho threads = $num_threads\necho seed = $rndseed\n.endc\n.end\n"
+    figures = spice.run(deck, tmp_path / "settings", expect=("threads", "seed"))
+    assert figures["threads"] == 1
+    assert figures["seed"] == 1
+
+
+@pytest.mark.parametrize(
+    "line, message",
+    [
+        ("R2 b 0 3k foo=3", r"unknown parameter \(foo\)"),
+        ("R2 b 0 3k\nR3 b", "not a valid resistor instance line"),
+    ],
+)
+def test_syntax_error_raises(tmp_path, line, message):
+    deck = DIVIDER.replace("R2 b 0 3k", line)
+    with pytest.raises(SpiceError, match=message):
+        spice.run(deck, tmp_path / "syntax", expect=("ratio",))
+
+
+def test_missing_library_raises(tmp_path):
+    deck = DIVIDER.replace("V1 a 0 DC 1.2", ".lib /nonexistent/cornerMOSlv.lib mos_tt\nV1 a 0 DC 1.2")
+    with pytest.raises(SpiceError, match="exited with 1 .*cornerMOSlv.lib"):
+        spice.run(deck, tmp_path / "library", expect=("ratio",))
+
+
+def test_missing_figure_raises(tmp_path):
+    with pytest.raises(SpiceError, match="gain was not printed"):
+        spice.run(DIVIDER, tmp_path / "missing", expect=("ratio", "gain"))
+
+
+def test_unparsable_figure_raises(tmp_path):
+    deck = DIVIDER.replace("print ratio", "print ratio\necho gain = high")
+    with pytest.raises(SpiceError, match="gain = high is not a number"):
+        spice.run(deck, tmp_path / "garbled", expect=("ratio", "gain"))
+
+
+def test_failed_measure_raises(tmp_path):
+    deck = """* measure that never triggers
+V1 a 0 DC 0 AC 1
+R1 a b 1k
+C1 b 0 1p
+.control
+ac lin 5 1e6 1e9
+meas ac corner_hz when vm(b)=5
+print vm(b)
+.endc
+.end
+"""
+    with pytest.raises(SpiceError, match="corner_hz"):
+        spice.run(deck, tmp_path / "measure", expect=("corner_hz",))
+
+
+def test_missing_vector_raises(tmp_path):
+    deck = DIVIDER.replace("print ratio", "print ratio nothing")
+    with pytest.raises(SpiceError, match="nothing"):
+        spice.run(deck, tmp_path / "vector", expect=("ratio",))
+
+
+def test_deck_without_title_is_refused(tmp_path):
+    with pytest.raises(SpiceError, match="title"):
+        spice.run(".op\n.end\n", tmp_path / "title")
+
+
+# ----------------------------------------------------------------------------
+# Header
+# ----------------------------------------------------------------------------
+
+
+def library_sections(path: Path) -> set[str]:
+    return {match.lower() for match in re.findall(r"^\.LIB\s+(\w+)", path.read_text(), re.MULTILINE | re.IGNORECASE)}
+
+
+def test_header_names_existing_sections(kit):
+    for corner in spice.corners_from_limits(LIMITS):
+        lines = spice.header(corner, kit)
+        libraries = [line.split() for line in lines if line.startswith(".lib")]
+        assert [Path(words[1]).name for words in libraries] == ["cornerMOSlv.lib", "cornerCAP.lib", "cornerRES.lib"]
+        for _, path, section in libraries:
+            assert section in library_sections(Path(path)), f"{section} is not in {path}"
+        assert f".temp {corner.temp_c:g}" in lines
+
+
+def test_header_loads_psp_before_parsing(kit):
+    lines = spice.header(spice.TYPICAL, kit)
+    control = lines[lines.index(".control") : lines.index(".endc")]
+    assert f"pre_osdi {kit.osdi / 'psp103.osdi'}" in control
+    assert "set num_threads=1" in control
+
+
+def test_header_runs_a_kit_device(tmp_path, kit):
+    deck = "\n".join(
+        [
+            "* nmos at full gate drive",
+            *spice.header(spice.TYPICAL, kit),
+            "VG g 0 1.2",
+            "VD d 0 1m",
+            "XM d g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1",
+            ".control",
+            "op",
+            "let drain_a = -i(vd)",
+            "print drain_a",
+            ".endc",
+            ".end",
+        ]
+    )
+    figures = spice.run(deck, tmp_path / "device", expect=("drain_a",))
+
+    # about 1/(k' W/L (VDD - Vt)) = 630 ohm at 1 mV, k' 300 uA/V2 and Vt 0.51 V
+    assert figures["drain_a"] == pytest.approx(1e-3 / 630, rel=0.25)
+
+
+def test_header_of_wrong_kit_fails():
+    with pytest.raises(KitError):
+        spice.header(spice.TYPICAL, Kit(pdk_root(), name="nokit"))
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+
+def test_corners_of_the_limits_file():
+    corners = {corner.name: corner for corner in spice.corners_from_limits(LIMITS)}
+    assert list(corners)[:3] == ["tt", "ss_m40_1v08", "ff_125_1v32"]
+    assert corners["tt"] == Corner("tt", "tt", 1.2, 27, "typ", "typ")
+    assert corners["ss_m40_1v08"] == Corner("ss_m40_1v08", "ss", 1.08, -40, "wcs", "wcs")
+    assert corners["ff_125_1v32"].cap == "bcs"
+
+
+def test_missing_limits_file(tmp_path):
+    with pytest.raises(CornerError, match="limits file missing"):
+        spice.corners_from_limits(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ('name = "tt"\nprocess = "tt"\ntemp = 27\n', r"missing keys \['vdd'\]"),
+        ('name = "tt"\nprocess = "xx"\nvdd = 1.2\ntemp = 27\n', "process 'xx'"),
+        ('name = "tt"\nprocess = "tt"\nvdd = "1.2"\ntemp = 27\n', "vdd_v = '1.2' is not a number"),
+        ('name = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\ncap = "huge"\n', "cap = 'huge'"),
+        ('name = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\ntmp = 3\n', r"unknown keys \['tmp'\]"),
+        ('name = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = \n', "not valid TOML"),
+    ],
+)
+def test_garbled_corner(tmp_path, text, message):
+    with pytest.raises(CornerError, match=message):
+        spice.corners_from_limits(write_limits(tmp_path, text))
+
+
+def test_limits_without_corners(tmp_path):
+    path = tmp_path / "empty.toml"
+    path.write_text('kind = "analog"\n')
+    with pytest.raises(CornerError, match="no \\[\\[corner\\]\\]"):
+        spice.corners_from_limits(path)
