@@ -77,7 +77,7 @@ row names that part and the row of ``signoff/pending`` that keeps it open.
        sizing code.
      - Both pulls are in ``sc_unit`` and ``sc_fine`` (LVS in sign-off). The bias time
        constant comes from ``chukar/sizing/unit.py`` and is measured after extraction
-       (switched-capacitor unit report, section 3). The carry test on the bank comes with
+       (Switched-capacitor units of the DCO, section 2). The carry test on the bank comes with
        ``coarse_bank`` (pending ``open:cell:coarse_bank``, ``dco:spec:carry_*``).
    * - 8
      - A dead oscillator reads as 11.9 GHz or 6.3 GHz from zero crossings of noise.
@@ -147,3 +147,37 @@ The arithmetic of case 1 was repeated for the sized tank: at 5 GHz, 1.1 nH has a
 of 34.6 ohm, so Q = 12 leaves 2.88 ohm, and 1.8 ohm more gives an inductor Q of 7.4, which
 is 0.62 of its value. The other two cases were checked against architecture sections 6
 and 10 only.
+
+3 Findings of the unit design
+=============================
+
+Two findings came from sizing and measuring the switched-capacitor units. Each is listed in
+the following table with the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - With 10 um bias devices the inverted pull-up adds about 13 fF to each terminal in
+       the off state, so a 2.8 um MIM gives 2.45 fF of step instead of 5.1 fF.
+     - high
+     - Bias devices 0.15 um wide, pull-down 1 um and pull-up 3 um long; the sizing code
+       sets the MIM and switch for the step on every build.
+     - ``tests/test_sizing_unit.py`` (``size_unit`` meets the step);
+       ``make characterise`` (Switched-capacitor units of the DCO, section 2).
+   * - 12
+     - With the kit's NQS models the off-state Q of a unit is 9 to 11, against 50 to 72
+       quasi-static, so the off banks would take about a quarter of the inductor's
+       conductance at the lowest code, where the quasi-static models and sign-off show
+       about 4 %.
+     - high
+     - None yet. The core sizing must carry the NQS loss in its budget and settle the bias
+       device there.
+     - ``python3 -m chukar.sizing.unit`` (Switched-capacitor units of the DCO, sections 3
+       and 4). Pending ``open:sizing``.

@@ -1,0 +1,328 @@
+===================================
+Switched-capacitor units of the DCO
+===================================
+
+1 Design
+========
+
+The cells ``sc_unit`` (coarse bank) and ``sc_fine`` (fine bank) hold two ``cap_cmim``
+capacitors, one from each tank node, joined through an ``sg13_lv_nmos`` switch whose gate
+is the bit B. Each switch terminal (TP, TN) has an NMOS pull-down and a PMOS pull-up, both
+gated by B. With B high the switch is on and the terminals sit at VSS. With B low the
+switch is off and the pull-ups hold the terminals at VDD, so every junction stays reverse
+biased and no inverted bit is needed.
+
+The ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - P, N
+     - TopMetal1
+     - tank nodes, on the MIM top plates, in stripes over the full cell height
+   * - B
+     - Metal3
+     - bit, high adds capacitance, in a bus across the full cell width
+   * - VDD
+     - Metal1
+     - supply rail at the top edge, over the pull-up well taps
+   * - VSS
+     - Metal1
+     - ground rail at the bottom edge, over the substrate tap
+
+The layout is mirror-symmetric about the switch gate. The MIMs sit over their own Metal5
+bottom plates, which reach down to the three drains of each terminal through via stacks.
+On every MIM of 2.1 um or less that was tried in sign-off, the kit's PCell draws a top
+plate narrower than the least TopMetal1 width of 1.64 um (rule TM1.a), so each port stripe
+is drawn at least 1.64 um wide across its MIM.
+
+The sizes are set by ``chukar/sizing/unit.py`` on every build and are listed in the
+following table. The steps are those of the tuning window at 1.1 nH (5.096 fF coarse and
+1.274 fF fine), and the switch width holds the on-state Q near 40.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - MIM
+     - Switch W / L
+     - Pull-down W / L
+     - Pull-up W / L
+     - Size
+   * - sc_unit
+     - 3.14 x 3.14 um
+     - 5.82 / 0.13 um
+     - 0.15 / 1 um
+     - 0.15 / 3 um
+     - 10.88 x 11.59 um
+   * - sc_fine
+     - 1.74 x 1.74 um
+     - 1.95 / 0.13 um
+     - 0.15 / 1 um
+     - 0.15 / 3 um
+     - 9.50 x 7.77 um
+
+Both cells pass drc, lvs, pex and lef in ``signoff run signoff/dco.toml``.
+
+2 Figures after extraction
+==========================
+
+The units were measured on the netlists that ``signoff extract signoff/dco.toml sc_unit
+sc_fine`` writes, with ``benches/sc_unit.sp`` run by ``make characterise``. The run that
+gave the figures below was made on 2026-12-23 at commit 06bbf9d. The tank nodes are held at
+0.6 V and driven differentially at 5 GHz, so capacitances and Qs are differential from P
+to N. The rise is the time from the falling bit to TP at 63 % of VDD, and the fall the time
+from the rising bit to TP at 37 % of VDD. Each row is compared with the sizing code's
+figure at the same corner, which comes from the schematic devices and an estimate of the
+terminal wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Source
+     - On (fF)
+     - Off (fF)
+     - Step (fF)
+     - Q on
+     - Q off
+     - Rise (ns)
+     - Fall (ns)
+   * - sc_unit
+     - tt
+     - extracted
+     - 9.083
+     - 4.030
+     - 5.053
+     - 40.6
+     - 132.5
+     - 13.27
+     - 1.28
+   * -
+     -
+     - sizing
+     - 7.643
+     - 2.551
+     - 5.092
+     - 39.4
+     - 71.7
+     - 9.41
+     -
+   * - sc_unit
+     - ss_m40_1v08
+     - extracted
+     - 9.814
+     - 4.157
+     - 5.657
+     - 32.4
+     - 121.7
+     - 15.44
+     - 1.60
+   * -
+     -
+     - sizing
+     - 8.379
+     - 2.655
+     - 5.724
+     - 31.5
+     - 66.8
+     - 11.34
+     -
+   * - sc_unit
+     - ff_125_1v32
+     - extracted
+     - 8.346
+     - 3.898
+     - 4.449
+     - 40.2
+     - 160.1
+     - 12.53
+     - 1.31
+   * -
+     -
+     - sizing
+     - 6.906
+     - 2.444
+     - 4.462
+     - 38.9
+     - 85.3
+     - 8.84
+     -
+   * - sc_fine
+     - tt
+     - extracted
+     - 3.213
+     - 1.932
+     - 1.281
+     - 42.1
+     - 105.5
+     - 5.52
+     - 0.56
+   * -
+     -
+     - sizing
+     - 2.409
+     - 1.134
+     - 1.274
+     - 39.3
+     - 50.5
+     - 3.73
+     -
+   * - sc_fine
+     - ss_m40_1v08
+     - extracted
+     - 3.436
+     - 1.994
+     - 1.443
+     - 32.4
+     - 94.7
+     - 6.39
+     - 0.68
+   * -
+     -
+     - sizing
+     - 2.634
+     - 1.185
+     - 1.450
+     - 30.3
+     - 45.8
+     - 4.42
+     -
+   * - sc_fine
+     - ff_125_1v32
+     - extracted
+     - 2.987
+     - 1.866
+     - 1.121
+     - 42.6
+     - 130.5
+     - 5.21
+     - 0.60
+   * -
+     -
+     - sizing
+     - 2.182
+     - 1.080
+     - 1.102
+     - 39.5
+     - 61.7
+     - 3.57
+     -
+
+The step after extraction lies within 1.5 % of the sizing figure at every corner, and the
+fine step is 0.254 of the coarse step at TT. The extracted on and off capacitances are
+both about 1.4 fF (coarse) and 0.8 fF (fine) above the sizing figures. Most of that is the
+coupling of the two TopMetal1 stripes and of each stripe to its own bottom plate, which is
+the same in both states, so it adds to the fixed tank capacitance and not to the step. The
+off-state Q is higher after extraction because the wiring adds capacitance on each
+terminal, and the rise is slower for the same reason. The sizing code gives no fall figure.
+
+The bench itself was run on an ideal stand-in (``tests/cases/sc_ideal.spice``) whose
+figures have closed forms: 5.00 fF and Q = 63.7 on, 0.833 fF and Q = 75.4 off, a rise of
+12 ns and a fall of 6 ns. ``tests/test_measure_sc_unit.py`` holds each measured figure
+within 1 to 3 % of them. One transient of 120 ns on the extracted ``sc_unit`` took 0.62 s
+of one core, or 5.2 ms per simulated ns.
+
+3 Pull-up length
+================
+
+The pull-up is on in the off state, and its inverted channel loads the terminal. A longer
+pull-up raises the off-state Q and lowers the step, and it slows the rise. The sweep below
+was run by ``python3 -m chukar.sizing.unit`` at commit 06bbf9d, at TT, with the other sizes
+of section 1 fixed. The NQS column solves the same off state with the kit's RF models
+(``rfmode=1``), which are non-quasi-static.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Pull-up L (um)
+     - Step (fF)
+     - Off (fF)
+     - Q off
+     - Q off, NQS
+     - Time constant (ns)
+     - Rise (ns)
+   * - sc_unit
+     - 1
+     - 5.372
+     - 2.271
+     - 19.3
+     - 7.8
+     - 1.46
+     - 3.07
+   * - sc_unit
+     - 2
+     - 5.231
+     - 2.413
+     - 43.0
+     - 8.9
+     - 2.98
+     - 6.15
+   * - sc_unit
+     - 3
+     - 5.092
+     - 2.551
+     - 71.7
+     - 10.6
+     - 4.57
+     - 9.41
+   * - sc_unit
+     - 5
+     - 4.834
+     - 2.809
+     - 145.0
+     - 16.0
+     - 8.01
+     - 16.44
+   * - sc_fine
+     - 1
+     - 1.460
+     - 0.948
+     - 10.6
+     - 6.4
+     - 0.53
+     - 1.11
+   * - sc_fine
+     - 3
+     - 1.274
+     - 1.134
+     - 50.5
+     - 9.3
+     - 1.81
+     - 3.73
+   * - sc_fine
+     - 5
+     - 1.123
+     - 1.285
+     - 121.9
+     - 15.5
+     - 3.42
+     - 7.02
+
+A first drawing with bias devices of 10 um (pull-up 0.3 um wide) gave only 2.45 fF of step
+from a 2.8 um MIM in the sizing code, because the pull-up channel added about 13 fF to each
+terminal in the off state. The pull-down is now 1 um long, so that a switch turning on
+gets its terminals to 37 % of VDD in about 1.3 ns, and the pull-up 3 um.
+
+4 Open points
+=============
+
+The off-state Q with the NQS models is 9 to 11, against 50 to 72 with the quasi-static
+models that the netlists and sign-off use. Taking the 5 GHz figures at 5.55 GHz, the 63
+coarse and 8 fine units in the off state would add about 0.56 mS to the tank, about a
+quarter of the 2.2 mS of a 1.1 nH inductor with Q = 12, where the quasi-static figure is
+about 0.08 mS. The difference is the distributed channel of the inverted pull-up. Its
+conductance at 5 GHz changes little with its length, so a longer pull-up raises the NQS
+figure mainly through the capacitance that it adds. It bears on the start-up margin and on the amplitude at the
+lowest code, so the capacitance and loss budget of the core sizing must carry the NQS
+figure, and the choice of bias device is to be settled there.
+
+The bias rise takes 13 to 16 ns after extraction, so a unit that switches off settles its
+terminals over tens of nanoseconds. The frequency moves little during that time, because
+the switch opens at once and only the junction capacitance follows the terminal voltage.
+The benches measure each code from its own operating point.
