@@ -7,8 +7,9 @@ chukar-tank design review table
 
 The architecture was revised after one review round held on the first plan. Each finding
 of that round has a row below with the case that failed, its severity, the fix, and the
-test or run that covers it. Where the part that covers a finding is not built yet, the
-row names that part and the row of ``signoff/pending`` that keeps it open.
+test or run that covers it. The failing cases quote the figures of that round's own runs
+and probe. Where the part that covers a finding is not built yet, the row names that part
+and the row of ``signoff/pending`` that keeps it open.
 
 .. list-table::
    :header-rows: 1

@@ -39,9 +39,10 @@ On every MIM of 2.1 um or less that was tried in sign-off, the kit's PCell draws
 plate narrower than the least TopMetal1 width of 1.64 um (rule TM1.a), so each port stripe
 is drawn at least 1.64 um wide across its MIM.
 
-The sizes are set by ``chukar/sizing/unit.py`` on every build and are listed in the
-following table. The steps are those of the tuning window at 1.1 nH (5.096 fF coarse and
-1.274 fF fine), and the switch width holds the on-state Q near 40.
+The sizes are set by ``chukar/sizing/unit.py`` on every build. They are listed in the
+following table as ``make sizing`` printed them at commit 06bbf9d, with the cell sizes of
+the LEF views built there. The steps are those of the tuning window at 1.1 nH (5.096 fF
+coarse and 1.274 fF fine), and the switch width holds the on-state Q near 40.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +66,8 @@ following table. The steps are those of the tuning window at 1.1 nH (5.096 fF co
      - 0.15 / 3 um
      - 9.50 x 7.77 um
 
-Both cells pass drc, lvs, pex and lef in ``signoff run signoff/dco.toml``.
+Both cells passed drc, lvs, pex and lef in ``signoff run signoff/dco.toml``, run by
+``.ci/run`` on a clean clone at commit 06bbf9d.
 
 2 Figures after extraction
 ==========================
