@@ -6,21 +6,13 @@ import argparse
 from pathlib import Path
 
 from chukar.kit import Kit, default_kit
-from chukar.primitives.devices import MimDevice, MosDevice
 from chukar.primitives.switched_cap import SwitchedCapUnit
 from chukar.sizing import unit
 from chukar.sizing.summary import unit_steps_f
 
 
-def switched_cap(name: str, sizes: "unit.UnitSizes", kit: Kit) -> SwitchedCapUnit:
-    return SwitchedCapUnit(
-        name=name,
-        mim=MimDevice(sizes.mim_side_nm, sizes.mim_side_nm, kit),
-        switch=MosDevice("nmos", sizes.switch_w_nm, sizes.switch_l_nm, 1, kit),
-        pull_down=MosDevice("nmos", sizes.pull_down_w_nm, sizes.pull_down_l_nm, 1, kit),
-        pull_up=MosDevice("pmos", sizes.pull_up_w_nm, sizes.pull_up_l_nm, 1, kit),
-        kit=kit,
-    )
+def switched_cap(name: str, sizes: unit.UnitSizes, kit: Kit) -> SwitchedCapUnit:
+    return SwitchedCapUnit(name, sizes.mim, sizes.switch, sizes.pull_down, sizes.pull_up, kit)
 
 
 def cells(out: Path, kit: Kit | None = None) -> list:

@@ -10,12 +10,12 @@ import subprocess
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from chukar import build, spice
+from chukar import spice
 from chukar.kit import default_kit
 from chukar.sizing import unit
 from chukar.sizing.summary import unit_steps_f
 
-BENCH = Path("benches/sc_unit.sp")
+BENCH = Path(__file__).resolve().parents[2] / "benches" / "sc_unit.sp"
 FIGURES = ("con", "qon", "coff", "qoff", "rise_s", "fall_s")
 
 

@@ -52,7 +52,7 @@ def unit_rows(folder) -> list[tuple[str, float, str]]:
 def rows() -> list[tuple[str, float, str]]:
     spiral = provisional_spiral()
     inductance_h = spiral.current_sheet_h()
-    window = tuning_window(inductance_h, MIM_FRACTION_BOUND, spec_limits(LIMITS_FILE))
+    sized = window()
 
     return [
         # inductor
@@ -64,24 +64,24 @@ def rows() -> list[tuple[str, float, str]]:
         ("L, current sheet", inductance_h * 1e9, "nH"),
         ("L, modified Wheeler", spiral.wheeler_h() * 1e9, "nH"),
         # window
-        ("f_top target", window.f_top_hz * 1e-9, "GHz"),
-        ("f_bottom target", window.f_bottom_hz * 1e-9, "GHz"),
-        ("C_top", window.capacitance_top_f * 1e15, "fF"),
-        ("C_bottom", window.capacitance_bottom_f * 1e15, "fF"),
-        ("C_bottom / C_top", window.capacitance_ratio, ""),
-        ("coarse step", window.coarse_step_f * 1e15, "fF"),
-        ("fine step", window.fine_step_f * 1e15, "fF"),
-        ("top step / window mean", window.coarse_step_top_ratio, ""),
-        ("bottom step / window mean", window.coarse_step_bottom_ratio, ""),
-        ("sweep first step / mean", window.sweep_step_first_ratio, ""),
-        ("sweep last step / mean", window.sweep_step_last_ratio, ""),
+        ("f_top target", sized.f_top_hz * 1e-9, "GHz"),
+        ("f_bottom target", sized.f_bottom_hz * 1e-9, "GHz"),
+        ("C_top", sized.capacitance_top_f * 1e15, "fF"),
+        ("C_bottom", sized.capacitance_bottom_f * 1e15, "fF"),
+        ("C_bottom / C_top", sized.capacitance_ratio, ""),
+        ("coarse step", sized.coarse_step_f * 1e15, "fF"),
+        ("fine step", sized.fine_step_f * 1e15, "fF"),
+        ("top step / window mean", sized.coarse_step_top_ratio, ""),
+        ("bottom step / window mean", sized.coarse_step_bottom_ratio, ""),
+        ("sweep first step / mean", sized.sweep_step_first_ratio, ""),
+        ("sweep last step / mean", sized.sweep_step_last_ratio, ""),
         # MIM corners
-        ("MIM share of C_top", window.mim_fraction, ""),
-        ("f_top, MIM wcs", window.f_top_wcs_hz * 1e-9, "GHz"),
-        ("f_top limit, min", window.f_top_min_hz * 1e-9, "GHz"),
-        ("f_bottom, MIM bcs", window.f_bottom_bcs_hz * 1e-9, "GHz"),
-        ("f_bottom limit, max", window.f_bottom_max_hz * 1e-9, "GHz"),
-        ("largest MIM share for f_top", window.mim_fraction_most, ""),
+        ("MIM share of C_top", sized.mim_fraction, ""),
+        ("f_top, MIM wcs", sized.f_top_wcs_hz * 1e-9, "GHz"),
+        ("f_top limit, min", sized.f_top_min_hz * 1e-9, "GHz"),
+        ("f_bottom, MIM bcs", sized.f_bottom_bcs_hz * 1e-9, "GHz"),
+        ("f_bottom limit, max", sized.f_bottom_max_hz * 1e-9, "GHz"),
+        ("largest MIM share for f_top", sized.mim_fraction_most, ""),
     ]
 
 
