@@ -165,8 +165,10 @@ the following table with the run that showed it.
      - Fix
      - Test or run
    * - 11
-     - With 10 um bias devices the inverted pull-up adds about 13 fF to each terminal in
-       the off state, so a 2.8 um MIM gives 2.45 fF of step instead of 5.1 fF.
+     - With 10 um bias devices the inverted pull-up loads each terminal in the off state,
+       which holds 18.2 fF against 6.8 fF with the present bias devices, so a 2.8 um MIM
+       gives 2.45 fF of step instead of 5.1 fF (``unit_figures`` at TT, the point that
+       ``tests/test_sizing_unit.py`` checks by hand).
      - high
      - Bias devices 0.15 um wide, pull-down 1 um and pull-up 3 um long; the sizing code
        sets the MIM and switch for the step on every build.
@@ -174,7 +176,7 @@ the following table with the run that showed it.
        ``make characterise`` (Switched-capacitor units of the DCO, section 2).
    * - 12
      - With the kit's NQS models the off-state Q of a unit is 9 to 11, against 50 to 72
-       quasi-static, so the off banks would take about a quarter of the inductor's
+       quasi-static (``make sizing`` at commit 06bbf9d), so the off banks would take about a quarter of the inductor's
        conductance at the lowest code, where the quasi-static models and sign-off show
        about 4 %.
      - high

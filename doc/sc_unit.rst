@@ -226,8 +226,9 @@ terminal, and the rise is slower for the same reason. The sizing code gives no f
 The bench itself was run on an ideal stand-in (``tests/cases/sc_ideal.spice``) whose
 figures have closed forms: 5.00 fF and Q = 63.7 on, 0.833 fF and Q = 75.4 off, a rise of
 12 ns and a fall of 6 ns. ``tests/test_measure_sc_unit.py`` holds each measured figure
-within 1 to 3 % of them. One transient of 120 ns on the extracted ``sc_unit`` took 0.62 s
-of one core, or 5.2 ms per simulated ns.
+within 1 to 3 % of them. The TT deck of ``sc_unit`` that this run wrote took 0.76 s of one core
+under ``/usr/bin/time``, and 0.10 s without its transient, so the 120 ns transient took
+about 0.62 s, or 5.2 ms per simulated ns.
 
 3 Pull-up length
 ================
@@ -307,15 +308,16 @@ of section 1 fixed. The NQS column solves the same off state with the kit's RF m
      - 7.02
 
 A first drawing with bias devices of 10 um (pull-up 0.3 um wide) gave only 2.45 fF of step
-from a 2.8 um MIM in the sizing code, because the pull-up channel added about 13 fF to each
-terminal in the off state. The pull-down is now 1 um long, so that a switch turning on
+from a 2.8 um MIM, because the inverted pull-up channel loaded each terminal in the off
+state. ``unit_figures`` at TT gives 18.2 fF on each terminal for those sizes and 6.8 fF with
+the present bias devices, the MIM and switch being the same. The pull-down is now 1 um long, so that a switch turning on
 gets its terminals to 37 % of VDD in about 1.3 ns, and the pull-up 3 um.
 
 4 Open points
 =============
 
 The off-state Q with the NQS models is 9 to 11, against 50 to 72 with the quasi-static
-models that the netlists and sign-off use. Taking the 5 GHz figures at 5.55 GHz, the 63
+models that the netlists and sign-off use (``make sizing`` at commit 06bbf9d). Taking the 5 GHz figures at 5.55 GHz, the 63
 coarse and 8 fine units in the off state would add about 0.56 mS to the tank, about a
 quarter of the 2.2 mS of a 1.1 nH inductor with Q = 12, where the quasi-static figure is
 about 0.08 mS. The difference is the distributed channel of the inverted pull-up. Its
