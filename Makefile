@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all views sizing lef characterise test pytest signoff clean
+.PHONY: all views sizing lef characterise core-runs test pytest signoff clean
 
 all: views sizing
 
@@ -21,6 +21,10 @@ lef: views
 characterise: views
 	$(PYTHON) -m chukar.measure.sc_unit
 
+# schematic start-up, pushing and current of the sized core
+core-runs:
+	$(PYTHON) -m chukar.measure.core_tank --out build/core_tank
+
 pytest:
 	$(PYTHON) -m pytest -q
 
@@ -29,7 +33,9 @@ signoff: views
 
 test: views
 	$(PYTHON) -m pytest -q
-	status=0; signoff run signoff/dco.toml || status=$$?; \
+	status=0; \
+	$(PYTHON) -m chukar.measure.core_tank --out build/core_tank || status=$$?; \
+	signoff run signoff/dco.toml || status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

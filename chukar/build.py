@@ -8,7 +8,7 @@ from pathlib import Path
 from chukar.kit import Kit, default_kit
 from chukar.primitives.switched_cap import SwitchedCapUnit
 from chukar.sizing import unit
-from chukar.sizing.summary import unit_steps_f
+from chukar.sizing.design import unit_steps_f
 
 
 def switched_cap(name: str, sizes: unit.UnitSizes, kit: Kit) -> SwitchedCapUnit:

@@ -18,7 +18,7 @@ CORNER_KEYS     = {"name", "process", "vdd", "temp", "cap", "res"}
 
 DECK_NAME  = "deck.cir"
 LOG_NAME   = "ngspice.log"
-OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi")
+OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 
 class SpiceError(RuntimeError):

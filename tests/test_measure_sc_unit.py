@@ -2,7 +2,6 @@
 # test_measure_sc_unit.py    unit bench against closed forms
 # ----------------------------------------------------------------------------
 
-import cmath
 import math
 from pathlib import Path
 

@@ -6,7 +6,6 @@ from pathlib import Path
 
 import pytest
 
-from chukar.sizing import summary
 from chukar.sizing.window import SpecLimits, spec_limits, tuning_window
 
 LIMITS_FILE = Path(__file__).resolve().parents[1] / "signoff" / "dco.limits.toml"
@@ -188,25 +187,3 @@ def test_row_with_unknown_unit(tmp_path):
 def test_unreadable_limits(tmp_path):
     with pytest.raises(ValueError, match="unreadable TOML"):
         spec_limits(write_limits(tmp_path, "[[spec]\n"))
-
-
-# ----------------------------------------------------------------------------
-# Summary
-# ----------------------------------------------------------------------------
-
-
-def test_summary_rows():
-    rows = {label: (value, unit) for label, value, unit in summary.rows()}
-    assert rows["C_top"][0] == pytest.approx(747.59, rel=1e-3)
-    assert rows["C_top"][1] == "fF"
-    assert rows["coarse step"][0] == pytest.approx(5.0965, rel=1e-3)
-    assert rows["f_top limit, min"] == (pytest.approx(5.3), "GHz")
-
-
-def test_summary_prints(capsys):
-    summary.main()
-    lines = capsys.readouterr().out.splitlines()
-    assert len(lines) > len(summary.rows())
-    assert any(line.startswith("L, current sheet") for line in lines)
-    assert any(line.startswith("sc_unit step") for line in lines)
-    assert any(line.startswith("sc_fine off-state Q, NQS models") for line in lines)

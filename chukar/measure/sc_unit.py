@@ -13,7 +13,7 @@ from pathlib import Path
 from chukar import spice
 from chukar.kit import default_kit
 from chukar.sizing import unit
-from chukar.sizing.summary import unit_steps_f
+from chukar.sizing.design import unit_steps_f
 
 BENCH = Path(__file__).resolve().parents[2] / "benches" / "sc_unit.sp"
 FIGURES = ("con", "qon", "coff", "qoff", "rise_s", "fall_s")

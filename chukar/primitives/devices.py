@@ -162,3 +162,40 @@ class Tap:
 
     def pcell_params(self) -> dict:
         return {"w": nm_to_spice(self.w_nm), "l": nm_to_spice(self.l_nm)}
+
+
+# ----------------------------------------------------------------------------
+# Poly resistor
+# ----------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """An rppd body of one segment, its third terminal on the substrate."""
+
+    w_nm: int
+    l_nm: int
+    kit: Kit = field(default_factory=default_kit, compare=False, repr=False)
+
+    def __post_init__(self):
+        check_length(self.kit, "w_nm", self.w_nm)
+        check_length(self.kit, "l_nm", self.l_nm)
+        for name, value in (("w_nm", self.w_nm), ("l_nm", self.l_nm)):
+            side = name[0].upper()
+            least = self.kit.length_nm(f"rppd_min{side}")
+            most = self.kit.length_nm(f"rppd_max{side}")
+            if value < least:
+                raise ValueError(f"rppd_min{side}: {name} = {value} is below {least} nm")
+            if value > most:
+                raise ValueError(f"rppd_max{side}: {name} = {value} is above {most} nm")
+
+    @property
+    def resistance_ohm(self) -> float:
+        """Body resistance from the kit's sheet figure, heads left out."""
+        return self.kit.value("rppdG2_rspec") * self.l_nm / self.w_nm
+
+    def spice(self, name: str, plus: str, minus: str, body: str) -> str:
+        return f"X{name} {plus} {minus} {body} rppd w={nm_to_spice(self.w_nm)} l={nm_to_spice(self.l_nm)}"
+
+    def pcell_params(self) -> dict:
+        return {"w": nm_to_spice(self.w_nm), "l": nm_to_spice(self.l_nm)}

@@ -2,34 +2,64 @@
 # summary.py    table of the sizing figures
 # ----------------------------------------------------------------------------
 
+import math
 import tempfile
-from pathlib import Path
 
-from chukar.sizing import unit
-from chukar.sizing.inductor import provisional_spiral
-from chukar.sizing.window import spec_limits, tuning_window
+from chukar.sizing import core, leeson
+from chukar.sizing.unit import SizingError
+from chukar.sizing.design import DC_CORNERS, Design, inductance_choices, sized_design
+from chukar.sizing.window import COARSE_UNITS, FINE_UNITS
 
-LIMITS_FILE = Path(__file__).resolve().parents[2] / "signoff" / "dco.limits.toml"
+# corners of the range rows that the budget must hold
+F_TOP_CORNERS    = ("tt", "ff_125_1v32_wcs")
+F_BOTTOM_CORNERS = ("ss_m40_1v08_bcs",)
 
-# Until the capacitance budget gives the real MIM share, the whole tank is
-# taken as MIM area, which bounds both corner frequencies.
-MIM_FRACTION_BOUND = 1.0
+START_UP_MARGIN_LEAST = 1.5
 
-
-def window():
-    inductance_h = provisional_spiral().current_sheet_h()
-    return tuning_window(inductance_h, MIM_FRACTION_BOUND, spec_limits(LIMITS_FILE))
-
-
-def unit_steps_f() -> dict[str, float]:
-    """Differential step of each switched-capacitor cell."""
-    sized = window()
-    return {"sc_unit": sized.coarse_step_f, "sc_fine": sized.fine_step_f}
+# phase-noise row: coarse 32, fine 4 at TT, 1 MHz offset
+NOISE_CODE      = (32, 4)
+NOISE_OFFSET_HZ = 1e6
+NOISE_FACTOR    = 2.0
 
 
-def unit_rows(folder) -> list[tuple[str, float, str]]:
+def spiral_rows(design: Design) -> list[tuple]:
+    spiral = design.spiral
+    return [
+        ("spiral width", spiral.width_nm / 1000, "um"),
+        ("spiral spacing", spiral.spacing_nm / 1000, "um"),
+        ("spiral inner diameter", spiral.inner_diameter_nm / 1000, "um"),
+        ("spiral outer diameter", spiral.outer_diameter_nm / 1000, "um"),
+        ("spiral turns", spiral.turns, ""),
+        ("L, current sheet", spiral.current_sheet_h() * 1e9, "nH"),
+        ("L, modified Wheeler", spiral.wheeler_h() * 1e9, "nH"),
+        ("inductor R at 5 GHz, 27 C", spiral.series_resistance_ohm(5e9, 27.0), "ohm"),
+        ("inductor Q at 5 GHz, 27 C", spiral.q(5e9, 27.0), ""),
+        ("inductor Q at 5 GHz, 125 C", spiral.q(5e9, 125.0), ""),
+        ("inductor oxide C per port", spiral.port_oxide_cap_f() * 1e15, "fF"),
+        ("inductor parallel C", spiral.parallel_cap_f() * 1e15, "fF"),
+    ]
+
+
+def window_rows(design: Design) -> list[tuple]:
+    sized = design.window
+    return [
+        ("f_top target", sized.f_top_hz * 1e-9, "GHz"),
+        ("f_bottom target", sized.f_bottom_hz * 1e-9, "GHz"),
+        ("C_top", sized.capacitance_top_f * 1e15, "fF"),
+        ("C_bottom", sized.capacitance_bottom_f * 1e15, "fF"),
+        ("C_bottom / C_top", sized.capacitance_ratio, ""),
+        ("coarse step", sized.coarse_step_f * 1e15, "fF"),
+        ("fine step", sized.fine_step_f * 1e15, "fF"),
+        ("top step / window mean", sized.coarse_step_top_ratio, ""),
+        ("bottom step / window mean", sized.coarse_step_bottom_ratio, ""),
+        ("sweep first step / mean", sized.sweep_step_first_ratio, ""),
+        ("sweep last step / mean", sized.sweep_step_last_ratio, ""),
+    ]
+
+
+def unit_rows(design: Design) -> list[tuple]:
     table = []
-    for name, (sizes, figures) in unit.sized_units(unit_steps_f(), folder).items():
+    for name, (sizes, figures) in design.units.items():
         table += [
             (f"{name} MIM side", sizes.mim_side_nm / 1000, "um"),
             (f"{name} switch W", sizes.switch_w_nm / 1000, "um"),
@@ -49,45 +79,140 @@ def unit_rows(folder) -> list[tuple[str, float, str]]:
     return table
 
 
-def rows() -> list[tuple[str, float, str]]:
-    spiral = provisional_spiral()
-    inductance_h = spiral.current_sheet_h()
-    sized = window()
-
-    return [
-        # inductor
-        ("spiral width", spiral.width_nm / 1000, "um"),
-        ("spiral spacing", spiral.spacing_nm / 1000, "um"),
-        ("spiral inner diameter", spiral.inner_diameter_nm / 1000, "um"),
-        ("spiral outer diameter", spiral.outer_diameter_nm / 1000, "um"),
-        ("spiral turns", spiral.turns, ""),
-        ("L, current sheet", inductance_h * 1e9, "nH"),
-        ("L, modified Wheeler", spiral.wheeler_h() * 1e9, "nH"),
-        # window
-        ("f_top target", sized.f_top_hz * 1e-9, "GHz"),
-        ("f_bottom target", sized.f_bottom_hz * 1e-9, "GHz"),
-        ("C_top", sized.capacitance_top_f * 1e15, "fF"),
-        ("C_bottom", sized.capacitance_bottom_f * 1e15, "fF"),
-        ("C_bottom / C_top", sized.capacitance_ratio, ""),
-        ("coarse step", sized.coarse_step_f * 1e15, "fF"),
-        ("fine step", sized.fine_step_f * 1e15, "fF"),
-        ("top step / window mean", sized.coarse_step_top_ratio, ""),
-        ("bottom step / window mean", sized.coarse_step_bottom_ratio, ""),
-        ("sweep first step / mean", sized.sweep_step_first_ratio, ""),
-        ("sweep last step / mean", sized.sweep_step_last_ratio, ""),
-        # MIM corners
-        ("MIM share of C_top", sized.mim_fraction, ""),
-        ("f_top, MIM wcs", sized.f_top_wcs_hz * 1e-9, "GHz"),
-        ("f_top limit, min", sized.f_top_min_hz * 1e-9, "GHz"),
-        ("f_bottom, MIM bcs", sized.f_bottom_bcs_hz * 1e-9, "GHz"),
-        ("f_bottom limit, max", sized.f_bottom_max_hz * 1e-9, "GHz"),
-        ("largest MIM share for f_top", sized.mim_fraction_most, ""),
+def core_rows(design: Design) -> list[tuple]:
+    sizes = design.core
+    table = [
+        ("PMOS pair W / L, fingers", f"{sizes.pmos_w_nm / 1000:g} / {sizes.pmos_l_nm / 1000:g}, {sizes.pmos_fingers}", "um"),
+        ("NMOS pair W / L, fingers", f"{sizes.nmos_w_nm / 1000:g} / {sizes.nmos_l_nm / 1000:g}, {sizes.nmos_fingers}", "um"),
+        ("coupling MIM side", sizes.coupling_side_nm / 1000, "um"),
+        ("bias rppd W / L", f"{sizes.bias_w_nm / 1000:g} / {sizes.bias_l_nm / 1000:g}", "um"),
+        ("bias rppd body", sizes.bias.resistance_ohm * 1e-3, "kohm"),
+        ("tail unit W / L", f"{sizes.tail_unit_w_nm / 1000:g} / {sizes.tail_l_nm / 1000:g}", "um"),
+        ("tail units per reference", sizes.tail_units, ""),
     ]
+    settle = core.settling(sizes, design.typical.point)
+    table += [
+        ("tt NMOS gate bias time constant", settle.bias_s * 1e9, "ns"),
+        ("tt mirror gate time constant", settle.mirror_s * 1e9, "ns"),
+        ("tt settling before a window", settle.settle_s * 1e9, "ns"),
+    ]
+    for name, figures in design.corners.items():
+        point = figures.point
+        table += [
+            (f"{name} VBN", point.vbn_v, "V"),
+            (f"{name} VBN saturated range", f"{point.vbn_least_v:.3f} to {point.vbn_most_v:.3f}", "V"),
+            (f"{name} core current", point.core_current_a * 1e3, "mA"),
+            (f"{name} tail vds - vdss", point.tail.margin_v * 1e3, "mV"),
+            (f"{name} NMOS pair vds - vdss", point.nmos_pair.margin_v * 1e3, "mV"),
+            (f"{name} core C at f_top", figures.core_top.capacitance_f * 1e15, "fF"),
+            (f"{name} core -G at f_bottom", figures.core_bottom.negative_gm_s * 1e3, "mS"),
+        ]
+    return table
+
+
+def budget_rows(design: Design) -> list[tuple]:
+    tank = design.tank("tt", 0, 0)
+    table = [(f"tt lowest code: {item.name}", item.capacitance_f * 1e15, "fF") for item in tank.items]
+    table += [
+        ("tt lowest code: inductor parallel C", design.spiral.parallel_cap_f() * 1e15, "fF"),
+        ("fixed MIM", design.fixed_cap_f * 1e15, "fF"),
+    ]
+    for name in F_TOP_CORNERS:
+        table.append((f"f_top, {name}", design.tank(name, 0, 0).frequency_hz * 1e-9, "GHz"))
+    for name in F_BOTTOM_CORNERS:
+        table.append((f"f_bottom, {name}", design.tank(name, COARSE_UNITS, FINE_UNITS).frequency_hz * 1e-9, "GHz"))
+    return table
+
+
+def choice_rows(design: Design) -> list[tuple]:
+    table = []
+    for choice in inductance_choices(design):
+        label = f"L {choice.inductance_h * 1e9:.1f} nH"
+        if choice.spiral is None:
+            table.append((f"{label}: spiral", "none", ""))
+            continue
+        table += [
+            (f"{label}: spiral width", choice.spiral.width_nm / 1000, "um"),
+            (f"{label}: Q at 5 GHz, 27 C", choice.q, ""),
+            (f"{label}: fixed MIM, estimate", choice.fixed_cap_f * 1e15, "fF"),
+        ]
+    return table
+
+
+def loss_rows(design: Design) -> list[tuple]:
+    table = []
+    for name, code in (("lowest", (0, 0)), ("highest", (COARSE_UNITS, FINE_UNITS))):
+        for label, conductance, nqs in design.tank("tt", *code).losses():
+            table.append((f"tt {name} code loss: {label}", conductance * 1e3, "mS"))
+            if nqs != conductance:
+                table.append((f"tt {name} code loss: {label}, NQS", nqs * 1e3, "mS"))
+    point = design.typical.point
+    output = (point.nmos_pair.gds_s + point.pmos_pair.gds_s) / 2
+    table.append(("tt core output conductance, in the net figure", output * 1e3, "mS"))
+    return table
+
+
+def margin_rows(design: Design) -> list[tuple]:
+    table = []
+    for name in design.corners:
+        highest = design.tank(name, COARSE_UNITS, FINE_UNITS)
+        lowest = design.tank(name, 0, 0)
+        table += [
+            (f"{name} Rp, highest code", highest.parallel_ohm(), "ohm"),
+            (f"{name} start-up margin, highest code", highest.margin(), ""),
+            (f"{name} start-up margin, lowest code", lowest.margin(), ""),
+            (f"{name} start-up margin, lowest code, NQS banks", lowest.margin(nqs=True), ""),
+        ]
+    return table
+
+
+def noise_rows(design: Design) -> list[tuple]:
+    tank = design.tank("tt", *NOISE_CODE)
+    frequency = tank.frequency_hz
+    parallel = tank.parallel_ohm()
+    current = design.typical.point.core_current_a
+    amplitude = min(4 / math.pi * current * parallel, design.typical.corner.vdd_v)
+    capacitance = tank.capacitance_f + design.spiral.parallel_cap_f()
+    q_loaded = 2 * math.pi * frequency * capacitance * parallel
+    power = leeson.tank_power_w(amplitude, parallel)
+    noise = leeson.leeson_dbc_hz(NOISE_OFFSET_HZ, frequency, q_loaded, power, NOISE_FACTOR)
+    return [
+        ("tt coarse 32 fine 4: frequency", frequency * 1e-9, "GHz"),
+        ("tt coarse 32 fine 4: loaded Q", q_loaded, ""),
+        ("tt coarse 32 fine 4: amplitude estimate", amplitude, "V"),
+        ("tt coarse 32 fine 4: tank power", power * 1e3, "mW"),
+        ("Leeson at 1 MHz, F = 2", noise, "dBc/Hz"),
+    ]
+
+
+def rows(design: Design) -> list[tuple]:
+    return (
+        spiral_rows(design)
+        + window_rows(design)
+        + unit_rows(design)
+        + core_rows(design)
+        + budget_rows(design)
+        + choice_rows(design)
+        + loss_rows(design)
+        + margin_rows(design)
+        + noise_rows(design)
+    )
+
+
+def check(design: Design) -> None:
+    """The sizing's own limits, raised as errors."""
+    for name in DC_CORNERS:
+        core.check_saturation(design.corners[name].point)
+    for name in design.corners:
+        margin = design.tank(name, COARSE_UNITS, FINE_UNITS).margin()
+        if margin < START_UP_MARGIN_LEAST:
+            raise SizingError(f"{name}: start-up margin {margin:.2f} at the highest code is below {START_UP_MARGIN_LEAST}")
 
 
 def main() -> None:
     with tempfile.TemporaryDirectory() as folder:
-        table = rows() + unit_rows(folder)
+        design = sized_design(folder)
+    table = rows(design)
     width = max(len(label) for label, _, _ in table)
     for label, value, units in table:
         if isinstance(value, str):
@@ -97,6 +222,7 @@ def main() -> None:
         else:
             number = f"{value:>10.4f}"
         print(f"{label:<{width}}  {number}  {units}".rstrip())
+    check(design)
 
 
 if __name__ == "__main__":

@@ -509,7 +509,7 @@ def main() -> None:
     arguments = parser.parse_args()
     lengths = [int(item) for item in arguments.lengths.split(",")]
 
-    from chukar.sizing.summary import unit_steps_f
+    from chukar.sizing.design import unit_steps_f
 
     sized = sized_units(unit_steps_f(), arguments.out / "sized")
     print(f"{'cell':8} {'L um':>5} {'step fF':>8} {'off fF':>7} {'Q off':>6} {'Q off NQS':>10} {'tau ns':>7} {'rise ns':>8}")

@@ -1,0 +1,38 @@
+* core_tank: schematic core on the project's inductor model with bank stand-ins
+* The dollar placeholders are filled by chukar/measure/core_tank.py for each
+* corner, code and supply. The banks and the fixed capacitor are ideal
+* stand-ins: the banks are a capacitor with a series resistor from each tank
+* node to VSS, so that they draw no DC current, with the differential
+* capacitance and loss of the unit figures of the sizing code at this corner
+* and supply. The fixed capacitor is one capacitor from OUTP to OUTN.
+
+$header
+.include $inductor
+.include $core
+
+XCORE OUTP OUTN VDD 0 EN IREF VBN dco_core
+XL OUTP OUTN 0 inductor2 $spiral
+
+* bank and fixed capacitor stand-ins, loads
+CBP OUTP BP $bank_side_cap
+CBN OUTN BN $bank_side_cap
+RBP BP 0 $bank_side_ohm
+RBN BN 0 $bank_side_ohm
+CFIX OUTP OUTN $fixed_cap
+CLP OUTP 0 20f
+CLN OUTN 0 20f
+
+* supplies and bias
+VDD VDD 0 $vdd
+VBN VBN 0 $vbn
+IREF 0 IREF 50u
+VEN EN 0 $enable
+
+* differential current impulse of 10 ps into the tank
+IKICK OUTN OUTP PULSE(0 $kick_a $kick_at 1p 1p 10p 1)
+
+.control
+tran 2p $stop 0 2p
+wrdata $record v(outp) v(outn) vdd#branch
+.endc
+.end

@@ -1,0 +1,283 @@
+# ----------------------------------------------------------------------------
+# test_measure_core_tank.py    schematic start-up and pushing runs
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from chukar.measure import core_tank
+from chukar.measure.core_tank import Result, Run, RunError, StandIn
+from chukar.measure.frequency import WrdataError
+from chukar.sizing import core
+
+# ----------------------------------------------------------------------------
+# Supplies and slope
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize(
+    "vdd, expected",
+    [(1.08, (1.08, 1.14)), (1.32, (1.26, 1.32)), (1.2, (1.17, 1.23)), (1.0800000001, (1.08, 1.14))],
+)
+def test_pushing_supplies(vdd, expected):
+    assert core_tank.pushing_supplies(vdd) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("vdd", [1.07, 1.33, 0.0])
+def test_pushing_supplies_outside_range(vdd):
+    with pytest.raises(RunError, match="outside"):
+        core_tank.pushing_supplies(vdd)
+
+
+def result(vdd: float, frequency_hz: float | None) -> Result:
+    run = Run("pushing", "tt", 32, 4, vdd)
+    return Result(run, 0.9, frequency_hz, frequency_hz, 3e-3, None, None if frequency_hz else "flat")
+
+
+def test_pushing_hand_figure():
+    # 3 MHz over 60 mV is 50 MHz/V, and a falling frequency gives -50
+    assert core_tank.pushing_mhz_per_v(result(1.08, 5000e6), result(1.14, 5003e6)) == pytest.approx(50.0)
+    assert core_tank.pushing_mhz_per_v(result(1.08, 5003e6), result(1.14, 5000e6)) == pytest.approx(-50.0)
+
+
+def test_pushing_runs_out_of_order():
+    with pytest.raises(RunError, match="rising order"):
+        core_tank.pushing_mhz_per_v(result(1.14, 5003e6), result(1.08, 5000e6))
+
+
+def test_pushing_with_a_dead_window():
+    assert core_tank.pushing_mhz_per_v(result(1.08, None), result(1.14, 5003e6)) is None
+    assert core_tank.pushing_mhz_per_v(result(1.08, 5000e6), result(1.14, None)) is None
+
+
+# ----------------------------------------------------------------------------
+# Stand-in
+# ----------------------------------------------------------------------------
+
+
+def test_stand_in_series_form():
+    # 400 fF and 0.2 mS differential at 5 GHz are 800 fF and 0.4 mS on each
+    # side: Q = w C / G = 62.83, series C = 800 (1 + 1 / Q^2) = 800.203 fF and
+    # R = 1 / (w C Q) = 0.6330 ohm
+    standing = StandIn(400e-15, 0.2e-3, 100e-15, 5e9)
+    cap, ohm = standing.side()
+    assert cap == pytest.approx(800.203e-15, rel=1e-5)
+    assert ohm == pytest.approx(0.6330, rel=1e-3)
+
+    # the series pair has the parallel figures at 5 GHz
+    omega = 2 * math.pi * 5e9
+    admittance = 1 / (ohm + 1 / (1j * omega * cap))
+    assert admittance.real == pytest.approx(0.4e-3, rel=1e-9)
+    assert admittance.imag / omega == pytest.approx(800e-15, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Figures of a record
+# ----------------------------------------------------------------------------
+
+
+def write_record(path, time_s, outp, outn, supply_a):
+    columns = []
+    for values in (outp, outn, supply_a):
+        columns += [time_s, values]
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e")
+    return path
+
+
+def test_record_hand_figures(tmp_path):
+    # 5 GHz, 0.8 V differential from 3 ns on, silent before, 3 mA drawn
+    time_s = np.linspace(0, 51e-9, 51_001)
+    envelope = np.where(time_s >= 3e-9, 0.8, 0.0)
+    differential = envelope * np.sin(2 * math.pi * 5e9 * time_s)
+    path = write_record(tmp_path / "tank.dat", time_s, 0.6 + differential / 2, 0.6 - differential / 2, np.full_like(time_s, -3e-3))
+    figures = core_tank.figures_of(Run("startup", "tt", 0, 0, 1.2), path, core_tank.STARTUP_WINDOW)
+    assert figures.amplitude_v == pytest.approx(0.8, rel=1e-3)
+    assert figures.frequency_zc_hz == pytest.approx(5e9, rel=1e-6)
+    assert figures.current_a == pytest.approx(3e-3, rel=1e-9)
+    # EN rises at 1 ns, the sine starts 2 ns later and reaches 0.6 of its
+    # 0.8 V after asin(0.75) / w, 21.6 ps
+    assert figures.reach_s == pytest.approx(2e-9 + math.asin(0.75) / (2 * math.pi * 5e9), abs=1.5e-12)
+    assert figures.dead_reason is None
+
+
+def test_record_never_reaching_the_level(tmp_path):
+    time_s = np.linspace(0, 51e-9, 51_001)
+    differential = 0.3 * np.sin(2 * math.pi * 5e9 * time_s)
+    path = write_record(tmp_path / "tank.dat", time_s, differential / 2, -differential / 2, np.full_like(time_s, -1e-3))
+    figures = core_tank.figures_of(Run("startup", "tt", 0, 0, 1.2), path, core_tank.STARTUP_WINDOW)
+    assert figures.reach_s is None
+    assert figures.amplitude_v == pytest.approx(0.3, rel=1e-3)
+
+
+def test_record_flat_is_dead(tmp_path):
+    time_s = np.linspace(0, 51e-9, 51_001)
+    path = write_record(tmp_path / "tank.dat", time_s, np.full_like(time_s, 0.6), np.full_like(time_s, 0.6), np.zeros_like(time_s))
+    figures = core_tank.figures_of(Run("startup", "tt", 0, 0, 1.2), path, core_tank.STARTUP_WINDOW)
+    assert figures.dead_reason is not None
+    assert figures.frequency_zc_hz is None and figures.reach_s is None
+
+
+def test_record_truncated(tmp_path):
+    time_s = np.arange(0, 20e-9, 1e-12)
+    differential = 0.8 * np.sin(2 * math.pi * 5e9 * time_s)
+    path = write_record(tmp_path / "tank.dat", time_s, differential, 0 * time_s, 0 * time_s)
+    with pytest.raises(RunError, match="no window"):
+        core_tank.figures_of(Run("startup", "tt", 0, 0, 1.2), path, core_tank.STARTUP_WINDOW)
+
+
+def test_record_missing_and_garbled(tmp_path):
+    with pytest.raises(WrdataError):
+        core_tank.figures_of(Run("startup", "tt", 0, 0, 1.2), tmp_path / "none.dat", core_tank.STARTUP_WINDOW)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 0.6 0 0.6 0 -1e-3\n1e-12 0.6 1e-12 x 1e-12 -1e-3\n")
+    with pytest.raises(WrdataError):
+        core_tank.figures_of(Run("startup", "tt", 0, 0, 1.2), garbled, core_tank.STARTUP_WINDOW)
+
+
+# ----------------------------------------------------------------------------
+# Runs on the sized design
+# ----------------------------------------------------------------------------
+
+
+def test_pushing_window_from_settling(sized):
+    settle = core.settling(sized.core, sized.corners["tt"].point).settle_s
+    start, stop = core_tank.pushing_window(sized, "tt")
+    assert settle <= start < settle + 0.5e-9
+    assert stop == core_tank.PUSHING_STOP_S
+
+
+def test_pushing_window_too_short(sized, monkeypatch):
+    slow = core.Settling(bias_s=2e-9, mirror_s=0.1e-9)
+    monkeypatch.setattr(core, "settling", lambda sizes, point: slow)
+    with pytest.raises(RunError, match="settles in 10.00 ns"):
+        core_tank.pushing_window(sized, "tt")
+
+
+def test_plan_covers_the_corners(sized):
+    runs = core_tank.plan(sized)
+    startup = {(run.corner, run.coarse_code, run.fine_code) for run in runs if run.kind == "startup" and not run.nqs}
+    assert {("ss_m40_1v08", 63, 8), ("ss_125_1v08", 63, 8), ("ff_125_1v32", 63, 8), ("ff_125_1v32", 0, 0)} <= startup
+    pushing = sorted((run.corner, run.vdd_v) for run in runs if run.kind == "pushing")
+    assert pushing == [
+        ("ff_125_1v32", 1.26),
+        ("ff_125_1v32", 1.32),
+        ("ss_125_1v08", 1.08),
+        ("ss_125_1v08", 1.14),
+        ("ss_m40_1v08", 1.08),
+        ("ss_m40_1v08", 1.14),
+        ("tt", 1.17),
+        ("tt", 1.23),
+    ]
+
+
+def test_oscillation_against_the_budget(sized, tmp_path):
+    # Second calculation of the frequency: the transient of the core on the
+    # inductor model and stand-ins, against the budget's small-signal
+    # resonance of the same code. Large-signal capacitance moves it by about
+    # 1 %, a swapped side factor of the stand-in by more than 10 %.
+    run = Run("pushing", "tt", 32, 4, 1.2)
+    figures = core_tank.execute(sized, run, tmp_path)
+    expected = sized.tank("tt", 32, 4).frequency_hz
+    assert figures.dead_reason is None
+    assert figures.frequency_zc_hz == pytest.approx(expected, rel=0.02)
+    assert abs(figures.frequency_fft_hz - figures.frequency_zc_hz) < 1e6
+
+    # current-limited: the mean supply current stays near the DC tail current
+    assert figures.current_a == pytest.approx(sized.corners["tt"].point.core_current_a, rel=0.15)
+
+
+# ----------------------------------------------------------------------------
+# Limits
+# ----------------------------------------------------------------------------
+
+LIMITS = core_tank.Limits(amplitude_v=0.6, current_a=5e-3, pushing_mhz_per_v=100.0)
+
+
+def test_limits_from_the_specification():
+    limits = core_tank.limits_from(core_tank.LIMITS_FILE)
+    assert limits == LIMITS
+    assert limits.reach_s == pytest.approx(50e-9)
+
+
+def limits_file(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+ROWS = """
+[[spec]]
+name = "amp_low_code"
+min = 0.6
+unit = "V"
+[[spec]]
+name = "amp_high_code"
+min = 0.6
+unit = "V"
+[[spec]]
+name = "current"
+max = 5.0
+unit = "mA"
+[[spec]]
+name = "pushing"
+max = 100
+unit = "MHz/V"
+"""
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (ROWS.replace('unit = "mA"', 'unit = "A"'), "is in 'A', not 'mA'"),
+        (ROWS.replace("max = 100", 'max = "100"'), "no numeric max"),
+        (ROWS.replace('name = "pushing"', 'name = "push"'), "found 0"),
+        (ROWS + ROWS, "found 2"),
+        (ROWS.replace("min = 0.6\nunit = \"V\"\n[[spec]]\nname = \"current\"", "min = 0.5\nunit = \"V\"\n[[spec]]\nname = \"current\""), "differ"),
+        ("[[spec]\n", "unreadable TOML"),
+    ],
+)
+def test_limits_garbled(tmp_path, text, message):
+    with pytest.raises(RunError, match=message):
+        core_tank.limits_from(limits_file(tmp_path, text))
+
+
+def test_limits_file_missing(tmp_path):
+    with pytest.raises(RunError, match="missing"):
+        core_tank.limits_from(tmp_path / "none.toml")
+
+
+def startup(amplitude, current=3e-3, reach=10e-9, corner="tt"):
+    return Result(Run("startup", corner, 63, 8, 1.2), amplitude, 4.6e9, 4.6e9, current, reach, None)
+
+
+def pushing(vdd, frequency_hz, corner="tt"):
+    return Result(Run("pushing", corner, 32, 4, vdd), 0.9, frequency_hz, frequency_hz, 3e-3, None, None)
+
+
+def test_misses_just_past_each_limit():
+    assert core_tank.misses([startup(0.6, 4.999e-3, 50e-9)], LIMITS) == []
+    assert len(core_tank.misses([startup(0.599)], LIMITS)) == 1
+    assert len(core_tank.misses([startup(0.7, current=5.0e-3)], LIMITS)) == 1
+    assert len(core_tank.misses([startup(0.7, reach=50.01e-9)], LIMITS)) == 1
+    assert len(core_tank.misses([startup(None, reach=None)], LIMITS)) == 2
+
+    # 5.99 MHz over 60 mV is 99.8 MHz/V, 6.01 MHz is 100.2 MHz/V
+    assert core_tank.misses([pushing(1.17, 5000e6), pushing(1.23, 5005.99e6)], LIMITS) == []
+    assert len(core_tank.misses([pushing(1.17, 5000e6), pushing(1.23, 5006.01e6)], LIMITS)) == 1
+    assert len(core_tank.misses([pushing(1.17, 5006.01e6), pushing(1.23, 5000e6)], LIMITS)) == 1
+    assert len(core_tank.misses([pushing(1.17, None), pushing(1.23, 5000e6)], LIMITS)) == 1
+
+
+def test_misses_name_the_corner_in_either_order():
+    good = [pushing(1.08, 5000e6, "ss_m40_1v08"), pushing(1.14, 5001e6, "ss_m40_1v08")]
+    bad = [pushing(1.08, 5000e6, "ss_125_1v08"), pushing(1.14, 5009e6, "ss_125_1v08")]
+    for order in (good + bad, bad + good, bad[::-1] + good):
+        found = core_tank.misses(order, LIMITS)
+        assert len(found) == 1 and found[0].startswith("pushing ss_125_1v08")
+
+
+def test_pushing_needs_two_runs():
+    with pytest.raises(RunError, match="1 runs, expected two"):
+        core_tank.misses([pushing(1.17, 5000e6)], LIMITS)

@@ -1,0 +1,200 @@
+# ----------------------------------------------------------------------------
+# test_sizing_budget.py    capacitance budget, loss budget and range
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+
+import pytest
+
+from chukar.kit import Kit, KitError, default_kit
+from chukar.sizing import budget
+from chukar.sizing.budget import Item, Tank, bank_item, fixed_cap_f, tank_at
+from chukar.sizing.tank import tank_frequency
+from chukar.sizing.unit import EXTRACT_FILE, SizingError
+from chukar.sizing.window import COARSE_UNITS, FINE_UNITS
+
+F_TOP_LEAST_HZ    = 5.3e9
+F_BOTTOM_MOST_HZ  = 4.9e9
+
+# ----------------------------------------------------------------------------
+# Range at the corners that bound it
+# ----------------------------------------------------------------------------
+
+
+def test_fixed_mim_positive(sized):
+    assert sized.fixed_cap_f > 0
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_125_1v32_wcs"])
+def test_f_top(sized, corner):
+    assert sized.tank(corner, 0, 0).frequency_hz >= F_TOP_LEAST_HZ
+
+
+def test_f_bottom(sized):
+    assert sized.tank("ss_m40_1v08_bcs", COARSE_UNITS, FINE_UNITS).frequency_hz <= F_BOTTOM_MOST_HZ
+
+
+def test_typical_top_is_the_target(sized):
+    # the fixed MIM is the remainder at TT, so f_top lands on 5.55 GHz
+    assert sized.tank("tt", 0, 0).frequency_hz == pytest.approx(5.55e9, rel=1e-6)
+
+
+def test_mim_corners_move_the_fixed_capacitor(sized):
+    typical = sized.tank("tt", 0, 0)
+    high = sized.tank("ff_125_1v32_wcs", 0, 0)
+    low = sized.tank("ss_m40_1v08_bcs", 0, 0)
+    fixed = {tank.corner: next(item for item in tank.items if item.name == "fixed MIM") for tank in (typical, high, low)}
+    # wcs and bcs move every MIM by about 10 %
+    assert fixed["ff_125_1v32_wcs"].capacitance_f / fixed["tt"].capacitance_f == pytest.approx(1.1, abs=0.02)
+    assert fixed["ss_m40_1v08_bcs"].capacitance_f / fixed["tt"].capacitance_f == pytest.approx(0.9, abs=0.02)
+
+
+def test_every_load_listed(sized):
+    names = [item.name for item in sized.tank("tt", 0, 0).items]
+    for expected in ("core", "routes, estimate", "loads", "sc_unit x63 off", "sc_fine x8 off", "fixed MIM"):
+        assert expected in names
+
+
+def test_highest_code_has_every_unit_on(sized):
+    names = [item.name for item in sized.tank("tt", COARSE_UNITS, FINE_UNITS).items]
+    assert "sc_unit x63 on" in names and "sc_fine x8 on" in names
+    assert not any(name.endswith("off") for name in names)
+
+
+def test_mid_code_splits_the_banks(sized):
+    names = [item.name for item in sized.tank("tt", 32, 4).items]
+    assert {"sc_unit x32 on", "sc_unit x31 off", "sc_fine x4 on", "sc_fine x4 off"} <= set(names)
+
+
+# ----------------------------------------------------------------------------
+# Start-up margin
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("corner", ["ss_m40_1v08", "ff_125_1v32", "ss_125_1v08"])
+def test_start_up_margin_at_highest_code(sized, corner):
+    assert sized.tank(corner, COARSE_UNITS, FINE_UNITS).margin() >= 1.5
+
+
+def test_nqs_banks_lower_the_margin(sized):
+    lowest = sized.tank("tt", 0, 0)
+    assert lowest.loss_s(nqs=True) > lowest.loss_s()
+    assert lowest.margin(nqs=True) < lowest.margin()
+
+
+# ----------------------------------------------------------------------------
+# Tank arithmetic on an ideal inductor
+# ----------------------------------------------------------------------------
+
+
+@dataclasses.dataclass(frozen=True)
+class SeriesInductor:
+    """L in series with R, the stand-in spiral of these tests."""
+
+    inductance_h: float
+    series_ohm: float
+    kit: Kit = default_kit()
+
+    def impedance(self, frequency_hz, temp_c=27.0, route_h=0.0, route_ohm=0.0):
+        return complex(self.series_ohm + route_ohm, 2 * math.pi * frequency_hz * (self.inductance_h + route_h))
+
+
+def ideal_tank(capacitance_f: float, series_ohm: float = 0.0, conductance_s: float = 0.0, core_s: float = 0.0) -> Tank:
+    return Tank(
+        corner="test",
+        coarse_code=0,
+        fine_code=0,
+        items=(Item("load", capacitance_f, conductance_s),),
+        spiral=SeriesInductor(1e-9, series_ohm),
+        temp_c=27.0,
+        route_ohm=0.0,
+        route_h=0.0,
+        core_conductance_s=core_s,
+    )
+
+
+def test_lossless_resonance():
+    # 1 nH with 1 pF resonates at 1 / (2 pi sqrt(1e-21)) = 5.0329 GHz
+    assert ideal_tank(1e-12).frequency_hz == pytest.approx(tank_frequency(1e-9, 1e-12), rel=1e-9)
+    assert ideal_tank(1e-12).frequency_hz == pytest.approx(5.0329e9, rel=1e-4)
+
+
+def test_series_loss_as_parallel_resistance():
+    # 1 nH, 1 pF and 2 ohm: Q = w L / R = 15.81 and Rp = R (1 + Q^2) = 502 ohm
+    tank = ideal_tank(1e-12, series_ohm=2.0)
+    omega = 2 * math.pi * tank.frequency_hz
+    q = omega * 1e-9 / 2.0
+    assert tank.parallel_ohm() == pytest.approx(2.0 * (1 + q**2), rel=1e-6)
+    assert tank.parallel_ohm() == pytest.approx(502, rel=0.01)
+
+
+def test_margin_hand_figure():
+    # 1 mS of bank loss alone and 3 mS of core: margin 3, and more loss lowers it
+    assert ideal_tank(1e-12, conductance_s=1e-3, core_s=3e-3).margin() == pytest.approx(3.0)
+    assert ideal_tank(1e-12, conductance_s=2e-3, core_s=3e-3).margin() == pytest.approx(1.5)
+
+
+def test_no_resonance_in_range():
+    with pytest.raises(SizingError, match="no tank resonance"):
+        ideal_tank(1e-18).frequency_hz
+
+
+def test_fixed_cap_refused_when_loads_fill_the_tank(sized):
+    heavy = dataclasses.replace(
+        sized.typical,
+        core_top=dataclasses.replace(sized.typical.core_top, capacitance_f=2e-12),
+    )
+    with pytest.raises(SizingError, match="no fixed MIM remains"):
+        fixed_cap_f(heavy, sized.spiral)
+
+
+# ----------------------------------------------------------------------------
+# Items
+# ----------------------------------------------------------------------------
+
+
+def test_bank_item_hand_figures(sized):
+    # 63 coarse units off: (C_off + 1.479 fF) each, loss 63 w C_off / Q_off
+    figures = sized.typical.units["sc_unit"]
+    omega = 2 * math.pi * 5e9
+    item = bank_item("sc_unit", 63, figures, "off", omega)
+    assert item.capacitance_f == pytest.approx(63 * (figures.off_cap_f + 1.479e-15), rel=1e-9)
+    assert item.conductance_s == pytest.approx(63 * omega * figures.off_cap_f / figures.off_q, rel=1e-9)
+    assert item.nqs_s == pytest.approx(63 * omega * figures.off_cap_nqs_f / figures.off_q_nqs, rel=1e-9)
+
+    on = bank_item("sc_unit", 1, figures, "on", omega)
+    assert on.capacitance_f == pytest.approx(figures.on_cap_f + 1.440e-15, rel=1e-9)
+    assert on.nqs_s == on.conductance_s
+
+
+def test_bank_item_state_refused(sized):
+    with pytest.raises(SizingError, match="neither on nor off"):
+        bank_item("sc_unit", 1, sized.typical.units["sc_unit"], "open", 1e10)
+
+
+@pytest.mark.parametrize("coarse, fine", [(-1, 0), (64, 0), (0, 9), (True, 0), (1.0, 0)])
+def test_code_outside_range(sized, coarse, fine):
+    with pytest.raises(SizingError, match="code"):
+        tank_at(sized.typical, sized.spiral, coarse, fine, sized.fixed_cap_f)
+
+
+def test_route_hand_figures():
+    # 50 um x 10 um over Metal3: 500 * 12.475 + 100 * 46.611 aF = 10.899 fF
+    assert budget.route_side_cap_f(default_kit()) == pytest.approx(10.899e-15, rel=1e-4)
+    # two wires of 5 squares at 18 mohm: 0.18 ohm
+    assert budget.route_loop_ohm() == pytest.approx(0.18, rel=1e-9)
+
+
+def test_magic_table_missing(tmp_path):
+    source = default_kit().base.joinpath(*EXTRACT_FILE)
+    target = tmp_path / "ihp-sg13g2" / EXTRACT_FILE[0] / EXTRACT_FILE[1] / EXTRACT_FILE[2]
+    target.parent.mkdir(parents=True)
+    text = source.read_text().replace("defaultoverlap     allm6 metal6 allm3 metal3", "defaultoverlap allm6 metal6 allm2 metal2 ")
+    target.write_text(text)
+    with pytest.raises(KitError, match="allm3"):
+        budget.route_side_cap_f(Kit(tmp_path))
+
+    target.unlink()
+    with pytest.raises(KitError, match="missing"):
+        budget.route_side_cap_f(Kit(tmp_path))
