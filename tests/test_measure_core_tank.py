@@ -2,6 +2,7 @@
 # test_measure_core_tank.py    schematic start-up and pushing runs
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import math
 
 import numpy as np
@@ -281,3 +282,15 @@ def test_misses_name_the_corner_in_either_order():
 def test_pushing_needs_two_runs():
     with pytest.raises(RunError, match="1 runs, expected two"):
         core_tank.misses([pushing(1.17, 5000e6)], LIMITS)
+
+
+def test_bank_pushing_hand_figure():
+    # 1 nH at 5 GHz needs C = 1 / (w^2 L) = 1.0132 pF; 0.2 fF less over 60 mV
+    # raises f by 5 GHz * 0.2 / (2 * 1013.2) = 0.4935 MHz, 8.225 MHz/V
+    low = dataclasses.replace(result(1.17, 5e9), bank_cap_f=400.2e-15)
+    high = dataclasses.replace(result(1.23, 5.0005e9), bank_cap_f=400.0e-15)
+    assert core_tank.bank_pushing_mhz_per_v(low, high, 1e-9) == pytest.approx(8.225, rel=1e-3)
+    rising_low = dataclasses.replace(low, bank_cap_f=400.0e-15)
+    rising_high = dataclasses.replace(high, bank_cap_f=400.2e-15)
+    assert core_tank.bank_pushing_mhz_per_v(rising_low, rising_high, 1e-9) == pytest.approx(-8.225, rel=1e-3)
+    assert core_tank.bank_pushing_mhz_per_v(result(1.17, 5e9), high, 1e-9) is None

@@ -165,6 +165,7 @@ class Result:
     current_a: float
     reach_s: float | None
     dead_reason: str | None
+    bank_cap_f: float = math.nan
 
 
 def reach_time_s(time_s: np.ndarray, differential_v: np.ndarray, level_v: float, after_s: float) -> float | None:
@@ -211,7 +212,7 @@ def execute(design: Design, run: Run, folder: Path) -> Result:
     record.unlink(missing_ok=True)
     spice.run(deck(design, run, standing, core_file.resolve()), folder)
     window = STARTUP_WINDOW if run.kind == "startup" else pushing_window(design, run.corner)
-    return figures_of(run, record, window)
+    return dataclasses.replace(figures_of(run, record, window), bank_cap_f=standing.bank_cap_f)
 
 
 def pushing_supplies(vdd_v: float) -> tuple[float, float]:
@@ -224,6 +225,16 @@ def pushing_supplies(vdd_v: float) -> tuple[float, float]:
     if not SUPPLY_LEAST_V < vdd_v < SUPPLY_MOST_V:
         raise RunError(f"supply {vdd_v} V lies outside {SUPPLY_LEAST_V} to {SUPPLY_MOST_V} V")
     return round(vdd_v - PUSHING_SPAN_V / 2, 6), round(vdd_v + PUSHING_SPAN_V / 2, 6)
+
+
+def bank_pushing_mhz_per_v(low: Result, high: Result, inductance_h: float) -> float | None:
+    """The part of the pushing that the banks' change of capacitance with
+    VDD gives, df = -f dC / 2C with C from the frequency and L."""
+    if low.frequency_zc_hz is None or not math.isfinite(low.bank_cap_f) or not math.isfinite(high.bank_cap_f):
+        return None
+    capacitance = 1 / ((2 * math.pi * low.frequency_zc_hz) ** 2 * inductance_h)
+    change = -low.frequency_zc_hz * (high.bank_cap_f - low.bank_cap_f) / (2 * capacitance)
+    return change / (high.run.vdd_v - low.run.vdd_v) * 1e-6
 
 
 def pushing_mhz_per_v(low: Result, high: Result) -> float | None:
@@ -349,7 +360,7 @@ def run_all(design: Design, runs: list[Run], folder: Path, workers: int | None =
         return [job.result() for job in jobs]
 
 
-def report(results: list[Result]) -> list[str]:
+def report(results: list[Result], inductance_h: float | None = None) -> list[str]:
     lines = [f"{'run':44} {'amp V':>7} {'f ZC GHz':>10} {'f FFT GHz':>10} {'I mA':>6} {'0.6 V ns':>9}  dead"]
     for result in results:
         amplitude = "-" if result.amplitude_v is None else f"{result.amplitude_v:.3f}"
@@ -364,6 +375,9 @@ def report(results: list[Result]) -> list[str]:
     for corner, (low, high) in pushing_pairs(results).items():
         slope = pushing_mhz_per_v(low, high)
         text = "dead window" if slope is None else f"{slope:.1f} MHz/V"
+        banks = None if inductance_h is None else bank_pushing_mhz_per_v(low, high, inductance_h)
+        if banks is not None:
+            text += f", banks alone {banks:.1f} MHz/V"
         lines.append(f"pushing {corner}: {low.run.vdd_v:.2f} to {high.run.vdd_v:.2f} V, {text}")
     return lines
 
@@ -380,7 +394,7 @@ def main() -> None:
     with tempfile.TemporaryDirectory() as scratch:
         design = sized_design(Path(scratch))
         results = run_all(design, plan(design), arguments.out.resolve(), arguments.workers)
-    lines = report(results)
+    lines = report(results, design.spiral.current_sheet_h() + budget.ROUTE_LOOP_H)
     found = misses(results, limits)
     lines += [f"miss: {line}" for line in found] or ["every run meets its limits"]
     arguments.out.mkdir(parents=True, exist_ok=True)
