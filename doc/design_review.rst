@@ -26,17 +26,21 @@ and the row of ``signoff/pending`` that keeps it open.
      - high
      - NMOS pair coupled through MIM capacitors and biased from a replica voltage, so the
        stack is Vsg,p + Vds,n + Vds,tail.
-     - Not covered yet. The DC-point test of the core sizing and the schematic start-up runs
-       at both SS, 1.08 V corners come with the core sizing (pending ``open:sizing``,
-       ``open:cell:xpair_n``).
+     - ``tests/test_sizing_core.py`` (DC point saturated at SS, -40 C, 1.08 V and FF,
+       125 C, 1.32 V; a low VBN fails) and ``make sizing``, which fails on a margin below
+       zero. Schematic start-up at both SS, 1.08 V corners in ``make core-runs`` (Core
+       sizing of the DCO at its DC point, sections 3 and 6). The drawn pair is pending
+       ``open:cell:xpair_n``.
    * - 2
      - A start-up margin of 2.5 needs at least 720 fF of core capacitance, so f_top reaches
        only 5.39 GHz at TT.
      - high
      - Margin target 1.5 with gm from an AC solve at the DC point; every fixed capacitance
        listed; inductor Q of 12 or more.
-     - Not covered yet. The capacitance budget test and the schematic range runs come with
-       the core sizing (pending ``open:sizing``, ``open:model:inductor2``).
+     - ``tests/test_sizing_budget.py`` (f_top at TT and FF, 125 C, 1.32 V with MIM wcs;
+       margin of 1.5 at the highest code) and ``tests/test_inductor_model.py`` (Q of the
+       model at 5 GHz). Margins of 2.05 to 4.77 at the highest code (Core sizing of the DCO
+       at its DC point, section 5).
    * - 3
      - The listed loads give 360 to 520 fF against 822 fF needed, so f_bottom is missed by
        0.6 to 1.2 GHz.
@@ -44,14 +48,16 @@ and the row of ``signoff/pending`` that keeps it open.
      - Fixed MIM capacitor takes the remainder; the window moves every MIM by 10 %; TT
        targets 5.55 and 4.62 GHz.
      - The window part: ``tests/test_sizing_window.py`` (targets, step ratios 1.32 and
-       0.76, MIM moved by 10 % both ways). The budget part comes with the core sizing and
-       ``tank_cap`` (pending ``open:sizing``, ``open:cell:tank_cap``).
+       0.76, MIM moved by 10 % both ways). The budget part: ``tests/test_sizing_budget.py``
+       (fixed MIM positive, 97.3 fF; f_bottom at SS, 1.08 V with MIM bcs). The drawn
+       capacitor is pending ``open:cell:tank_cap``.
    * - 4
      - The directly coupled core pushes by 100 to 418 MHz/V.
      - high
      - The AC-coupled core runs current-limited (58 to 63 MHz/V in the probe).
-     - Not covered yet. Schematic pushing runs come with the core sizing, and the pushing
-       row with the top cell (pending ``dco:spec:pushing``).
+     - Schematic pushing at each CI corner of the pushing row in ``make core-runs``, which
+       fails above 100 MHz/V: -48.1 to +38.2 MHz/V (Core sizing of the DCO at its DC point,
+       section 6). The pushing row of the top cell is pending ``dco:spec:pushing``.
    * - 5
      - MIM corners tied to MOS corners never run the worst case of f_bottom (SS with MIM
        bcs) or of f_top (FF with MIM wcs).
@@ -60,7 +66,8 @@ and the row of ``signoff/pending`` that keeps it open.
        temperature coefficient.
      - The corner tables of both locked limits files, compared by ``signoff lock`` in every
        CI run. ``tests/test_spice.py`` reads them into the benches' corners. The inductor
-       part is pending ``open:model:inductor2``.
+       model's resistance moves with TC1RSTM2 (``tests/test_inductor_model.py`` at 125 C),
+       and Q falls from 13.2 to 9.7 at 125 C.
    * - 6
      - The CI budget does not close on 2 cores, and ngspice ran two threads per run.
      - high
@@ -85,16 +92,17 @@ and the row of ``signoff/pending`` that keeps it open.
      - medium
      - Every window reports amplitude and crossing count, and below 0.1 V or 10 crossings
        no frequency is printed.
-     - Not covered yet. The frequency measurement and its flat, noise-only and truncated
-       cases come with the first oscillator bench (pending ``dco:spec:f_top`` and the other
-       rows of the top cell).
+     - ``tests/test_measure_frequency.py`` (flat, noise-only and truncated traces reported
+       dead; 0.099 V and 9 crossings dead, 0.101 V and 10 alive), used by the schematic
+       runs. The benches of the top cell are pending ``dco:spec:f_top`` and the other rows.
    * - 9
      - Pushing at VDD plus and minus 30 mV runs the block at 1.05 V, outside the supply
        range.
      - medium
      - The slope is taken over 60 mV inside 1.08 to 1.32 V.
-     - Not covered yet. The pushing bench at the 1.08 V and 1.32 V corners comes with the
-       top cell (pending ``dco:spec:pushing``).
+     - The schematic pushing runs take 1.08 to 1.14 V and 1.26 to 1.32 V
+       (``tests/test_measure_core_tank.py``). The bench of the top cell is pending
+       ``dco:spec:pushing``.
    * - 10
      - A layout fault in the top cell reaches no spec row through the project's own
        netlist.
@@ -127,7 +135,7 @@ named.
      - ``diff_route`` carries the tank on TopMetal1 or TopMetal2, short and wide. Its
        series R and L are figures of the sizing code and are written into the top netlist
        that every bench simulates.
-     - ``open:cell:diff_route``, ``open:sizing``
+     - ``open:cell:diff_route``
    * - 2
      - Bits 3 to 5 rise at seven carries (16 codes with codes 0 and 63), but the carry
        budget holds 8 codes, so the carries with the smallest steps (up to 55-56) are not
@@ -143,6 +151,10 @@ named.
        noise to the jitter figure before ``pn_1mhz_dbc`` is printed. The Leeson comparison
        states that it holds no flicker.
      - ``open:stretch:phase_noise``
+
+The sizing code now holds the routes' series resistance (0.18 ohm for two 50 x 10 um
+TopMetal1 wires) and an estimate of their loop inductance (35 pH) in its loss budget and
+in the schematic runs. The route itself is not drawn yet.
 
 The arithmetic of case 1 was repeated for the sized tank: at 5 GHz, 1.1 nH has a reactance
 of 34.6 ohm, so Q = 12 leaves 2.88 ohm, and 1.8 ohm more gives an inductor Q of 7.4, which
@@ -180,7 +192,40 @@ the following table with the run that showed it.
        conductance at the lowest code, where the quasi-static models and sign-off show
        about 4 %.
      - high
-     - None yet. The core sizing must carry the NQS loss in its budget and settle the bias
-       device there.
+     - The loss budget carries the NQS figure. With it the start-up margin at the lowest
+       code is 2.96 or more, and the schematic start-up at both SS, 1.08 V corners reaches
+       0.826 V or more, so the 3 um pull-up stays.
      - ``python3 -m chukar.sizing.unit`` (Switched-capacitor units of the DCO, sections 3
-       and 4). Pending ``open:sizing``.
+       and 4); ``make sizing`` and ``make core-runs`` (Core sizing of the DCO at its DC
+       point, sections 5 and 6).
+
+4 Findings of the core sizing
+=============================
+
+Two findings came from the schematic runs of the core sizing. Each is listed in the
+following table with the test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - A bank stand-in whose loss resistor ran from each tank node to VSS drew about 1 mA of
+       DC current at the NQS loss and moved the DC point of the core.
+     - medium
+     - The stand-in is a capacitor in series with its resistor.
+     - ``tests/test_measure_core_tank.py`` (admittance of the stand-in at 5 GHz).
+   * - 14
+     - With 20.8 kohm gate resistors on 0.6 pF coupling MIMs (12.5 ns), the frequency moved
+       by up to 10 MHz inside a 5 to 13 ns pushing window, so pushing read 31 to 111 MHz/V
+       over small changes of size.
+     - high
+     - 5.2 kohm and 14 um MIMs (1.5 ns), and the pushing window starts after five times the
+       slower time constant of the sizing code.
+     - ``tests/test_measure_core_tank.py`` (window from the settling time; a slow core is
+       refused).
