@@ -161,16 +161,22 @@ def test_plan_covers_the_corners(sized):
     startup = {(run.corner, run.coarse_code, run.fine_code) for run in runs if run.kind == "startup" and not run.nqs}
     assert {("ss_m40_1v08", 63, 8), ("ss_125_1v08", 63, 8), ("ff_125_1v32", 63, 8), ("ff_125_1v32", 0, 0)} <= startup
     pushing = sorted((run.corner, run.vdd_v) for run in runs if run.kind == "pushing")
+    # every corner of the limits file
     assert pushing == [
         ("ff_125_1v32", 1.26),
         ("ff_125_1v32", 1.32),
+        ("ff_125_1v32_wcs", 1.26),
+        ("ff_125_1v32_wcs", 1.32),
         ("ss_125_1v08", 1.08),
         ("ss_125_1v08", 1.14),
         ("ss_m40_1v08", 1.08),
         ("ss_m40_1v08", 1.14),
+        ("ss_m40_1v08_bcs", 1.08),
+        ("ss_m40_1v08_bcs", 1.14),
         ("tt", 1.17),
         ("tt", 1.23),
     ]
+    assert {run.corner for run in runs if run.kind == "pushing"} == set(sized.corners)
 
 
 def test_oscillation_against_the_budget(sized, tmp_path):

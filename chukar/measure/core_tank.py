@@ -335,8 +335,10 @@ def pushing_pairs(results: list[Result]) -> dict[str, tuple[Result, Result]]:
 # Plan
 # ----------------------------------------------------------------------------
 
+# the corners of the start-up and pushing rows; pushing also runs at the two
+# MIM crossings, so that it covers every corner of the limits file
 STARTUP_CORNERS = ("tt", "ss_m40_1v08", "ss_125_1v08", "ff_125_1v32")
-PUSHING_CORNERS = ("tt", "ss_m40_1v08", "ff_125_1v32", "ss_125_1v08")
+PUSHING_CORNERS = STARTUP_CORNERS + ("ss_m40_1v08_bcs", "ff_125_1v32_wcs")
 NQS_CORNERS     = ("ss_m40_1v08", "ss_125_1v08")
 
 
