@@ -12,7 +12,7 @@ in ``chukar/sizing/core.py``. In this issue VBN comes from a bench source, and t
 mirror's VBN replica is designed with the mirror cell.
 
 Every figure of sections 1 to 5 and 7 was printed by ``make sizing`` and every figure of
-section 6 by ``make core-runs``, both run on 2026-12-23 at commit fada437. Corners are
+section 6 by ``make core-runs``, both run on 2026-12-23 at commit d80e5c0. Corners are
 those of ``signoff/dco.limits.toml``.
 
 1 Core
@@ -387,7 +387,9 @@ being 3.64 mA at FF, 125 C, 1.32 V.
 The pushing runs hold EN high, start the oscillation with a 30 mA impulse of 10 ps, and
 measure from the settling time of the sizing code (five times the slower of the gate bias
 and mirror time constants, 7.7 ns at TT, rounded up to 8 ns) to 13 ns. Code is coarse 32,
-fine 4. The results are given in the following table.
+fine 4. The runs cover every corner of ``signoff/dco.limits.toml``, the two MIM crossings
+included, although the pushing row names only the first four. The results are given in
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -412,9 +414,17 @@ fine 4. The results are given in the following table.
      - 1.08, 1.14
      - 5.00331, 5.00560
      - 38.2
+   * - ss_m40_1v08_bcs
+     - 1.08, 1.14
+     - 5.21384, 5.21083
+     - -50.1
+   * - ff_125_1v32_wcs
+     - 1.26, 1.32
+     - 4.89133, 4.89030
+     - -17.2
 
 Every pushing figure lies below 100 MHz/V in magnitude. The off banks alone contribute
-10.7 to 12.4 MHz/V at this code, from the change of their off capacitance with VDD in the
+10.7 to 12.4 MHz/V at this code at every corner, from the change of their off capacitance with VDD in the
 unit figures (the report's "banks alone" figure, -f dC / 2C). In every window the
 zero-crossing and FFT frequencies agree within 0.05 MHz, at the 10 kHz that the report
 prints. ``make core-runs`` fails when any of these figures misses the limits of

@@ -55,8 +55,8 @@ and the row of ``signoff/pending`` that keeps it open.
      - The directly coupled core pushes by 100 to 418 MHz/V.
      - high
      - The AC-coupled core runs current-limited (58 to 63 MHz/V in the probe).
-     - Schematic pushing at each CI corner of the pushing row in ``make core-runs``, which
-       fails above 100 MHz/V: -48.1 to +38.2 MHz/V (Core sizing of the DCO at its DC point,
+     - Schematic pushing at every CI corner in ``make core-runs``, which fails above
+       100 MHz/V in magnitude: -50.1 to +38.2 MHz/V (Core sizing of the DCO at its DC point,
        section 6). The pushing row of the top cell is pending ``dco:spec:pushing``.
    * - 5
      - MIM corners tied to MOS corners never run the worst case of f_bottom (SS with MIM
