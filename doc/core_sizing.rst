@@ -424,10 +424,10 @@ the following table.
      - -17.2
 
 Every pushing figure lies below 100 MHz/V in magnitude. The off banks alone contribute
-10.7 to 12.4 MHz/V at this code at every corner, from the change of their off capacitance with VDD in the
-unit figures (the report's "banks alone" figure, -f dC / 2C). In every window the
-zero-crossing and FFT frequencies agree within 0.05 MHz, at the 10 kHz that the report
-prints. ``make core-runs`` fails when any of these figures misses the limits of
+10.7 to 12.4 MHz/V at this code at every corner, from the change of their off capacitance
+with VDD in the unit figures (the report's "banks alone" figure, -f dC / 2C). In every
+window the zero-crossing and FFT frequencies agree within 0.05 MHz, at the 10 kHz that the
+report prints. ``make core-runs`` fails when any of these figures misses the limits of
 ``signoff/dco.limits.toml``, and ``make test`` runs it.
 
 The frequencies at TT lie 1.0 % (lowest code) and 1.1 % (highest code, 4.593 GHz in the
