@@ -89,8 +89,8 @@ def test_mim_area_at_and_below_mim_f(kit):
 
 def test_mim_capacitance_by_hand(kit):
     # 1.5 fF/um2 x 7.84 um2 + 0.04 fF/um x 11.2 um
-    assert MimDevice(2800, 2800, kit).cap_f == pytest.approx(12.208e-15, rel=1e-3)
-    assert MimDevice(2800, 2800, kit).area_cap_f == pytest.approx(11.76e-15, rel=1e-3)
+    assert MimDevice(2800, 2800, kit).cap_f == pytest.approx(12.208e-15, rel=1e-3, abs=0)
+    assert MimDevice(2800, 2800, kit).area_cap_f == pytest.approx(11.76e-15, rel=1e-3, abs=0)
 
 
 def test_mim_off_grid(kit):

@@ -64,14 +64,14 @@ def test_stand_in_series_form():
     # R = 1 / (w C Q) = 0.6330 ohm
     standing = StandIn(400e-15, 0.2e-3, 100e-15, 5e9)
     cap, ohm = standing.side()
-    assert cap == pytest.approx(800.203e-15, rel=1e-5)
+    assert cap == pytest.approx(800.203e-15, rel=1e-5, abs=0)
     assert ohm == pytest.approx(0.6330, rel=1e-3)
 
     # the series pair has the parallel figures at 5 GHz
     omega = 2 * math.pi * 5e9
     admittance = 1 / (ohm + 1 / (1j * omega * cap))
-    assert admittance.real == pytest.approx(0.4e-3, rel=1e-9)
-    assert admittance.imag / omega == pytest.approx(800e-15, rel=1e-9)
+    assert admittance.real == pytest.approx(0.4e-3, rel=1e-9, abs=0)
+    assert admittance.imag / omega == pytest.approx(800e-15, rel=1e-9, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -205,7 +205,7 @@ LIMITS = core_tank.Limits(amplitude_v=0.6, current_a=5e-3, pushing_mhz_per_v=100
 def test_limits_from_the_specification():
     limits = core_tank.limits_from(core_tank.LIMITS_FILE)
     assert limits == LIMITS
-    assert limits.reach_s == pytest.approx(50e-9)
+    assert limits.reach_s == pytest.approx(50e-9, abs=0)
 
 
 def limits_file(tmp_path, text):
@@ -300,3 +300,14 @@ def test_bank_pushing_hand_figure():
     rising_high = dataclasses.replace(high, bank_cap_f=400.2e-15)
     assert core_tank.bank_pushing_mhz_per_v(rising_low, rising_high, 1e-9) == pytest.approx(-8.225, rel=1e-3)
     assert core_tank.bank_pushing_mhz_per_v(result(1.17, 5e9), high, 1e-9) is None
+
+
+def test_stand_in_matches_the_budget(sized, tmp_path):
+    # at the corner's own supply the stand-in holds the budget's bank items
+    standing = core_tank.stand_in(sized, "tt", 32, 4, 1.2, tmp_path)
+    tank = sized.tank("tt", 32, 4)
+    banks = [item for item in tank.items if item.name.startswith("sc_")]
+    assert standing.bank_cap_f == pytest.approx(sum(item.capacitance_f for item in banks), rel=1e-9, abs=0)
+    assert standing.bank_conductance_s == pytest.approx(sum(item.conductance_s for item in banks), rel=1e-9, abs=0)
+    assert standing.fixed_cap_f == pytest.approx(sized.fixed_cap_f, rel=1e-9, abs=0)
+    assert standing.frequency_hz == pytest.approx(tank.frequency_hz, rel=1e-9)

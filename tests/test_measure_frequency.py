@@ -303,7 +303,7 @@ def expected_outp_v(time_s):
 def test_wrdata_round_trip(name):
     waveforms = read_wrdata(CASES / name, VECTORS)
     assert waveforms.time_s[0] == 0.0
-    assert waveforms.time_s[-1] == pytest.approx(2.2e-9, rel=1e-9)
+    assert waveforms.time_s[-1] == pytest.approx(2.2e-9, rel=1e-9, abs=0)
     assert np.diff(waveforms.time_s).max() <= 2.0001e-12
     # first row by hand: 0.6 + 0.25 sin(36 deg) = 0.6 + 0.25 x 0.587785 = 0.746946
     assert waveforms.values["v(outp)"][0] == pytest.approx(0.746946, abs=1e-6)

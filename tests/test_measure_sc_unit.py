@@ -24,8 +24,8 @@ def test_on_state_by_hand(ideal):
     # two 10 fF capacitors in series through 100 ohm
     impedance = 2 / (1j * OMEGA * 10e-15) + 100
     admittance = 1 / impedance
-    assert ideal.on_cap_f == pytest.approx(admittance.imag / OMEGA, rel=0.01)
-    assert ideal.on_cap_f == pytest.approx(5e-15, rel=0.01)
+    assert ideal.on_cap_f == pytest.approx(admittance.imag / OMEGA, rel=0.01, abs=0)
+    assert ideal.on_cap_f == pytest.approx(5e-15, rel=0.01, abs=0)
     assert ideal.on_q == pytest.approx(2 / (OMEGA * 10e-15 * 100), rel=0.02)
 
 
@@ -34,9 +34,9 @@ def test_off_state_by_hand(ideal):
     terminal = 1 / (1 / 1e6 + 1j * OMEGA * 2e-15)
     side = 1 / (1j * OMEGA * 10e-15) + terminal
     admittance = 1 / (2 * side)
-    assert ideal.off_cap_f == pytest.approx(admittance.imag / OMEGA, rel=0.01)
+    assert ideal.off_cap_f == pytest.approx(admittance.imag / OMEGA, rel=0.01, abs=0)
     assert ideal.off_q == pytest.approx(admittance.imag / admittance.real, rel=0.02)
-    assert ideal.step_cap_f == pytest.approx(ideal.on_cap_f - ideal.off_cap_f)
+    assert ideal.step_cap_f == pytest.approx(ideal.on_cap_f - ideal.off_cap_f, abs=0)
 
 
 def test_rise_and_fall_are_not_swapped(ideal):

@@ -159,12 +159,12 @@ def test_bank_item_hand_figures(sized):
     figures = sized.typical.units["sc_unit"]
     omega = 2 * math.pi * 5e9
     item = bank_item("sc_unit", 63, figures, "off", omega)
-    assert item.capacitance_f == pytest.approx(63 * (figures.off_cap_f + 1.479e-15), rel=1e-9)
-    assert item.conductance_s == pytest.approx(63 * omega * figures.off_cap_f / figures.off_q, rel=1e-9)
-    assert item.nqs_s == pytest.approx(63 * omega * figures.off_cap_nqs_f / figures.off_q_nqs, rel=1e-9)
+    assert item.capacitance_f == pytest.approx(63 * (figures.off_cap_f + 1.479e-15), rel=1e-9, abs=0)
+    assert item.conductance_s == pytest.approx(63 * omega * figures.off_cap_f / figures.off_q, rel=1e-9, abs=0)
+    assert item.nqs_s == pytest.approx(63 * omega * figures.off_cap_nqs_f / figures.off_q_nqs, rel=1e-9, abs=0)
 
     on = bank_item("sc_unit", 1, figures, "on", omega)
-    assert on.capacitance_f == pytest.approx(figures.on_cap_f + 1.440e-15, rel=1e-9)
+    assert on.capacitance_f == pytest.approx(figures.on_cap_f + 1.440e-15, rel=1e-9, abs=0)
     assert on.nqs_s == on.conductance_s
 
 
@@ -181,7 +181,7 @@ def test_code_outside_range(sized, coarse, fine):
 
 def test_route_hand_figures():
     # 50 um x 10 um over Metal3: 500 * 12.475 + 100 * 46.611 aF = 10.899 fF
-    assert budget.route_side_cap_f(default_kit()) == pytest.approx(10.899e-15, rel=1e-4)
+    assert budget.route_side_cap_f(default_kit()) == pytest.approx(10.899e-15, rel=1e-4, abs=0)
     # two wires of 5 squares at 18 mohm: 0.18 ohm
     assert budget.route_loop_ohm() == pytest.approx(0.18, rel=1e-9)
 
@@ -198,3 +198,28 @@ def test_magic_table_missing(tmp_path):
     target.unlink()
     with pytest.raises(KitError, match="missing"):
         budget.route_side_cap_f(Kit(tmp_path))
+
+
+# ----------------------------------------------------------------------------
+# Loss listing and choice of L
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("code", [(0, 0), (COARSE_UNITS, FINE_UNITS)])
+def test_losses_add_up(sized, code):
+    tank = sized.tank("tt", *code)
+    rows = tank.losses()
+    passive = [row for row in rows if not row[0].startswith("core")]
+    assert sum(row[1] for row in passive) == pytest.approx(tank.loss_s(), rel=1e-9)
+    assert sum(row[2] for row in passive) == pytest.approx(tank.loss_s(nqs=True), rel=1e-9)
+    assert [row for row in rows if row[0] == "core, net"][0][1] == pytest.approx(-tank.core_conductance_s)
+
+
+def test_inductance_choices(sized):
+    from chukar.sizing.design import inductance_choices
+
+    choices = {round(choice.inductance_h * 1e10): choice for choice in inductance_choices(sized)}
+    # at the design's own L the estimate is the budget's fixed MIM
+    assert choices[11].fixed_cap_f == pytest.approx(sized.fixed_cap_f, rel=1e-6, abs=0)
+    fixed = [choices[key].fixed_cap_f for key in sorted(choices)]
+    assert fixed == sorted(fixed, reverse=True)

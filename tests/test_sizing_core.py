@@ -187,9 +187,10 @@ def resonance_deck(sizes, point, inductance_h: float) -> str:
             "XCORE outp outn vdd 0 en iref vbn dco_core",
             "IDRIVE outn outp DC 0 AC 1m",
             ".control",
-            "ac lin 3001 4e9 7e9",
-            "let z = abs(v(outp) - v(outn))",
-            "wrdata sweep.dat z",
+            "ac lin 3001 3e9 9e9",
+            "let z = v(outp) - v(outn)",
+            "let reactance = imag(z)",
+            "wrdata sweep.dat reactance",
             ".endc",
             ".end",
         ]
@@ -197,16 +198,23 @@ def resonance_deck(sizes, point, inductance_h: float) -> str:
 
 
 def test_capacitance_against_resonance(sizes, typical, tmp_path):
-    # second simulation: the core with an ideal 1.1 nH peaks where the
-    # inductor's susceptance cancels the core's, so C = 1 / (w^2 L)
+    # Second simulation: the core with an ideal 2.6 nH, driven by a current,
+    # resonates where the reactance across it changes sign, so C = 1 / (w^2 L)
+    # there. The peak of |Z| would be pulled away by the core's negative
+    # conductance, which changes with frequency.
     point, admittance = typical
-    spice.run(resonance_deck(sizes, point, 1.1e-9), tmp_path)
+    spice.run(resonance_deck(sizes, point, 2.6e-9), tmp_path)
     table = np.loadtxt(tmp_path / "sweep.dat")
-    frequency = table[int(np.argmax(table[:, 1])), 0]
-    capacitance = 1 / ((2 * math.pi * frequency) ** 2 * 1.1e-9)
-    at_peak = core.core_admittance(sizes, TYPICAL, point, frequency, tmp_path / "ac")
-    assert at_peak.capacitance_f == pytest.approx(capacitance, rel=0.01)
-    assert admittance.capacitance_f == pytest.approx(at_peak.capacitance_f, rel=0.05)
+    frequency_hz, reactance = table[:, 0], table[:, 1]
+    sign = np.nonzero(np.diff(np.sign(reactance)))[0]
+    assert sign.size == 1, "one resonance inside the sweep"
+    index = int(sign[0])
+    fraction = reactance[index] / (reactance[index] - reactance[index + 1])
+    frequency = frequency_hz[index] + fraction * (frequency_hz[index + 1] - frequency_hz[index])
+    capacitance = 1 / ((2 * math.pi * frequency) ** 2 * 2.6e-9)
+    at_resonance = core.core_admittance(sizes, TYPICAL, point, frequency, tmp_path / "ac")
+    assert at_resonance.capacitance_f == pytest.approx(capacitance, rel=0.01, abs=0)
+    assert admittance.capacitance_f == pytest.approx(at_resonance.capacitance_f, rel=0.05, abs=0)
 
 
 # ----------------------------------------------------------------------------
@@ -225,3 +233,23 @@ def test_margin_hand_figure():
 def test_margin_refuses_bad_resistance(ohm):
     with pytest.raises(SizingError):
         core.start_up_margin(core.CoreAdmittance(5e9, -10e-3, 300e-15), ohm)
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+
+def test_settling_hand_figures(sizes, typical):
+    # 5.2 kohm on the 14 um MIM (0.29624 pF) is 1.5404 ns
+    point, _ = typical
+    settle = core.settling(sizes, point)
+    assert settle.bias_s == pytest.approx(5200 * 0.29624e-12, rel=1e-4, abs=0)
+    gates = point.tail.cgg_f + point.reference.cgg_f
+    assert settle.mirror_s == pytest.approx(gates / point.reference.gm_s, rel=1e-9, abs=0)
+    assert settle.settle_s == pytest.approx(5 * settle.bias_s, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("bias_s, mirror_s", [(2e-9, 1e-9), (1e-9, 2e-9)])
+def test_settling_takes_the_slower(bias_s, mirror_s):
+    assert core.Settling(bias_s, mirror_s).settle_s == pytest.approx(10e-9, abs=0)

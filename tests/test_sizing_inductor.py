@@ -47,7 +47,7 @@ def hand_spiral():
 
 def test_outer_diameter(hand_spiral):
     assert hand_spiral.outer_diameter_nm == 146_020
-    assert hand_spiral.average_diameter_m == pytest.approx(123.01e-6, rel=1e-9)
+    assert hand_spiral.average_diameter_m == pytest.approx(123.01e-6, rel=1e-9, abs=0)
     assert hand_spiral.fill_ratio == pytest.approx(0.187058, rel=1e-5)
 
 
@@ -57,11 +57,11 @@ def test_one_turn_has_no_gap():
 
 
 def test_current_sheet(hand_spiral):
-    assert hand_spiral.current_sheet_h() == pytest.approx(8.30814e-10, rel=1e-5)
+    assert hand_spiral.current_sheet_h() == pytest.approx(8.30814e-10, rel=1e-5, abs=0)
 
 
 def test_wheeler(hand_spiral):
-    assert hand_spiral.wheeler_h() == pytest.approx(8.36036e-10, rel=1e-5)
+    assert hand_spiral.wheeler_h() == pytest.approx(8.36036e-10, rel=1e-5, abs=0)
 
 
 @pytest.mark.parametrize(

@@ -121,12 +121,12 @@ def test_inductor_q_falls_with_series_resistance():
 
 def test_tank_power_by_hand():
     # 0.6 V peak across 300 ohm: 0.36 / 600 = 0.6 mW (an rms reading would give 1.2 mW)
-    assert tank_power_w(0.6, 300.0) == pytest.approx(0.6e-3, rel=1e-12)
+    assert tank_power_w(0.6, 300.0) == pytest.approx(0.6e-3, rel=1e-12, abs=0)
 
 
 def test_tank_power_scales():
-    assert tank_power_w(1.2, 300.0) == pytest.approx(4 * tank_power_w(0.6, 300.0), rel=1e-12)
-    assert tank_power_w(0.6, 600.0) == pytest.approx(tank_power_w(0.6, 300.0) / 2, rel=1e-12)
+    assert tank_power_w(1.2, 300.0) == pytest.approx(4 * tank_power_w(0.6, 300.0), rel=1e-12, abs=0)
+    assert tank_power_w(0.6, 600.0) == pytest.approx(tank_power_w(0.6, 300.0) / 2, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("function, arguments", [(tank_power_w, [0.6, 300.0]), (inductor_q, [5e9, 1.1e-9, 2.88])])

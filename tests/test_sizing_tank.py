@@ -17,12 +17,12 @@ def test_frequency_of_1nh_1pf():
 def test_capacitance_for_top_frequency():
     # omega = 2 pi 5.55 GHz = 3.48717e10 rad/s, omega^2 L = 1.21603e21 * 1.1e-9
     # = 1.33764e12, C = 1 / 1.33764e12
-    assert tank_capacitance(5.55e9, 1.1e-9) == pytest.approx(747.587e-15, rel=1e-5)
+    assert tank_capacitance(5.55e9, 1.1e-9) == pytest.approx(747.587e-15, rel=1e-5, abs=0)
 
 
 def test_capacitance_for_bottom_frequency():
     # omega = 2 pi 4.62 GHz = 2.90283e10 rad/s, omega^2 = 8.42643e20
-    assert tank_capacitance(4.62e9, 1.1e-9) == pytest.approx(1078.856e-15, rel=1e-5)
+    assert tank_capacitance(4.62e9, 1.1e-9) == pytest.approx(1078.856e-15, rel=1e-5, abs=0)
 
 
 def test_frequency_scales_with_inverse_root_of_capacitance():
@@ -39,7 +39,7 @@ def test_tank_figures():
     assert by_capacitance.frequency_hz == pytest.approx(5.03292e9, rel=1e-5)
 
     by_frequency = Tank.from_frequency(1.1e-9, 5.55e9)
-    assert by_frequency.capacitance_f == pytest.approx(747.587e-15, rel=1e-5)
+    assert by_frequency.capacitance_f == pytest.approx(747.587e-15, rel=1e-5, abs=0)
     assert by_frequency.inductance_h == 1.1e-9
 
     with pytest.raises(AttributeError):

@@ -187,7 +187,7 @@ def test_provisional_sizes(kit):
     assert (unit.FINE.mim_side_nm, unit.FINE.switch_w_nm) == (1400, 1220)
     assert (unit.COARSE.pull_down_w_nm, unit.COARSE.pull_down_l_nm) == (150, 1000)
     assert (unit.COARSE.pull_up_w_nm, unit.COARSE.pull_up_l_nm) == (150, 3000)
-    assert COARSE.mim.cap_f == pytest.approx(12.2e-15, rel=0.01)
+    assert COARSE.mim.cap_f == pytest.approx(12.2e-15, rel=0.01, abs=0)
 
 
 def test_sizes_follow_the_kit_rules(kit):
@@ -220,8 +220,8 @@ def test_netlist_names_the_unit_devices():
 
 def test_bottom_plate_estimate():
     # 4.0 um plate: 16 um2 at 7.136 aF/um2 and 16 um of edge at 27.527 aF/um
-    assert unit.bottom_plate_cap_f(COARSE) == pytest.approx(554.6e-18, rel=1e-3)
-    assert unit.wiring_cap_f(COARSE) == pytest.approx(HAND["coarse"]["wiring_cap_f"], rel=1e-3)
+    assert unit.bottom_plate_cap_f(COARSE) == pytest.approx(554.6e-18, rel=1e-3, abs=0)
+    assert unit.wiring_cap_f(COARSE) == pytest.approx(HAND["coarse"]["wiring_cap_f"], rel=1e-3, abs=0)
 
 
 def test_rise_time_of_a_resistor():
@@ -235,7 +235,7 @@ def test_rise_time_of_a_resistor():
 def test_rise_time_of_a_current_source():
     voltage = np.linspace(0, VDD, 13)
     rise = unit.rise_time_s(voltage, np.full(13, 1e-6), 30e-15, 0.75)
-    assert rise == pytest.approx(30e-15 * 0.75 / 1e-6, rel=1e-9)
+    assert rise == pytest.approx(30e-15 * 0.75 / 1e-6, rel=1e-9, abs=0)
 
 
 def test_rise_time_refuses_a_short_sweep():
@@ -248,9 +248,9 @@ def test_rise_time_refuses_a_short_sweep():
 
 def test_series_step_and_its_inverse():
     # 12.2 fF MIMs on 18 fF terminals: 6.1 fF on, 12.2 * 18 / 30.2 / 2 = 3.636 fF off
-    assert unit.series_step_f(12.2e-15, 18e-15) == pytest.approx(2.464e-15, rel=1e-3)
+    assert unit.series_step_f(12.2e-15, 18e-15) == pytest.approx(2.464e-15, rel=1e-3, abs=0)
     mim = unit.mim_for_step_f(5.1e-15, 18e-15)
-    assert unit.series_step_f(mim, 18e-15) == pytest.approx(5.1e-15, rel=1e-9)
+    assert unit.series_step_f(mim, 18e-15) == pytest.approx(5.1e-15, rel=1e-9, abs=0)
 
 
 def test_side_for_cap_inverts_the_mim(kit):
@@ -267,19 +267,19 @@ def test_side_for_cap_inverts_the_mim(kit):
 @pytest.mark.parametrize("name", list(TOLERANCE))
 def test_figure_against_hand_sum(figures, cell, name):
     measured = getattr(figures[cell], name)
-    assert measured == pytest.approx(HAND[cell][name], rel=TOLERANCE[name]), f"{cell} {name}"
+    assert measured == pytest.approx(HAND[cell][name], rel=TOLERANCE[name], abs=0), f"{cell} {name}"
 
 
 @pytest.mark.parametrize("cell", ["coarse", "fine"])
 def test_figures_agree_with_the_series_model(figures, cell):
     unit_cell = figures[cell]
     mim, terminal = unit_cell.mim_cap_f, unit_cell.terminal_cap_f
-    assert unit_cell.on_cap_f == pytest.approx(mim / 2, rel=0.01)
-    assert unit_cell.off_cap_f == pytest.approx(mim * terminal / (mim + terminal) / 2, rel=0.01)
-    assert unit_cell.step_cap_f == pytest.approx(unit_cell.on_cap_f - unit_cell.off_cap_f, rel=1e-12)
+    assert unit_cell.on_cap_f == pytest.approx(mim / 2, rel=0.01, abs=0)
+    assert unit_cell.off_cap_f == pytest.approx(mim * terminal / (mim + terminal) / 2, rel=0.01, abs=0)
+    assert unit_cell.step_cap_f == pytest.approx(unit_cell.on_cap_f - unit_cell.off_cap_f, rel=1e-12, abs=0)
     assert unit_cell.on_q == pytest.approx(1 / (OMEGA * unit_cell.switch_on_ohm * mim / 2), rel=0.03)
     assert unit_cell.off_q == pytest.approx(series_q(mim, terminal, unit_cell.pull_up_ohm), rel=0.15)
-    assert unit_cell.bias_time_constant_s == pytest.approx(unit_cell.pull_up_ohm * (terminal + mim), rel=1e-12)
+    assert unit_cell.bias_time_constant_s == pytest.approx(unit_cell.pull_up_ohm * (terminal + mim), rel=1e-12, abs=0)
 
 
 def test_pull_up_loses_q_in_the_nqs_model(figures):
@@ -310,7 +310,7 @@ def test_figures_need_a_folder():
 @pytest.mark.parametrize("target", [5.1e-15, 1.27e-15])
 def test_size_unit_meets_the_step(tmp_path, kit, target):
     sizes, sized = unit.size_unit(target, TYPICAL, kit, tmp_path)
-    assert sized.step_cap_f == pytest.approx(target, rel=0.02)
+    assert sized.step_cap_f == pytest.approx(target, rel=0.02, abs=0)
     assert sized.on_q == pytest.approx(40, rel=0.1)
     assert sizes.mim_side_nm % kit.grid_nm == 0
     assert sizes.switch_w_nm % 10 == 0

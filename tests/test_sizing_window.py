@@ -32,19 +32,19 @@ def window():
 
 
 def test_capacitances(window):
-    assert window.capacitance_top_f == pytest.approx(747.587e-15, rel=1e-5)
-    assert window.capacitance_bottom_f == pytest.approx(1078.856e-15, rel=1e-5)
+    assert window.capacitance_top_f == pytest.approx(747.587e-15, rel=1e-5, abs=0)
+    assert window.capacitance_bottom_f == pytest.approx(1078.856e-15, rel=1e-5, abs=0)
     assert window.capacitance_ratio == pytest.approx(1.443119, rel=1e-5)
 
 
 def test_steps(window):
-    assert window.coarse_step_f == pytest.approx(5.09645e-15, rel=1e-5)
-    assert window.fine_step_f == pytest.approx(1.27411e-15, rel=1e-5)
+    assert window.coarse_step_f == pytest.approx(5.09645e-15, rel=1e-5, abs=0)
+    assert window.fine_step_f == pytest.approx(1.27411e-15, rel=1e-5, abs=0)
 
 
 def test_highest_code_reaches_bottom(window):
     highest = window.capacitance_top_f + 63 * window.coarse_step_f + 8 * window.fine_step_f
-    assert highest == pytest.approx(window.capacitance_bottom_f, rel=1e-12)
+    assert highest == pytest.approx(window.capacitance_bottom_f, rel=1e-12, abs=0)
 
 
 def test_step_ratios_at_window_ends(window):
@@ -72,7 +72,7 @@ def test_sweep_step_ratios(window):
 
 def test_ratios_do_not_depend_on_inductance(window):
     other = tuning_window(1.3e-9, 0.8, LIMITS)
-    assert other.capacitance_top_f * 1.3 == pytest.approx(window.capacitance_top_f * 1.1, rel=1e-12)
+    assert other.capacitance_top_f * 1.3 == pytest.approx(window.capacitance_top_f * 1.1, rel=1e-12, abs=0)
     assert other.capacitance_ratio == pytest.approx(window.capacitance_ratio, rel=1e-12)
     assert other.coarse_step_top_ratio == pytest.approx(window.coarse_step_top_ratio, rel=1e-12)
     assert other.sweep_step_first_ratio == pytest.approx(window.sweep_step_first_ratio, rel=1e-9)

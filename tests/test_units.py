@@ -12,7 +12,7 @@ from chukar.units import nm_to_spice, parse_si, si_to_nm, um_to_nm
     [("0.15u", 0.15e-6), ("1.5m", 1.5e-3), ("33.3pH", 33.3e-12), ("2meg", 2e6), ("40e-18", 40e-18), (3, 3.0)],
 )
 def test_values(text, value):
-    assert parse_si(text) == pytest.approx(value)
+    assert parse_si(text) == pytest.approx(value, abs=0)
 
 
 @pytest.mark.parametrize("text", ["3x", "", "u", "1.5 uu", None, True, "1,5u"])
