@@ -317,14 +317,17 @@ gets its terminals to 37 % of VDD in about 1.3 ns, and the pull-up 3 um.
 =============
 
 The off-state Q with the NQS models is 9 to 11, against 50 to 72 with the quasi-static
-models that the netlists and sign-off use (``make sizing`` at commit 06bbf9d). Taking the 5 GHz figures at 5.55 GHz, the 63
-coarse and 8 fine units in the off state would add about 0.56 mS to the tank, about a
-quarter of the 2.2 mS of a 1.1 nH inductor with Q = 12, where the quasi-static figure is
-about 0.08 mS. The difference is the distributed channel of the inverted pull-up. Its
-conductance at 5 GHz changes little with its length, so a longer pull-up raises the NQS
-figure mainly through the capacitance that it adds. It bears on the start-up margin and on the amplitude at the
-lowest code, so the capacitance and loss budget of the core sizing must carry the NQS
-figure, and the choice of bias device is to be settled there.
+models that the netlists and sign-off use (``make sizing`` at commit 06bbf9d). Taking the
+5 GHz figures at 5.55 GHz, the 63 coarse and 8 fine units in the off state would add about
+0.56 mS to the tank, about a quarter of the 2.2 mS of a 1.1 nH inductor with Q = 12, where
+the quasi-static figure is about 0.08 mS. The difference is the distributed channel of the
+inverted pull-up. Its conductance at 5 GHz changes little with its length, so a longer
+pull-up raises the NQS figure mainly through the capacitance that it adds. It bears on the
+start-up margin and on the amplitude at the lowest code, so the capacitance and loss
+budget of the core sizing must carry the NQS figure, and the choice of bias device is to
+be settled there. The core sizing now carries it in its loss budget, where the start-up
+margin at the lowest code stays at 2.96 or more with it, so the 3 um pull-up stays (Core
+sizing of the DCO at its DC point, section 5).
 
 The bias rise takes 13 to 16 ns after extraction, so a unit that switches off settles its
 terminals over tens of nanoseconds. The frequency moves little during that time, because
