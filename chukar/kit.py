@@ -4,7 +4,9 @@
 
 import functools
 import json
+import math
 import os
+import re
 import sys
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
@@ -14,6 +16,9 @@ from chukar.units import parse_si
 
 KIT_NAME = "ihp-sg13g2"
 GRID_NM = 5
+
+# Magic's extraction table, source of the wiring capacitance figures
+MAGIC_EXTRACT_FILE = ("libs.tech", "magic", "ihp-sg13g2-extract.tech")
 
 
 class KitError(RuntimeError):
@@ -133,6 +138,39 @@ class Kit:
             return self.layers[name]
         except KeyError:
             raise KitError(f"layer {name} is not in {self.layer_file}") from None
+
+    # ------------------------------------------------------------------------
+    # Magic's extraction table
+    # ------------------------------------------------------------------------
+
+    def magic_figures(self, key: str, layers: str, count: int = 1) -> list[float]:
+        """The figures of one line of the nominal style, such as
+        defaultareacap on 'allm5 metal5'. Areas are in aF/um2, perimeters in
+        aF/um."""
+        path = self.require(self.base.joinpath(*MAGIC_EXTRACT_FILE))
+        text = path.read_text()
+
+        # the nominal style runs from 'variants ()' to the next variants line
+        start = re.search(r"^\s*variants\s+\(\)\s*$", text, re.MULTILINE)
+        if start is None:
+            raise KitError(f"{path} has no nominal 'variants ()' section")
+        end = re.compile(r"^\s*variants\b", re.MULTILINE).search(text, start.end())
+        nominal = text[start.end() : end.start() if end else len(text)]
+
+        pattern = r"\s+".join(re.escape(word) for word in layers.split())
+        lines = re.findall(rf"^\s*{key}\s+{pattern}\s+(.*)$", nominal, re.MULTILINE)
+        if not lines:
+            raise KitError(f"{key} {layers} is not in the nominal section of {path}")
+        if len(lines) > 1:
+            raise KitError(f"{key} {layers} is given {len(lines)} times in the nominal section of {path}")
+        tokens = lines[0].split("#")[0].split()
+        try:
+            values = [float(token) for token in tokens]
+        except ValueError:
+            values = []
+        if len(values) != count or not all(math.isfinite(value) for value in values) or values[0] <= 0:
+            raise KitError(f"{key} {layers} in {path} reads '{lines[0].strip()}', not {count} figure(s)")
+        return values
 
     # ------------------------------------------------------------------------
     # PCells

@@ -10,6 +10,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from chukar.kit import Kit, default_kit
 
 PROCESSES       = ("tt", "ss", "ff")
@@ -251,3 +253,17 @@ def run(deck_text: str, folder, expect=(), timeout_s: float | None = None) -> di
 def last_lines(text: str, count: int = 6) -> str:
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     return " | ".join(lines[-count:]) or "no output"
+
+
+def read_table(path, width: int, least_rows: int = 3) -> np.ndarray:
+    """A wrdata sweep of finite numbers in exactly width columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no sweep file {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SpiceError(f"unreadable sweep file {path}: {error}") from error
+    if table.shape[1] != width or table.shape[0] < least_rows or not np.all(np.isfinite(table)):
+        raise SpiceError(f"sweep file {path} does not hold {width} finite columns in {least_rows} rows or more")
+    return table

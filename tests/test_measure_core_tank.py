@@ -311,3 +311,11 @@ def test_stand_in_matches_the_budget(sized, tmp_path):
     assert standing.bank_conductance_s == pytest.approx(sum(item.conductance_s for item in banks), rel=1e-9, abs=0)
     assert standing.fixed_cap_f == pytest.approx(sized.fixed_cap_f, rel=1e-9, abs=0)
     assert standing.frequency_hz == pytest.approx(tank.frequency_hz, rel=1e-9)
+
+
+def test_stand_in_at_another_supply(sized, tmp_path):
+    # a higher VDD biases the off terminals harder, so the banks hold less
+    low = core_tank.stand_in(sized, "tt", 32, 4, 1.17, tmp_path / "low")
+    high = core_tank.stand_in(sized, "tt", 32, 4, 1.23, tmp_path / "high")
+    assert high.bank_cap_f < low.bank_cap_f
+    assert low.bank_cap_f - high.bank_cap_f < 1e-15

@@ -7,11 +7,11 @@ import math
 
 import pytest
 
-from chukar.kit import Kit, KitError, default_kit
+from chukar.kit import MAGIC_EXTRACT_FILE, Kit, KitError, default_kit
 from chukar.sizing import budget
 from chukar.sizing.budget import Item, Tank, bank_item, fixed_cap_f, tank_at
 from chukar.sizing.tank import tank_frequency
-from chukar.sizing.unit import EXTRACT_FILE, SizingError
+from chukar.sizing.unit import SizingError
 from chukar.sizing.window import COARSE_UNITS, FINE_UNITS
 
 F_TOP_LEAST_HZ    = 5.3e9
@@ -187,8 +187,8 @@ def test_route_hand_figures():
 
 
 def test_magic_table_missing(tmp_path):
-    source = default_kit().base.joinpath(*EXTRACT_FILE)
-    target = tmp_path / "ihp-sg13g2" / EXTRACT_FILE[0] / EXTRACT_FILE[1] / EXTRACT_FILE[2]
+    source = default_kit().base.joinpath(*MAGIC_EXTRACT_FILE)
+    target = tmp_path / "ihp-sg13g2" / MAGIC_EXTRACT_FILE[0] / MAGIC_EXTRACT_FILE[1] / MAGIC_EXTRACT_FILE[2]
     target.parent.mkdir(parents=True)
     text = source.read_text().replace("defaultoverlap     allm6 metal6 allm3 metal3", "defaultoverlap allm6 metal6 allm2 metal2 ")
     target.write_text(text)

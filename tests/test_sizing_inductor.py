@@ -7,10 +7,9 @@ import shutil
 
 import pytest
 
-from chukar.kit import Kit, KitError, default_kit, pdk_root
+from chukar.kit import MAGIC_EXTRACT_FILE, Kit, KitError, default_kit, pdk_root
 from chukar.sizing.inductor import (
     INDUCTANCE_RANGE_H,
-    MAGIC_EXTRACT_FILE,
     TANK_TURNS,
     TANK_WIDTHS_NM,
     TARGET_INDUCTANCE_H,

@@ -83,11 +83,16 @@ class StandIn:
 
 
 def stand_in(design: Design, corner: str, coarse_code: int, fine_code: int, vdd_v: float, folder, nqs: bool = False) -> StandIn:
-    """Banks from the unit figures at this corner and supply."""
+    """Banks from the unit figures at this corner and supply, solved again
+    only where the supply is not the corner's own."""
     figures = design.corners[corner]
-    at_supply = dataclasses.replace(figures.corner, vdd_v=vdd_v)
-    units = {name: unit_figures(sizes, at_supply, folder=Path(folder) / name) for name, (sizes, _) in design.units.items()}
-    moved = dataclasses.replace(figures, corner=at_supply, units=units)
+    moved = figures
+    if not math.isclose(vdd_v, figures.corner.vdd_v):
+        at_supply = dataclasses.replace(figures.corner, vdd_v=vdd_v)
+        units = {
+            name: unit_figures(sizes, at_supply, folder=Path(folder) / name) for name, (sizes, _) in design.units.items()
+        }
+        moved = dataclasses.replace(figures, corner=at_supply, units=units)
     tank = budget.tank_at(moved, design.spiral, coarse_code, fine_code, design.fixed_cap_f)
     banks = [item for item in tank.items if item.name.startswith("sc_")]
     return StandIn(

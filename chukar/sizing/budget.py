@@ -2,17 +2,17 @@
 # budget.py    tank capacitance and loss budget
 # ----------------------------------------------------------------------------
 
+import functools
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from chukar.kit import Kit, KitError
+from chukar.kit import Kit
 from chukar.primitives.core import CoreSizes
 from chukar.sizing import core as core_sizing
 from chukar.sizing.inductor import TOPMETAL1, Spiral
-from chukar.sizing.unit import EXTRACT_FILE, SizingError, UnitFigures, UnitSizes, unit_figures
+from chukar.sizing.unit import SizingError, UnitFigures, UnitSizes, unit_figures
 from chukar.sizing.window import COARSE_UNITS, F_BOTTOM_HZ, F_TOP_HZ, FINE_UNITS
 from chukar.spice import Corner
 
@@ -65,19 +65,10 @@ class Item:
         return self.conductance_s if self.conductance_nqs_s is None else self.conductance_nqs_s
 
 
-def magic_cap(kit: Kit, pattern: str) -> float:
-    """A coefficient of Magic's extraction table, in the table's units."""
-    path = kit.require(kit.base.joinpath(*EXTRACT_FILE))
-    match = re.search(rf"^\s*{pattern}\s+([0-9.]+)\s*$", path.read_text(), re.MULTILINE)
-    if not match:
-        raise KitError(f"'{pattern}' is not in {path}")
-    return float(match.group(1))
-
-
 def route_side_cap_f(kit: Kit) -> float:
     """One route wire over the Metal3 shield, Magic's area and fringe figures."""
-    area = magic_cap(kit, r"defaultoverlap\s+allm6\s+metal6\s+allm3\s+metal3")
-    fringe = magic_cap(kit, r"defaultsideoverlap\s+allm6\s+metal6\s+allm3\s+metal3")
+    area = kit.magic_figures("defaultoverlap", "allm6 metal6 allm3 metal3")[0]
+    fringe = kit.magic_figures("defaultsideoverlap", "allm6 metal6 allm3 metal3")[0]
     return (area * ROUTE_LENGTH_UM * ROUTE_WIDTH_UM + fringe * 2 * ROUTE_LENGTH_UM) * 1e-18
 
 
@@ -127,7 +118,7 @@ class Tank:
     def capacitance_f(self) -> float:
         return sum(item.capacitance_f for item in self.items)
 
-    @property
+    @functools.cached_property
     def frequency_hz(self) -> float:
         """Where the inductor's susceptance cancels the loads'."""
         def residual(frequency_hz):

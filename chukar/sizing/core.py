@@ -12,7 +12,7 @@ from chukar import spice
 from chukar.kit import Kit, default_kit
 from chukar.primitives.core import CoreSizes, core_netlist
 from chukar.sizing.unit import SizingError
-from chukar.spice import Corner, SpiceError
+from chukar.spice import Corner
 
 IREF_A        = 50e-6
 VBN_STEP_V    = 0.005
@@ -183,17 +183,8 @@ class DcPoint:
 
 def read_vbn_sweep(path: Path) -> dict[str, np.ndarray]:
     """VBN and the saturation margins of the tail and NMOS pair."""
-    if not path.is_file():
-        raise SpiceError(f"ngspice wrote no sweep file {path}")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SpiceError(f"unreadable sweep file {path}: {error}") from error
-
     # wrdata writes the sweep value before every vector
-    width = 2 * (1 + 2 * len(CHECKED))
-    if table.shape[1] != width or table.shape[0] < 3 or not np.all(np.isfinite(table)):
-        raise SpiceError(f"sweep file {path} does not hold {width} finite columns")
+    table = spice.read_table(path, 2 * (1 + 2 * len(CHECKED)))
     values = table[:, 1::2]
     return {
         "vbn": table[:, 0],

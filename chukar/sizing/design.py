@@ -13,8 +13,8 @@ from chukar.spice import corners_from_limits
 
 LIMITS_FILE = Path(__file__).resolve().parents[2] / "signoff" / "dco.limits.toml"
 
-# Until the budget gives the MIM share, the window bounds it by the whole
-# tank, and the budget's corner frequencies replace that bound.
+# The window takes the whole tank as MIM area, a bound. The range at the
+# MIM corners is held by the budget's corner frequencies instead.
 MIM_FRACTION_BOUND = 1.0
 
 # corners at which the DC point must hold saturation

@@ -12,7 +12,6 @@
 # models/inductor2.lib, and the two must be changed together.
 
 import math
-import re
 from dataclasses import dataclass, field
 
 from chukar.kit import Kit, KitError, default_kit
@@ -170,40 +169,13 @@ def check_target(target_h) -> float:
 # the full value with the offset rounded to 0.01 um, so B is used as it
 # stands.
 
-MAGIC_EXTRACT_FILE = ("libs.tech", "magic", "ihp-sg13g2-extract.tech")
-MAGIC_METAL        = "allm7 metal7"
-MAGIC_FIGURES      = {"defaultareacap": 1, "defaultperimeter": 1, "defaultsidewall": 2}
+MAGIC_METAL   = "allm7 metal7"
+MAGIC_FIGURES = {"defaultareacap": 1, "defaultperimeter": 1, "defaultsidewall": 2}
 
 
 def magic_topmetal2(kit: Kit) -> dict:
     """TopMetal2 figures of the nominal style, as lists of floats."""
-    path = kit.require(kit.base.joinpath(*MAGIC_EXTRACT_FILE))
-    text = path.read_text()
-
-    # the nominal style runs from 'variants ()' to the next variants line
-    start = re.search(r"^\s*variants\s+\(\)\s*$", text, re.MULTILINE)
-    if start is None:
-        raise KitError(f"{path} has no nominal 'variants ()' section")
-    end = re.compile(r"^\s*variants\b", re.MULTILINE).search(text, start.end())
-    nominal = text[start.end() : end.start() if end else len(text)]
-
-    figures = {}
-    for key, count in MAGIC_FIGURES.items():
-        metal = r"\s+".join(re.escape(word) for word in MAGIC_METAL.split())
-        lines = re.findall(rf"^\s*{key}\s+{metal}\b(.*)$", nominal, re.MULTILINE)
-        if not lines:
-            raise KitError(f"{key} {MAGIC_METAL} is not in the nominal section of {path}")
-        if len(lines) > 1:
-            raise KitError(f"{key} {MAGIC_METAL} is given {len(lines)} times in the nominal section of {path}")
-        tokens = lines[0].split("#")[0].split()
-        try:
-            values = [float(token) for token in tokens]
-        except ValueError:
-            values = []
-        if len(values) != count or not all(math.isfinite(value) for value in values) or values[0] <= 0:
-            raise KitError(f"{key} {MAGIC_METAL} in {path} reads '{lines[0].strip()}', not {count} figure(s)")
-        figures[key] = values
-    return figures
+    return {key: kit.magic_figures(key, MAGIC_METAL, count) for key, count in MAGIC_FIGURES.items()}
 
 
 def sidewall_cap_per_m(separation_m: float, kit: Kit | None = None) -> float:

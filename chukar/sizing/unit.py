@@ -5,16 +5,15 @@
 import argparse
 import dataclasses
 import math
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from chukar import spice
-from chukar.kit import Kit, KitError, default_kit
+from chukar.kit import Kit, default_kit
 from chukar.primitives.devices import MimDevice, MosDevice, check_length
-from chukar.spice import TYPICAL, Corner, SpiceError
+from chukar.spice import TYPICAL, Corner
 from chukar.views.netlist import subcircuit
 
 FREQUENCY_HZ  = 5e9
@@ -22,9 +21,6 @@ OMEGA         = 2 * math.pi * FREQUENCY_HZ
 PROBE_V       = 1e-3
 SWEEP_STEP_V  = 0.01
 RISE_FRACTION = 1 - math.exp(-1)
-
-# Magic's extraction table, source of the Metal5 to substrate figures
-EXTRACT_FILE = ("libs.tech", "magic", "ihp-sg13g2-extract.tech")
 
 # Via stack from the Metal5 bottom plate down to the three drains, and the
 # short Metal1 strap between them. An estimate until the cell is extracted.
@@ -117,14 +113,7 @@ FINE = provisional(default_kit(), 1400, 1220)
 def bottom_plate_cap_f(sizes: UnitSizes) -> float:
     """Metal5 bottom plate to substrate, plate enclosing the MIM by Mim_c."""
     kit = sizes.kit
-    path = kit.require(kit.base.joinpath(*EXTRACT_FILE))
-    text = path.read_text()
-    figures = {}
-    for key in ("defaultareacap", "defaultperimeter"):
-        match = re.search(rf"^\s*{key}\s+allm5\s+metal5\s+([0-9.]+)\s*$", text, re.MULTILINE)
-        if not match:
-            raise KitError(f"{key} of Metal5 is not in {path}")
-        figures[key] = float(match.group(1))
+    figures = {key: kit.magic_figures(key, "allm5 metal5")[0] for key in ("defaultareacap", "defaultperimeter")}
 
     # Magic's table holds aF/um2 and aF/um
     side_um = (sizes.mim_side_nm + 2 * kit.rule_nm("Mim_c")) / 1000
@@ -337,14 +326,7 @@ def rise_time_s(voltage_v: np.ndarray, current_a: np.ndarray, cap_f: float, fina
 
 
 def read_sweep(path: Path) -> tuple[np.ndarray, np.ndarray]:
-    if not path.is_file():
-        raise SpiceError(f"ngspice wrote no sweep file {path}")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SpiceError(f"unreadable sweep file {path}: {error}") from error
-    if table.shape[1] != 2 or table.shape[0] < 3 or not np.all(np.isfinite(table)):
-        raise SpiceError(f"sweep file {path} does not hold two finite columns")
+    table = spice.read_table(path, 2)
     return table[:, 0], table[:, 1]
 
 
