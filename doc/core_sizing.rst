@@ -473,6 +473,6 @@ the extracted banks, whose off-state Q is higher, and the route loss will move i
 on-state loss of the banks with the NQS models was not solved, because the unit figures
 hold the off state only. The inductor model leaves out current crowding across the width,
 so its Q of 13.2 is likely high, and its oxide capacitance counts area and fringe of each
-wire in full, which a run of Magic on two facing wires showed to be about 40 % above
-Magic's own figure. VBN is a bench source here, and the replica must hold it inside the
-saturated range of section 3 at every corner.
+wire in full, which for a 200 um wire beside another is 39 % above Magic's figure
+(``tests/test_inductor_model.py``, the sidewall test). VBN is a bench source here, and the
+replica must hold it inside the saturated range of section 3 at every corner.

@@ -179,8 +179,8 @@ the following table with the run that showed it.
    * - 11
      - With 10 um bias devices the inverted pull-up loads each terminal in the off state,
        which holds 18.2 fF against 6.8 fF with the present bias devices, so a 2.8 um MIM
-       gives 2.45 fF of step instead of 5.1 fF (``unit_figures`` at TT, the point that
-       ``tests/test_sizing_unit.py`` checks by hand).
+       gives 2.45 fF of step instead of 5.1 fF (``unit_figures`` at TT, the point
+       whose hand calculation ``tests/test_sizing_unit.py`` holds).
      - high
      - Bias devices 0.15 um wide, pull-down 1 um and pull-up 3 um long; the sizing code
        sets the MIM and switch for the step on every build.
@@ -216,14 +216,15 @@ following table with the test that now covers it.
      - Test or run
    * - 13
      - A bank stand-in whose loss resistor ran from each tank node to VSS drew about 1 mA of
-       DC current at the NQS loss and moved the DC point of the core.
+       DC current at the NQS loss and moved the DC point of the core (Core sizing of the
+       DCO at its DC point, section 8).
      - medium
      - The stand-in is a capacitor in series with its resistor.
      - ``tests/test_measure_core_tank.py`` (admittance of the stand-in at 5 GHz).
    * - 14
      - With 20.8 kohm gate resistors on 0.6 pF coupling MIMs (12.5 ns), the frequency moved
        by up to 10 MHz inside a 5 to 13 ns pushing window, so pushing read 31 to 111 MHz/V
-       over small changes of size.
+       over small changes of size (Core sizing of the DCO at its DC point, section 8).
      - high
      - 5.2 kohm and 14 um MIMs (1.5 ns), and the pushing window starts after five times the
        slower time constant of the sizing code.

@@ -4,7 +4,6 @@
 
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -196,7 +195,6 @@ quit -noprompt
 """
 
 
-@pytest.mark.skipif(shutil.which("magic") is None, reason="magic is not on PATH")
 def test_sidewall_law_against_magic(tmp_path):
     # Two TopMetal2 wires 10 um wide and 200 um long, 3.01 um and 5 um apart.
     # Magic rounds the offset 1.893 um to 1.89 um, which moves the coupling by
@@ -213,7 +211,6 @@ def test_sidewall_law_against_magic(tmp_path):
         cwd=tmp_path,
         capture_output=True,
         text=True,
-        timeout=120,
         check=True,
     )
 
@@ -224,3 +221,14 @@ def test_sidewall_law_against_magic(tmp_path):
         extracted = float(match.group(1)) * 1e-15
         assert sidewall_cap_per_m(gap * 1e-6) * 200e-6 == pytest.approx(hand_f, rel=1e-6, abs=0)
         assert extracted == pytest.approx(hand_f, rel=2e-3, abs=0)
+
+    # The oxide capacitance of the model counts area and fringe of a wire in
+    # full: 2000 um2 * 3.233 + 420 um * 31.175 aF = 19.56 fF. Magic gives each
+    # wire of the 3.01 um pair 14.09 fF, because the facing edge is shielded,
+    # so the model stands about 39 % above it. This pins that known excess.
+    netlist = (tmp_path / "pair_3_01.spice").read_text()
+    match = re.search(r"^C\d+ A sub ([0-9.]+)f\s*$", netlist, re.MULTILINE)
+    assert match, netlist
+    full_f = (2000 * 3.233 + 420 * 31.175) * 1e-18
+    assert full_f == pytest.approx(19.559e-15, rel=1e-4, abs=0)
+    assert full_f / (float(match.group(1)) * 1e-15) == pytest.approx(1.39, abs=0.02)
