@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all views sizing lef characterise core-runs test pytest signoff clean
+.PHONY: all views sizing lef digest characterise core-runs test pytest signoff clean
 
 all: views sizing
 
@@ -17,6 +17,10 @@ sizing:
 # committed LEF views, compared with the built ones by sign-off
 lef: views
 	cp build/lef/*.lef lef/
+
+# committed layout digest, which pytest compares with a fresh build
+digest: views
+	$(PYTHON) -m chukar.views.digest build/gds/*.gds --out tests/cases/layout_digest.txt
 
 characterise: views
 	$(PYTHON) -m chukar.measure.sc_unit

@@ -5,29 +5,33 @@
 import argparse
 from pathlib import Path
 
+from chukar import library
 from chukar.kit import Kit, default_kit
-from chukar.primitives.switched_cap import SwitchedCapUnit
 from chukar.sizing import unit
-from chukar.sizing.design import unit_steps_f
+from chukar.sizing.window import unit_steps_f
+
+VIEWS = ("spice", "gds", "lef")
 
 
-def switched_cap(name: str, sizes: unit.UnitSizes, kit: Kit) -> SwitchedCapUnit:
-    return SwitchedCapUnit(name, sizes.mim, sizes.switch, sizes.pull_down, sizes.pull_up, kit)
-
-
-def cells(out: Path, kit: Kit | None = None) -> list:
-    """Every cell, sized afresh by the sizing code."""
-    kit = kit or default_kit()
+def sized_units(out: Path, kit: Kit) -> dict[str, unit.UnitSizes]:
     sized = unit.sized_units(unit_steps_f(), out / "sizing", kit=kit)
-    return [switched_cap(name, sizes, kit) for name, (sizes, _) in sized.items()]
+    return {name: sizes for name, (sizes, _) in sized.items()}
 
 
-def build(out: Path, kit: Kit | None = None) -> list[Path]:
-    """Write build/spice, build/gds and build/lef for every cell."""
-    written = []
-    for folder in ("spice", "gds", "lef"):
+def build(out: Path, kit: Kit | None = None, units: dict | None = None) -> list[Path]:
+    """Write build/spice, build/gds and build/lef for every cell of the registry.
+
+    units gives the unit sizes by cell name; without it they are sized afresh.
+    """
+    kit = kit or default_kit()
+    out = Path(out)
+    if units is None:
+        units = sized_units(out, kit)
+    for folder in VIEWS:
         (out / folder).mkdir(parents=True, exist_ok=True)
-    for cell in cells(out, kit):
+
+    written = []
+    for cell in library.cells(units, kit):
         spice = out / "spice" / f"{cell.name}.spice"
         spice.write_text(cell.spice())
 
@@ -41,10 +45,25 @@ def build(out: Path, kit: Kit | None = None) -> list[Path]:
     return written
 
 
-def main() -> None:
+def output_folder(text: str) -> Path:
+    """The --out argument: a folder that is not the current one and not a file."""
+    if not text.strip():
+        raise argparse.ArgumentTypeError("the output folder is empty; name one, such as build")
+    path = Path(text)
+    if path.resolve() == Path.cwd().resolve():
+        raise argparse.ArgumentTypeError(f"{text!r} is the current folder; name a folder for the views")
+    if path.exists() and not path.is_dir():
+        raise argparse.ArgumentTypeError(f"{text!r} is a file, not a folder")
+    for parent in path.parents:
+        if parent.exists() and not parent.is_dir():
+            raise argparse.ArgumentTypeError(f"{parent} in {text!r} is a file, not a folder")
+    return path
+
+
+def main(argv: list[str] | None = None) -> None:
     parser = argparse.ArgumentParser(description="Write the netlist, GDS and LEF of every cell.")
-    parser.add_argument("--out", type=Path, default=Path("build"))
-    arguments = parser.parse_args()
+    parser.add_argument("--out", type=output_folder, default=Path("build"))
+    arguments = parser.parse_args(argv)
     for path in build(arguments.out):
         print(path)
 

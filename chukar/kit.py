@@ -8,11 +8,12 @@ import math
 import os
 import re
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
 
-from chukar.units import parse_si
+from chukar.units import has_prefix, parse_si
 
 KIT_NAME = "ihp-sg13g2"
 GRID_NM = 5
@@ -36,6 +37,14 @@ def pdk_root() -> Path:
 class Kit:
     root: Path
     name: str = KIT_NAME
+
+    def __post_init__(self):
+        if isinstance(self.root, str) and self.root:
+            object.__setattr__(self, "root", Path(self.root))
+        if not isinstance(self.root, Path):
+            raise KitError(f"kit root {self.root!r} is not a folder path")
+        if not isinstance(self.name, str):
+            raise KitError(f"kit name {self.name!r} is not a string")
 
     # ------------------------------------------------------------------------
     # Files
@@ -80,9 +89,15 @@ class Kit:
             raise KitError(f"kit {self.name!r} is not {KIT_NAME}, the only kit drawn for")
         path = self.require(self.tech_file)
         try:
-            return json.loads(path.read_text())["techParams"]
-        except (json.JSONDecodeError, KeyError) as error:
+            params = json.loads(path.read_text())["techParams"]
+            grid_nm = round(float(params["grid"]) * 1000)
+        except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
             raise KitError(f"unreadable technology file {path}: {error}") from error
+
+        # layout writers snap to GRID_NM without asking the kit
+        if grid_nm != GRID_NM:
+            raise KitError(f"{path}: grid {grid_nm} nm is not the {GRID_NM} nm that the layout writers snap to")
+        return params
 
     def rule_nm(self, name: str) -> int:
         """A length rule in nanometres, such as Mim_a."""
@@ -90,6 +105,8 @@ class Kit:
             value = self.params[name]
         except KeyError:
             raise KitError(f"rule {name} is not in {self.tech_file}") from None
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise KitError(f"rule {name} = {value!r} is not a plain number in um")
         nm = round(float(value) * 1000)
         if abs(nm - float(value) * 1000) > 1e-6:
             raise KitError(f"rule {name} = {value} um is not a whole number of nm")
@@ -101,7 +118,18 @@ class Kit:
             value = self.params[name]
         except KeyError:
             raise KitError(f"parameter {name} is not in {self.tech_file}") from None
-        return round(parse_si(value) * 1e9)
+
+        # the rules are plain numbers in um, and read as metres here they
+        # would come out a million times too long
+        if not has_prefix(value):
+            raise KitError(f"parameter {name} = {value!r} carries no SI prefix; a rule in um is read with rule_nm")
+        try:
+            nm = round(parse_si(value) * 1e9)
+        except ValueError as error:
+            raise KitError(f"parameter {name} = {value!r} is not a length: {error}") from None
+        if nm <= 0:
+            raise KitError(f"parameter {name} = {value!r} is not a positive length")
+        return nm
 
     def value(self, name: str) -> float:
         """A PCell figure given as an SI string ('1.5m') as a float."""
@@ -180,6 +208,9 @@ class Kit:
         """The SG13_dev PCell library, loaded into klayout.db."""
         import klayout.db as db
 
+        # the name and the technology file are checked before the library
+        # that another Kit may have loaded is handed out
+        self.params
         library = db.Library.library_by_name("SG13_dev")
         if library is not None:
             return library
@@ -187,7 +218,17 @@ class Kit:
         for path in (self.klayout_python, self.klayout_python / "pycell4klayout-api" / "source" / "python"):
             if str(path) not in sys.path:
                 sys.path.append(str(path))
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        # The kit's loader writes each preprocessed PCell module to the
+        # shared temporary folder under a fixed name and deletes it, so two
+        # processes loading at once remove each other's files. Each load
+        # gets a folder of its own.
+        with tempfile.TemporaryDirectory(prefix="sg13_dev_") as private:
+            shared, tempfile.tempdir = tempfile.tempdir, private
+            try:
+                import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+            finally:
+                tempfile.tempdir = shared
 
         library = db.Library.library_by_name("SG13_dev")
         if library is None:

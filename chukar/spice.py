@@ -48,7 +48,7 @@ class Corner:
     def __post_init__(self):
         if not isinstance(self.name, str) or not re.fullmatch(r"[A-Za-z0-9_]+", self.name):
             raise CornerError(f"corner name {self.name!r} must be letters, digits and underscores")
-        if self.process not in PROCESSES:
+        if not isinstance(self.process, str) or self.process not in PROCESSES:
             raise CornerError(f"corner {self.name}: process {self.process!r} is not one of {PROCESSES}")
         for key in ("vdd_v", "temp_c"):
             value = getattr(self, key)
@@ -60,7 +60,7 @@ class Corner:
             raise CornerError(f"corner {self.name}: temp_c = {self.temp_c} C is outside -60 to 175 C")
         for key in ("cap", "res"):
             value = getattr(self, key)
-            if value not in ("typ", "bcs", "wcs"):
+            if not isinstance(value, str) or value not in ("typ", "bcs", "wcs"):
                 raise CornerError(f"corner {self.name}: {key} = {value!r} is not typ, bcs or wcs")
 
 
@@ -81,7 +81,7 @@ def corner_from_table(table, where: str = "corner") -> Corner:
     passive = {}
     for key in ("cap", "res"):
         value = table.get(key, "typ")
-        if value not in PASSIVE_CORNERS:
+        if not isinstance(value, str) or value not in PASSIVE_CORNERS:
             raise CornerError(f"{where}: {key} = {value!r} is not typical, bcs or wcs")
         passive[key] = PASSIVE_CORNERS[value]
 

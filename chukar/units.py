@@ -2,6 +2,7 @@
 # units.py    SI value strings and grid lengths
 # ----------------------------------------------------------------------------
 
+import math
 import re
 
 PREFIXES = {
@@ -28,23 +29,41 @@ def parse_si(text) -> float:
     if isinstance(text, bool):
         raise ValueError(f"not a value: {text!r}")
     if isinstance(text, (int, float)):
-        return float(text)
-    if not isinstance(text, str):
-        raise ValueError(f"not a value: {text!r}")
-    match = VALUE.match(text)
-    if not match:
-        raise ValueError(f"not a value with an SI prefix: {text!r}")
-    number, prefix, unit = match.groups()
-    prefix = prefix.lower()
+        value = float(text)
+    elif isinstance(text, str):
+        match = VALUE.match(text)
+        if not match:
+            raise ValueError(f"not a value with an SI prefix: {text!r}")
+        number, prefix, unit = match.groups()
+        prefix = prefix.lower()
 
-    # a lone 'm' after the number is milli, as in SPICE, never metre
-    if unit and unit.lower() == "m" and not prefix:
-        prefix, unit = "m", None
-    return float(number) * PREFIXES[prefix]
+        # a lone 'm' after the number is milli, as in SPICE, never metre
+        if unit and unit.lower() == "m" and not prefix:
+            prefix, unit = "m", None
+        value = float(number) * PREFIXES[prefix]
+    else:
+        raise ValueError(f"not a value: {text!r}")
+
+    # '1e400' reads as inf without an error
+    if not math.isfinite(value):
+        raise ValueError(f"not a finite value: {text!r}")
+    return value
+
+
+def has_prefix(text) -> bool:
+    """Whether a kit string such as '0.15u' carries an SI prefix or unit."""
+    if not isinstance(text, str):
+        return False
+    match = VALUE.match(text)
+    return bool(match and (match.group(2) or match.group(3)))
 
 
 def um_to_nm(value_um: float, grid_nm: int = 5) -> int:
     """Micrometres to integer nanometres, refusing a value off the grid."""
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)) or not math.isfinite(value_um):
+        raise ValueError(f"not a length in um: {value_um!r}")
+    if value_um < 0:
+        raise ValueError(f"negative length: {value_um} um")
     nm = round(value_um * 1000)
     if abs(nm - value_um * 1000) > 1e-6 or nm % grid_nm:
         raise ValueError(f"grid: {value_um} um is not on the {grid_nm} nm grid")

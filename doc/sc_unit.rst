@@ -34,7 +34,10 @@ The ports are listed in the following table.
      - ground rail at the bottom edge, over the substrate tap
 
 The layout is mirror-symmetric about the switch gate. The MIMs sit over their own Metal5
-bottom plates, which reach down to the three drains of each terminal through via stacks.
+bottom plates, which reach down through via stacks to the switch and the two bias devices
+on each side. The switch lies with its drain on the P side, the pull-downs stand with
+their sources on the ground rail, and the pull-ups with their sources towards the VDD
+rail, so that the drawn terminals are those of the netlist.
 On every MIM of 2.1 um or less that was tried in sign-off, the kit's PCell draws a top
 plate narrower than the least TopMetal1 width of 1.64 um (rule TM1.a), so each port stripe
 is drawn at least 1.64 um wide across its MIM.

@@ -2,10 +2,15 @@
 # test_devices.py    kit rules of the device primitives
 # ----------------------------------------------------------------------------
 
+import json
+import os
+import subprocess
+import sys
+
 import pytest
 
 from chukar.kit import Kit, KitError, default_kit, pdk_root
-from chukar.primitives.devices import MimDevice, MosDevice, Tap
+from chukar.primitives.devices import MimDevice, MosDevice, Resistor, Tap
 
 
 @pytest.fixture(scope="module")
@@ -141,3 +146,93 @@ def test_rules_come_from_the_technology_file(kit):
     assert kit.rule_nm("TM1_a") == 1640
     with pytest.raises(KitError, match="not in"):
         kit.rule_nm("No_such_rule")
+
+
+def test_plain_rule_is_not_read_as_a_length(kit):
+    # Mim_a is 1.14 um, which read as metres would be 1.14e9 nm
+    with pytest.raises(KitError, match="no SI prefix"):
+        kit.length_nm("Mim_a")
+    assert kit.length_nm("nmos_maxL") == 10_000
+    assert kit.length_nm("ptap1_minLW") == 780
+
+
+def test_prefixed_value_is_not_read_as_a_rule(kit):
+    with pytest.raises(KitError, match="plain number"):
+        kit.rule_nm("nmos_maxL")
+
+
+def test_root_given_as_a_string():
+    kit = Kit(str(pdk_root()))
+    assert kit.root == pdk_root()
+    assert kit.rule_nm("Mim_a") == 1140
+
+
+@pytest.mark.parametrize("root", [None, 3, ""])
+def test_garbled_root(root):
+    with pytest.raises(KitError, match="root"):
+        Kit(root)
+
+
+def test_wrong_kit_has_no_devices_after_the_library_is_loaded(kit):
+    kit.device_library()
+    with pytest.raises(KitError, match="nokit"):
+        Kit(pdk_root(), "nokit").device_library()
+
+
+@pytest.mark.parametrize(
+    "build",
+    [
+        lambda: MosDevice("nmos", 1000, 130, 1, None),
+        lambda: MimDevice(2800, 2800, None),
+        lambda: Tap("ptap", 780, 780, None),
+        lambda: Resistor(500, 10_000, None),
+        lambda: MosDevice("nmos", 1000, 130, 1, "ihp-sg13g2"),
+    ],
+    ids=["mos", "mim", "tap", "resistor", "kit name"],
+)
+def test_missing_kit_is_a_clear_error(build):
+    with pytest.raises(ValueError, match="kit must be a Kit"):
+        build()
+
+
+@pytest.mark.parametrize("kind", ["xtap", "PTAP", "", None, ["ptap"]])
+def test_unknown_tap_kind(kit, kind):
+    with pytest.raises(ValueError, match="neither ptap nor ntap"):
+        Tap(kind, 1000, 1000, kit)
+
+
+def test_unhashable_mos_kind(kit):
+    with pytest.raises(ValueError, match="neither nmos nor pmos"):
+        MosDevice(["nmos"], 1000, 130, 1, kit)
+
+
+def test_device_library_loads_in_parallel_processes(tmp_path):
+    # the kit's loader used fixed file names in the shared temporary folder
+    code = "from chukar.kit import default_kit\ndefault_kit().device_library()\nprint('loaded')\n"
+    environment = {**os.environ, "TMPDIR": str(tmp_path)}
+    runs = [
+        subprocess.Popen([sys.executable, "-c", code], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, env=environment)
+        for _ in range(6)
+    ]
+    results = [run.communicate() + (run.returncode,) for run in runs]
+    assert [result[2] for result in results] == [0] * 6, [result[1][-300:] for result in results]
+    assert all(result[0].strip() == "loaded" for result in results)
+    assert not list(tmp_path.glob("*_pre.py"))
+
+
+def fake_kit(tmp_path, params: dict) -> Kit:
+    kit = Kit(tmp_path)
+    kit.tech_file.parent.mkdir(parents=True)
+    kit.tech_file.write_text(json.dumps({"techParams": params}))
+    return kit
+
+
+def test_kit_on_another_grid_is_refused(tmp_path):
+    with pytest.raises(KitError, match="grid 10 nm is not the 5 nm"):
+        fake_kit(tmp_path, {"grid": 0.01, "Mim_a": 1.14}).params
+
+
+@pytest.mark.parametrize("params", [{"Mim_a": 1.14}, {"grid": "fine"}], ids=["no grid", "garbled grid"])
+def test_kit_without_a_grid_is_refused(tmp_path, params):
+    with pytest.raises(KitError, match="unreadable technology file"):
+        fake_kit(tmp_path, params).params

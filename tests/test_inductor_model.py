@@ -54,16 +54,22 @@ def run_model(spiral: Spiral, folder: Path, temp_c: float, lroute: float = 0.0, 
     return complex(figures["zr"], figures["zi"])
 
 
-HAND = Spiral(10_000, 3_000, 100_000, 2)
+# width, spacing, inner diameter and turns; spirals are built in the tests,
+# not at import
+HAND = (10_000, 3_000, 100_000, 2)
+
+
+def hand() -> Spiral:
+    return Spiral(*HAND)
 
 
 @pytest.mark.parametrize(
-    "spiral",
+    "geometry",
     [
         HAND,
-        Spiral(14_000, 3_000, 132_670, 2),
-        Spiral(10_000, 3_000, 200_000, 1),
-        Spiral(10_000, 3_000, 200_000, 3),
+        (14_000, 3_000, 132_670, 2),
+        (10_000, 3_000, 200_000, 1),
+        (10_000, 3_000, 200_000, 3),
     ],
     ids=["hand", "tank", "one turn", "three turns"],
 )
@@ -72,7 +78,8 @@ HAND = Spiral(10_000, 3_000, 100_000, 2)
     [(27.0, 0.0, 0.0), (125.0, 0.0, 0.0), (27.0, 35e-12, 0.18), (125.0, 35e-12, 0.18)],
     ids=["27C", "125C", "27C routes", "125C routes"],
 )
-def test_model_matches_the_python_network(tmp_path, spiral, temp_c, lroute, rroute):
+def test_model_matches_the_python_network(tmp_path, geometry, temp_c, lroute, rroute):
+    spiral = Spiral(*geometry)
     simulated = run_model(spiral, tmp_path / "run", temp_c, lroute, rroute)
     computed = spiral.impedance(5e9, temp_c, route_h=lroute, route_ohm=rroute)
     assert simulated.real == pytest.approx(computed.real, rel=0.005, abs=0)
@@ -81,7 +88,7 @@ def test_model_matches_the_python_network(tmp_path, spiral, temp_c, lroute, rrou
 
 def test_model_against_the_hand_network(tmp_path):
     # the hand calculation of test_sizing_inductor.py, 2.741162 + j 26.30707
-    simulated = run_model(HAND, tmp_path / "run", 27.0)
+    simulated = run_model(hand(), tmp_path / "run", 27.0)
     assert simulated.real == pytest.approx(2.741162, rel=1e-4, abs=0)
     assert simulated.imag == pytest.approx(26.30707, rel=1e-4, abs=0)
 
@@ -92,10 +99,10 @@ def test_effective_inductance(tmp_path):
     # and C_par = 9.650967 fF:
     #   omega^2 L C_par = 9.869604e20 * 0.8308136e-9 * 9.650967e-15 = 7.913557e-3
     #   1 / (1 - 7.913557e-3)                                        = 1.007977
-    simulated = run_model(HAND, tmp_path / "run", 27.0)
+    simulated = run_model(hand(), tmp_path / "run", 27.0)
     effective = simulated.imag / OMEGA
-    assert effective == pytest.approx(HAND.current_sheet_h(), rel=0.03, abs=0)
-    assert effective / HAND.current_sheet_h() == pytest.approx(1.007977, rel=1e-3, abs=0)
+    assert effective == pytest.approx(hand().current_sheet_h(), rel=0.03, abs=0)
+    assert effective / hand().current_sheet_h() == pytest.approx(1.007977, rel=1e-3, abs=0)
 
 
 def test_tank_spiral_q_in_ngspice(tmp_path):
@@ -106,7 +113,7 @@ def test_tank_spiral_q_in_ngspice(tmp_path):
 
 
 def test_missing_model_fails(tmp_path):
-    deck = model_deck(HAND, 27.0).replace(str(MODEL), str(tmp_path / "absent.lib"))
+    deck = model_deck(hand(), 27.0).replace(str(MODEL), str(tmp_path / "absent.lib"))
     with pytest.raises(spice.SpiceError):
         spice.run(deck, tmp_path / "run", expect=("zr", "zi"))
 
@@ -134,20 +141,20 @@ def drawn_lengths(spiral: Spiral) -> tuple[float, float]:
 
 
 @pytest.mark.parametrize(
-    "spiral",
+    "geometry",
     [
         HAND,
-        Spiral(14_000, 3_000, 132_670, 2),
-        Spiral(6_000, 3_000, 190_000, 1),
-        Spiral(10_000, 3_000, 200_000, 1),
-        Spiral(10_000, 3_000, 170_000, 3),
-        Spiral(20_000, 3_000, 300_000, 3),
-        Spiral(14_000, 3_000, 230_000, 4),
-        Spiral(6_000, 2_100, 110_000, 3),
+        (14_000, 3_000, 132_670, 2),
+        (6_000, 3_000, 190_000, 1),
+        (10_000, 3_000, 200_000, 1),
+        (10_000, 3_000, 170_000, 3),
+        (20_000, 3_000, 300_000, 3),
+        (14_000, 3_000, 230_000, 4),
+        (6_000, 2_100, 110_000, 3),
     ],
-    ids=lambda spiral: f"w{spiral.width_nm}_s{spiral.spacing_nm}_d{spiral.inner_diameter_nm}_n{spiral.turns}",
+    ids=lambda geometry: "w{}_s{}_d{}_n{}".format(*geometry),
 )
-def test_lengths_against_the_pcell(spiral):
+def test_lengths_against_the_pcell(geometry):
     # The drawn metal over w exceeds the current-carrying length by the via
     # landings beyond the via centres and the stubs below the pin centres,
     # which the model does not count:
@@ -156,6 +163,7 @@ def test_lengths_against_the_pcell(spiral):
     #   TopMetal1   2 * (1 um + w / 2) for the leads and w for each underpass
     # What remains was below 1.2 um, from the PCell's grid snapping, which is
     # under 0.1 % of the wire length.
+    spiral = Spiral(*geometry)
     spiral.check_pcell()
     topmetal2, topmetal1 = drawn_lengths(spiral)
     width = spiral.width_nm * 1e-9

@@ -2,6 +2,7 @@
 # test_sizing_unit.py    switched-capacitor unit figures against hand sums
 # ----------------------------------------------------------------------------
 
+import functools
 import math
 
 import numpy as np
@@ -14,9 +15,17 @@ from chukar.spice import TYPICAL, Corner
 
 # The hand figures below were worked out for these sizes, the first drawing
 # of the units with 10 um bias devices, so they are fixed here rather than
-# taken from the product's starting points.
-COARSE = UnitSizes(2800, 4900, 130, 150, 10_000, 300, 10_000)
-FINE = UnitSizes(1400, 1220, 130, 150, 10_000, 300, 10_000)
+# taken from the product's starting points. They are built on first use.
+
+
+@functools.cache
+def coarse() -> UnitSizes:
+    return UnitSizes(2800, 4900, 130, 150, 10_000, 300, 10_000)
+
+
+@functools.cache
+def fine() -> UnitSizes:
+    return UnitSizes(1400, 1220, 130, 150, 10_000, 300, 10_000)
 
 OMEGA = 2 * math.pi * 5e9
 VDD = 1.2
@@ -172,8 +181,8 @@ def kit():
 def figures(tmp_path_factory, kit):
     folder = tmp_path_factory.mktemp("unit")
     return {
-        "coarse": unit.unit_figures(COARSE, TYPICAL, kit, folder / "coarse"),
-        "fine": unit.unit_figures(FINE, TYPICAL, kit, folder / "fine"),
+        "coarse": unit.unit_figures(coarse(), TYPICAL, kit, folder / "coarse"),
+        "fine": unit.unit_figures(fine(), TYPICAL, kit, folder / "fine"),
     }
 
 
@@ -183,34 +192,37 @@ def figures(tmp_path_factory, kit):
 
 
 def test_provisional_sizes(kit):
-    assert (unit.COARSE.mim_side_nm, unit.COARSE.switch_w_nm, unit.COARSE.switch_l_nm) == (2800, 4900, 130)
-    assert (unit.FINE.mim_side_nm, unit.FINE.switch_w_nm) == (1400, 1220)
-    assert (unit.COARSE.pull_down_w_nm, unit.COARSE.pull_down_l_nm) == (150, 1000)
-    assert (unit.COARSE.pull_up_w_nm, unit.COARSE.pull_up_l_nm) == (150, 3000)
-    assert COARSE.mim.cap_f == pytest.approx(12.2e-15, rel=0.01, abs=0)
+    start_coarse, start_fine = unit.start_sizes("sc_unit", kit), unit.start_sizes("sc_fine", kit)
+    assert (start_coarse.mim_side_nm, start_coarse.switch_w_nm, start_coarse.switch_l_nm) == (2800, 4900, 130)
+    assert (start_fine.mim_side_nm, start_fine.switch_w_nm) == (1400, 1220)
+    assert (start_coarse.pull_down_w_nm, start_coarse.pull_down_l_nm) == (150, 1000)
+    assert (start_coarse.pull_up_w_nm, start_coarse.pull_up_l_nm) == (150, 3000)
+    with pytest.raises(unit.SizingError, match="no starting sizes"):
+        unit.start_sizes("sc_other", kit)
+    assert coarse().mim.cap_f == pytest.approx(12.2e-15, rel=0.01, abs=0)
 
 
 def test_sizes_follow_the_kit_rules(kit):
     with pytest.raises(ValueError, match="grid"):
-        COARSE.replace(mim_side_nm=2802)
+        coarse().replace(mim_side_nm=2802)
     with pytest.raises(ValueError, match="integer"):
-        COARSE.replace(switch_w_nm=4900.0)
+        coarse().replace(switch_w_nm=4900.0)
     with pytest.raises(ValueError, match="pmos_maxL"):
-        COARSE.replace(pull_up_l_nm=kit.length_nm("pmos_maxL") + 5)
+        coarse().replace(pull_up_l_nm=kit.length_nm("pmos_maxL") + 5)
     with pytest.raises(ValueError, match="Mim_"):
-        COARSE.replace(mim_side_nm=1000)
+        coarse().replace(mim_side_nm=1000)
     with pytest.raises(ValueError, match="Mim_g"):
-        COARSE.replace(mim_side_nm=80_000)
+        coarse().replace(mim_side_nm=80_000)
 
 
 def test_netlist_names_the_unit_devices():
-    text = unit.unit_netlist(COARSE)
+    text = unit.unit_netlist(coarse())
     assert text.splitlines()[1] == ".subckt sc_unit P N B VDD VSS"
     assert "XSW TP B TN VSS sg13_lv_nmos w=4.9u l=0.13u ng=1" in text
     assert "XUP TP B VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1" in text
     assert "XCP P TP cap_cmim w=2.8u l=2.8u" in text
     assert "rfmode" not in text
-    assert unit.unit_netlist(COARSE, "nqs", nqs=True).count("rfmode=1") == 5
+    assert unit.unit_netlist(coarse(), "nqs", nqs=True).count("rfmode=1") == 5
 
 
 # ----------------------------------------------------------------------------
@@ -220,8 +232,8 @@ def test_netlist_names_the_unit_devices():
 
 def test_bottom_plate_estimate():
     # 4.0 um plate: 16 um2 at 7.136 aF/um2 and 16 um of edge at 27.527 aF/um
-    assert unit.bottom_plate_cap_f(COARSE) == pytest.approx(554.6e-18, rel=1e-3, abs=0)
-    assert unit.wiring_cap_f(COARSE) == pytest.approx(HAND["coarse"]["wiring_cap_f"], rel=1e-3, abs=0)
+    assert unit.bottom_plate_cap_f(coarse()) == pytest.approx(554.6e-18, rel=1e-3, abs=0)
+    assert unit.wiring_cap_f(coarse()) == pytest.approx(HAND["coarse"]["wiring_cap_f"], rel=1e-3, abs=0)
 
 
 def test_rise_time_of_a_resistor():
@@ -292,14 +304,14 @@ def test_pull_up_loses_q_in_the_nqs_model(figures):
 def test_hot_corner_resistances(tmp_path, kit, figures):
     # gate tunnelling at 125 C rivals the 1 mV channel current of the long devices
     hot = Corner("ff_125_1v32", "ff", 1.32, 125, "bcs", "bcs")
-    unit_hot = unit.unit_figures(COARSE, hot, kit, tmp_path)
+    unit_hot = unit.unit_figures(coarse(), hot, kit, tmp_path)
     for name in ("switch_on_ohm", "pull_down_ohm", "pull_up_ohm"):
         assert 0.8 < getattr(unit_hot, name) / getattr(figures["coarse"], name) < 2
 
 
 def test_figures_need_a_folder():
     with pytest.raises(SizingError, match="folder"):
-        unit.unit_figures(COARSE, TYPICAL)
+        unit.unit_figures(coarse(), TYPICAL)
 
 
 # ----------------------------------------------------------------------------
@@ -325,3 +337,34 @@ def test_size_unit_refuses_a_mim_below_the_rules(tmp_path, kit):
 def test_size_unit_refuses_a_mim_above_the_rules(tmp_path, kit):
     with pytest.raises(ValueError, match="Mim_g"):
         unit.size_unit(10e-12, TYPICAL, kit, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Pull-up sweep
+# ----------------------------------------------------------------------------
+
+
+def test_pull_up_sweep_changes_only_the_pull_up(tmp_path, kit, figures):
+    hot = Corner("ff_125_1v32", "ff", 1.32, 125, "bcs", "bcs")
+    swept = unit.pull_up_sweep(coarse(), [10_000, 5_000], tmp_path, hot)
+    assert [length for length, _ in swept] == [10_000, 5_000]
+    assert all(result.corner == "ff_125_1v32" for _, result in swept)
+
+    # at 1 mV the long pull-up is a resistor close to L / W, so half the
+    # length gives about half the resistance; the switch does not move
+    longer, shorter = swept[0][1], swept[1][1]
+    assert 0.4 < shorter.pull_up_ohm / longer.pull_up_ohm < 0.65
+    assert shorter.switch_on_ohm == pytest.approx(longer.switch_on_ohm, rel=1e-6, abs=0)
+
+    # the sweep at the sizes' own length repeats unit_figures at that corner
+    same = unit.unit_figures(coarse(), hot, kit, tmp_path / "same")
+    assert longer.pull_up_ohm == pytest.approx(same.pull_up_ohm, rel=1e-9, abs=0)
+
+
+def test_pull_up_sweep_with_swapped_arguments_fails(tmp_path):
+    with pytest.raises(SizingError, match="sizes first"):
+        unit.pull_up_sweep([1000, 3000], coarse(), tmp_path)
+    with pytest.raises(ValueError, match="integer"):
+        unit.pull_up_sweep(coarse(), [tmp_path], 1000)
+    with pytest.raises(SizingError, match="at least one"):
+        unit.pull_up_sweep(coarse(), [], tmp_path)

@@ -193,6 +193,11 @@ def test_missing_limits_file(tmp_path):
         ('name = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\ncap = "huge"\n', "cap = 'huge'"),
         ('name = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\ntmp = 3\n', r"unknown keys \['tmp'\]"),
         ('name = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = \n', "not valid TOML"),
+        ('name = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\ncap = ["typ"]\n', r"cap = \['typ'\]"),
+        ('name = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\nres = 3\n', "res = 3"),
+        ('name = "tt"\nprocess = ["tt"]\nvdd = 1.2\ntemp = 27\n', "process"),
+        ('name = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 175.5\n', "outside -60 to 175"),
+        ('name = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = -60.5\n', "outside -60 to 175"),
     ],
 )
 def test_garbled_corner(tmp_path, text, message):
@@ -205,3 +210,20 @@ def test_limits_without_corners(tmp_path):
     path.write_text('kind = "analog"\n')
     with pytest.raises(CornerError, match="no \\[\\[corner\\]\\]"):
         spice.corners_from_limits(path)
+
+
+@pytest.mark.parametrize("temp_c", [-60.5, 175.5, 1000.0])
+def test_temperature_just_past_the_range(temp_c):
+    with pytest.raises(CornerError, match="outside -60 to 175"):
+        spice.Corner("hot", "tt", 1.2, temp_c)
+
+
+@pytest.mark.parametrize("temp_c", [-60.0, 175.0])
+def test_temperature_at_the_range_ends(temp_c):
+    assert spice.Corner("edge", "tt", 1.2, temp_c).temp_c == temp_c
+
+
+@pytest.mark.parametrize("key", ["cap", "res"])
+def test_passive_corner_as_a_list(key):
+    with pytest.raises(CornerError, match="is not typ, bcs or wcs"):
+        spice.Corner("tt", "tt", 1.2, 27.0, **{key: ["typ"]})

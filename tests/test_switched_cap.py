@@ -5,7 +5,6 @@
 import klayout.db as db
 import pytest
 
-from chukar import build
 from chukar.kit import default_kit
 from chukar.primitives.devices import MimDevice, MosDevice
 from chukar.primitives.switched_cap import PORTS, SwitchedCapUnit
@@ -17,14 +16,14 @@ def kit():
     return default_kit()
 
 
-def unit(kit, **changes):
+def unit(rules, **changes):
     parts = dict(
         name="sc_test",
-        mim=MimDevice(2800, 2800, kit),
-        switch=MosDevice("nmos", 4900, 130, 1, kit),
-        pull_down=MosDevice("nmos", 150, 1000, 1, kit),
-        pull_up=MosDevice("pmos", 150, 3000, 1, kit),
-        kit=kit,
+        mim=MimDevice(2800, 2800, rules),
+        switch=MosDevice("nmos", 4900, 130, 1, rules),
+        pull_down=MosDevice("nmos", 150, 1000, 1, rules),
+        pull_up=MosDevice("pmos", 150, 3000, 1, rules),
+        kit=rules,
     )
     parts.update(changes)
     return SwitchedCapUnit(**parts)
@@ -50,6 +49,22 @@ def test_bad_cell_name(kit):
         unit(kit, name="sc unit")
 
 
+@pytest.mark.parametrize("role", ["mim", "switch", "pull_down", "pull_up"])
+def test_missing_device_is_refused(kit, role):
+    with pytest.raises(ValueError, match=f"the {role} must be a"):
+        unit(kit, **{role: None})
+
+
+def test_mim_in_place_of_a_switch_is_refused(kit):
+    with pytest.raises(ValueError, match="switch must be a MosDevice"):
+        unit(kit, switch=MimDevice(2800, 2800, kit))
+
+
+def test_missing_kit_is_refused(kit):
+    with pytest.raises(ValueError, match="kit must be a Kit"):
+        unit(kit, kit=None)
+
+
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
@@ -58,13 +73,20 @@ def test_bad_cell_name(kit):
 def test_netlist_devices_and_ports(kit):
     text = unit(kit).spice()
     lines = [line for line in text.splitlines() if line.startswith("X")]
-    assert text.splitlines()[1] == ".subckt sc_test " + " ".join(PORTS)
+    assert text.splitlines()[1] == ".subckt sc_test P N B VDD VSS"
+    assert [port.name for port in PORTS] == ["P", "N", "B", "VDD", "VSS"]
     assert len(lines) == 7
     assert "XCP P TP cap_cmim w=2.8u l=2.8u" in lines
     assert "XSW TP B TN VSS sg13_lv_nmos w=4.9u l=0.13u ng=1" in lines
     assert "XUP TP B VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1" in lines
     assert "XDN TN B VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1" in lines
     assert " m=" not in text
+
+
+def test_rf_device_lines(kit):
+    lines = unit(kit).device_lines(rfmode=True)
+    assert sum(line.endswith(" rfmode=1") for line in lines) == 5
+    assert not any("rfmode" in line for line in lines if "cap_cmim" in line)
 
 
 def test_subcircuit_refuses_m_and_repeated_names():
@@ -79,14 +101,6 @@ def test_subcircuit_refuses_m_and_repeated_names():
 # ----------------------------------------------------------------------------
 
 
-def test_layout_ports_on_metal(kit):
-    canvas = unit(kit).layout()
-    layers = {name: {layer for layer, _ in shapes} for name, shapes in canvas.pins.items()}
-    assert layers == {"P": {"TopMetal1"}, "N": {"TopMetal1"}, "B": {"Metal3"}, "VDD": {"Metal1"}, "VSS": {"Metal1"}}
-    box = canvas.bbox()
-    assert (box.x1, box.y1) == (0, 0)
-
-
 def test_layout_is_mirror_symmetric(kit):
     canvas = unit(kit).layout()
     box = canvas.bbox()
@@ -96,22 +110,15 @@ def test_layout_is_mirror_symmetric(kit):
         assert (region ^ mirrored).is_empty(), layer
 
 
-def test_lef_names_every_port(kit):
+def test_pull_up_sources_face_the_supply_rail(kit):
+    # the long devices are placed by their terminal names, so the source of
+    # each pull-up must be its upper strip and that of each pull-down its lower
     cell = unit(kit)
-    text = cell.lef(cell.layout())
-    for port in PORTS:
-        assert f"    PIN {port}\n" in text
-    assert "written by chukar/build.py" in text.splitlines()[0]
-
-
-# ----------------------------------------------------------------------------
-# Builds
-# ----------------------------------------------------------------------------
-
-
-def test_two_builds_are_identical(tmp_path):
-    first = build.build(tmp_path / "first")
-    second = build.build(tmp_path / "second")
-    assert [path.name for path in first] == [path.name for path in second]
-    for one, other in zip(first, second):
-        assert one.read_bytes() == other.read_bytes(), one.name
+    canvas = cell.layout()
+    rows = {}
+    for instance in canvas.cell.each_inst():
+        name = instance.cell.basic_name()
+        if name in ("nmos", "pmos"):
+            rows.setdefault(name, []).append(instance.trans.rot)
+    assert sorted(rows["pmos"]) == [3, 3]
+    assert sorted(rows["nmos"]) == [1, 1, 2]

@@ -4,7 +4,7 @@
 
 import pytest
 
-from chukar.units import nm_to_spice, parse_si, si_to_nm, um_to_nm
+from chukar.units import has_prefix, nm_to_spice, parse_si, si_to_nm, um_to_nm
 
 
 @pytest.mark.parametrize(
@@ -33,3 +33,28 @@ def test_grid():
 def test_spice_lengths():
     assert nm_to_spice(4900) == "4.9u"
     assert nm_to_spice(130) == "0.13u"
+
+
+@pytest.mark.parametrize("text", [float("nan"), float("inf"), -float("inf"), "1e400", "-1e400u", "1e400meg"])
+def test_non_finite_values(text):
+    with pytest.raises(ValueError, match="finite"):
+        parse_si(text)
+
+
+def test_negative_length_is_refused():
+    assert si_to_nm("0u") == 0
+    with pytest.raises(ValueError, match="negative"):
+        si_to_nm("-0.13u")
+    with pytest.raises(ValueError, match="negative"):
+        um_to_nm(-0.005)
+
+
+@pytest.mark.parametrize("value", [float("inf"), float("nan"), "1", None, True])
+def test_garbled_lengths(value):
+    with pytest.raises(ValueError, match="not a length"):
+        um_to_nm(value)
+
+
+def test_prefix_is_told_apart_from_a_plain_number():
+    assert has_prefix("0.15u") and has_prefix("1m") and has_prefix("3pH")
+    assert not has_prefix("1.14") and not has_prefix(1.14) and not has_prefix("u")

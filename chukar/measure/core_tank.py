@@ -19,9 +19,9 @@ from chukar import spice
 from chukar.measure.frequency import measure_window, read_wrdata
 from chukar.primitives.core import core_netlist
 from chukar.sizing import budget, core
-from chukar.sizing.design import LIMITS_FILE, Design, sized_design
+from chukar.sizing.design import Design, sized_design
 from chukar.sizing.unit import unit_figures
-from chukar.sizing.window import COARSE_UNITS, FINE_UNITS
+from chukar.sizing.window import COARSE_UNITS, FINE_UNITS, LIMITS_FILE
 
 ROOT     = Path(__file__).resolve().parents[2]
 BENCH    = ROOT / "benches" / "core_tank.sp"

@@ -13,7 +13,7 @@ from pathlib import Path
 from chukar import spice
 from chukar.kit import default_kit
 from chukar.sizing import unit
-from chukar.sizing.design import unit_steps_f
+from chukar.sizing.window import unit_steps_f
 
 BENCH = Path(__file__).resolve().parents[2] / "benches" / "sc_unit.sp"
 FIGURES = ("con", "qon", "coff", "qoff", "rise_s", "fall_s")
@@ -51,6 +51,10 @@ def deck(cell: str, netlist: Path, corner: spice.Corner, kit=None) -> str:
 
 
 def measure(cell: str, netlist: Path, corner: spice.Corner, folder: Path, kit=None) -> Measured:
+    if not isinstance(cell, str) or not cell.isidentifier():
+        raise CharacterisationError(f"cell {cell!r} is not a subcircuit name")
+    if not isinstance(netlist, Path):
+        raise CharacterisationError(f"netlist {netlist!r} of {cell} is not a path")
     figures = spice.run(deck(cell, netlist, corner, kit), folder, expect=FIGURES)
     for name in ("con", "coff", "rise_s", "fall_s"):
         if figures[name] <= 0:
@@ -81,6 +85,30 @@ def extract(cells: list[str], config: Path) -> dict[str, Path]:
     return paths
 
 
+def characterise(netlists: dict[str, Path], sizes: dict, corners: list, out: Path, kit=None) -> list[dict]:
+    """One row per cell and corner: the bench's figures beside the sizing code's."""
+    rows = []
+    for cell, netlist in netlists.items():
+        if cell not in sizes:
+            raise CharacterisationError(f"{cell} has an extracted netlist but no sizes")
+        for corner in corners:
+            measured = measure(cell, netlist, corner, out / cell / corner.name, kit)
+            expected = unit.unit_figures(sizes[cell], corner, kit, out / cell / corner.name / "sizing")
+            rows.append(
+                {
+                    **asdict(measured),
+                    "sized_on_cap_f": expected.on_cap_f,
+                    "sized_off_cap_f": expected.off_cap_f,
+                    "sized_step_cap_f": expected.step_cap_f,
+                    "sized_on_q": expected.on_q,
+                    "sized_off_q": expected.off_q,
+                    "sized_time_constant_s": expected.bias_time_constant_s,
+                    "sized_rise_63_s": expected.bias_rise_63_s,
+                }
+            )
+    return rows
+
+
 def main() -> None:
     parser = argparse.ArgumentParser(description="Characterise the switched-capacitor units after extraction.")
     parser.add_argument("--config", type=Path, default=Path("signoff/dco.toml"))
@@ -96,24 +124,7 @@ def main() -> None:
         raise CharacterisationError(f"corners {wanted} are not all in {arguments.limits}")
     sized = unit.sized_units(unit_steps_f(), arguments.out / "sizing", kit=kit)
     netlists = extract(list(sized), arguments.config)
-
-    rows = []
-    for cell, netlist in netlists.items():
-        for corner in corners:
-            measured = measure(cell, netlist, corner, arguments.out / cell / corner.name, kit)
-            expected = unit.unit_figures(sized[cell][0], corner, kit, arguments.out / cell / corner.name / "sizing")
-            rows.append(
-                {
-                    **asdict(measured),
-                    "sized_on_cap_f": expected.on_cap_f,
-                    "sized_off_cap_f": expected.off_cap_f,
-                    "sized_step_cap_f": expected.step_cap_f,
-                    "sized_on_q": expected.on_q,
-                    "sized_off_q": expected.off_q,
-                    "sized_time_constant_s": expected.bias_time_constant_s,
-                    "sized_rise_63_s": expected.bias_rise_63_s,
-                }
-            )
+    rows = characterise(netlists, {name: sizes for name, (sizes, _) in sized.items()}, corners, arguments.out, kit)
 
     arguments.out.mkdir(parents=True, exist_ok=True)
     table = arguments.out / "sc_units.csv"

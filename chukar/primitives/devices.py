@@ -8,8 +8,14 @@ from chukar.kit import Kit, default_kit
 from chukar.units import nm_to_spice
 
 
+def check_kit(kit) -> None:
+    if not isinstance(kit, Kit):
+        raise ValueError(f"kit must be a Kit, not {kit!r}")
+
+
 def check_length(kit: Kit, name: str, value) -> None:
     """Lengths are whole nanometres on the kit's grid."""
+    check_kit(kit)
     if isinstance(value, bool) or not isinstance(value, int):
         raise ValueError(f"{name} must be an integer number of nm, not {value!r}")
     if value <= 0:
@@ -41,7 +47,8 @@ class MosDevice:
     kit: Kit = field(default_factory=default_kit, compare=False, repr=False)
 
     def __post_init__(self):
-        if self.kind not in MOS_MODELS:
+        check_kit(self.kit)
+        if not isinstance(self.kind, str) or self.kind not in MOS_MODELS:
             raise ValueError(f"MOS kind {self.kind!r} is neither nmos nor pmos")
         check_length(self.kit, "w_nm", self.w_nm)
         check_length(self.kit, "l_nm", self.l_nm)
@@ -139,7 +146,8 @@ class Tap:
     kit: Kit = field(default_factory=default_kit, compare=False, repr=False)
 
     def __post_init__(self):
-        if self.kind not in TAP_CELLS:
+        check_kit(self.kit)
+        if not isinstance(self.kind, str) or self.kind not in TAP_CELLS:
             raise ValueError(f"tap kind {self.kind!r} is neither ptap nor ntap")
         check_length(self.kit, "w_nm", self.w_nm)
         check_length(self.kit, "l_nm", self.l_nm)

@@ -8,32 +8,12 @@ from pathlib import Path
 from chukar.primitives.core import CoreSizes
 from chukar.sizing import budget, core, unit
 from chukar.sizing.inductor import Spiral, tank_spiral
-from chukar.sizing.window import F_TOP_HZ, Window, spec_limits, tuning_window
+from chukar.sizing.window import F_TOP_HZ, LIMITS_FILE, Window, design_window, unit_steps_f
 from chukar.spice import corners_from_limits
-
-LIMITS_FILE = Path(__file__).resolve().parents[2] / "signoff" / "dco.limits.toml"
-
-# The window takes the whole tank as MIM area, a bound. The range at the
-# MIM corners is held by the budget's corner frequencies instead.
-MIM_FRACTION_BOUND = 1.0
 
 # corners at which the DC point must hold saturation
 DC_CORNERS = ("ss_m40_1v08", "ff_125_1v32")
 TYPICAL = "tt"
-
-
-def spiral() -> Spiral:
-    return tank_spiral()
-
-
-def window() -> Window:
-    return tuning_window(spiral().current_sheet_h(), MIM_FRACTION_BOUND, spec_limits(LIMITS_FILE))
-
-
-def unit_steps_f() -> dict[str, float]:
-    """Differential step of each switched-capacitor cell."""
-    sized = window()
-    return {"sc_unit": sized.coarse_step_f, "sc_fine": sized.fine_step_f}
 
 
 @dataclass(frozen=True)
@@ -57,13 +37,13 @@ def sized_design(folder) -> Design:
     """Size the units, solve the core at every corner of the limits file and
     fill the tank with the fixed MIM."""
     folder = Path(folder)
-    chosen = spiral()
+    chosen = tank_spiral()
     units = unit.sized_units(unit_steps_f(), folder / "units")
     sizes = core.design()
     corners = corners_from_limits(LIMITS_FILE)
     figures = budget.all_corner_figures(corners, sizes, {name: pair[0] for name, pair in units.items()}, folder / "corners")
     fixed = budget.fixed_cap_f(figures[TYPICAL], chosen, F_TOP_HZ)
-    return Design(chosen, window(), sizes, units, figures, fixed)
+    return Design(chosen, design_window(), sizes, units, figures, fixed)
 
 
 

@@ -12,7 +12,9 @@ import numpy as np
 
 from chukar import spice
 from chukar.kit import Kit, default_kit
-from chukar.primitives.devices import MimDevice, MosDevice, check_length
+from chukar.primitives.devices import MimDevice, MosDevice, check_kit, check_length
+from chukar.primitives.switched_cap import SwitchedCapUnit
+from chukar.sizing.window import unit_steps_f
 from chukar.spice import TYPICAL, Corner
 from chukar.views.netlist import subcircuit
 
@@ -25,8 +27,6 @@ RISE_FRACTION = 1 - math.exp(-1)
 # Via stack from the Metal5 bottom plate down to the three drains, and the
 # short Metal1 strap between them. An estimate until the cell is extracted.
 DROP_WIRING_F = 0.2e-15
-
-PORTS = ("P", "N", "B", "VDD", "VSS")
 
 
 class SizingError(RuntimeError):
@@ -50,6 +50,7 @@ class UnitSizes:
     kit: Kit = field(default_factory=default_kit, compare=False, repr=False)
 
     def __post_init__(self):
+        check_kit(self.kit)
         for item in dataclasses.fields(self):
             if item.name != "kit":
                 check_length(self.kit, item.name, getattr(self, item.name))
@@ -77,6 +78,9 @@ class UnitSizes:
     def replace(self, **changes) -> "UnitSizes":
         return dataclasses.replace(self, **changes)
 
+    def cell(self, name: str) -> SwitchedCapUnit:
+        return SwitchedCapUnit(name, self.mim, self.switch, self.pull_down, self.pull_up, self.kit)
+
 
 # Bias devices at the narrowest width. The pull-down is kept short so that a
 # switch turning on gets its terminals to VSS within about a nanosecond. The
@@ -100,9 +104,17 @@ def provisional(kit: Kit, mim_side_nm: int, switch_w_nm: int) -> UnitSizes:
     )
 
 
-# starting points of the sizing loop
-COARSE = provisional(default_kit(), 2800, 4900)
-FINE = provisional(default_kit(), 1400, 1220)
+# starting MIM side and switch width of the sizing loop, nm
+STARTS = {"sc_unit": (2800, 4900), "sc_fine": (1400, 1220)}
+
+# steps above this start from the coarse unit
+COARSE_STEP_LEAST_F = 2.5e-15
+
+
+def start_sizes(name: str, kit: Kit) -> UnitSizes:
+    if name not in STARTS:
+        raise SizingError(f"no starting sizes for cell {name}")
+    return provisional(kit, *STARTS[name])
 
 
 # ----------------------------------------------------------------------------
@@ -128,23 +140,14 @@ def wiring_cap_f(sizes: UnitSizes) -> float:
 
 
 def unit_netlist(sizes: UnitSizes, name: str = "sc_unit", nqs: bool = False) -> str:
-    """The unit with its estimated terminal wiring, for the benches here."""
-    wiring = f"{wiring_cap_f(sizes):.6g}"
+    """The cell's own devices with estimated terminal wiring, for the benches here.
 
-    # rfmode=1 selects the kit's RF models, which are non-quasi-static
-    mos_tail = " rfmode=1" if nqs else ""
-    lines = [
-        sizes.mim.spice("CP", "P", "TP"),
-        sizes.mim.spice("CN", "N", "TN"),
-        sizes.switch.spice("SW", "TP", "B", "TN", "VSS") + mos_tail,
-        sizes.pull_down.spice("DP", "TP", "B", "VSS", "VSS") + mos_tail,
-        sizes.pull_down.spice("DN", "TN", "B", "VSS", "VSS") + mos_tail,
-        sizes.pull_up.spice("UP", "TP", "B", "VDD", "VDD") + mos_tail,
-        sizes.pull_up.spice("UN", "TN", "B", "VDD", "VDD") + mos_tail,
-        f"CWP TP VSS {wiring}",
-        f"CWN TN VSS {wiring}",
-    ]
-    return subcircuit(name, PORTS, lines, title="switched-capacitor unit with estimated terminal wiring")
+    nqs selects the kit's RF models, which are non-quasi-static.
+    """
+    cell = sizes.cell(name)
+    wiring = f"{wiring_cap_f(sizes):.6g}"
+    lines = cell.device_lines(rfmode=nqs) + [f"CWP TP VSS {wiring}", f"CWN TN VSS {wiring}"]
+    return subcircuit(name, cell.port_names, lines, title="switched-capacitor unit with estimated terminal wiring")
 
 
 def bias_deck(sizes: UnitSizes, corner: Corner, kit: Kit) -> str:
@@ -432,7 +435,7 @@ def size_unit(
         raise SizingError(f"step target {step_target_f} F must be positive")
     kit = kit or default_kit()
     folder = Path(folder)
-    sizes = start or (COARSE if step_target_f > 2.5e-15 else FINE)
+    sizes = start or start_sizes("sc_unit" if step_target_f > COARSE_STEP_LEAST_F else "sc_fine", kit)
     sizes = sizes.replace(kit=kit)
 
     for attempt in range(rounds):
@@ -467,17 +470,22 @@ def size_unit(
 
 def sized_units(steps_f: dict[str, float], folder, corner: Corner = TYPICAL, kit: Kit | None = None) -> dict:
     """Sizes and figures of each cell, by name, for its differential step."""
-    starts = {"sc_unit": COARSE, "sc_fine": FINE}
-    result = {}
-    for name, step_f in steps_f.items():
-        if name not in starts:
-            raise SizingError(f"no starting sizes for cell {name}")
-        result[name] = size_unit(step_f, corner, kit, Path(folder) / name, start=starts[name])
-    return result
+    kit = kit or default_kit()
+    return {
+        name: size_unit(step_f, corner, kit, Path(folder) / name, start=start_sizes(name, kit))
+        for name, step_f in steps_f.items()
+    }
 
 
 def pull_up_sweep(sizes: UnitSizes, lengths_nm, folder, corner: Corner = TYPICAL) -> list[tuple[int, UnitFigures]]:
     """The unit's figures for several pull-up lengths, other sizes fixed."""
+    if not isinstance(sizes, UnitSizes):
+        raise SizingError(f"pull_up_sweep needs the unit's sizes first, not {sizes!r}")
+    lengths_nm = list(lengths_nm)
+    if not lengths_nm:
+        raise SizingError("pull_up_sweep needs at least one pull-up length")
+    for length in lengths_nm:
+        check_length(sizes.kit, "pull-up length", length)
     return [
         (length, unit_figures(sizes.replace(pull_up_l_nm=length), corner, sizes.kit, Path(folder) / f"pull_up_{length}"))
         for length in lengths_nm
@@ -490,8 +498,6 @@ def main() -> None:
     parser.add_argument("--out", type=Path, default=Path("build/sizing/pull_up_sweep"))
     arguments = parser.parse_args()
     lengths = [int(item) for item in arguments.lengths.split(",")]
-
-    from chukar.sizing.design import unit_steps_f
 
     sized = sized_units(unit_steps_f(), arguments.out / "sized")
     print(f"{'cell':8} {'L um':>5} {'step fF':>8} {'off fF':>7} {'Q off':>6} {'Q off NQS':>10} {'tau ns':>7} {'rise ns':>8}")

@@ -6,7 +6,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from chukar.sizing.inductor import tank_spiral
 from chukar.sizing.tank import check_positive, tank_capacitance, tank_frequency
+
+LIMITS_FILE = Path(__file__).resolve().parents[2] / "signoff" / "dco.limits.toml"
 
 # ----------------------------------------------------------------------------
 # Targets at TT, 27 C, 1.2 V
@@ -24,6 +27,10 @@ MIM_SPREAD = 0.10
 WINDOW_STEPS = COARSE_UNITS + FINE_UNITS * FINE_SHARE
 
 FREQUENCY_UNITS = {"Hz": 1.0, "kHz": 1e3, "MHz": 1e6, "GHz": 1e9}
+
+# The window takes the whole tank as MIM area, a bound. The range at the
+# MIM corners is held by the budget's corner frequencies instead.
+MIM_FRACTION_BOUND = 1.0
 
 
 # ----------------------------------------------------------------------------
@@ -170,3 +177,19 @@ def tuning_window(
         f_bottom_margin_hz=limits.f_bottom_max_hz - f_bottom_bcs,
         mim_fraction_most=mim_fraction_most,
     )
+
+
+# ----------------------------------------------------------------------------
+# The design's window
+# ----------------------------------------------------------------------------
+
+
+def design_window() -> Window:
+    """The window of the tank spiral against the limits file."""
+    return tuning_window(tank_spiral().current_sheet_h(), MIM_FRACTION_BOUND, spec_limits(LIMITS_FILE))
+
+
+def unit_steps_f() -> dict[str, float]:
+    """Differential step of each switched-capacitor cell."""
+    sized = design_window()
+    return {"sc_unit": sized.coarse_step_f, "sc_fine": sized.fine_step_f}

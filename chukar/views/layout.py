@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from chukar.kit import Kit
+from chukar.kit import GRID_NM, Kit
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
@@ -79,22 +79,35 @@ class Rect:
         return Rect(box.left, box.bottom, box.right, box.top)
 
 
-def snap(value: int, grid: int = 5) -> int:
+def snap(value: int, grid: int = GRID_NM) -> int:
     return grid * round(value / grid)
 
 
 class Canvas:
-    """One GDS cell being drawn, in integer nanometres."""
+    """One GDS cell being drawn, in integer nanometres.
 
-    def __init__(self, kit: Kit, name: str, layout: db.Layout | None = None):
+    Canvases that share a layout share its library, the table of cells
+    defined in it by name, so that each library cell is drawn once.
+    """
+
+    def __init__(self, kit: Kit, name: str, layout: db.Layout | None = None, library: dict | None = None):
         self.kit = kit
         if layout is None:
             layout = db.Layout()
             layout.dbu = 0.001
             layout.technology_name = "sg13g2"
+            library = {}
+        elif library is None:
+            raise ValueError(f"{name}: a canvas in a shared layout needs that layout's library")
+        if name in library or layout.has_cell(name):
+            raise ValueError(f"the layout already holds a cell named {name}")
         self.layout = layout
+        self.library = library
         self.cell = layout.create_cell(name)
         self.pins: dict[str, list[tuple[str, Rect]]] = {}
+
+        # a cell being drawn is in the table too, so that it cannot place itself
+        library[name] = (None, self)
 
     def layer(self, name: str) -> int:
         number, datatype = self.kit.layer(name)
@@ -204,7 +217,27 @@ class Canvas:
             raise ValueError(f"the kit has no PCell {pcell}")
         transform = db.Trans(rotation, mirror, x, y)
         self.cell.insert(db.CellInstArray(variant.cell_index(), transform))
-        return PlacedDevice(self, variant, transform)
+        return PlacedDevice(self, pcell, variant, transform)
+
+    # ------------------------------------------------------------------------
+    # Library cells
+    # ------------------------------------------------------------------------
+
+    def place(self, cell, x: int, y: int, rotation: int = 0, mirror: bool = False) -> "PlacedCell":
+        """Instance a library cell, whose definition is drawn the first time."""
+        entry = self.library.get(cell.name)
+        if entry is None:
+            child = cell.layout(self.layout, self.library)
+            self.library[cell.name] = (cell, child)
+        else:
+            described, child = entry
+            if described is None:
+                raise ValueError(f"{self.cell.name}: {cell.name} is being drawn and cannot be placed in itself")
+            if described != cell:
+                raise ValueError(f"{self.cell.name}: two different cells are named {cell.name}")
+        transform = db.Trans(rotation, mirror, x, y)
+        self.cell.insert(db.CellInstArray(child.cell.cell_index(), transform))
+        return PlacedCell(child, transform)
 
     # ------------------------------------------------------------------------
     # Output
@@ -228,18 +261,108 @@ class Canvas:
         self.layout.write(str(path), options)
 
 
+class PlacedCell:
+    """An instance of a library cell, with its pins in the placing cell's frame."""
+
+    def __init__(self, canvas: Canvas, transform: db.Trans):
+        self.canvas = canvas
+        self.transform = transform
+
+    @property
+    def name(self) -> str:
+        return self.canvas.cell.name
+
+    def pins(self, port: str) -> list[tuple[str, Rect]]:
+        if port not in self.canvas.pins:
+            raise KeyError(f"{self.name} has no port {port}")
+        return [(layer, Rect.of(rect.box().transformed(self.transform))) for layer, rect in self.canvas.pins[port]]
+
+    def bbox(self) -> Rect:
+        return Rect.of(self.canvas.cell.bbox().transformed(self.transform))
+
+
+# The kit's PCells write no terminal names into the layout. The MOS PCells
+# draw the pins of the first finger, source then drain, from left to right
+# in their own frame, and the gate pin on the first poly finger; the contact
+# strips then alternate source and drain. The pmos PCell draws these pin
+# boxes on the drawing layers, where each shows as a second, equal shape.
+PIN_LAYERS = {
+    "nmos":  {"S": "Metal1.pin", "D": "Metal1.pin", "G": "GatPoly.pin"},
+    "pmos":  {"S": "Metal1", "D": "Metal1", "G": "GatPoly"},
+    "ptap1": {"TIE": "Metal1.pin"},
+    "ntap1": {"TIE": "Metal1.pin"},
+}
+
+
 class PlacedDevice:
     """A placed PCell, read back through its own shapes."""
 
-    def __init__(self, canvas: Canvas, variant: db.Cell, transform: db.Trans):
+    def __init__(self, canvas: Canvas, pcell: str, variant: db.Cell, transform: db.Trans):
         self.canvas = canvas
+        self.pcell = pcell
         self.variant = variant
         self.transform = transform
 
     def shapes(self, layer: str) -> list[Rect]:
-        index = self.canvas.layer(layer)
-        region = db.Region(self.variant.begin_shapes_rec(index)).merged().transformed(self.transform)
-        return sorted((Rect.of(polygon.bbox()) for polygon in region.each()), key=lambda r: (r.x1, r.y1))
+        return sorted((rect.transformed(self.transform) for rect in self.own(layer)), key=lambda r: (r.x1, r.y1))
 
     def bbox(self) -> Rect:
         return Rect.of(self.variant.bbox().transformed(self.transform))
+
+    # ------------------------------------------------------------------------
+    # Terminals
+    # ------------------------------------------------------------------------
+
+    def own(self, layer: str) -> list["FrameRect"]:
+        """Merged shapes of one layer in the PCell's own frame, left to right."""
+        region = db.Region(self.variant.begin_shapes_rec(self.canvas.layer(layer))).merged()
+        return sorted((FrameRect(polygon.bbox()) for polygon in region.each()), key=lambda r: (r.box.left, r.box.bottom))
+
+    def pin_boxes(self, layer: str) -> list[db.Box]:
+        """The PCell's pin boxes on a layer, left to right in its own frame."""
+        boxes = []
+        iterator = self.variant.begin_shapes_rec(self.canvas.layer(layer))
+        while not iterator.at_end():
+            if iterator.shape().is_box():
+                boxes.append(iterator.shape().box.transformed(iterator.trans()))
+            iterator.next()
+        if not layer.endswith(".pin"):
+            boxes = [box for box in boxes if boxes.count(box) > 1]
+        return sorted(set(boxes), key=lambda box: (box.left, box.bottom))
+
+    def terminal(self, name: str) -> list[Rect]:
+        """Every shape of one terminal (S, D, G of a MOS, TIE of a tap) in the canvas frame."""
+        layers = PIN_LAYERS.get(self.pcell)
+        if layers is None or name not in layers:
+            raise ValueError(f"the {self.pcell} PCell has no terminal {name}")
+        layer = layers[name]
+        pins = self.pin_boxes(layer)
+        drawn = self.own(layer.removesuffix(".pin"))
+
+        if name in ("S", "D"):
+            if len(pins) != 2:
+                raise ValueError(f"{self.pcell} PCell: {len(pins)} source and drain pin boxes, not 2")
+            pin = pins[0] if name == "S" else pins[1]
+            strips = [index for index, rect in enumerate(drawn) if rect.box.contains(pin.center())]
+            if len(strips) != 1:
+                raise ValueError(f"{self.pcell} PCell: the {name} pin lies on {len(strips)} contact strips")
+            shapes = drawn[strips[0] :: 2]
+        elif name == "G":
+            if not pins:
+                raise ValueError(f"{self.pcell} PCell: no gate pin box")
+            shapes = drawn
+        else:
+            if len(pins) != 1:
+                raise ValueError(f"{self.pcell} PCell: {len(pins)} {name} pin boxes, not 1")
+            shapes = [FrameRect(pins[0])]
+        return [shape.transformed(self.transform) for shape in shapes]
+
+
+class FrameRect:
+    """A box in a PCell's own frame."""
+
+    def __init__(self, box: db.Box):
+        self.box = box
+
+    def transformed(self, transform: db.Trans) -> Rect:
+        return Rect.of(self.box.transformed(transform))

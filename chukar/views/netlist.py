@@ -16,3 +16,22 @@ def subcircuit(name: str, ports: tuple[str, ...], lines: list[str], title: str =
     head = [f"* {title}"] if title else []
     body = [f".subckt {name} {' '.join(ports)}", *lines, f".ends {name}"]
     return "\n".join(head + body) + "\n"
+
+
+def hierarchy(cell) -> str:
+    """Subcircuits of a cell and of every cell below it, each written once,
+    children ahead of the cells that instance them."""
+    written: dict[str, str] = {}
+
+    def visit(item, path: tuple[str, ...]) -> None:
+        if item.name in path:
+            raise ValueError(f"{item.name} instances itself through {' / '.join(path)}")
+        for child in item.children():
+            visit(child, path + (item.name,))
+        text = item.subckt()
+        if item.name in written and written[item.name] != text:
+            raise ValueError(f"two different cells are named {item.name}")
+        written.setdefault(item.name, text)
+
+    visit(cell, ())
+    return "\n".join(written.values())
