@@ -230,3 +230,120 @@ following table with the test that now covers it.
        slower time constant of the sizing code.
      - ``tests/test_measure_core_tank.py`` (window from the settling time; a slow core is
        refused).
+
+5 Findings of the library review
+================================
+
+A review of the units tried bad input on the library and 25 single-point mutants of
+``chukar/`` (drawn with seed 20261223), of which pytest killed 14. Each case is listed in
+the following table with its fix and the test that now fails on it. The probe's patches
+are not in the repository, so each surviving mutant was made again from its description
+and applied to a copy of commit cc1dad1. Every such copy failed the test named in the row,
+except where the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - ``Kit.length_nm("Mim_a")`` returned 1140000000, the rule's plain 1.14 um read as
+       metres.
+     - medium
+     - ``length_nm`` refuses a value without an SI prefix, and ``rule_nm`` refuses one
+       with a prefix.
+     - ``tests/test_devices.py`` (plain rule, prefixed value).
+   * - 16
+     - ``parse_si`` returned nan or inf for nan, inf and "1e400", and ``um_to_nm(inf)``
+       raised OverflowError.
+     - medium
+     - Both refuse a value that is not finite with ValueError.
+     - ``tests/test_units.py`` (values that are not finite, garbled lengths).
+   * - 17
+     - ``si_to_nm("-0.13u")`` gave -130.
+     - low
+     - ``um_to_nm`` refuses a negative length.
+     - ``tests/test_units.py`` (negative length).
+   * - 18
+     - ``Kit(root, "nokit").device_library()`` returned SG13_dev once another kit had
+       loaded it.
+     - medium
+     - The name and the technology file are checked before the loaded library is handed
+       out.
+     - ``tests/test_devices.py`` (wrong kit after the library is loaded).
+   * - 19
+     - ``python3 -m chukar.build --out ""`` wrote into the current folder, and an ``--out``
+       that named a file raised FileExistsError.
+     - low
+     - The argument refuses an empty name, the current folder, a file and a path through
+       a file, with a usage error.
+     - ``tests/test_build.py``.
+   * - 20
+     - ``SwitchedCapUnit`` with ``mim=None`` was built; ``MosDevice(..., kit=None)``,
+       ``Kit`` with its root as a string and a corner with ``cap = ["typ"]`` raised
+       AttributeError or TypeError.
+     - low
+     - Every primitive checks its kit and the type of each device. A root given as a
+       string is taken as a path, and any other root is refused. Passive corners and
+       kinds must be strings.
+     - ``tests/test_switched_cap.py`` (missing device, missing kit),
+       ``tests/test_devices.py`` (root as a string, garbled root, missing kit),
+       ``tests/test_spice.py`` (garbled corner).
+   * - 21
+     - Mutants that pytest missed: the temperature range check of ``Corner`` removed, the
+       kind check of ``Tap`` removed, the bench threshold ``vdd / 2`` changed to
+       ``vdd / 4``, the arguments ``cell`` and ``netlist`` of ``measure()`` swapped, the
+       check that extraction wrote a file removed, and ``pull_up_sweep`` with its arguments
+       swapped.
+     - medium
+     - Tests for each. ``measure()`` and ``pull_up_sweep`` check the types of their
+       arguments, and the loop of the unit characterisation is a function of its own.
+     - ``tests/test_spice.py`` (temperature just past each end), ``tests/test_devices.py``
+       (unknown tap kinds), ``tests/test_measure_sc_unit.py`` (deck thresholds at 1.2 and
+       1.08 V, swapped arguments, extraction that writes nothing, rows of
+       ``characterise``), ``tests/test_sizing_unit.py`` (sweep at FF, 125 C against
+       ``unit_figures``, swapped arguments).
+   * - 22
+     - A changed gate strap overlap or NWell column offset in ``switched_cap.py`` changed
+       the GDS while pytest passed.
+     - medium
+     - A digest of the merged, flattened geometry of every layer of each built cell is
+       committed in ``tests/cases/layout_digest.txt`` (``make digest``), and pytest
+       compares a fresh build with it.
+     - ``tests/test_library.py`` (committed digest). On copies of cc1dad1, sign-off's DRC
+       and LVS passed with the NWell column's lower edge moved by +10, +400 and -50 nm,
+       because the pmos PCell's own NWell encloses the device by NW_c. The digest test
+       failed on all three. A 20 nm gap between the gate strap and the switch gate failed
+       DRC (Gat.b) and the digest test, and LVS did not conclude (Magic ran past its
+       time-out in both runs). A strap overlap cut from 10 nm to 0 nm at both ends leaves
+       the mask unchanged, so DRC, LVS and the digest all pass on it, which is right.
+   * - 23
+     - ``chukar/sizing/unit.py`` imported ``chukar/sizing/design.py`` inside its ``main``,
+       which imports it back through ``budget`` and ``core``.
+     - low
+     - The design's window and the unit steps moved to ``chukar/sizing/window.py``.
+     - ``tests/test_imports.py`` (no import cycle in ``chukar/``; the same check finds the
+       four-module cycle in commit c0db4a2). A second test imports every module with
+       ``PDK_ROOT`` unset, so that a kit object built at import time fails.
+   * - 24
+     - Terminals of placed devices were taken by the order of their Metal1 shapes, which a
+       rotation reverses. The switch's source was wired to TP and each pull-up's source to
+       its plate, the reverse of the netlist, which LVS accepts for a symmetric device.
+     - low
+     - ``PlacedDevice.terminal`` names S, D and G from the PCell's pin boxes in its own
+       frame. The switch is turned by 180 degrees and the pull-ups stand the other way up,
+       so that the drawing follows the netlist.
+     - ``tests/test_layout.py`` (terminals under rotation), ``tests/test_switched_cap.py``
+       (device orientations).
+   * - 25
+     - The kit's PCell loader writes each preprocessed module to the shared temporary
+       folder under a fixed name and deletes it, so processes that load the library at the
+       same time remove each other's files. Five of six runs of the test in the next
+       column failed on commit c0db4a2.
+     - medium
+     - ``Kit.device_library`` gives each load a temporary folder of its own.
+     - ``tests/test_devices.py`` (six processes loading at once).
