@@ -225,6 +225,15 @@ def test_netlist_names_the_unit_devices():
     assert unit.unit_netlist(coarse(), "nqs", nqs=True).count("rfmode=1") == 5
 
 
+@pytest.mark.parametrize("nqs", [False, True])
+def test_netlist_is_the_cell_with_its_wiring(nqs):
+    # the benches' unit and the drawn cell share their device lines
+    cell = coarse().cell("sc_unit")
+    body = unit.unit_netlist(coarse(), "sc_unit", nqs=nqs).splitlines()[2:-1]
+    assert body[:-2] == cell.device_lines(rfmode=nqs)
+    assert [line.split()[:3] for line in body[-2:]] == [["CWP", "TP", "VSS"], ["CWN", "TN", "VSS"]]
+
+
 # ----------------------------------------------------------------------------
 # Pure figures
 # ----------------------------------------------------------------------------

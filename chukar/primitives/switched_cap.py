@@ -22,27 +22,27 @@ PORTS = port_table(
 # ----------------------------------------------------------------------------
 # The unit is mirror-symmetric about x = 0: the P side lies at negative x.
 
-PLATE_GAP_NM         = 2000   # between the two Metal5 bottom plates
-SWITCH_LANDING_NM    = 1250   # switch terminal stack, from the axis
-PULL_DOWN_X_NM       = 2100
-PULL_UP_X_NM         = 3450
-NWELL_HALF_NM        = 750    # half width of the pull-up's NWell column
-DEVICE_BOTTOM_NM     = 1500
-PAD_NM               = 400
-STACK_NM             = 400
-OVERLAP_NM           = 10     # a strap drawn into the shape it joins
-JOG_HALF_NM          = 145    # half width of the switch terminal jogs
-PAD_GAP_NM           = 300    # switch Activ to the gate pad row
-LONG_GATE_END_NM     = 600    # bit line to the end of a long gate
-DEVICE_TO_RAIL_NM    = 400    # long devices and stacks to a rail
-SOURCE_TO_RAIL_NM    = 700    # pull-up source strip to the VDD rail
-WELL_TO_EDGE_NM      = 550    # NWell column to the cell edge
-PLATE_TO_EDGE_NM     = 100
-PLATE_BELOW_RAIL_NM  = 200
+PLATE_GAP_NM          = 2000   # between the two Metal5 bottom plates
+SWITCH_LANDING_NM     = 1250   # switch terminal stack, from the axis
+PULL_DOWN_X_NM        = 2100
+PULL_UP_X_NM          = 3450
+NWELL_HALF_NM         = 750    # half width of the pull-up's NWell column
+DEVICE_BOTTOM_NM      = 1500
+PAD_NM                = 400
+STACK_NM              = 400
+OVERLAP_NM            = 10     # a strap drawn into the shape it joins
+JOG_HALF_NM           = 145    # half width of the switch terminal jogs
+PAD_GAP_NM            = 300    # switch Activ to the gate pad row
+LONG_GATE_END_NM      = 600    # bit line to the end of a long gate
+DEVICE_TO_RAIL_NM     = 400    # long devices and stacks to a rail
+SOURCE_TO_RAIL_NM     = 700    # pull-up source strip to the VDD rail
+WELL_TO_EDGE_NM       = 550    # NWell column to the cell edge
+PLATE_TO_EDGE_NM      = 100
+PLATE_BELOW_RAIL_NM   = 200
 PLATE_BELOW_DEVICE_NM = 100
-TAP_INSET_NM         = 200    # ground rail tap from the cell edge
-STRAP_INTO_RAIL_NM   = 100    # pull-up source strap into the VDD rail
-STRIPE_INSET_NM      = 140    # TopMetal1 stripe inside the MIM's edge
+TAP_INSET_NM          = 200    # ground rail tap from the cell edge
+STRAP_INTO_RAIL_NM    = 100    # pull-up source strap into the VDD rail
+STRIPE_INSET_NM       = 140    # TopMetal1 stripe inside the MIM's edge
 
 # The switch lies with its drain (TP) on the P side. The long devices stand
 # with the pull-down source at the bottom on the ground rail and the pull-up
