@@ -8,14 +8,8 @@ from pathlib import Path
 from chukar import library
 from chukar.kit import Kit, default_kit
 from chukar.sizing import unit
-from chukar.sizing.window import unit_steps_f
 
 VIEWS = ("spice", "gds", "lef")
-
-
-def sized_units(out: Path, kit: Kit) -> dict[str, unit.UnitSizes]:
-    sized = unit.sized_units(unit_steps_f(), out / "sizing", kit=kit)
-    return {name: sizes for name, (sizes, _) in sized.items()}
 
 
 def build(out: Path, kit: Kit | None = None, units: dict | None = None) -> list[Path]:
@@ -26,7 +20,7 @@ def build(out: Path, kit: Kit | None = None, units: dict | None = None) -> list[
     kit = kit or default_kit()
     out = Path(out)
     if units is None:
-        units = sized_units(out, kit)
+        units = unit.sizes_by_name(unit.design_units(out / "sizing", kit))
     for folder in VIEWS:
         (out / folder).mkdir(parents=True, exist_ok=True)
 

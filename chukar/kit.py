@@ -13,7 +13,7 @@ import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
 
-from chukar.units import has_prefix, parse_si
+from chukar.units import has_prefix, parse_si, si_to_nm, um_to_nm
 
 KIT_NAME = "ihp-sg13g2"
 GRID_NM = 5
@@ -107,10 +107,10 @@ class Kit:
             raise KitError(f"rule {name} is not in {self.tech_file}") from None
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise KitError(f"rule {name} = {value!r} is not a plain number in um")
-        nm = round(float(value) * 1000)
-        if abs(nm - float(value) * 1000) > 1e-6:
-            raise KitError(f"rule {name} = {value} um is not a whole number of nm")
-        return nm
+        try:
+            return um_to_nm(value, grid_nm=1)
+        except ValueError as error:
+            raise KitError(f"rule {name}: {error}") from None
 
     def length_nm(self, name: str) -> int:
         """A PCell length limit given as a string ('0.15u') in nanometres."""
@@ -124,7 +124,7 @@ class Kit:
         if not has_prefix(value):
             raise KitError(f"parameter {name} = {value!r} carries no SI prefix; a rule in um is read with rule_nm")
         try:
-            nm = round(parse_si(value) * 1e9)
+            nm = si_to_nm(value, grid_nm=1)
         except ValueError as error:
             raise KitError(f"parameter {name} = {value!r} is not a length: {error}") from None
         if nm <= 0:

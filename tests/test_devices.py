@@ -236,3 +236,13 @@ def test_kit_on_another_grid_is_refused(tmp_path):
 def test_kit_without_a_grid_is_refused(tmp_path, params):
     with pytest.raises(KitError, match="unreadable technology file"):
         fake_kit(tmp_path, params).params
+
+
+def test_rule_off_a_whole_nanometre_is_refused(tmp_path):
+    kit = fake_kit(tmp_path, {"grid": 0.005, "Odd_a": 0.0013, "Neg_a": -0.1, "Odd_maxL": "1.0005u"})
+    with pytest.raises(KitError, match="rule Odd_a"):
+        kit.rule_nm("Odd_a")
+    with pytest.raises(KitError, match="rule Neg_a"):
+        kit.rule_nm("Neg_a")
+    with pytest.raises(KitError, match="Odd_maxL"):
+        kit.length_nm("Odd_maxL")

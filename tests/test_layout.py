@@ -5,7 +5,7 @@
 import pytest
 
 from chukar.kit import default_kit
-from chukar.views import digest
+from chukar.views import digest, lef
 from chukar.views.layout import Canvas, Rect
 
 
@@ -71,6 +71,8 @@ def test_canvas_in_a_shared_layout_needs_its_library(kit):
         Canvas(kit, "child", canvas.layout)
     with pytest.raises(ValueError, match="already holds"):
         Canvas(kit, "t", canvas.layout, canvas.library)
+    with pytest.raises(ValueError, match="without its layout"):
+        Canvas(kit, "child", library=canvas.library)
 
 
 # ----------------------------------------------------------------------------
@@ -159,3 +161,11 @@ def test_digest_reads_back_what_it_writes(kit, tmp_path):
     path = write_cell(kit, tmp_path / "demo.gds", [("Metal1", Rect(0, 0, 500, 500)), ("Via1", Rect(100, 100, 290, 290))])
     text = digest.digest_text([path], kit)
     assert digest.read_digest(text)["demo"]["Via1.drawing"][:2] == (1, 190 * 190)
+
+
+def test_lef_needs_every_port_in_the_table(kit):
+    canvas = Canvas(kit, "demo")
+    canvas.pin("VDD", "Metal1", Rect(0, 0, 500, 500))
+    with pytest.raises(ValueError, match="no direction for port VDD"):
+        lef.macro(canvas, {})
+    assert "USE POWER ;" in lef.macro(canvas, {"VDD": ("INOUT", "POWER")})

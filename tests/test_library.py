@@ -12,6 +12,7 @@ import pytest
 from chukar import build, library
 from chukar.kit import Kit, default_kit
 from chukar.primitives.switched_cap import SwitchedCapUnit
+from chukar.sizing import unit
 from chukar.views import digest
 from chukar.views.cell import Cell, Port, port_table
 from chukar.views.layout import Canvas, Rect
@@ -26,7 +27,7 @@ def kit():
 
 @pytest.fixture(scope="module")
 def units(sized):
-    return {name: sizes for name, (sizes, _) in sized.units.items()}
+    return unit.sizes_by_name(sized.units)
 
 
 @pytest.fixture(scope="module")

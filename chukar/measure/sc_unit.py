@@ -13,7 +13,6 @@ from pathlib import Path
 from chukar import spice
 from chukar.kit import default_kit
 from chukar.sizing import unit
-from chukar.sizing.window import unit_steps_f
 
 BENCH = Path(__file__).resolve().parents[2] / "benches" / "sc_unit.sp"
 FIGURES = ("con", "qon", "coff", "qoff", "rise_s", "fall_s")
@@ -122,9 +121,9 @@ def main() -> None:
     corners = [corner for corner in spice.corners_from_limits(arguments.limits) if corner.name in wanted]
     if len(corners) != len(wanted):
         raise CharacterisationError(f"corners {wanted} are not all in {arguments.limits}")
-    sized = unit.sized_units(unit_steps_f(), arguments.out / "sizing", kit=kit)
+    sized = unit.design_units(arguments.out / "sizing", kit)
     netlists = extract(list(sized), arguments.config)
-    rows = characterise(netlists, {name: sizes for name, (sizes, _) in sized.items()}, corners, arguments.out, kit)
+    rows = characterise(netlists, unit.sizes_by_name(sized), corners, arguments.out, kit)
 
     arguments.out.mkdir(parents=True, exist_ok=True)
     table = arguments.out / "sc_units.csv"

@@ -8,7 +8,7 @@ from pathlib import Path
 from chukar.primitives.core import CoreSizes
 from chukar.sizing import budget, core, unit
 from chukar.sizing.inductor import Spiral, tank_spiral
-from chukar.sizing.window import F_TOP_HZ, LIMITS_FILE, Window, design_window, unit_steps_f
+from chukar.sizing.window import F_TOP_HZ, LIMITS_FILE, Window, design_window
 from chukar.spice import corners_from_limits
 
 # corners at which the DC point must hold saturation
@@ -38,7 +38,7 @@ def sized_design(folder) -> Design:
     fill the tank with the fixed MIM."""
     folder = Path(folder)
     chosen = tank_spiral()
-    units = unit.sized_units(unit_steps_f(), folder / "units")
+    units = unit.design_units(folder / "units")
     sizes = core.design()
     corners = corners_from_limits(LIMITS_FILE)
     figures = budget.all_corner_figures(corners, sizes, {name: pair[0] for name, pair in units.items()}, folder / "corners")

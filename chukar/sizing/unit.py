@@ -477,6 +477,15 @@ def sized_units(steps_f: dict[str, float], folder, corner: Corner = TYPICAL, kit
     }
 
 
+def design_units(folder, kit: Kit | None = None) -> dict:
+    """Sizes and figures of sc_unit and sc_fine for the design window's steps."""
+    return sized_units(unit_steps_f(), folder, kit=kit)
+
+
+def sizes_by_name(sized: dict) -> dict[str, UnitSizes]:
+    return {name: sizes for name, (sizes, _) in sized.items()}
+
+
 def pull_up_sweep(sizes: UnitSizes, lengths_nm, folder, corner: Corner = TYPICAL) -> list[tuple[int, UnitFigures]]:
     """The unit's figures for several pull-up lengths, other sizes fixed."""
     if not isinstance(sizes, UnitSizes):
@@ -499,7 +508,7 @@ def main() -> None:
     arguments = parser.parse_args()
     lengths = [int(item) for item in arguments.lengths.split(",")]
 
-    sized = sized_units(unit_steps_f(), arguments.out / "sized")
+    sized = design_units(arguments.out / "sized")
     print(f"{'cell':8} {'L um':>5} {'step fF':>8} {'off fF':>7} {'Q off':>6} {'Q off NQS':>10} {'tau ns':>7} {'rise ns':>8}")
     for name, (sizes, _) in sized.items():
         for length, figures in pull_up_sweep(sizes, lengths, arguments.out / name):

@@ -96,6 +96,8 @@ class Canvas:
             layout = db.Layout()
             layout.dbu = 0.001
             layout.technology_name = "sg13g2"
+            if library is not None:
+                raise ValueError(f"{name}: a library without its layout")
             library = {}
         elif library is None:
             raise ValueError(f"{name}: a canvas in a shared layout needs that layout's library")
@@ -304,7 +306,7 @@ class PlacedDevice:
         self.transform = transform
 
     def shapes(self, layer: str) -> list[Rect]:
-        return sorted((rect.transformed(self.transform) for rect in self.own(layer)), key=lambda r: (r.x1, r.y1))
+        return sorted((self.placed(box) for box in self.own(layer)), key=lambda r: (r.x1, r.y1))
 
     def bbox(self) -> Rect:
         return Rect.of(self.variant.bbox().transformed(self.transform))
@@ -313,10 +315,13 @@ class PlacedDevice:
     # Terminals
     # ------------------------------------------------------------------------
 
-    def own(self, layer: str) -> list["FrameRect"]:
+    def placed(self, box: db.Box) -> Rect:
+        return Rect.of(box.transformed(self.transform))
+
+    def own(self, layer: str) -> list[db.Box]:
         """Merged shapes of one layer in the PCell's own frame, left to right."""
         region = db.Region(self.variant.begin_shapes_rec(self.canvas.layer(layer))).merged()
-        return sorted((FrameRect(polygon.bbox()) for polygon in region.each()), key=lambda r: (r.box.left, r.box.bottom))
+        return sorted((polygon.bbox() for polygon in region.each()), key=lambda box: (box.left, box.bottom))
 
     def pin_boxes(self, layer: str) -> list[db.Box]:
         """The PCell's pin boxes on a layer, left to right in its own frame."""
@@ -343,7 +348,7 @@ class PlacedDevice:
             if len(pins) != 2:
                 raise ValueError(f"{self.pcell} PCell: {len(pins)} source and drain pin boxes, not 2")
             pin = pins[0] if name == "S" else pins[1]
-            strips = [index for index, rect in enumerate(drawn) if rect.box.contains(pin.center())]
+            strips = [index for index, box in enumerate(drawn) if box.contains(pin.center())]
             if len(strips) != 1:
                 raise ValueError(f"{self.pcell} PCell: the {name} pin lies on {len(strips)} contact strips")
             shapes = drawn[strips[0] :: 2]
@@ -354,15 +359,5 @@ class PlacedDevice:
         else:
             if len(pins) != 1:
                 raise ValueError(f"{self.pcell} PCell: {len(pins)} {name} pin boxes, not 1")
-            shapes = [FrameRect(pins[0])]
-        return [shape.transformed(self.transform) for shape in shapes]
-
-
-class FrameRect:
-    """A box in a PCell's own frame."""
-
-    def __init__(self, box: db.Box):
-        self.box = box
-
-    def transformed(self, transform: db.Trans) -> Rect:
-        return Rect.of(self.box.transformed(transform))
+            shapes = pins
+        return [self.placed(box) for box in shapes]

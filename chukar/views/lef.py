@@ -6,9 +6,6 @@ import klayout.db as db
 
 from chukar.views.layout import METALS, Canvas, Rect
 
-DIRECTIONS = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
-
-
 def um(value_nm: int) -> str:
     return f"{value_nm / 1000:.3f}"
 
@@ -23,7 +20,7 @@ def rect_line(rect: Rect, origin: Rect) -> str:
 def macro(canvas: Canvas, directions: dict[str, tuple[str, str]]) -> str:
     """LEF of the drawn cell: its box, every pin, and the rest of its metal as obstruction.
 
-    directions maps each port to (DIRECTION, USE); supplies default to power and ground.
+    directions maps each port to (DIRECTION, USE), from the cell's port table.
     """
     origin = canvas.bbox()
     if (origin.x1, origin.y1) != (0, 0):
@@ -45,9 +42,9 @@ def macro(canvas: Canvas, directions: dict[str, tuple[str, str]]) -> str:
 
     covered = {metal: db.Region() for metal in METALS}
     for port in sorted(canvas.pins):
-        direction, use = directions.get(port) or DIRECTIONS.get(port) or (None, None)
-        if direction is None:
+        if port not in directions:
             raise ValueError(f"{name}: no direction for port {port}")
+        direction, use = directions[port]
         lines += [f"    PIN {port}", f"        DIRECTION {direction} ;", f"        USE {use} ;", "        PORT"]
         for layer, rect in canvas.pins[port]:
             lines += [f"        LAYER {layer} ;", rect_line(rect, origin)]
