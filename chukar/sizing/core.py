@@ -38,10 +38,10 @@ def design(kit: Kit | None = None) -> CoreSizes:
     return CoreSizes(
         pmos_w_nm        = 150_000,
         pmos_l_nm        = 130,
-        pmos_fingers     = 30,
+        pmos_fingers     = 24,
         nmos_w_nm        = 50_000,
         nmos_l_nm        = 130,
-        nmos_fingers     = 10,
+        nmos_fingers     = 8,
         coupling_side_nm = 14_000,
         bias_w_nm        = 500,
         bias_l_nm        = 10_000,

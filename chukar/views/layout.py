@@ -30,6 +30,10 @@ METAL_RULES = {
 # every enclosure is drawn at the endcap value, which meets the side rules too
 ENDCAP_ENCLOSURE = {"Via1": "V1_c1", "Via2": "Vn_c1", "Via3": "Vn_c1", "Via4": "Vn_c1"}
 
+# GDS property attribute that names the matched structure of a device
+# instance; the layout check reads it, and DRC and LVS ignore it
+MATCHED_ATTRIBUTE = 1
+
 
 @dataclass(frozen=True)
 class Rect:
@@ -211,14 +215,26 @@ class Canvas:
     # Kit devices
     # ------------------------------------------------------------------------
 
-    def device(self, pcell: str, params: dict, x: int, y: int, rotation: int = 0, mirror: bool = False):
-        """Place a kit PCell and return its shapes per layer in this cell's frame."""
+    def device(
+        self, pcell: str, params: dict, x: int, y: int, rotation: int = 0, mirror: bool = False, matched: str | None = None
+    ):
+        """Place a kit PCell and return its shapes per layer in this cell's frame.
+
+        matched names the matched structure that the device belongs to, which
+        must sit inside a guard ring.
+        """
         library = self.kit.device_library()
         variant = self.layout.create_cell(pcell, library.name(), params)
         if variant is None:
             raise ValueError(f"the kit has no PCell {pcell}")
         transform = db.Trans(rotation, mirror, x, y)
-        self.cell.insert(db.CellInstArray(variant.cell_index(), transform))
+        instance = db.CellInstArray(variant.cell_index(), transform)
+        if matched is None:
+            self.cell.insert(instance)
+        else:
+            if not isinstance(matched, str) or not matched.isidentifier():
+                raise ValueError(f"matched structure name {matched!r} is not a plain identifier")
+            self.cell.insert(instance, self.layout.properties_id([[MATCHED_ATTRIBUTE, matched]]))
         return PlacedDevice(self, pcell, variant, transform)
 
     # ------------------------------------------------------------------------
