@@ -15,9 +15,29 @@ def sizes():
     return design()
 
 
+def blocks(text: str) -> dict[str, tuple[list[str], dict[str, list[str]]]]:
+    """Ports and instance lines of every subcircuit, by name."""
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith(".subckt"):
+            name = words[1]
+            found[name] = (words[2:], {})
+        elif line.startswith(".ends"):
+            name = None
+        elif line.startswith("X"):
+            assert name is not None, f"instance outside a subcircuit: {line}"
+            found[name][1][words[0]] = words
+    return found
+
+
 def device_lines(text: str) -> dict[str, list[str]]:
-    lines = [line.split() for line in text.splitlines() if line.startswith("X")]
-    return {words[0]: words for words in lines}
+    """Instance lines of every subcircuit together; names are unique here."""
+    merged = {}
+    for _, lines in blocks(text).values():
+        assert not set(lines) & set(merged)
+        merged.update(lines)
+    return merged
 
 
 # ----------------------------------------------------------------------------
@@ -26,8 +46,18 @@ def device_lines(text: str) -> dict[str, list[str]]:
 
 
 def test_ports_in_order(sizes):
-    head = next(line for line in core_netlist(sizes).splitlines() if line.startswith(".subckt"))
-    assert head.split()[1:] == ["dco_core", *PORTS]
+    # VBN is the replica's, and a port only where a bench drives it
+    assert blocks(core_netlist(sizes))["dco_core"][0] == [port for port in PORTS if port != "VBN"]
+    assert blocks(core_netlist(sizes, vbn_port=True))["dco_core"][0] == list(PORTS)
+
+
+def test_mirror_cell_ahead_of_core(sizes):
+    names = list(blocks(core_netlist(sizes)))
+    assert names == ["tail_mirror", "dco_core"]
+    instance = blocks(core_netlist(sizes))["dco_core"][1]["XMIRROR"]
+    assert instance[1:] == ["IREF", "EN", "TAIL", "VBN", "VDD", "VSS", "tail_mirror"]
+    forced = blocks(core_netlist(sizes, vbn_port=True))["dco_core"][1]["XMIRROR"]
+    assert forced[4] == "VBNR"
 
 
 def test_pairs_cross_coupled(sizes):
@@ -51,10 +81,35 @@ def test_nmos_gates_coupled_from_the_opposite_node(sizes):
 def test_mirror_and_enable(sizes):
     devices = device_lines(core_netlist(sizes))
     assert devices["XMREF"][1:5] == ["IREF", "IREF", "VSS", "VSS"]
-    assert devices["XMTAIL"][1:5] == ["TAIL", "IREF", "VSS", "VSS"]
+    for half in ("XMTAIL1", "XMTAIL2"):
+        assert devices[half][1:5] == ["TAIL", "IREF", "VSS", "VSS"]
+        assert devices[half][5:] == ["sg13_lv_nmos", "w=210u", "l=0.2u", "ng=35"]
     assert devices["XMOFF"][1:5] == ["IREF", "ENB", "VSS", "VSS"]
     assert devices["XMENP"][1:5] == ["ENB", "EN", "VDD", "VDD"]
     assert devices["XMENN"][1:5] == ["ENB", "EN", "VSS", "VSS"]
+    # EN low also pulls VBN down and the PMOS mirror gate up
+    assert devices["XMVOFF"][1:5] == ["VBN", "ENB", "VSS", "VSS"]
+    assert devices["XMPEN"][1:5] == ["PB", "EN", "VDD", "VDD"]
+
+
+def test_replica_branch(sizes):
+    devices = device_lines(core_netlist(sizes))
+    # one mirror unit's current, turned round by the PMOS mirror, into the
+    # pair's copy over the resistor
+    assert devices["XMRU"][1:5] == ["PB", "IREF", "VSS", "VSS"]
+    assert devices["XMRU"][5:] == devices["XMREF"][5:]
+    for letter in "AB":
+        assert devices[f"XMPD{letter}"][1:5] == ["PB", "PB", "VDD", "VDD"]
+        assert devices[f"XMPO{letter}"][1:5] == ["VBN", "PB", "VDD", "VDD"]
+        assert devices[f"XMPO{letter}"][5:] == ["sg13_lv_pmos", "w=8u", "l=0.5u", "ng=1"]
+    assert devices["XMRP"][1:5] == ["VBN", "VBN", "RB", "VSS"]
+    assert devices["XRRB"][1:5] == ["RB", "VSS", "VSS", "rppd"]
+
+
+def test_replica_at_the_pair_density(sizes):
+    # 1.6 um against 50 um of one pair side at the same length
+    assert sizes.replica_nmos.l_nm == sizes.nmos.l_nm
+    assert sizes.nmos.w_nm / sizes.replica_nmos.w_nm == pytest.approx(31.25)
 
 
 def test_tail_ratio_is_unit_count(sizes):

@@ -37,11 +37,13 @@ def typical(sizes, tmp_path_factory):
 # ----------------------------------------------------------------------------
 
 
-@pytest.mark.parametrize("name", ["ss_m40_1v08", "ff_125_1v32"])
+@pytest.mark.parametrize("name", ["ss_m40_1v08", "ff_125_1v32", "ss_125_1v08"])
 def test_dc_point_saturated(sizes, tmp_path, name):
+    # the replica's VBN must land inside the window that the sweep finds
     point = core.dc_point(sizes, CORNERS[name], tmp_path)
     check_saturation(point)
     assert point.saturated
+    assert not point.vbn_forced
     assert point.vbn_least_v <= point.vbn_v <= point.vbn_most_v
 
     # every device carries the tail current in halves
@@ -56,6 +58,7 @@ def test_dc_point_saturated(sizes, tmp_path, name):
 def test_dc_point_follows_given_vbn(sizes, tmp_path):
     low = core.dc_point(sizes, TYPICAL, tmp_path / "low", vbn_v=0.8)
     high = core.dc_point(sizes, TYPICAL, tmp_path / "high", vbn_v=0.9)
+    assert low.vbn_forced and low.vbn_v == pytest.approx(0.8, abs=1e-6)
     # a higher gate bias lifts the tail node by about the same step
     assert high.vtail_v - low.vtail_v == pytest.approx(0.1, abs=0.03)
     assert high.tail.margin_v > low.tail.margin_v
@@ -80,7 +83,7 @@ def device(margin_v: float) -> DevicePoint:
 
 def point(tail_margin_v: float, pair_margin_v: float) -> DcPoint:
     return DcPoint(
-        "test", 0.9, 0.8, 1.0, 0.6, 0.2, 0.6, 2e-3, device(tail_margin_v), device(pair_margin_v), device(0.3), device(0.3)
+        "test", 0.9, False, 0.9, 0.8, 1.0, 0.6, 0.2, 0.6, 2e-3, device(tail_margin_v), device(pair_margin_v), device(0.3), device(0.3)
     )
 
 
@@ -94,7 +97,7 @@ def test_saturation_just_past_limit():
 
 def test_pmos_margin_does_not_gate():
     check_saturation(
-        DcPoint("test", 0.9, 0.8, 1.0, 0.6, 0.2, 0.6, 2e-3, device(0.1), device(0.1), device(-0.1), device(0.3))
+        DcPoint("test", 0.9, False, 0.9, 0.8, 1.0, 0.6, 0.2, 0.6, 2e-3, device(0.1), device(0.1), device(-0.1), device(0.3))
     )
 
 
@@ -182,9 +185,8 @@ def resonance_deck(sizes, point, inductance_h: float) -> str:
             f"VDD vdd 0 {TYPICAL.vdd_v:g}",
             f"VEN en 0 {TYPICAL.vdd_v:g}",
             "IREF 0 iref 50u",
-            f"VBN vbn 0 {point.vbn_v:.6g}",
             f"LT outp outn {inductance_h:g}",
-            "XCORE outp outn vdd 0 en iref vbn dco_core",
+            "XCORE outp outn vdd 0 en iref dco_core",
             "IDRIVE outn outp DC 0 AC 1m",
             ".control",
             "ac lin 3001 3e9 9e9",

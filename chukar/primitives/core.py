@@ -7,12 +7,10 @@ from dataclasses import dataclass, field
 
 from chukar.kit import Kit, default_kit
 from chukar.primitives.devices import MimDevice, MosDevice, Resistor, check_count, check_length
+from chukar.primitives.mirror import TAIL_UNITS_MOST, Mirror
 from chukar.views.netlist import subcircuit
 
 PORTS = ("OUTP", "OUTN", "VDD", "VSS", "EN", "IREF", "VBN")
-
-# the reference and every tail unit are the same device
-TAIL_UNITS_MOST = 200
 
 
 @dataclass(frozen=True)
@@ -31,6 +29,11 @@ class CoreSizes:
     tail_units: int
     enable_w_nm: int
     enable_l_nm: int
+    replica_pmos_w_nm: int
+    replica_pmos_l_nm: int
+    replica_pmos_fingers: int
+    replica_nmos_w_nm: int
+    replica_res_l_nm: int
     kit: Kit = field(default_factory=default_kit, compare=False, repr=False)
 
     def __post_init__(self):
@@ -40,7 +43,7 @@ class CoreSizes:
         check_count("tail_units", self.tail_units, 1, TAIL_UNITS_MOST, "tail ratio")
 
         # build every device once so the kit's rules apply here
-        for device in ("pmos", "nmos", "coupling", "bias", "reference", "tail", "enable_n", "enable_p"):
+        for device in ("pmos", "nmos", "coupling", "bias", "reference", "tail", "enable_n", "enable_p", "mirror"):
             getattr(self, device)
 
     @property
@@ -75,19 +78,52 @@ class CoreSizes:
     def enable_p(self) -> MosDevice:
         return MosDevice("pmos", 2 * self.enable_w_nm, self.enable_l_nm, kit=self.kit)
 
+    @property
+    def replica_pmos(self) -> MosDevice:
+        return MosDevice(
+            "pmos", self.replica_pmos_w_nm, self.replica_pmos_l_nm, self.replica_pmos_fingers, kit=self.kit
+        )
+
+    @property
+    def replica_nmos(self) -> MosDevice:
+        """The NMOS pair's copy in the replica, at the pair's gate length."""
+        return MosDevice("nmos", self.replica_nmos_w_nm, self.nmos_l_nm, kit=self.kit)
+
+    @property
+    def replica_res(self) -> Resistor:
+        return Resistor(self.bias_w_nm, self.replica_res_l_nm, kit=self.kit)
+
+    @property
+    def mirror(self) -> Mirror:
+        return Mirror(
+            "tail_mirror",
+            self.reference,
+            self.tail_units,
+            self.replica_pmos,
+            self.replica_nmos,
+            self.replica_res,
+            self.enable_n,
+            self.enable_p,
+            self.kit,
+        )
+
     def replace(self, **changes) -> "CoreSizes":
         return dataclasses.replace(self, **changes)
 
 
-def core_netlist(sizes: CoreSizes, name: str = "dco_core") -> str:
-    """The core with its tail mirror, VBN taken from a port.
+def core_netlist(sizes: CoreSizes, name: str = "dco_core", vbn_port: bool = False) -> str:
+    """The core with its tail mirror and replica, each cell's subcircuit
+    ahead of the core's.
 
-    The MIM top plates sit on the tank nodes and the bottom plates on the
-    NMOS gates.
+    With vbn_port the pair's VBN is a port for a bench to drive, and the
+    replica's output is left on its own node VBNR.
     """
+    mirror = sizes.mirror
     # The pairs carry the kit's RF models, whose NQS channel matters at
     # 5 GHz. Sign-off keeps the mark through extraction.
     rf = " rfmode=1"
+    ports = PORTS if vbn_port else tuple(port for port in PORTS if port != "VBN")
+    replica = "VBNR" if vbn_port else "VBN"
     lines = [
         # PMOS pair, cross-coupled directly
         sizes.pmos.spice("MP1", "OUTP", "OUTN", "VDD", "VDD") + rf,
@@ -99,12 +135,7 @@ def core_netlist(sizes: CoreSizes, name: str = "dco_core") -> str:
         sizes.coupling.spice("CCN", "OUTP", "GN"),
         sizes.bias.spice("RBP", "GP", "VBN", "VSS"),
         sizes.bias.spice("RBN", "GN", "VBN", "VSS"),
-        # tail mirror
-        sizes.reference.spice("MREF", "IREF", "IREF", "VSS", "VSS"),
-        sizes.tail.spice("MTAIL", "TAIL", "IREF", "VSS", "VSS"),
-        # EN low pulls the mirror gate to VSS, and IREF flows there
-        sizes.enable_p.spice("MENP", "ENB", "EN", "VDD", "VDD"),
-        sizes.enable_n.spice("MENN", "ENB", "EN", "VSS", "VSS"),
-        sizes.enable_n.spice("MOFF", "IREF", "ENB", "VSS", "VSS"),
+        # tail mirror with the replica
+        f"XMIRROR IREF EN TAIL {replica} VDD VSS {mirror.name}",
     ]
-    return subcircuit(name, PORTS, lines, title="complementary core, NMOS pair coupled through MIMs, tail mirror")
+    return mirror.spice() + "\n" + subcircuit(name, ports, lines, title="complementary core, NMOS pair coupled through MIMs, tail mirror")

@@ -11,6 +11,7 @@ import numpy as np
 from chukar import spice
 from chukar.kit import Kit, default_kit
 from chukar.primitives.core import CoreSizes, core_netlist
+from chukar.primitives.mirror import TAIL_PIECES
 from chukar.sizing.unit import SizingError
 from chukar.spice import Corner
 
@@ -20,8 +21,9 @@ VBN_LEAST_V   = 0.3
 SWEEP_FILE    = "vbn_sweep.dat"
 
 # devices whose saturation the DC point checks, with their kind
-CHECKED = {"tail": ("xmtail", "n"), "nmos_pair": ("xmn1", "n"), "pmos_pair": ("xmp1", "p")}
-MIRROR  = {"reference": ("xmref", "n")}
+# one half of the tail stands for the whole
+CHECKED = {"tail": ("xmirror.xmtail1", "n"), "nmos_pair": ("xmn1", "n"), "pmos_pair": ("xmp1", "p")}
+MIRROR  = {"reference": ("xmirror.xmref", "n")}
 FIGURES = ("vds", "vdss", "ids", "gm", "gds", "cgg")
 
 # settling in time constants before a window is measured
@@ -36,21 +38,26 @@ SETTLE_TIME_CONSTANTS = 5
 def design(kit: Kit | None = None) -> CoreSizes:
     """The core as sized for the tank."""
     return CoreSizes(
-        pmos_w_nm        = 150_000,
-        pmos_l_nm        = 130,
-        pmos_fingers     = 24,
-        nmos_w_nm        = 50_000,
-        nmos_l_nm        = 130,
-        nmos_fingers     = 8,
-        coupling_side_nm = 14_000,
-        bias_w_nm        = 500,
-        bias_l_nm        = 10_000,
-        tail_unit_w_nm   = 6_000,
-        tail_l_nm        = 200,
-        tail_units       = 70,
-        enable_w_nm      = 500,
-        enable_l_nm      = 130,
-        kit              = kit or default_kit(),
+        pmos_w_nm            = 150_000,
+        pmos_l_nm            = 130,
+        pmos_fingers         = 24,
+        nmos_w_nm            = 50_000,
+        nmos_l_nm            = 130,
+        nmos_fingers         = 8,
+        coupling_side_nm     = 14_000,
+        bias_w_nm            = 500,
+        bias_l_nm            = 10_000,
+        tail_unit_w_nm       = 6_000,
+        tail_l_nm            = 200,
+        tail_units           = 70,
+        enable_w_nm          = 500,
+        enable_l_nm          = 130,
+        replica_pmos_w_nm    = 16_000,
+        replica_pmos_l_nm    = 500,
+        replica_pmos_fingers = 2,
+        replica_nmos_w_nm    = 1_600,
+        replica_res_l_nm     = 8_000,
+        kit                  = kit or default_kit(),
     )
 
 
@@ -63,13 +70,16 @@ def device_vector(device: str, kind: str, figure: str) -> str:
     return f"@n.xcore.{device}.nsg13_lv_{kind}mos[{figure}]"
 
 
-def bench_lines(sizes: CoreSizes, corner: Corner, kit: Kit, title: str, vdd_v: float | None = None) -> list[str]:
-    vdd = corner.vdd_v if vdd_v is None else vdd_v
+def bench_lines(sizes: CoreSizes, corner: Corner, kit: Kit, title: str, vbn_v: float | None = None) -> list[str]:
+    """The core at a corner; VBN from a source when vbn_v is given, else from the replica."""
+    vdd = corner.vdd_v
+    forced = vbn_v is not None
     return [
         f"* {title} at {corner.name}",
         *spice.header(corner, kit),
         "",
-        core_netlist(sizes),
+        core_netlist(sizes, vbn_port=forced),
+        *([f"VBN vbn 0 {vbn_v:.6g}", "XCORE outp outn vdd 0 en iref vbn dco_core"] if forced else ["XCORE outp outn vdd 0 en iref dco_core"]),
         f"VDD vdd 0 {vdd:g}",
         f"VEN en 0 {vdd:g}",
         f"IREF 0 iref {IREF_A:g}",
@@ -80,11 +90,9 @@ def sweep_deck(sizes: CoreSizes, corner: Corner, kit: Kit) -> str:
     vectors = [device_vector(device, kind, figure) for device, kind in CHECKED.values() for figure in ("vds", "vdss")]
     # The tank inductor is a DC short between the outputs.
     return "\n".join(
-        bench_lines(sizes, corner, kit, "core VBN sweep")
+        bench_lines(sizes, corner, kit, "core VBN sweep", vbn_v=VBN_LEAST_V)
         + [
-            "VBN vbn 0 0.6",
             "RTANK outp outn 1",
-            "XCORE outp outn vdd 0 en iref vbn dco_core",
             "",
             ".control",
             "save vdd#branch " + " ".join(vectors),
@@ -96,19 +104,19 @@ def sweep_deck(sizes: CoreSizes, corner: Corner, kit: Kit) -> str:
     )
 
 
-def point_deck(sizes: CoreSizes, corner: Corner, kit: Kit, vbn_v: float) -> str:
-    lines = bench_lines(sizes, corner, kit, "core DC point") + [
-        f"VBN vbn 0 {vbn_v:.6g}",
+def point_deck(sizes: CoreSizes, corner: Corner, kit: Kit, vbn_v: float | None = None) -> str:
+    vbn = "v(vbn)" if vbn_v is not None else "v(xcore.vbn)"
+    lines = bench_lines(sizes, corner, kit, "core DC point", vbn_v) + [
         "RTANK outp outn 1",
-        "XCORE outp outn vdd 0 en iref vbn dco_core",
         "",
         ".control",
         "op",
+        f"let vbn_point = {vbn}",
         "let vout = v(outp)",
         "let vtail = v(xcore.tail)",
         "let vref = v(iref)",
         "let core_current = -vdd#branch",
-        "print vout vtail vref core_current",
+        "print vbn_point vout vtail vref core_current",
     ]
     for label, (device, kind) in {**CHECKED, **MIRROR}.items():
         for figure in FIGURES:
@@ -117,17 +125,17 @@ def point_deck(sizes: CoreSizes, corner: Corner, kit: Kit, vbn_v: float) -> str:
     return "\n".join(lines + [".endc", ".end"])
 
 
-def admittance_deck(sizes: CoreSizes, corner: Corner, kit: Kit, vbn_v: float, vout_v: float, frequency_hz: float) -> str:
+def admittance_deck(
+    sizes: CoreSizes, corner: Corner, kit: Kit, vbn_v: float | None, vout_v: float, frequency_hz: float
+) -> str:
     # Both outputs are held at the solved DC level, and 1 V is applied
     # differentially between them.
     omega = 2 * math.pi * frequency_hz
     return "\n".join(
-        bench_lines(sizes, corner, kit, "core admittance")
+        bench_lines(sizes, corner, kit, "core admittance", vbn_v)
         + [
-            f"VBN vbn 0 {vbn_v:.6g}",
             f"VP outp 0 DC {vout_v:.6g} AC 0.5 0",
             f"VN outn 0 DC {vout_v:.6g} AC 0.5 180",
-            "XCORE outp outn vdd 0 en iref vbn dco_core",
             "",
             ".control",
             f"ac lin 1 {frequency_hz:g} {frequency_hz:g}",
@@ -163,8 +171,13 @@ class DevicePoint:
 
 @dataclass(frozen=True)
 class DcPoint:
+    """The DC point, with VBN from the replica unless a bench forced it,
+    and the VBN window of the sweep."""
+
     corner: str
     vbn_v: float
+    vbn_forced: bool
+    vbn_balanced_v: float
     vbn_least_v: float
     vbn_most_v: float
     vout_v: float
@@ -205,8 +218,11 @@ def balanced_vbn(sweep: dict[str, np.ndarray]) -> tuple[float, float, float]:
     return float(sweep["vbn"][best]), float(inside.min()), float(inside.max())
 
 
-def device_point(figures: dict, label: str) -> DevicePoint:
+def device_point(figures: dict, label: str, pieces: int = 1) -> DevicePoint:
+    """The figures of one device, those of a piece scaled to the whole."""
     values = {figure: figures[f"{label}_{figure}"] for figure in FIGURES}
+    for figure in ("ids", "gm", "gds", "cgg"):
+        values[figure] *= pieces
     # magnitudes for the PMOS, whatever sign the model gives them
     if label == "pmos_pair":
         values["vds"], values["vdss"] = abs(values["vds"]), abs(values["vdss"])
@@ -221,8 +237,12 @@ def device_point(figures: dict, label: str) -> DevicePoint:
 
 
 def dc_point(sizes: CoreSizes, corner: Corner, folder, kit: Kit | None = None, vbn_v: float | None = None) -> DcPoint:
-    """The DC point at a corner, VBN balanced between the two margins
-    unless it is given."""
+    """The DC point at a corner, VBN from the replica unless it is given.
+
+    The sweep with VBN forced gives the window of VBN over which the tail
+    and the NMOS pair are both saturated, and the balanced VBN at which the
+    smaller of their margins is largest.
+    """
     kit = kit or sizes.kit
     folder = Path(folder)
 
@@ -230,21 +250,22 @@ def dc_point(sizes: CoreSizes, corner: Corner, folder, kit: Kit | None = None, v
     sweep_path.unlink(missing_ok=True)
     spice.run(sweep_deck(sizes, corner, kit), folder / "sweep")
     balanced, least, most = balanced_vbn(read_vbn_sweep(sweep_path))
-    vbn = balanced if vbn_v is None else vbn_v
 
-    expect = ["vout", "vtail", "vref", "core_current"]
+    expect = ["vbn_point", "vout", "vtail", "vref", "core_current"]
     expect += [f"{label}_{figure}" for label in (*CHECKED, *MIRROR) for figure in FIGURES]
-    figures = spice.run(point_deck(sizes, corner, kit, vbn), folder / "point", expect=expect)
+    figures = spice.run(point_deck(sizes, corner, kit, vbn_v), folder / "point", expect=expect)
     return DcPoint(
         corner=corner.name,
-        vbn_v=vbn,
+        vbn_v=figures["vbn_point"],
+        vbn_forced=vbn_v is not None,
+        vbn_balanced_v=balanced,
         vbn_least_v=least,
         vbn_most_v=most,
         vout_v=figures["vout"],
         vtail_v=figures["vtail"],
         vref_v=figures["vref"],
         core_current_a=figures["core_current"],
-        tail=device_point(figures, "tail"),
+        tail=device_point(figures, "tail", TAIL_PIECES),
         nmos_pair=device_point(figures, "nmos_pair"),
         pmos_pair=device_point(figures, "pmos_pair"),
         reference=device_point(figures, "reference"),
@@ -309,7 +330,8 @@ def core_admittance(
 ) -> CoreAdmittance:
     """Differential admittance of the core at its DC point."""
     kit = kit or sizes.kit
-    deck = admittance_deck(sizes, corner, kit, point.vbn_v, point.vout_v, frequency_hz)
+    forced = point.vbn_v if point.vbn_forced else None
+    deck = admittance_deck(sizes, corner, kit, forced, point.vout_v, frequency_hz)
     figures = spice.run(deck, Path(folder), expect=("core_g", "core_cap"))
     return CoreAdmittance(frequency_hz, figures["core_g"], figures["core_cap"])
 
