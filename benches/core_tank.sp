@@ -7,10 +7,14 @@
 * and supply. The fixed capacitor is one capacitor from OUTP to OUTN.
 
 $header
+* At -40 C with EN low the NMOS gates sit at a few nV, and the first time
+* step fails to converge there. 1 Tohm from every node to ground mends it and
+* draws 1 pA per volt.
+.option rshunt=1e12
 .include $inductor
 .include $core
 
-XCORE OUTP OUTN VDD 0 EN IREF VBN dco_core
+XCORE OUTP OUTN VDD 0 EN IREF dco_core
 XL OUTP OUTN 0 inductor2 $spiral
 
 * bank and fixed capacitor stand-ins, loads
@@ -24,7 +28,6 @@ CLN OUTN 0 20f
 
 * supplies and bias
 VDD VDD 0 $vdd
-VBN VBN 0 $vbn
 IREF 0 IREF 50u
 VEN EN 0 $enable
 

@@ -267,3 +267,31 @@ def read_table(path, width: int, least_rows: int = 3) -> np.ndarray:
     if table.shape[1] != width or table.shape[0] < least_rows or not np.all(np.isfinite(table)):
         raise SpiceError(f"sweep file {path} does not hold {width} finite columns in {least_rows} rows or more")
     return table
+
+
+# ----------------------------------------------------------------------------
+# Instance parameters of the kit's MOS
+# ----------------------------------------------------------------------------
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def set_mos_parameter(text: str, key: str, value: int) -> str:
+    """Every MOS instance line of a netlist with key=value, added or
+    replaced; a line that continues on a '+' line is refused."""
+    if not re.fullmatch(r"[a-z_]+", key):
+        raise SpiceError(f"{key!r} is no instance parameter name")
+    lines = text.splitlines()
+    found = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith("X") or words[5] not in MOS_MODELS:
+            continue
+        if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+            raise SpiceError(f"MOS line {words[0]} continues on the next line")
+        kept = [word for word in words if not word.lower().startswith(f"{key}=")]
+        lines[index] = " ".join(kept + [f"{key}={value}"])
+        found += 1
+    if not found:
+        raise SpiceError("the netlist holds no MOS instance of the kit")
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")

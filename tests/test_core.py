@@ -90,18 +90,23 @@ def test_mirror_and_enable(sizes):
     # EN low also pulls VBN down and the PMOS mirror gate up
     assert devices["XMVOFF"][1:5] == ["VBN", "ENB", "VSS", "VSS"]
     assert devices["XMPEN"][1:5] == ["PB", "EN", "VDD", "VDD"]
+    # the start-up device is on only while EN is high
+    assert devices["XMSTART"][1:5] == ["PB", "EN", "VSS", "VSS"]
 
 
 def test_replica_branch(sizes):
     devices = device_lines(core_netlist(sizes))
     # one mirror unit's current, turned round by the PMOS mirror, into the
     # pair's copy over the resistor
-    assert devices["XMRU"][1:5] == ["PB", "IREF", "VSS", "VSS"]
+    assert devices["XMRU"][1:5] == ["RU", "IREF", "VSS", "VSS"]
+    # the cascode holds the unit's drain where the tail's drain sits
+    assert devices["XMRC"][1:5] == ["PB", "VBN", "RU", "VSS"]
+    assert devices["XMRC"][5:] == devices["XMRP"][5:]
     assert devices["XMRU"][5:] == devices["XMREF"][5:]
     for letter in "AB":
         assert devices[f"XMPD{letter}"][1:5] == ["PB", "PB", "VDD", "VDD"]
         assert devices[f"XMPO{letter}"][1:5] == ["VBN", "PB", "VDD", "VDD"]
-        assert devices[f"XMPO{letter}"][5:] == ["sg13_lv_pmos", "w=8u", "l=0.5u", "ng=1"]
+        assert devices[f"XMPO{letter}"][5:] == ["sg13_lv_pmos", "w=10u", "l=0.5u", "ng=1"]
     assert devices["XMRP"][1:5] == ["VBN", "VBN", "RB", "VSS"]
     assert devices["XRRB"][1:5] == ["RB", "VSS", "VSS", "rppd"]
 

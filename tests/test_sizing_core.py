@@ -181,7 +181,7 @@ def resonance_deck(sizes, point, inductance_h: float) -> str:
         [
             "* core with an ideal inductor, resonance by AC sweep",
             *spice.header(TYPICAL, default_kit()),
-            core_netlist(sizes),
+            core_netlist(sizes, pre_layout=core.PRE_LAYOUT),
             f"VDD vdd 0 {TYPICAL.vdd_v:g}",
             f"VEN en 0 {TYPICAL.vdd_v:g}",
             "IREF 0 iref 50u",

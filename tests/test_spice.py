@@ -227,3 +227,34 @@ def test_temperature_at_the_range_ends(temp_c):
 def test_passive_corner_as_a_list(key):
     with pytest.raises(CornerError, match="is not typ, bcs or wcs"):
         spice.Corner("tt", "tt", 1.2, 27.0, **{key: ["typ"]})
+
+
+# ----------------------------------------------------------------------------
+# MOS instance parameters
+# ----------------------------------------------------------------------------
+
+NETLIST = """.subckt cell A B VSS
+X0 A B VSS VSS sg13_lv_nmos ad=0.1p w=0.15u l=1u pre_layout=0
+XM1 B A VSS VSS sg13_lv_pmos w=1u l=0.13u ng=1
+X2 A B cap_cmim w=2u l=2u
+.ends cell
+"""
+
+
+def test_mos_parameter_added_and_replaced():
+    text = spice.set_mos_parameter(NETLIST, "pre_layout", 1)
+    lines = text.splitlines()
+    assert lines[1] == "X0 A B VSS VSS sg13_lv_nmos ad=0.1p w=0.15u l=1u pre_layout=1"
+    assert lines[2] == "XM1 B A VSS VSS sg13_lv_pmos w=1u l=0.13u ng=1 pre_layout=1"
+    # the capacitor and the block lines stay as they were
+    assert lines[0] == ".subckt cell A B VSS" and lines[3] == "X2 A B cap_cmim w=2u l=2u"
+    assert text.endswith("\n")
+
+
+def test_mos_parameter_refusals():
+    with pytest.raises(spice.SpiceError, match="no MOS"):
+        spice.set_mos_parameter("X2 A B cap_cmim w=2u l=2u\n", "rfmode", 1)
+    with pytest.raises(spice.SpiceError, match="continues"):
+        spice.set_mos_parameter("XM1 B A VSS VSS sg13_lv_pmos w=1u\n+ l=0.13u\n", "rfmode", 1)
+    with pytest.raises(spice.SpiceError, match="no instance parameter"):
+        spice.set_mos_parameter(NETLIST, "pre layout", 0)

@@ -126,7 +126,6 @@ class Run:
 def deck(design: Design, run: Run, standing: StandIn, core_file: Path) -> str:
     figures = design.corners[run.corner]
     corner = dataclasses.replace(figures.corner, vdd_v=run.vdd_v)
-    point = figures.point
 
     if run.kind == "startup":
         enable = f"PULSE(0 {run.vdd_v:g} {ENABLE_AT_S:g} {ENABLE_RISE_S:g} {ENABLE_RISE_S:g} 1 2)"
@@ -147,7 +146,6 @@ def deck(design: Design, run: Run, standing: StandIn, core_file: Path) -> str:
         bank_side_ohm=f"{standing.side()[1]:.6g}",
         fixed_cap=f"{standing.fixed_cap_f:.6g}",
         vdd=f"{run.vdd_v:g}",
-        vbn=f"{point.vbn_v:.4f}",
         enable=enable,
         kick_a=f"{kick:g}",
         kick_at=f"{kick_at:g}",
@@ -211,7 +209,7 @@ def figures_of(run: Run, path: Path, window_s: tuple[float, float]) -> Result:
 def execute(design: Design, run: Run, folder: Path) -> Result:
     folder.mkdir(parents=True, exist_ok=True)
     core_file = folder / "dco_core.spice"
-    core_file.write_text(core_netlist(design.core))
+    core_file.write_text(core_netlist(design.core, pre_layout=core.PRE_LAYOUT))
     standing = stand_in(design, run.corner, run.coarse_code, run.fine_code, run.vdd_v, folder / "units", run.nqs)
     record = folder / RECORD
     record.unlink(missing_ok=True)

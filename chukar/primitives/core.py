@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from chukar.kit import Kit, default_kit
 from chukar.primitives.devices import MimDevice, MosDevice, Resistor, check_count, check_length
 from chukar.primitives.mirror import TAIL_UNITS_MOST, Mirror
+from chukar.spice import set_mos_parameter
 from chukar.views.netlist import subcircuit
 
 PORTS = ("OUTP", "OUTN", "VDD", "VSS", "EN", "IREF", "VBN")
@@ -34,6 +35,8 @@ class CoreSizes:
     replica_pmos_fingers: int
     replica_nmos_w_nm: int
     replica_res_l_nm: int
+    start_w_nm: int
+    start_l_nm: int
     kit: Kit = field(default_factory=default_kit, compare=False, repr=False)
 
     def __post_init__(self):
@@ -94,6 +97,10 @@ class CoreSizes:
         return Resistor(self.bias_w_nm, self.replica_res_l_nm, kit=self.kit)
 
     @property
+    def start(self) -> MosDevice:
+        return MosDevice("nmos", self.start_w_nm, self.start_l_nm, kit=self.kit)
+
+    @property
     def mirror(self) -> Mirror:
         return Mirror(
             "tail_mirror",
@@ -104,6 +111,7 @@ class CoreSizes:
             self.replica_res,
             self.enable_n,
             self.enable_p,
+            self.start,
             self.kit,
         )
 
@@ -111,12 +119,13 @@ class CoreSizes:
         return dataclasses.replace(self, **changes)
 
 
-def core_netlist(sizes: CoreSizes, name: str = "dco_core", vbn_port: bool = False) -> str:
+def core_netlist(sizes: CoreSizes, name: str = "dco_core", vbn_port: bool = False, pre_layout: int | None = None) -> str:
     """The core with its tail mirror and replica, each cell's subcircuit
     ahead of the core's.
 
     With vbn_port the pair's VBN is a port for a bench to drive, and the
-    replica's output is left on its own node VBNR.
+    replica's output is left on its own node VBNR. pre_layout, when given,
+    is set on every MOS; the kit's default is 1.
     """
     mirror = sizes.mirror
     # The pairs carry the kit's RF models, whose NQS channel matters at
@@ -138,4 +147,5 @@ def core_netlist(sizes: CoreSizes, name: str = "dco_core", vbn_port: bool = Fals
         # tail mirror with the replica
         f"XMIRROR IREF EN TAIL {replica} VDD VSS {mirror.name}",
     ]
-    return mirror.spice() + "\n" + subcircuit(name, ports, lines, title="complementary core, NMOS pair coupled through MIMs, tail mirror")
+    text = mirror.spice() + "\n" + subcircuit(name, ports, lines, title="complementary core, NMOS pair coupled through MIMs, tail mirror")
+    return text if pre_layout is None else set_mos_parameter(text, "pre_layout", pre_layout)

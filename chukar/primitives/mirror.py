@@ -33,8 +33,10 @@ class Mirror(Cell):
 
     The replica copies one mirror unit's current through a PMOS mirror into a
     diode-connected copy of the NMOS pair at the pair's current density, over
-    an rppd resistor that stands for the tail's drain voltage. EN low pulls
-    the mirror gate line and VBN to VSS and the PMOS mirror gate to VDD.
+    an rppd resistor that stands for the tail's drain voltage. A second copy
+    of the pair device, its gate on VBN, holds the unit's drain where the
+    tail's drain sits. EN low pulls the mirror gate line and VBN to VSS and
+    the PMOS mirror gate to VDD.
     """
 
     name: str
@@ -45,6 +47,7 @@ class Mirror(Cell):
     replica_res: Resistor
     enable_n: MosDevice
     enable_p: MosDevice
+    start: MosDevice
     kit: Kit = field(default_factory=default_kit, compare=False, repr=False)
 
     PORTS = PORTS
@@ -59,6 +62,7 @@ class Mirror(Cell):
             ("replica_nmos", "nmos"),
             ("enable_n", "nmos"),
             ("enable_p", "pmos"),
+            ("start", "nmos"),
         ):
             device = getattr(self, role)
             if not isinstance(device, MosDevice):
@@ -100,7 +104,8 @@ class Mirror(Cell):
             self.unit.spice("MREF", "IREF", "IREF", "VSS", "VSS"),
             *(self.tail_piece.spice(f"MTAIL{index + 1}", "TAIL", "IREF", "VSS", "VSS") for index in range(TAIL_PIECES)),
             # replica: one unit's current into the pair copy over the resistor
-            self.unit.spice("MRU", "PB", "IREF", "VSS", "VSS"),
+            self.unit.spice("MRU", "RU", "IREF", "VSS", "VSS"),
+            self.replica_nmos.spice("MRC", "PB", "VBN", "RU", "VSS"),
             *(self.replica_pmos_piece.spice(f"MPD{letter}", "PB", "PB", "VDD", "VDD") for letter in "AB"),
             *(self.replica_pmos_piece.spice(f"MPO{letter}", "VBN", "PB", "VDD", "VDD") for letter in "AB"),
             self.replica_nmos.spice("MRP", "VBN", "VBN", "RB", "VSS"),
@@ -111,4 +116,8 @@ class Mirror(Cell):
             self.enable_n.spice("MOFF", "IREF", "ENB", "VSS", "VSS"),
             self.enable_n.spice("MVOFF", "VBN", "ENB", "VSS", "VSS"),
             self.enable_p.spice("MPEN", "PB", "EN", "VDD", "VDD"),
+            # The cascode's gate is VBN, so the replica also rests with no
+            # current at all. The long device draws about a microamp from PB
+            # while EN is high, which starts it.
+            self.start.spice("MSTART", "PB", "EN", "VSS", "VSS"),
         ]

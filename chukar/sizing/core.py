@@ -29,6 +29,10 @@ FIGURES = ("vds", "vdss", "ids", "gm", "gds", "cgg")
 # settling in time constants before a window is measured
 SETTLE_TIME_CONSTANTS = 5
 
+# The core is sized as the extracted cells and the top are simulated, with
+# pre_layout=0 on every MOS, and its wiring comes from their extraction.
+PRE_LAYOUT = 0
+
 
 # ----------------------------------------------------------------------------
 # Sizes
@@ -52,11 +56,13 @@ def design(kit: Kit | None = None) -> CoreSizes:
         tail_units           = 70,
         enable_w_nm          = 500,
         enable_l_nm          = 130,
-        replica_pmos_w_nm    = 16_000,
+        replica_pmos_w_nm    = 20_000,
         replica_pmos_l_nm    = 500,
         replica_pmos_fingers = 2,
         replica_nmos_w_nm    = 1_600,
-        replica_res_l_nm     = 8_000,
+        replica_res_l_nm     = 11_500,
+        start_w_nm           = 150,
+        start_l_nm           = 10_000,
         kit                  = kit or default_kit(),
     )
 
@@ -78,7 +84,7 @@ def bench_lines(sizes: CoreSizes, corner: Corner, kit: Kit, title: str, vbn_v: f
         f"* {title} at {corner.name}",
         *spice.header(corner, kit),
         "",
-        core_netlist(sizes, vbn_port=forced),
+        core_netlist(sizes, vbn_port=forced, pre_layout=PRE_LAYOUT),
         *([f"VBN vbn 0 {vbn_v:.6g}", "XCORE outp outn vdd 0 en iref vbn dco_core"] if forced else ["XCORE outp outn vdd 0 en iref dco_core"]),
         f"VDD vdd 0 {vdd:g}",
         f"VEN en 0 {vdd:g}",

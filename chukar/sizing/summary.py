@@ -99,7 +99,8 @@ def core_rows(design: Design) -> list[tuple]:
     for name, figures in design.corners.items():
         point = figures.point
         table += [
-            (f"{name} VBN", point.vbn_v, "V"),
+            (f"{name} VBN, replica", point.vbn_v, "V"),
+            (f"{name} VBN, balanced margins", point.vbn_balanced_v, "V"),
             (f"{name} VBN saturated range", f"{point.vbn_least_v:.3f} to {point.vbn_most_v:.3f}", "V"),
             (f"{name} core current", point.core_current_a * 1e3, "mA"),
             (f"{name} tail vds - vdss", point.tail.margin_v * 1e3, "mV"),

@@ -1,0 +1,449 @@
+# ----------------------------------------------------------------------------
+# core_cells.py    extracted core cells and their start-up
+# ----------------------------------------------------------------------------
+
+import argparse
+import dataclasses
+import math
+import os
+import string
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from chukar import spice
+from chukar.measure import core_tank
+from chukar.sizing import budget, core
+from chukar.sizing.design import Design, sized_design
+from chukar.sizing.window import COARSE_UNITS, F_TOP_HZ, FINE_UNITS
+from chukar.spice import Corner, SpiceError
+
+ROOT    = Path(__file__).resolve().parents[2]
+STARTUP = ROOT / "benches" / "startup_cells.sp"
+
+PAIRS    = ("xpair_p", "xpair_n")
+MIRROR   = "tail_mirror"
+UNITS    = ("sc_unit", "sc_fine")
+EXTRACTED_CELLS = (*PAIRS, MIRROR, *UNITS)
+
+CHARACTERISE_CORNERS = ("tt", "ss_m40_1v08", "ff_125_1v32")
+STARTUP_CORNERS      = ("ss_m40_1v08", "ss_125_1v08")
+
+IREF_A    = core.IREF_A
+AGREEMENT = 0.05
+
+# instance line of each core cell in the benches, by its port order
+PAIR_INSTANCES = {
+    "xpair_p": "XPAIR outp outn vdd xpair_p",
+    "xpair_n": "XPAIR outp outn tail vbn 0 xpair_n",
+}
+
+
+class MeasureError(RuntimeError):
+    """A characterisation that cannot give its figure."""
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+
+def extracted_netlist(folder: Path, cell: str) -> str:
+    """The netlist that `signoff extract` wrote for a cell."""
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        raise MeasureError(f"no extracted netlist {path}; run signoff extract first")
+    text = path.read_text()
+    if f".subckt {cell} " not in text or f".ends" not in text:
+        raise MeasureError(f"{path} holds no subcircuit {cell}")
+    return text
+
+
+def schematic_netlist(folder: Path, cell: str) -> str:
+    """The cell's own netlist from the build, at the sizing's pre_layout."""
+    path = Path(folder) / f"{cell}.spice"
+    if not path.is_file():
+        raise MeasureError(f"no schematic netlist {path}; run make views first")
+    return spice.set_mos_parameter(path.read_text(), "pre_layout", core.PRE_LAYOUT)
+
+
+# ----------------------------------------------------------------------------
+# Pair admittance
+# ----------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class PairFigures:
+    """A pair at its DC point: the gm that its differential conductance
+    gives (-2 G), the differential capacitance, and the capacitance on each
+    tank node with the other held."""
+
+    gm_s: float
+    cap_diff_f: float
+    cap_p_f: float
+    cap_n_f: float
+
+
+def pair_deck(netlist: str, cell: str, corner: Corner, point: core.DcPoint, frequency_hz: float) -> str:
+    if cell not in PAIR_INSTANCES:
+        raise MeasureError(f"no pair bench for cell {cell}")
+    omega = 2 * math.pi * frequency_hz
+    sweep = f"ac lin 1 {frequency_hz:g} {frequency_hz:g}"
+    # one node driven at a time; the differential figure follows from both
+    return "\n".join(
+        [
+            f"* {cell} admittance at {corner.name}",
+            *spice.header(corner),
+            netlist,
+            PAIR_INSTANCES[cell],
+            f"VDD vdd 0 {corner.vdd_v:g}",
+            f"VTAIL tail 0 {point.vtail_v:.6g}",
+            f"VBN vbn 0 {point.vbn_v:.6g}",
+            f"VP outp 0 DC {point.vout_v:.6g} AC 1",
+            f"VN outn 0 DC {point.vout_v:.6g} AC 0",
+            ".control",
+            sweep,
+            "let ypp = -i(vp)",
+            "let ynp = -i(vn)",
+            "alter @vp[acmag] = 0",
+            "alter @vn[acmag] = 1",
+            sweep,
+            "let ypn = -i(vp)",
+            "let ynn = -i(vn)",
+            "let ydiff = (ac1.ypp - ypn - ac1.ynp + ynn) / 4",
+            "let pair_g = real(ydiff)",
+            f"let pair_cap = imag(ydiff) / {omega:.10g}",
+            f"let cap_p = imag(ac1.ypp) / {omega:.10g}",
+            f"let cap_n = imag(ynn) / {omega:.10g}",
+            "print pair_g pair_cap cap_p cap_n",
+            ".endc",
+            ".end",
+        ]
+    )
+
+
+def pair_figures(printed: dict) -> PairFigures:
+    # a cross-coupled pair shows -gm / 2 across its nodes
+    return PairFigures(-2 * printed["pair_g"], printed["pair_cap"], printed["cap_p"], printed["cap_n"])
+
+
+def measure_pair(netlist: str, cell: str, corner: Corner, point: core.DcPoint, folder: Path) -> PairFigures:
+    deck = pair_deck(netlist, cell, corner, point, F_TOP_HZ)
+    return pair_figures(spice.run(deck, folder, expect=("pair_g", "pair_cap", "cap_p", "cap_n")))
+
+
+# ----------------------------------------------------------------------------
+# Mirror
+# ----------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class MirrorFigures:
+    """TAIL current into the mirror, VBN, and the current drawn from VDD."""
+
+    tail_a: float
+    vbn_v: float
+    supply_a: float
+
+
+def mirror_deck(netlist: str, corner: Corner, tail_v: float, enabled: bool) -> str:
+    state = "enabled" if enabled else "EN low"
+    enable_v = corner.vdd_v if enabled else 0.0
+    return "\n".join(
+        [
+            f"* {MIRROR} {state} at {corner.name}",
+            *spice.header(corner),
+            netlist,
+            f"XMIRROR iref en tail vbn vdd 0 {MIRROR}",
+            f"VDD vdd 0 {corner.vdd_v:g}",
+            f"VEN en 0 {enable_v:g}",
+            f"VTAIL tail 0 {tail_v:.6g}",
+            f"IREF 0 iref {IREF_A:g}",
+            ".control",
+            "op",
+            "let tail_current = -i(vtail)",
+            "let vbn_out = v(vbn)",
+            "let supply_current = -i(vdd)",
+            "print tail_current vbn_out supply_current",
+            ".endc",
+            ".end",
+        ]
+    )
+
+
+def measure_mirror(netlist: str, corner: Corner, tail_v: float, enabled: bool, folder: Path) -> MirrorFigures:
+    printed = spice.run(
+        mirror_deck(netlist, corner, tail_v, enabled), folder, expect=("tail_current", "vbn_out", "supply_current")
+    )
+    return MirrorFigures(printed["tail_current"], printed["vbn_out"], printed["supply_current"])
+
+
+# ----------------------------------------------------------------------------
+# Agreement with the sizing
+# ----------------------------------------------------------------------------
+
+
+def difference(measured: float, reference: float) -> float:
+    """Relative difference of a figure from its second calculation."""
+    if not (math.isfinite(measured) and math.isfinite(reference)) or reference == 0:
+        raise MeasureError(f"no relative difference of {measured!r} from {reference!r}")
+    return (measured - reference) / abs(reference)
+
+
+def disagreements(rows: list[tuple[str, float, float]], bound: float = AGREEMENT) -> list[str]:
+    """Each (label, extracted, sizing) whose difference is above the bound."""
+    found = []
+    for label, measured, reference in rows:
+        change = difference(measured, reference)
+        if abs(change) > bound:
+            found.append(f"{label}: {measured:.5g} against {reference:.5g}, {change * 100:+.1f} %")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Start-up with the extracted cells
+# ----------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class StartupRun:
+    corner: str
+    coarse_code: int
+    fine_code: int
+    unit_rfmode: bool
+
+    @property
+    def name(self) -> str:
+        models = "_rf" if self.unit_rfmode else ""
+        return f"startup_{self.corner}_c{self.coarse_code}_f{self.fine_code}{models}"
+
+
+def bank_lines(cell: str, count: int, bit: str) -> list[str]:
+    """count instances of a unit, every one on the tank nodes and one bit."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise MeasureError(f"{cell}: {count!r} is no count of units")
+    return [f"X{cell.upper()}_{index} OUTP OUTN {bit} VDD 0 {cell}" for index in range(count)]
+
+
+def bit_level(code: int, units: int, vdd_v: float) -> float:
+    """The level of a whole bank's bits: every unit on or every unit off."""
+    if code == 0:
+        return 0.0
+    if code == units:
+        return vdd_v
+    raise MeasureError(f"code {code} of {units} units: the bench drives whole banks only")
+
+
+def startup_deck(design: Design, run: StartupRun, netlists: dict[str, str]) -> str:
+    figures = design.corners[run.corner]
+    corner = figures.corner
+    units = {"sc_unit": netlists["sc_unit"], "sc_fine": netlists["sc_fine"]}
+    if run.unit_rfmode:
+        units = {name: spice.set_mos_parameter(text, "rfmode", 1) for name, text in units.items()}
+    spiral = " ".join(f"{key}={value}" for key, value in design.spiral.pcell_params().items())
+    spiral += f" lroute={budget.ROUTE_LOOP_H:g} rroute={budget.route_loop_ohm():.6g}"
+    enable = f"PULSE(0 {corner.vdd_v:g} {core_tank.ENABLE_AT_S:g} {core_tank.ENABLE_RISE_S:g} {core_tank.ENABLE_RISE_S:g} 1 2)"
+    template = string.Template(STARTUP.read_text())
+    return template.substitute(
+        header="\n".join(spice.header(corner)),
+        inductor=core_tank.INDUCTOR,
+        cells="\n".join([netlists[name] for name in (*PAIRS, MIRROR)] + list(units.values())),
+        spiral=spiral,
+        coarse="\n".join(bank_lines("sc_unit", COARSE_UNITS, "CB")),
+        fine="\n".join(bank_lines("sc_fine", FINE_UNITS, "FB")),
+        coarse_bit=f"{bit_level(run.coarse_code, COARSE_UNITS, corner.vdd_v):g}",
+        fine_bit=f"{bit_level(run.fine_code, FINE_UNITS, corner.vdd_v):g}",
+        fixed_cap=f"{design.fixed_cap_f * figures.mim_factor:.6g}",
+        vdd=f"{corner.vdd_v:g}",
+        enable=enable,
+        kick_a=f"{core_tank.KICK_A:g}",
+        kick_at=f"{core_tank.ENABLE_AT_S:g}",
+        stop=f"{core_tank.STARTUP_STOP_S:g}",
+        record=core_tank.RECORD,
+    )
+
+
+@dataclass(frozen=True)
+class StartupResult:
+    run: StartupRun
+    amplitude_v: float | None
+    frequency_hz: float | None
+    current_a: float
+    reach_s: float | None
+    dead_reason: str | None
+    seconds: float
+
+    @property
+    def rate_s_per_ns(self) -> float:
+        return self.seconds / (core_tank.STARTUP_STOP_S * 1e9)
+
+
+def execute_startup(design: Design, run: StartupRun, netlists: dict[str, str], folder: Path) -> StartupResult:
+    record = folder / core_tank.RECORD
+    record.unlink(missing_ok=True)
+    started = time.monotonic()
+    spice.run(startup_deck(design, run, netlists), folder)
+    seconds = time.monotonic() - started
+    stand_in = core_tank.Run("startup", run.corner, run.coarse_code, run.fine_code, design.corners[run.corner].corner.vdd_v)
+    result = core_tank.figures_of(stand_in, record, core_tank.STARTUP_WINDOW)
+    return StartupResult(
+        run, result.amplitude_v, result.frequency_zc_hz, result.current_a, result.reach_s, result.dead_reason, seconds
+    )
+
+
+def startup_plan() -> list[StartupRun]:
+    return [
+        StartupRun(corner, coarse, fine, rfmode)
+        for corner in STARTUP_CORNERS
+        for coarse, fine in ((0, 0), (COARSE_UNITS, FINE_UNITS))
+        for rfmode in (False, True)
+    ]
+
+
+def startup_misses(results: list[StartupResult], level_v: float = core_tank.STARTUP_LEVEL_V) -> list[str]:
+    found = []
+    for result in results:
+        if result.amplitude_v is None or result.amplitude_v < level_v:
+            found.append(f"{result.run.name}: amplitude {result.amplitude_v} V is below {level_v:g} V")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+
+def characterise(design: Design, extracted: Path, built: Path, out: Path, workers: int) -> list[str]:
+    """Pair and mirror figures, extracted against the cells' own netlists
+    and the sizing's DC point, as report lines."""
+    netlists = {
+        "extracted": {cell: extracted_netlist(extracted, cell) for cell in (*PAIRS, MIRROR)},
+        "schematic": {cell: schematic_netlist(built, cell) for cell in (*PAIRS, MIRROR)},
+    }
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for name in CHARACTERISE_CORNERS:
+            figures = design.corners[name]
+            corner, point = figures.corner, figures.point
+            for kind, cells in netlists.items():
+                for cell in PAIRS:
+                    folder = out / name / kind / cell
+                    jobs[(name, kind, cell)] = pool.submit(measure_pair, cells[cell], cell, corner, point, folder)
+                for enabled, tail_v in ((True, point.vtail_v), (False, corner.vdd_v)):
+                    state = "on" if enabled else "off"
+                    folder = out / name / kind / f"{MIRROR}_{state}"
+                    jobs[(name, kind, state)] = pool.submit(measure_mirror, cells[MIRROR], corner, tail_v, enabled, folder)
+        found = {key: job.result() for key, job in jobs.items()}
+
+    lines, compared = [], []
+    header = f"{'corner':12} {'cell':8} {'figure':22} {'extracted':>11} {'schematic':>11} {'sizing':>11}"
+    lines.append(header)
+    for name in CHARACTERISE_CORNERS:
+        figures = design.corners[name]
+        point = figures.point
+        pairs = {}
+        for cell in PAIRS:
+            extracted_pair, schematic_pair = found[(name, "extracted", cell)], found[(name, "schematic", cell)]
+            pairs[cell] = schematic_pair
+            for label, attribute, scale, unit in (
+                ("gm", "gm_s", 1e3, "mS"),
+                ("C differential", "cap_diff_f", 1e15, "fF"),
+                ("C on OUTP", "cap_p_f", 1e15, "fF"),
+                ("C on OUTN", "cap_n_f", 1e15, "fF"),
+            ):
+                value, reference = getattr(extracted_pair, attribute), getattr(schematic_pair, attribute)
+                lines.append(
+                    f"{name:12} {cell:8} {label + ' (' + unit + ')':22} {value * scale:11.4f} {reference * scale:11.4f} {'':>11}"
+                )
+                compared.append((f"{name} {cell} {label}", value, reference))
+            balance = difference(extracted_pair.cap_p_f, extracted_pair.cap_n_f)
+            lines.append(f"{name:12} {cell:8} {'OUTP / OUTN - 1 (%)':22} {balance * 100:11.2f}")
+
+        # the two pairs together against the sizing's AC solve of the core
+        together = sum(pairs[cell].cap_diff_f for cell in PAIRS)
+        lines.append(
+            f"{name:12} {'pairs':8} {'C differential (fF)':22} {'':>11} {together * 1e15:11.4f} "
+            f"{figures.core_top.capacitance_f * 1e15:11.4f}"
+        )
+        compared.append((f"{name} both pairs, schematic against the core's AC solve", together, figures.core_top.capacitance_f))
+
+        on = {kind: found[(name, kind, "on")] for kind in netlists}
+        off = {kind: found[(name, kind, "off")] for kind in netlists}
+        rows = (
+            ("TAIL current (mA)", on["extracted"].tail_a, on["schematic"].tail_a, point.tail.ids_a, 1e3),
+            ("TAIL / IREF", on["extracted"].tail_a / IREF_A, on["schematic"].tail_a / IREF_A, point.tail.ids_a / IREF_A, 1),
+            ("VBN (V)", on["extracted"].vbn_v, on["schematic"].vbn_v, point.vbn_v, 1),
+            ("VDD current (uA)", on["extracted"].supply_a, on["schematic"].supply_a, math.nan, 1e6),
+            ("EN low, VDD (nA)", off["extracted"].supply_a, off["schematic"].supply_a, math.nan, 1e9),
+            ("EN low, TAIL (nA)", off["extracted"].tail_a, off["schematic"].tail_a, math.nan, 1e9),
+            ("EN low, VBN (mV)", off["extracted"].vbn_v, off["schematic"].vbn_v, math.nan, 1e3),
+        )
+        for label, value, schematic_value, sizing_value, scale in rows:
+            sizing_text = "" if math.isnan(sizing_value) else f"{sizing_value * scale:11.4f}"
+            lines.append(
+                f"{name:12} {'mirror':8} {label:22} {value * scale:11.4f} {schematic_value * scale:11.4f} {sizing_text:>11}"
+            )
+        compared += [
+            (f"{name} mirror TAIL current against the sizing", on["extracted"].tail_a, point.tail.ids_a),
+            (f"{name} mirror VBN against the sizing", on["extracted"].vbn_v, point.vbn_v),
+        ]
+
+    differing = disagreements(compared)
+    lines += [f"differs by more than {AGREEMENT * 100:g} %: {line}" for line in differing]
+    if not differing:
+        lines.append(f"every figure agrees with its second calculation within {AGREEMENT * 100:g} %")
+    return lines
+
+
+def startup(design: Design, extracted: Path, out: Path, workers: int) -> tuple[list[StartupResult], list[str]]:
+    netlists = {cell: extracted_netlist(extracted, cell) for cell in EXTRACTED_CELLS}
+    runs = startup_plan()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(execute_startup, design, run, netlists, out / run.name) for run in runs]
+        results = [job.result() for job in jobs]
+
+    lines = [f"{'run':40} {'amp V':>7} {'f GHz':>9} {'I mA':>7} {'0.6 V ns':>9} {'s/ns':>6}  dead"]
+    for result in results:
+        amplitude = "-" if result.amplitude_v is None else f"{result.amplitude_v:.3f}"
+        frequency = "-" if result.frequency_hz is None else f"{result.frequency_hz * 1e-9:.4f}"
+        reach = "-" if result.reach_s is None else f"{result.reach_s * 1e9:.2f}"
+        lines.append(
+            f"{result.run.name:40} {amplitude:>7} {frequency:>9} {result.current_a * 1e3:7.3f} {reach:>9} "
+            f"{result.rate_s_per_ns:6.2f}  {result.dead_reason or ''}"
+        )
+    return results, lines
+
+
+def main(argv: list[str] | None = None) -> None:
+    parser = argparse.ArgumentParser(description="Characterise the extracted core cells and start the DCO on them.")
+    parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--built", type=Path, default=Path("build/spice"))
+    parser.add_argument("--out", type=Path, default=Path("build/core_cells"))
+    parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--skip-startup", action="store_true", help="the AC and DC figures only")
+    arguments = parser.parse_args(argv)
+    workers = arguments.workers or os.cpu_count() or 1
+    out = arguments.out.resolve()
+
+    with tempfile.TemporaryDirectory() as scratch:
+        design = sized_design(Path(scratch))
+    lines = characterise(design, arguments.extracted, arguments.built, out / "cells", workers)
+    found = []
+    if arguments.skip_startup:
+        lines.append("start-up runs not run (--skip-startup)")
+    else:
+        results, startup_lines = startup(design, arguments.extracted, out / "startup", workers)
+        lines += startup_lines
+        found = startup_misses(results)
+        lines += [f"miss: {line}" for line in found] or ["every start-up run reaches its level"]
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "report.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    if found:
+        raise SystemExit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,181 @@
+# ----------------------------------------------------------------------------
+# test_measure_core_cells.py    benches of the extracted core cells
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from chukar import spice
+from chukar.measure import core_cells
+from chukar.measure.core_cells import MeasureError, StartupResult, StartupRun
+from chukar.sizing.core import DcPoint, DevicePoint
+from chukar.spice import TYPICAL
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def device() -> DevicePoint:
+    return DevicePoint(vds_v=0.3, vdss_v=0.2, ids_a=1e-3, gm_s=1e-2, gds_s=1e-3, cgg_f=1e-14)
+
+
+def point(vout_v: float = 0.6) -> DcPoint:
+    return DcPoint("tt", 0.9, False, 0.9, 0.8, 1.0, vout_v, 0.25, 0.6, 3e-3, device(), device(), device(), device())
+
+
+# ----------------------------------------------------------------------------
+# Benches against ideal cells
+# ----------------------------------------------------------------------------
+
+
+def test_pair_bench_hand_figures(tmp_path):
+    # gm 1 mS each way gives -0.5 mS across the nodes; 10 + 3 fF on OUTP and
+    # 14 + 3 fF on OUTN with the other node held; (13 + 3 + 3 + 17) / 4 fF
+    # across them
+    netlist = (CASES / "pair_ideal.spice").read_text()
+    figures = core_cells.measure_pair(netlist, "xpair_p", TYPICAL, point(), tmp_path)
+    assert figures.gm_s == pytest.approx(1e-3, rel=1e-6)
+    assert figures.cap_p_f == pytest.approx(13e-15, rel=1e-6)
+    assert figures.cap_n_f == pytest.approx(17e-15, rel=1e-6)
+    assert figures.cap_diff_f == pytest.approx(9e-15, rel=1e-6)
+
+
+def test_pair_bench_drives_the_nmos_pair_ports():
+    deck = core_cells.pair_deck("* none", "xpair_n", TYPICAL, point(), 5e9)
+    assert "XPAIR outp outn tail vbn 0 xpair_n" in deck
+    assert "VTAIL tail 0 0.25" in deck and "VBN vbn 0 0.9" in deck
+
+
+def test_pair_bench_refuses_other_cells():
+    with pytest.raises(MeasureError, match="no pair bench"):
+        core_cells.pair_deck("* none", "tail_mirror", TYPICAL, point(), 5e9)
+
+
+def test_mirror_bench_hand_figures(tmp_path):
+    # 50 uA on 10 kohm is 0.5 V, so 1 mA into TAIL and 0.9 V on VBN; VDD
+    # draws 0.1 mA in the resistor and 1.2 uA more with EN high
+    netlist = (CASES / "mirror_ideal.spice").read_text()
+    on = core_cells.measure_mirror(netlist, TYPICAL, 0.3, True, tmp_path / "on")
+    off = core_cells.measure_mirror(netlist, TYPICAL, 1.2, False, tmp_path / "off")
+    assert on.tail_a == pytest.approx(1e-3, rel=1e-6)
+    assert on.vbn_v == pytest.approx(0.9, rel=1e-6)
+    assert on.supply_a == pytest.approx(1.2 / 12e3 + 1.2e-6, rel=1e-6)
+    assert off.supply_a == pytest.approx(1.2 / 12e3, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Agreement
+# ----------------------------------------------------------------------------
+
+
+def test_disagreement_just_past_the_bound():
+    rows = [("inside", 1.049, 1.0), ("above", 1.051, 1.0), ("below", 0.949, 1.0), ("edge", 0.951, 1.0)]
+    found = core_cells.disagreements(rows)
+    assert [line.split(":")[0] for line in found] == ["above", "below"]
+
+
+def test_difference_in_both_orders():
+    assert core_cells.difference(1.1, 1.0) == pytest.approx(0.1)
+    assert core_cells.difference(1.0, 1.1) == pytest.approx(-1 / 11)
+    assert core_cells.difference(-1.1, -1.0) == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("measured, reference", [(1.0, 0.0), (math.nan, 1.0), (1.0, math.inf)])
+def test_difference_refuses_garbled_figures(measured, reference):
+    with pytest.raises(MeasureError):
+        core_cells.difference(measured, reference)
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+
+def test_missing_extracted_netlist(tmp_path):
+    with pytest.raises(MeasureError, match="signoff extract"):
+        core_cells.extracted_netlist(tmp_path, "xpair_n")
+
+
+def test_garbled_extracted_netlist(tmp_path):
+    (tmp_path / "xpair_n.spice").write_text("* nothing here\n")
+    with pytest.raises(MeasureError, match="no subcircuit"):
+        core_cells.extracted_netlist(tmp_path, "xpair_n")
+
+
+def test_schematic_netlist_at_the_sizing_pre_layout(tmp_path):
+    (tmp_path / "xpair_p.spice").write_text(".subckt xpair_p A B VDD\nXM1 A B VDD VDD sg13_lv_pmos w=1u l=0.13u\n.ends\n")
+    text = core_cells.schematic_netlist(tmp_path, "xpair_p")
+    assert "XM1 A B VDD VDD sg13_lv_pmos w=1u l=0.13u pre_layout=0" in text
+
+
+# ----------------------------------------------------------------------------
+# Start-up bench
+# ----------------------------------------------------------------------------
+
+
+def test_bank_lines():
+    lines = core_cells.bank_lines("sc_unit", 63, "CB")
+    assert len(lines) == len({line.split()[0] for line in lines}) == 63
+    assert all(line.split()[1:] == ["OUTP", "OUTN", "CB", "VDD", "0", "sc_unit"] for line in lines)
+    for count in (0, True, 2.0):
+        with pytest.raises(MeasureError):
+            core_cells.bank_lines("sc_unit", count, "CB")
+
+
+def test_bit_levels():
+    assert core_cells.bit_level(0, 63, 1.08) == 0.0
+    assert core_cells.bit_level(63, 63, 1.08) == 1.08
+    with pytest.raises(MeasureError, match="whole banks"):
+        core_cells.bit_level(32, 63, 1.08)
+
+
+UNIT = ".subckt {name} P N B VDD VSS\nX0 P B N VSS sg13_lv_nmos w=1u l=0.13u pre_layout=0\n.ends {name}\n"
+
+
+def fake_design():
+    spiral = SimpleNamespace(pcell_params=lambda: {"w": "14u", "s": "3u", "d": "132.67u", "nr_r": 2})
+    corner = SimpleNamespace(corner=TYPICAL, mim_factor=1.1)
+    return SimpleNamespace(corners={"ss_m40_1v08": corner}, spiral=spiral, fixed_cap_f=100e-15)
+
+
+@pytest.mark.parametrize("rfmode", [False, True])
+def test_startup_deck(rfmode):
+    netlists = {name: UNIT.format(name=name) for name in core_cells.EXTRACTED_CELLS}
+    deck = core_cells.startup_deck(fake_design(), StartupRun("ss_m40_1v08", 63, 8, rfmode), netlists)
+    lines = deck.splitlines()
+    assert sum(line.startswith("XSC_UNIT_") for line in lines) == 63
+    assert sum(line.startswith("XSC_FINE_") for line in lines) == 8
+    assert "VCB CB 0 1.2" in lines and "VFB FB 0 1.2" in lines
+    assert "CFIX OUTP OUTN 1.1e-13" in lines
+    assert "$" not in deck
+
+    # rfmode=1 on the units' MOS only where asked, never on the core's
+    unit_mos = [line for line in lines if line.startswith("X0 ")]
+    assert len(unit_mos) == len(core_cells.EXTRACTED_CELLS)
+    marked = [line for line in unit_mos if line.endswith("rfmode=1")]
+    assert len(marked) == (2 if rfmode else 0)
+
+
+def startup_result(amplitude_v):
+    return StartupResult(StartupRun("ss_125_1v08", 0, 0, False), amplitude_v, 5.6e9, 3e-3, 30e-9, None, 51.0)
+
+
+def test_startup_misses_just_past_the_level():
+    assert core_cells.startup_misses([startup_result(0.6)]) == []
+    assert len(core_cells.startup_misses([startup_result(0.599)])) == 1
+    assert len(core_cells.startup_misses([startup_result(None)])) == 1
+
+
+def test_startup_rate():
+    # 51 s for 51 ns of simulated time
+    assert startup_result(0.7).rate_s_per_ns == pytest.approx(1.0)
+
+
+def test_startup_plan_covers_both_model_kinds():
+    runs = core_cells.startup_plan()
+    assert len(runs) == 8
+    assert {(run.corner, run.coarse_code, run.unit_rfmode) for run in runs} == {
+        (corner, code, rfmode) for corner in ("ss_m40_1v08", "ss_125_1v08") for code in (0, 63) for rfmode in (False, True)
+    }
