@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 from pathlib import Path
 
 from chukar import library
@@ -11,9 +12,13 @@ from chukar.sizing import unit
 
 VIEWS = ("spice", "gds", "lef")
 
+# cell name to its matched structures and their tap kinds, for the layout check
+MANIFEST = "matched.json"
+
 
 def build(out: Path, kit: Kit | None = None, units: dict | None = None) -> list[Path]:
-    """Write build/spice, build/gds and build/lef for every cell of the registry.
+    """Write build/spice, build/gds and build/lef for every cell of the registry,
+    and the manifest of matched structures.
 
     units gives the unit sizes by cell name; without it they are sized afresh.
     """
@@ -25,7 +30,11 @@ def build(out: Path, kit: Kit | None = None, units: dict | None = None) -> list[
         (out / folder).mkdir(parents=True, exist_ok=True)
 
     written = []
+    matched = {}
     for cell in library.cells(units, kit):
+        if cell.name in matched:
+            raise ValueError(f"two cells of the registry are named {cell.name}")
+        matched[cell.name] = dict(cell.MATCHED)
         spice = out / "spice" / f"{cell.name}.spice"
         spice.write_text(cell.spice())
 
@@ -36,7 +45,10 @@ def build(out: Path, kit: Kit | None = None, units: dict | None = None) -> list[
         lef = out / "lef" / f"{cell.name}.lef"
         lef.write_text(cell.lef(canvas))
         written += [spice, gds, lef]
-    return written
+
+    manifest = out / MANIFEST
+    manifest.write_text(json.dumps(matched, indent=2, sort_keys=True) + "\n")
+    return written + [manifest]
 
 
 def output_folder(text: str) -> Path:

@@ -2,6 +2,7 @@
 # test_library.py    every cell of the registry and the cell hierarchy
 # ----------------------------------------------------------------------------
 
+import json
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -41,9 +42,16 @@ def built(units, kit, tmp_path_factory):
     return out, build.build(out, kit, units)
 
 
-def test_registry_holds_the_units(registry):
-    assert [cell.name for cell in registry] == ["sc_unit", "sc_fine"]
+def test_registry_holds_the_cells(registry):
+    assert [cell.name for cell in registry] == ["sc_unit", "sc_fine", "guard_ring"]
     assert all(isinstance(cell, Cell) for cell in registry)
+
+
+def test_manifest_lists_every_built_cell(built, registry):
+    folder, written = built
+    manifest = json.loads((folder / build.MANIFEST).read_text())
+    assert manifest == {cell.name: {} for cell in registry}
+    assert folder / build.MANIFEST in written
 
 
 # ----------------------------------------------------------------------------
@@ -100,7 +108,7 @@ def test_two_builds_are_identical(built, units, kit, tmp_path):
     first_folder, first = built
     second = build.build(tmp_path / "second", kit, units)
     assert [path.relative_to(first_folder) for path in first] == [path.relative_to(tmp_path / "second") for path in second]
-    assert len(first) == 3 * len(library.cells(units, kit))
+    assert len(first) == 3 * len(library.cells(units, kit)) + 1
     for one, other in zip(first, second):
         assert one.read_bytes() == other.read_bytes(), one.name
 

@@ -45,9 +45,12 @@ class Cell:
     A subclass is a frozen dataclass with the fields name and kit. It gives its
     port table as PORTS, its devices and instances as lines(), the distinct
     library cells that it instances as children(), and draws itself in draw().
+    MATCHED names each matched structure that it marks on its devices, with
+    the tap kind (ptap or ntap) of the guard ring that must enclose it.
     """
 
     PORTS: tuple[Port, ...] = ()
+    MATCHED: dict[str, str] = {}
     TITLE = "library cell"
 
     @property
