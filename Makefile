@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all views sizing lef digest characterise core-runs test pytest signoff clean
+.PHONY: all views sizing lef digest characterise core-runs check-layout test pytest signoff clean
 
 all: views sizing
 
@@ -29,6 +29,10 @@ characterise: views
 core-runs:
 	$(PYTHON) -m chukar.measure.core_tank --out build/core_tank
 
+# every matched structure in a closed guard ring of its tap kind
+check-layout: views
+	$(PYTHON) -m chukar.check_layout build
+
 pytest:
 	$(PYTHON) -m pytest -q
 
@@ -38,6 +42,7 @@ signoff: views
 test: views
 	$(PYTHON) -m pytest -q
 	status=0; \
+	$(PYTHON) -m chukar.check_layout build || status=$$?; \
 	$(PYTHON) -m chukar.measure.core_tank --out build/core_tank || status=$$?; \
 	signoff run signoff/dco.toml || status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
