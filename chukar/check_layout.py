@@ -128,7 +128,6 @@ class Shapes:
     """One cell, flattened, on the layers that the check reads."""
 
     def __init__(self, layout: db.Layout, cell: db.Cell, kit: Kit):
-        self.layout = layout
         self.indexes = {name: layout.layer(*kit.layer(name)) for name in LAYERS}
         self.regions = {name: db.Region(cell.begin_shapes_rec(index)).merged() for name, index in self.indexes.items()}
 
