@@ -90,8 +90,10 @@ def test_mirror_and_enable(sizes):
     # EN low also pulls VBN down and the PMOS mirror gate up
     assert devices["XMVOFF"][1:5] == ["VBN", "ENB", "VSS", "VSS"]
     assert devices["XMPEN"][1:5] == ["PB", "EN", "VDD", "VDD"]
-    # the start-up device is on only while EN is high
-    assert devices["XMSTART"][1:5] == ["PB", "EN", "VSS", "VSS"]
+    # the start-up pulls PB down only while EN is high and VBN low
+    assert devices["XMSP"][1:5] == ["SG", "VBN", "EN", "VDD"]
+    assert devices["XMSN"][1:5] == ["SG", "VBN", "VSS", "VSS"]
+    assert devices["XMSTART"][1:5] == ["PB", "SG", "VSS", "VSS"]
 
 
 def test_replica_branch(sizes):
@@ -99,9 +101,9 @@ def test_replica_branch(sizes):
     # one mirror unit's current, turned round by the PMOS mirror, into the
     # pair's copy over the resistor
     assert devices["XMRU"][1:5] == ["RU", "IREF", "VSS", "VSS"]
-    # the cascode holds the unit's drain where the tail's drain sits
+    # the cascode holds the unit's drain near the tail's drain
     assert devices["XMRC"][1:5] == ["PB", "VBN", "RU", "VSS"]
-    assert devices["XMRC"][5:] == devices["XMRP"][5:]
+    assert devices["XMRC"][5:] == ["sg13_lv_nmos", "w=6.4u", "l=0.13u", "ng=1"]
     assert devices["XMRU"][5:] == devices["XMREF"][5:]
     for letter in "AB":
         assert devices[f"XMPD{letter}"][1:5] == ["PB", "PB", "VDD", "VDD"]

@@ -34,9 +34,9 @@ class CoreSizes:
     replica_pmos_l_nm: int
     replica_pmos_fingers: int
     replica_nmos_w_nm: int
+    replica_cascode_w_nm: int
     replica_res_l_nm: int
-    start_w_nm: int
-    start_l_nm: int
+    replica_switch_w_nm: int
     kit: Kit = field(default_factory=default_kit, compare=False, repr=False)
 
     def __post_init__(self):
@@ -93,12 +93,16 @@ class CoreSizes:
         return MosDevice("nmos", self.replica_nmos_w_nm, self.nmos_l_nm, kit=self.kit)
 
     @property
+    def replica_cascode(self) -> MosDevice:
+        return MosDevice("nmos", self.replica_cascode_w_nm, self.nmos_l_nm, kit=self.kit)
+
+    @property
     def replica_res(self) -> Resistor:
         return Resistor(self.bias_w_nm, self.replica_res_l_nm, kit=self.kit)
 
     @property
-    def start(self) -> MosDevice:
-        return MosDevice("nmos", self.start_w_nm, self.start_l_nm, kit=self.kit)
+    def replica_switch(self) -> MosDevice:
+        return MosDevice("nmos", self.replica_switch_w_nm, self.enable_l_nm, kit=self.kit)
 
     @property
     def mirror(self) -> Mirror:
@@ -108,10 +112,11 @@ class CoreSizes:
             self.tail_units,
             self.replica_pmos,
             self.replica_nmos,
+            self.replica_cascode,
             self.replica_res,
+            self.replica_switch,
             self.enable_n,
             self.enable_p,
-            self.start,
             self.kit,
         )
 

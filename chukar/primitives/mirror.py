@@ -33,10 +33,14 @@ class Mirror(Cell):
 
     The replica copies one mirror unit's current through a PMOS mirror into a
     diode-connected copy of the NMOS pair at the pair's current density, over
-    an rppd resistor that stands for the tail's drain voltage. A second copy
-    of the pair device, its gate on VBN, holds the unit's drain where the
-    tail's drain sits. EN low pulls the mirror gate line and VBN to VSS and
-    the PMOS mirror gate to VDD.
+    an rppd resistor that stands for the tail's drain voltage. A second pair
+    copy with its gate on VBN holds the unit's drain where the tail's drain
+    sits, so that the replica's current does not follow VDD.
+
+    The cascode loop could also rest with no current at all, so VBN waits at
+    VDD while EN is low, and on EN it comes down to its level from above. EN
+    low also pulls the mirror gate line to VSS and the PMOS mirror gate to
+    VDD, and opens the resistor's path, so that nothing flows from VDD.
     """
 
     name: str
@@ -44,10 +48,11 @@ class Mirror(Cell):
     tail_units: int
     replica_pmos: MosDevice
     replica_nmos: MosDevice
+    replica_cascode: MosDevice
     replica_res: Resistor
+    replica_switch: MosDevice
     enable_n: MosDevice
     enable_p: MosDevice
-    start: MosDevice
     kit: Kit = field(default_factory=default_kit, compare=False, repr=False)
 
     PORTS = PORTS
@@ -60,9 +65,10 @@ class Mirror(Cell):
             ("unit", "nmos"),
             ("replica_pmos", "pmos"),
             ("replica_nmos", "nmos"),
+            ("replica_cascode", "nmos"),
+            ("replica_switch", "nmos"),
             ("enable_n", "nmos"),
             ("enable_p", "pmos"),
-            ("start", "nmos"),
         ):
             device = getattr(self, role)
             if not isinstance(device, MosDevice):
@@ -103,21 +109,20 @@ class Mirror(Cell):
             # mirror, gate line on IREF
             self.unit.spice("MREF", "IREF", "IREF", "VSS", "VSS"),
             *(self.tail_piece.spice(f"MTAIL{index + 1}", "TAIL", "IREF", "VSS", "VSS") for index in range(TAIL_PIECES)),
-            # replica: one unit's current into the pair copy over the resistor
+            # replica: one unit's current, its drain held by the cascode,
+            # into the pair copy over the resistor
             self.unit.spice("MRU", "RU", "IREF", "VSS", "VSS"),
-            self.replica_nmos.spice("MRC", "PB", "VBN", "RU", "VSS"),
+            self.replica_cascode.spice("MRC", "PB", "VBN", "RU", "VSS"),
             *(self.replica_pmos_piece.spice(f"MPD{letter}", "PB", "PB", "VDD", "VDD") for letter in "AB"),
             *(self.replica_pmos_piece.spice(f"MPO{letter}", "VBN", "PB", "VDD", "VDD") for letter in "AB"),
             self.replica_nmos.spice("MRP", "VBN", "VBN", "RB", "VSS"),
-            self.replica_res.spice("RRB", "RB", "VSS", "VSS"),
-            # enable: EN low turns the mirror and the replica off
+            self.replica_res.spice("RRB", "RB", "RS", "VSS"),
+            self.replica_switch.spice("MRS", "RS", "EN", "VSS", "VSS"),
+            # enable: EN low turns the mirror off, opens the replica and holds
+            # VBN and the PMOS mirror gate at VDD
             self.enable_p.spice("MENP", "ENB", "EN", "VDD", "VDD"),
             self.enable_n.spice("MENN", "ENB", "EN", "VSS", "VSS"),
             self.enable_n.spice("MOFF", "IREF", "ENB", "VSS", "VSS"),
-            self.enable_n.spice("MVOFF", "VBN", "ENB", "VSS", "VSS"),
+            self.enable_p.spice("MVON", "VBN", "EN", "VDD", "VDD"),
             self.enable_p.spice("MPEN", "PB", "EN", "VDD", "VDD"),
-            # The cascode's gate is VBN, so the replica also rests with no
-            # current at all. The long device draws about a microamp from PB
-            # while EN is high, which starts it.
-            self.start.spice("MSTART", "PB", "EN", "VSS", "VSS"),
         ]

@@ -60,9 +60,9 @@ def design(kit: Kit | None = None) -> CoreSizes:
         replica_pmos_l_nm    = 500,
         replica_pmos_fingers = 2,
         replica_nmos_w_nm    = 1_600,
-        replica_res_l_nm     = 11_500,
-        start_w_nm           = 150,
-        start_l_nm           = 10_000,
+        replica_cascode_w_nm = 6_400,
+        replica_res_l_nm     = 9_000,
+        replica_switch_w_nm  = 5_000,
         kit                  = kit or default_kit(),
     )
 
