@@ -11,6 +11,7 @@ import numpy as np
 from chukar import spice
 from chukar.kit import Kit, default_kit
 from chukar.primitives.core import CoreSizes, core_netlist
+from chukar.primitives.pair import CrossCoupledPair
 from chukar.sizing.unit import SizingError
 from chukar.spice import Corner
 
@@ -52,6 +53,14 @@ def design(kit: Kit | None = None) -> CoreSizes:
         enable_l_nm      = 130,
         kit              = kit or default_kit(),
     )
+
+
+def pair_cells(sizes: CoreSizes) -> list[CrossCoupledPair]:
+    """The PMOS pair, coupled directly, and the NMOS pair with its MIMs and gate bias."""
+    return [
+        CrossCoupledPair("xpair_p", sizes.pmos, None, None, sizes.kit),
+        CrossCoupledPair("xpair_n", sizes.nmos, sizes.coupling, sizes.bias, sizes.kit),
+    ]
 
 
 # ----------------------------------------------------------------------------
