@@ -12,6 +12,7 @@ from chukar import spice
 from chukar.kit import Kit, default_kit
 from chukar.primitives.core import CoreSizes, core_netlist
 from chukar.primitives.mirror import TAIL_PIECES
+from chukar.primitives.pair import CrossCoupledPair
 from chukar.sizing.unit import SizingError
 from chukar.spice import Corner
 
@@ -65,6 +66,14 @@ def design(kit: Kit | None = None) -> CoreSizes:
         replica_switch_w_nm  = 5_000,
         kit                  = kit or default_kit(),
     )
+
+
+def pair_cells(sizes: CoreSizes) -> list[CrossCoupledPair]:
+    """The PMOS pair, coupled directly, and the NMOS pair with its MIMs and gate bias."""
+    return [
+        CrossCoupledPair("xpair_p", sizes.pmos, None, None, sizes.kit),
+        CrossCoupledPair("xpair_n", sizes.nmos, sizes.coupling, sizes.bias, sizes.kit),
+    ]
 
 
 # ----------------------------------------------------------------------------
