@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 
 from chukar.kit import Kit, default_kit
 from chukar.primitives.devices import MosDevice, Resistor, Tap, check_count, check_kit
+from chukar.primitives.guard_ring import GuardRing
 from chukar.views.cell import Cell, Port, port_table
 from chukar.views.layout import Canvas, PlacedDevice, Rect
 
@@ -46,8 +47,8 @@ GATE_PAD_MOST_NM = 1000
 TAIL_BAND_NM     = 3000
 VSS_BAND_NM      = 3000
 VDD_RAIL_NM      = 1500
-RING_ROOM_NM     = 3000   # one side of a guard ring with its spacing
-ROW_GAP_NM       = 1000   # between the two rings
+RING_ROOM_NM     = 2500   # a row's wiring to a rail, across its guard ring
+ROW_GAP_NM       = 500    # between the two rings
 COLUMN_NM        = 400    # Metal3 column of an enable net
 COLUMN_PITCH_NM  = 800
 ENABLE_PITCH_NM  = 1500   # enable devices side by side
@@ -258,16 +259,18 @@ class Mirror(Cell):
         pmos_poly = self.gate_strap(canvas, [pmos[name] for name in ("MPDA", "MPOA", "MPOB", "MPDB")], pmos_strap, descending)
         outputs = [self.landing(canvas, pmos[name].terminal("D")[0], vbn_band, landing) for name in ("MPOA", "MPOB")]
 
-        # one well over the PMOS row, tied under the VDD rail
-        wells = [rect for placed in pmos.values() for rect in placed.shapes("NWell")]
-        well = wells[0]
-        for rect in wells[1:]:
-            well = well.joined(rect)
-        side = self.kit.rule_nm("NBL_a")
-        tap = Tap("ntap", side, side, self.kit)
-        tap_x = centre - side // 2
-        canvas.device(tap.pcell, tap.pcell_params(), tap_x, vdd_y)
-        canvas.rect("NWell", Rect(well.x1, well.y1, well.x2, vdd_y + side + self.kit.rule_nm("NW_e")))
+        # guard rings around the rows and their inner wiring; the sources
+        # and dummies cross them on the way to the rails, and the ntap
+        # ring's well holds the PMOS row
+        space = self.kit.rule_nm("M1_e")
+        mirror_ring = GuardRing.around("ptap", Rect(nmos_x, nmos_strap.y1, nmos_x + nmos_width, tail_band[1]).grown(space), self.kit)
+        replica_ring = GuardRing.around("ntap", Rect(pmos_x, pmos_strap.y1, pmos_x + pmos_width, vbn_band.y2).grown(space), self.kit)
+        if mirror_ring.outer.y1 < vss_top + space or replica_ring.outer.y2 > vdd_y - space:
+            raise ValueError(f"{self.name}: a guard ring does not fit in the {RING_ROOM_NM} nm between its row and the rail")
+        if mirror_ring.outer.y2 > replica_ring.outer.y1 or mirror_ring.outer.x2 > column_x:
+            raise ValueError(f"{self.name}: the guard rings overlap each other or the enable columns")
+        mirror_ring.draw(canvas)
+        replica_ring.draw(canvas)
 
         # enable devices and the pair copy
         column_low, column_high = {}, {}
@@ -341,6 +344,8 @@ class Mirror(Cell):
         gate_off_drain = band(inverter_drain.y1 - BAND_SPACE_NM - BAND_NM)
         stub("PB", self.landing(canvas, gate_off.terminal("D")[0], gate_off_drain, landing))
 
+        side = self.kit.rule_nm("NBL_a")
+        tap = Tap("ntap", side, side, self.kit)
         enable_tap_x = gate_off.shapes("Activ")[0].x2 + TAP_GAP_NM
         enable_tap = canvas.device(tap.pcell, tap.pcell_params(), enable_tap_x, vdd_y - side // 2)
         wells = [rect for placed in (inverter_p, gate_off) for rect in placed.shapes("NWell")] + enable_tap.shapes("NWell")
