@@ -43,14 +43,15 @@ def built(units, kit, tmp_path_factory):
 
 
 def test_registry_holds_the_cells(registry):
-    assert [cell.name for cell in registry] == ["sc_unit", "sc_fine", "guard_ring"]
+    assert [cell.name for cell in registry] == ["sc_unit", "sc_fine", "guard_ring", "tail_mirror"]
     assert all(isinstance(cell, Cell) for cell in registry)
 
 
 def test_manifest_lists_every_built_cell(built, registry):
     folder, written = built
     manifest = json.loads((folder / build.MANIFEST).read_text())
-    assert manifest == {cell.name: {} for cell in registry}
+    assert manifest == {cell.name: dict(cell.MATCHED) for cell in registry}
+    assert manifest["tail_mirror"] == {"mirror": "ptap", "replica": "ntap"}
     assert folder / build.MANIFEST in written
 
 

@@ -10,7 +10,7 @@ from chukar.kit import Kit, default_kit
 from chukar.primitives.devices import MosDevice, Resistor, Tap, check_count, check_kit
 from chukar.primitives.guard_ring import GuardRing
 from chukar.views.cell import Cell, Port, port_table
-from chukar.views.layout import Canvas, PlacedDevice, Rect
+from chukar.views.layout import ENDCAP_ENCLOSURE, Canvas, PlacedDevice, Rect
 
 PORTS = port_table(
     Port("IREF", "Metal2", "INPUT", "ANALOG"),
@@ -163,12 +163,11 @@ class Mirror(Cell):
     # Layout
     # ------------------------------------------------------------------------
 
-    def draw(self, canvas: Canvas) -> None:
-        landing = self.kit.rule_nm("V1_a") + 2 * self.kit.rule_nm("V1_c1")
-
-        # rows, left to right, with the devices that turn about the centre
+    @property
+    def nmos_row(self) -> list[tuple[str, MosDevice, bool]]:
+        """The mirror row left to right, each device with its turn about the centre."""
         unit, piece, dummy = self.unit, self.tail_piece, self.nmos_dummy
-        nmos_row = [
+        return [
             ("DUMN1", dummy, False),
             ("MTAIL1", piece, False),
             ("MREF", unit, False),
@@ -176,28 +175,26 @@ class Mirror(Cell):
             ("MTAIL2", piece, True),
             ("DUMN2", dummy, True),
         ]
-        half, dummy = self.replica_pmos_piece, self.pmos_dummy
-        pmos_row = [
+
+    @property
+    def pmos_row(self) -> list[tuple[str, MosDevice, bool]]:
+        piece, dummy = self.replica_pmos_piece, self.pmos_dummy
+        return [
             ("DUMP1", dummy, False),
-            ("MPDA", half, False),
-            ("MPOA", half, False),
-            ("MPOB", half, True),
-            ("MPDB", half, True),
+            ("MPDA", piece, False),
+            ("MPOA", piece, False),
+            ("MPOB", piece, True),
+            ("MPDB", piece, True),
             ("DUMP2", dummy, True),
         ]
-        nmos_width = self.row_width(nmos_row)
-        pmos_width = self.row_width(pmos_row)
-        nmos_x = RING_ROOM_NM
-        centre = nmos_x + self.row_width(nmos_row[:3]) + DEVICE_GAP_NM // 2
-        pmos_x = centre - self.row_width(pmos_row[:3]) - DEVICE_GAP_NM // 2
-        column_x = nmos_x + nmos_width + RING_ROOM_NM
-        columns = {
-            net: Rect(column_x + index * COLUMN_PITCH_NM, 0, column_x + index * COLUMN_PITCH_NM + COLUMN_NM, 0)
-            for index, net in enumerate(COLUMNS)
-        }
-        enable_x = column_x + len(COLUMNS) * COLUMN_PITCH_NM
 
-        # heights: the enable devices below the mirror's gate line set its least height
+    def floor_plan(self) -> "FloorPlan":
+        nmos_width = self.row_width(self.nmos_row)
+        nmos_x = RING_ROOM_NM
+        centre = nmos_x + self.row_width(self.nmos_row[:3]) + DEVICE_GAP_NM // 2
+        column_x = nmos_x + nmos_width + RING_ROOM_NM
+
+        # the enable devices under the mirror's gate line set its least height
         vss_top = VSS_BAND_NM
         low_gate = band(vss_top + ENABLE_GAP_NM)
         low_activ = low_gate.y2 + STRAP_GAP_NM
@@ -205,173 +202,215 @@ class Mirror(Cell):
         nmos_strap = band(max(vss_top + RING_ROOM_NM, low_drain.y2 + BAND_SPACE_NM))
         nmos_y = nmos_strap.y2 + STRAP_GAP_NM
         nmos_top = nmos_y + self.unit.finger_nm
-        tail_band = (nmos_top + STRAP_GAP_NM, nmos_top + STRAP_GAP_NM + TAIL_BAND_NM)
-        pmos_strap = band(tail_band[1] + 2 * RING_ROOM_NM + ROW_GAP_NM)
+        tail_band = Rect(0, nmos_top + STRAP_GAP_NM, 0, nmos_top + STRAP_GAP_NM + TAIL_BAND_NM)
+
+        pmos_strap = band(tail_band.y2 + 2 * RING_ROOM_NM + ROW_GAP_NM)
         pmos_y = pmos_strap.y2 + STRAP_GAP_NM
-        pmos_top = pmos_y + self.replica_pmos.finger_nm
-        vbn_band = band(pmos_top + STRAP_GAP_NM)
-        enable_p_height = self.activ(self.enable_p).height
-        upper_height = 2 * BAND_NM + BAND_SPACE_NM + 2 * STRAP_GAP_NM + enable_p_height + BAND_NM + ENABLE_GAP_NM
-        vdd_y = vbn_band.y2 + max(RING_ROOM_NM, BAND_SPACE_NM + upper_height)
+        vbn_band = band(pmos_y + self.replica_pmos.finger_nm + STRAP_GAP_NM)
 
-        # matched rows
-        nmos = self.place_row(canvas, nmos_row, nmos_x, nmos_y, "mirror")
-        pmos = self.place_row(canvas, pmos_row, pmos_x, pmos_y, "replica")
+        # the enable PMOS devices and their stubs stand above the VBN line
+        upper = 3 * BAND_NM + BAND_SPACE_NM + 2 * STRAP_GAP_NM + self.activ(self.enable_p).height + ENABLE_GAP_NM
+        vdd_y = vbn_band.y2 + max(RING_ROOM_NM, BAND_SPACE_NM + upper)
+        return FloorPlan(
+            nmos_x=nmos_x,
+            nmos_width=nmos_width,
+            pmos_x=centre - self.row_width(self.pmos_row[:3]) - DEVICE_GAP_NM // 2,
+            pmos_width=self.row_width(self.pmos_row),
+            column_x=column_x,
+            enable_x=column_x + len(COLUMNS) * COLUMN_PITCH_NM,
+            vss_top=vss_top,
+            low_gate=low_gate,
+            low_activ=low_activ,
+            low_drain=low_drain,
+            nmos_strap=nmos_strap,
+            nmos_y=nmos_y,
+            tail_band=tail_band,
+            pmos_strap=pmos_strap,
+            pmos_y=pmos_y,
+            vbn_band=vbn_band,
+            vdd_y=vdd_y,
+        )
 
-        # mirror row: sources down to the VSS band, tail drains up to the TAIL band
-        tail1, reference, replica_unit, tail2 = (nmos[name] for name in ("MTAIL1", "MREF", "MRU", "MTAIL2"))
-        descending = []
-        for device in (tail1, reference, replica_unit, tail2):
-            for strip in device.terminal("S"):
-                descending.append(canvas.rect("Metal1", Rect(strip.x1, vss_top - OVERLAP_NM, strip.x2, strip.y1 + OVERLAP_NM)))
-        for name in ("DUMN1", "DUMN2"):
-            descending.append(self.tie_dummy(canvas, nmos[name], nmos_strap, vss_top))
-        diode = self.strap_contact(canvas, reference.terminal("D")[0], nmos_strap)
-        descending.append(diode)
-        nmos_poly = self.gate_strap(canvas, [tail1, reference, replica_unit, tail2], nmos_strap, descending)
-
-        tail_rects = []
-        for device in (tail1, tail2):
-            drains = device.terminal("D")
-            for strip in drains:
-                canvas.rect("Metal1", Rect(strip.x1, strip.y2 - OVERLAP_NM, strip.x2, tail_band[0] + OVERLAP_NM))
-            area = Rect(min(strip.x1 for strip in drains), tail_band[0], max(strip.x2 for strip in drains), tail_band[1])
-            canvas.via("Metal1", area)
-            canvas.via("Metal2", area)
-            tail_rects.append(area)
-        canvas.pin("TAIL", "Metal3", tail_rects[0].joined(tail_rects[1]))
-
-        # replica unit's drain up to the PMOS mirror's gate line
-        drain = replica_unit.terminal("D")[0]
-        pb_landing = self.landing(canvas, drain, band(nmos_top + STRAP_GAP_NM), landing)
-        canvas.rect("Metal2", Rect(pb_landing.x1, pb_landing.y1, pb_landing.x2, pmos_strap.y2))
-
-        # PMOS mirror: sources up to VDD, the diode halves onto the gate strap,
-        # the output halves up to the VBN line
-        descending = []
-        for name in ("MPDA", "MPOA", "MPOB", "MPDB"):
-            for strip in pmos[name].terminal("S"):
-                canvas.rect("Metal1", Rect(strip.x1, strip.y2 - OVERLAP_NM, strip.x2, vdd_y + OVERLAP_NM))
-        for name in ("MPDA", "MPDB"):
-            descending.append(self.strap_contact(canvas, pmos[name].terminal("D")[0], pmos_strap))
-        for name in ("DUMP1", "DUMP2"):
-            self.tie_dummy(canvas, pmos[name], band(pmos_top + STRAP_GAP_NM), vdd_y)
-        pmos_poly = self.gate_strap(canvas, [pmos[name] for name in ("MPDA", "MPOA", "MPOB", "MPDB")], pmos_strap, descending)
-        outputs = [self.landing(canvas, pmos[name].terminal("D")[0], vbn_band, landing) for name in ("MPOA", "MPOB")]
-
-        # guard rings around the rows and their inner wiring; the sources
-        # and dummies cross them on the way to the rails, and the ntap
-        # ring's well holds the PMOS row
-        space = self.kit.rule_nm("M1_e")
-        mirror_ring = GuardRing.around("ptap", Rect(nmos_x, nmos_strap.y1, nmos_x + nmos_width, tail_band[1]).grown(space), self.kit)
-        replica_ring = GuardRing.around("ntap", Rect(pmos_x, pmos_strap.y1, pmos_x + pmos_width, vbn_band.y2).grown(space), self.kit)
-        if mirror_ring.outer.y1 < vss_top + space or replica_ring.outer.y2 > vdd_y - space:
-            raise ValueError(f"{self.name}: a guard ring does not fit in the {RING_ROOM_NM} nm between its row and the rail")
-        if mirror_ring.outer.y2 > replica_ring.outer.y1 or mirror_ring.outer.x2 > column_x:
-            raise ValueError(f"{self.name}: the guard rings overlap each other or the enable columns")
-        mirror_ring.draw(canvas)
-        replica_ring.draw(canvas)
-
-        # enable devices and the pair copy
-        column_low, column_high = {}, {}
-
-        def reach(net: str, area: Rect) -> None:
-            column_low[net] = min(column_low.get(net, area.y1), area.y1)
-            column_high[net] = max(column_high.get(net, area.y2), area.y2)
-            column = columns[net]
-            canvas.via("Metal2", Rect(column.x1, area.y1, column.x2, area.y2))
-
-        def stub(net: str, area: Rect, pin: str | None = None) -> None:
-            column = columns[net]
-            wire = Rect(min(column.x1, area.x1), area.y1, max(column.x2, area.x2), area.y2)
-            if pin:
-                canvas.pin(pin, "Metal2", wire)
-            else:
-                canvas.rect("Metal2", wire)
-            reach(net, wire)
-
-        def sources_down(placed: PlacedDevice) -> None:
-            strip = placed.terminal("S")[0]
-            canvas.rect("Metal1", Rect(strip.x1, vss_top - OVERLAP_NM, strip.x2, strip.y1 + OVERLAP_NM))
-
-        switch_off = self.place(canvas, self.enable_n, enable_x, low_activ)
-        vbn_off = self.place(canvas, self.enable_n, enable_x + ENABLE_PITCH_NM, low_activ)
-        for placed in (switch_off, vbn_off):
-            sources_down(placed)
-        low_pads = [self.gate_pad(canvas, placed, -1, landing) for placed in (switch_off, vbn_off)]
-        stub("ENB", Rect(low_pads[0].x1, low_gate.y1, low_pads[1].x2, low_gate.y2))
-        stub("VBN", self.landing(canvas, vbn_off.terminal("D")[0], low_drain, landing))
-        iref_landing = self.landing(canvas, switch_off.terminal("D")[0], nmos_strap, landing)
-        canvas.pin("IREF", "Metal2", Rect(nmos_poly.x1, nmos_strap.y1, iref_landing.x2, nmos_strap.y2))
-
-        enable_gate = band(nmos_strap.y2 + BAND_SPACE_NM)
-        inverter_n = self.place(canvas, self.enable_n, enable_x + 2 * ENABLE_PITCH_NM, enable_gate.y2 + STRAP_GAP_NM)
-        sources_down(inverter_n)
-        stub("EN", self.gate_pad(canvas, inverter_n, -1, landing), pin="EN")
-        inverter_top = inverter_n.shapes("Activ")[0].y2
-        stub("ENB", self.landing(canvas, inverter_n.terminal("D")[0], band(inverter_top + STRAP_GAP_NM), landing))
-
-        # pair copy above its rppd, whose lower head goes to VSS
-        resistor = self.replica_res
-        heads = self.own_heads(resistor)
-        resistor_x = enable_x + 3 * ENABLE_PITCH_NM
-        resistor_y = vss_top + ENABLE_GAP_NM - heads[0].y1
-        canvas.device("rppd", resistor.pcell_params(), resistor_x, resistor_y)
-        lower, upper = (head.moved(resistor_x, resistor_y) for head in heads)
-        canvas.rect("Metal1", Rect(lower.x1, vss_top - OVERLAP_NM, lower.x2, lower.y1 + OVERLAP_NM))
-        copy_gate = band(upper.y2 + ENABLE_GAP_NM)
-        copy = self.place(canvas, self.replica_nmos, upper.x1 - self.source_inset(), copy_gate.y2 + STRAP_GAP_NM)
-        source = copy.terminal("S")[0]
-        canvas.rect("Metal1", Rect(source.x1, upper.y2 - OVERLAP_NM, source.x2, source.y1 + OVERLAP_NM))
-        copy_pad = self.gate_pad(canvas, copy, -1, landing)
-        copy_top = copy.shapes("Activ")[0].y2
-        copy_drain = self.landing(canvas, copy.terminal("D")[0], band(copy_top + STRAP_GAP_NM), landing)
-        canvas.rect("Metal2", copy_pad.joined(copy_drain))
-        stub("VBN", copy_drain)
-
-        # enable PMOS devices under the VDD rail, in their own well
-        upper_gate = band(vdd_y - ENABLE_GAP_NM - BAND_NM)
-        upper_activ = upper_gate.y1 - STRAP_GAP_NM - enable_p_height
-        inverter_p = self.place(canvas, self.enable_p, enable_x, upper_activ, flipped=True)
-        gate_off = self.place(canvas, self.enable_p, enable_x + ENABLE_PITCH_NM, upper_activ, flipped=True)
-        for placed in (inverter_p, gate_off):
-            strip = placed.terminal("S")[0]
-            canvas.rect("Metal1", Rect(strip.x1, strip.y2 - OVERLAP_NM, strip.x2, vdd_y + OVERLAP_NM))
-        upper_pads = [self.gate_pad(canvas, placed, 1, landing) for placed in (inverter_p, gate_off)]
-        stub("EN", Rect(upper_pads[0].x1, upper_gate.y1, upper_pads[1].x2, upper_gate.y2))
-        inverter_drain = band(upper_activ - STRAP_GAP_NM - BAND_NM)
-        stub("ENB", self.landing(canvas, inverter_p.terminal("D")[0], inverter_drain, landing))
-        gate_off_drain = band(inverter_drain.y1 - BAND_SPACE_NM - BAND_NM)
-        stub("PB", self.landing(canvas, gate_off.terminal("D")[0], gate_off_drain, landing))
-
-        side = self.kit.rule_nm("NBL_a")
-        tap = Tap("ntap", side, side, self.kit)
-        enable_tap_x = gate_off.shapes("Activ")[0].x2 + TAP_GAP_NM
-        enable_tap = canvas.device(tap.pcell, tap.pcell_params(), enable_tap_x, vdd_y - side // 2)
-        wells = [rect for placed in (inverter_p, gate_off) for rect in placed.shapes("NWell")] + enable_tap.shapes("NWell")
-        well = wells[0]
-        for rect in wells[1:]:
-            well = well.joined(rect)
-        canvas.rect("NWell", well)
-
-        # main lines into the columns
-        canvas.rect("Metal2", Rect(pmos_poly.x1, pmos_strap.y1, columns["PB"].x2, pmos_strap.y2))
-        reach("PB", pmos_strap)
-        vbn_line = Rect(outputs[0].x1, vbn_band.y1, columns["VBN"].x2, vbn_band.y2)
-        canvas.pin("VBN", "Metal2", vbn_line)
-        reach("VBN", vbn_line)
-        for net, column in columns.items():
-            canvas.rect("Metal3", Rect(column.x1, column_low[net], column.x2, column_high[net]))
+    def draw(self, canvas: Canvas) -> None:
+        plan = self.floor_plan()
+        nmos = self.place_row(canvas, self.nmos_row, plan.nmos_x, plan.nmos_y, "mirror")
+        pmos = self.place_row(canvas, self.pmos_row, plan.pmos_x, plan.pmos_y, "replica")
+        iref_strap = self.draw_mirror_row(canvas, plan, nmos)
+        pb_strap, vbn_start = self.draw_replica_row(canvas, plan, pmos)
+        self.draw_rings(canvas, plan)
+        right = self.draw_enable(canvas, plan, iref_strap.x1, pb_strap.x1, vbn_start)
 
         # supply rails across the cell, the ground band tapped underneath
-        right = max(canvas.bbox().x2, enable_tap.bbox().x2) + ENABLE_GAP_NM
         vss = Rect(0, 0, right, VSS_BAND_NM)
         canvas.via("Metal1", vss)
         canvas.via("Metal2", vss)
         ptap = Tap("ptap", right - 2 * TAP_INSET_NM, VSS_BAND_NM - 2 * TAP_INSET_NM, self.kit)
         canvas.device(ptap.pcell, ptap.pcell_params(), TAP_INSET_NM, TAP_INSET_NM)
         canvas.pin("VSS", "Metal1", vss)
-        canvas.pin("VDD", "Metal1", Rect(0, vdd_y, right, vdd_y + VDD_RAIL_NM))
+        canvas.pin("VDD", "Metal1", Rect(0, plan.vdd_y, right, plan.vdd_y + VDD_RAIL_NM))
+
+    def draw_mirror_row(self, canvas: Canvas, plan: "FloorPlan", nmos: dict[str, PlacedDevice]) -> Rect:
+        """Sources down to the VSS band, tail drains up to the TAIL band, the
+        gate strap below; returns the strap."""
+        tail1, reference, unit, tail2 = (nmos[name] for name in ("MTAIL1", "MREF", "MRU", "MTAIL2"))
+        crossing = []
+        for device in (tail1, reference, unit, tail2):
+            for strip in device.terminal("S"):
+                crossing.append(canvas.rect("Metal1", Rect(strip.x1, plan.vss_top - OVERLAP_NM, strip.x2, strip.y1 + OVERLAP_NM)))
+        for name in ("DUMN1", "DUMN2"):
+            crossing.append(self.tie_dummy(canvas, nmos[name], plan.nmos_strap, plan.vss_top))
+        crossing.append(self.strap_contact(canvas, reference.terminal("D")[0], plan.nmos_strap))
+        strap = self.gate_strap(canvas, [tail1, reference, unit, tail2], plan.nmos_strap, crossing)
+
+        # TAIL on Metal1 to Metal3 over each half, joined on Metal3
+        halves = []
+        for device in (tail1, tail2):
+            drains = device.terminal("D")
+            for strip in drains:
+                canvas.rect("Metal1", Rect(strip.x1, strip.y2 - OVERLAP_NM, strip.x2, plan.tail_band.y1 + OVERLAP_NM))
+            area = Rect(min(strip.x1 for strip in drains), plan.tail_band.y1, max(strip.x2 for strip in drains), plan.tail_band.y2)
+            canvas.via("Metal1", area)
+            canvas.via("Metal2", area)
+            halves.append(area)
+        canvas.pin("TAIL", "Metal3", halves[0].joined(halves[1]))
+
+        # the replica unit's drain runs up between the halves to the PMOS gate line
+        drain = unit.terminal("D")[0]
+        landing = self.landing(canvas, drain, band(drain.y2 + STRAP_GAP_NM))
+        canvas.rect("Metal2", Rect(landing.x1, landing.y1, landing.x2, plan.pmos_strap.y2))
+        return strap
+
+    def draw_replica_row(self, canvas: Canvas, plan: "FloorPlan", pmos: dict[str, PlacedDevice]) -> tuple[Rect, int]:
+        """Sources up to VDD, the diode pieces onto the gate strap, the output
+        pieces up to the VBN line; returns the strap and the line's start."""
+        mirror = [pmos[name] for name in ("MPDA", "MPOA", "MPOB", "MPDB")]
+        for device in mirror:
+            for strip in device.terminal("S"):
+                canvas.rect("Metal1", Rect(strip.x1, strip.y2 - OVERLAP_NM, strip.x2, plan.vdd_y + OVERLAP_NM))
+        for name in ("DUMP1", "DUMP2"):
+            self.tie_dummy(canvas, pmos[name], plan.vbn_band, plan.vdd_y)
+        crossing = [self.strap_contact(canvas, pmos[name].terminal("D")[0], plan.pmos_strap) for name in ("MPDA", "MPDB")]
+        strap = self.gate_strap(canvas, mirror, plan.pmos_strap, crossing)
+        outputs = [self.landing(canvas, pmos[name].terminal("D")[0], plan.vbn_band) for name in ("MPOA", "MPOB")]
+        return strap, outputs[0].x1
+
+    def draw_rings(self, canvas: Canvas, plan: "FloorPlan") -> None:
+        """Guard rings around the rows and their inner wiring. The sources
+        and dummies cross them to the rails, and the ntap ring's well holds
+        the PMOS row."""
+        space = self.kit.rule_nm("M1_e")
+        rows = (
+            ("ptap", Rect(plan.nmos_x, plan.nmos_strap.y1, plan.nmos_x + plan.nmos_width, plan.tail_band.y2)),
+            ("ntap", Rect(plan.pmos_x, plan.pmos_strap.y1, plan.pmos_x + plan.pmos_width, plan.vbn_band.y2)),
+        )
+        mirror, replica = (GuardRing.around(kind, structure.grown(space), self.kit) for kind, structure in rows)
+        if mirror.outer.y1 < plan.vss_top + space or replica.outer.y2 > plan.vdd_y - space:
+            raise ValueError(f"{self.name}: a guard ring does not fit in the {RING_ROOM_NM} nm between its row and its rail")
+        if mirror.outer.y2 > replica.outer.y1 or mirror.outer.x2 > plan.column_x:
+            raise ValueError(f"{self.name}: the guard rings overlap each other or the enable columns")
+        mirror.draw(canvas)
+        replica.draw(canvas)
+
+    def draw_enable(self, canvas: Canvas, plan: "FloorPlan", iref_x: int, pb_x: int, vbn_x: int) -> int:
+        """The enable devices and the pair copy right of the rows, each
+        terminal on a Metal2 stub to the Metal3 column of its net; returns
+        the right edge of the cell."""
+        columns = {}
+        for index, net in enumerate(COLUMNS):
+            x = plan.column_x + index * COLUMN_PITCH_NM
+            columns[net] = Rect(x, 0, x + COLUMN_NM, 0)
+        low, high = {}, {}
+
+        def reach(net: str, wire: Rect) -> None:
+            low[net] = min(low.get(net, wire.y1), wire.y1)
+            high[net] = max(high.get(net, wire.y2), wire.y2)
+            canvas.via("Metal2", Rect(columns[net].x1, wire.y1, columns[net].x2, wire.y2))
+
+        def stub(net: str, end: Rect, pin: str | None = None) -> None:
+            column = columns[net]
+            wire = Rect(min(column.x1, end.x1), end.y1, max(column.x2, end.x2), end.y2)
+            if pin:
+                canvas.pin(pin, "Metal2", wire)
+            else:
+                canvas.rect("Metal2", wire)
+            reach(net, wire)
+
+        def source_down(placed: PlacedDevice) -> None:
+            strip = placed.terminal("S")[0]
+            canvas.rect("Metal1", Rect(strip.x1, plan.vss_top - OVERLAP_NM, strip.x2, strip.y1 + OVERLAP_NM))
+
+        def source_up(placed: PlacedDevice) -> None:
+            strip = placed.terminal("S")[0]
+            canvas.rect("Metal1", Rect(strip.x1, strip.y2 - OVERLAP_NM, strip.x2, plan.vdd_y + OVERLAP_NM))
+
+        # pull-downs of IREF and VBN, the IREF drain on the mirror's gate line
+        x = plan.enable_x
+        iref_off = self.place(canvas, self.enable_n, x, plan.low_activ)
+        vbn_off = self.place(canvas, self.enable_n, x + ENABLE_PITCH_NM, plan.low_activ)
+        pads = []
+        for placed in (iref_off, vbn_off):
+            source_down(placed)
+            pads.append(self.gate_pad(canvas, placed, -1))
+        stub("ENB", pads[0].joined(pads[1]))
+        stub("VBN", self.landing(canvas, vbn_off.terminal("D")[0], plan.low_drain))
+        iref_end = self.landing(canvas, iref_off.terminal("D")[0], plan.nmos_strap)
+        canvas.pin("IREF", "Metal2", Rect(iref_x, plan.nmos_strap.y1, iref_end.x2, plan.nmos_strap.y2))
+
+        # inverter NMOS above the gate line
+        inverter_gate = band(plan.nmos_strap.y2 + BAND_SPACE_NM)
+        inverter_n = self.place(canvas, self.enable_n, x + 2 * ENABLE_PITCH_NM, inverter_gate.y2 + STRAP_GAP_NM)
+        source_down(inverter_n)
+        stub("EN", self.gate_pad(canvas, inverter_n, -1), pin="EN")
+        drain = inverter_n.terminal("D")[0]
+        stub("ENB", self.landing(canvas, drain, band(drain.y2 + STRAP_GAP_NM)))
+
+        # pair copy on its rppd, whose lower head goes to VSS
+        lower, upper = self.own_heads(self.replica_res)
+        resistor_x, resistor_y = x + 3 * ENABLE_PITCH_NM, plan.vss_top + ENABLE_GAP_NM - lower.y1
+        canvas.device("rppd", self.replica_res.pcell_params(), resistor_x, resistor_y)
+        lower, upper = lower.moved(resistor_x, resistor_y), upper.moved(resistor_x, resistor_y)
+        canvas.rect("Metal1", Rect(lower.x1, plan.vss_top - OVERLAP_NM, lower.x2, lower.y1 + OVERLAP_NM))
+        copy_gate = band(upper.y2 + ENABLE_GAP_NM)
+        copy = self.place(canvas, self.replica_nmos, upper.x1 - self.source_inset(self.replica_nmos), copy_gate.y2 + STRAP_GAP_NM)
+        source = copy.terminal("S")[0]
+        canvas.rect("Metal1", Rect(source.x1, upper.y2 - OVERLAP_NM, source.x2, source.y1 + OVERLAP_NM))
+        drain = copy.terminal("D")[0]
+        copy_drain = self.landing(canvas, drain, band(drain.y2 + STRAP_GAP_NM))
+        canvas.rect("Metal2", self.gate_pad(canvas, copy, -1).joined(copy_drain))
+        stub("VBN", copy_drain)
+
+        # inverter PMOS and the PMOS gate pull-up under the VDD rail
+        upper_gate = band(plan.vdd_y - ENABLE_GAP_NM - BAND_NM)
+        upper_activ = upper_gate.y1 - STRAP_GAP_NM - self.activ(self.enable_p).height
+        inverter_p = self.place(canvas, self.enable_p, x, upper_activ, flipped=True)
+        pb_up = self.place(canvas, self.enable_p, x + ENABLE_PITCH_NM, upper_activ, flipped=True)
+        pads = []
+        for placed in (inverter_p, pb_up):
+            source_up(placed)
+            pads.append(self.gate_pad(canvas, placed, 1))
+        stub("EN", pads[0].joined(pads[1]))
+        inverter_drain = band(upper_activ - STRAP_GAP_NM - BAND_NM)
+        stub("ENB", self.landing(canvas, inverter_p.terminal("D")[0], inverter_drain))
+        stub("PB", self.landing(canvas, pb_up.terminal("D")[0], band(inverter_drain.y1 - BAND_SPACE_NM - BAND_NM)))
+
+        # their well, tied under the rail
+        side = self.kit.rule_nm("NBL_a")
+        tap = Tap("ntap", side, side, self.kit)
+        well_tap = canvas.device(tap.pcell, tap.pcell_params(), pb_up.shapes("Activ")[0].x2 + TAP_GAP_NM, plan.vdd_y - side // 2)
+        well = well_tap.shapes("NWell")[0]
+        for placed in (inverter_p, pb_up):
+            well = well.joined(placed.shapes("NWell")[0])
+        canvas.rect("NWell", well)
+
+        # PMOS gate line and VBN line from the rows into their columns
+        canvas.rect("Metal2", Rect(pb_x, plan.pmos_strap.y1, columns["PB"].x2, plan.pmos_strap.y2))
+        reach("PB", plan.pmos_strap)
+        vbn_line = Rect(vbn_x, plan.vbn_band.y1, columns["VBN"].x2, plan.vbn_band.y2)
+        canvas.pin("VBN", "Metal2", vbn_line)
+        reach("VBN", vbn_line)
+        for net, column in columns.items():
+            canvas.rect("Metal3", Rect(column.x1, low[net], column.x2, high[net]))
+        return max(canvas.bbox().x2, well_tap.bbox().x2) + ENABLE_GAP_NM
 
     # ------------------------------------------------------------------------
     # Layout helpers
@@ -380,14 +419,14 @@ class Mirror(Cell):
     def activ(self, device: MosDevice) -> Rect:
         return probe(self.kit, device.kind, device).shapes("Activ")[0]
 
-    def source_inset(self) -> int:
-        """Activ edge to the first source strip of a one-finger device."""
-        placed = probe(self.kit, "nmos", self.replica_nmos)
+    def source_inset(self, device: MosDevice) -> int:
+        """Activ edge to the first source strip."""
+        placed = probe(self.kit, device.kind, device)
         return placed.terminal("S")[0].x1 - placed.shapes("Activ")[0].x1
 
     def own_heads(self, resistor: Resistor) -> list[Rect]:
-        placed = probe(self.kit, "rppd", resistor)
-        heads = sorted(placed.shapes("Metal1"), key=lambda rect: rect.y1)
+        """The lower and upper head of the rppd PCell, in its own frame."""
+        heads = sorted(probe(self.kit, "rppd", resistor).shapes("Metal1"), key=lambda rect: rect.y1)
         if len(heads) != 2:
             raise ValueError(f"{self.name}: the rppd PCell drew {len(heads)} Metal1 heads, not 2")
         return heads
@@ -395,13 +434,12 @@ class Mirror(Cell):
     def row_width(self, row) -> int:
         return sum(self.activ(device).width for _, device, _ in row) + DEVICE_GAP_NM * (len(row) - 1)
 
-    def place(self, canvas: Canvas, device: MosDevice, x: int, y: int, mirrored: bool = False, flipped: bool = False, matched: str | None = None) -> PlacedDevice:
-        """A device with its Activ from (x, y); mirrored turns it about the
-        vertical axis, flipped about the horizontal one."""
-        if mirrored:
-            rotation, mirror = 2, True
-        else:
-            rotation, mirror = 0, flipped
+    def place(
+        self, canvas: Canvas, device: MosDevice, x: int, y: int, mirrored: bool = False, flipped: bool = False, matched: str | None = None
+    ) -> PlacedDevice:
+        """A device with its Activ from (x, y), mirrored about the vertical
+        axis or flipped about the horizontal one."""
+        rotation, mirror = (2, True) if mirrored else (0, flipped)
         own = probe(self.kit, device.kind, device, rotation, mirror).shapes("Activ")[0]
         return canvas.device(device.kind, device.pcell_params(), x - own.x1, y - own.y1, rotation, mirror, matched)
 
@@ -412,12 +450,17 @@ class Mirror(Cell):
             x += self.activ(device).width + DEVICE_GAP_NM
         return placed
 
-    def landing(self, canvas: Canvas, strip: Rect, area: Rect, width: int) -> Rect:
+    @property
+    def via_pad_nm(self) -> int:
+        return self.kit.rule_nm("V1_a") + 2 * self.kit.rule_nm(ENDCAP_ENCLOSURE["Via1"])
+
+    def landing(self, canvas: Canvas, strip: Rect, area: Rect) -> Rect:
         """A contact strip drawn out to a band, with a via to Metal2 there."""
         if area.y1 >= strip.y2:
             canvas.rect("Metal1", Rect(strip.x1, strip.y2 - OVERLAP_NM, strip.x2, area.y1 + OVERLAP_NM))
         else:
             canvas.rect("Metal1", Rect(strip.x1, area.y2 - OVERLAP_NM, strip.x2, strip.y1 + OVERLAP_NM))
+        width = self.via_pad_nm
         pad = Rect(strip.cx - width // 2, area.y1, strip.cx - width // 2 + width, area.y2)
         canvas.via("Metal1", pad)
         return pad
@@ -436,43 +479,48 @@ class Mirror(Cell):
         else:
             canvas.rect("GatPoly", Rect(finger.x1, finger.y2 - OVERLAP_NM, finger.x2, area.y1 + OVERLAP_NM))
 
-    def gate_strap(self, canvas: Canvas, devices: list[PlacedDevice], strap: Rect, descending: list[Rect]) -> Rect:
-        """Poly strap below the fingers, with contact pads and vias to Metal2
-        wherever no strip crosses it; returns the strap."""
+    def gate_strap(self, canvas: Canvas, devices: list[PlacedDevice], strap: Rect, crossing: list[Rect]) -> Rect:
+        """Poly strap below the fingers of the devices, with a contact pad and
+        a via to Metal2 in every gap between the Metal1 that crosses it, and
+        the Metal2 gate line over it; returns the strap."""
         fingers = sorted((finger for device in devices for finger in device.terminal("G")), key=lambda rect: rect.x1)
         for finger in fingers:
             self.finger_extension(canvas, finger, strap)
-        poly = Rect(fingers[0].x1, strap.y1, fingers[-1].x2, strap.y2)
-        canvas.rect("GatPoly", poly)
+        poly = canvas.rect("GatPoly", Rect(fingers[0].x1, strap.y1, fingers[-1].x2, strap.y2))
 
+        # the ends of the strap count as crossings, so that each pad keeps
+        # its contacts Cnt_d inside the poly
         space = self.kit.rule_nm("M1_e")
-        enclosure = self.kit.rule_nm("Cnt_d")
-        least = self.kit.rule_nm("V1_a") + 2 * self.kit.rule_nm("V1_c1")
-        crossings = sorted((rect.x1, rect.x2) for rect in descending if rect.x2 > poly.x1 and rect.x1 < poly.x2)
-        left = poly.x1 + enclosure - space
-        for x1, x2 in crossings + [(poly.x2 - enclosure + space, poly.x2)]:
+        grid = self.kit.grid_nm
+        start = poly.x1 + self.kit.rule_nm("Cnt_d") - space
+        stop = poly.x2 - self.kit.rule_nm("Cnt_d") + space
+        spans = sorted((rect.x1, rect.x2) for rect in crossing if rect.x2 > poly.x1 and rect.x1 < poly.x2)
+        left = start
+        for x1, x2 in spans + [(stop, stop)]:
             room = x1 - left - 2 * space
-            if room >= least:
-                width = min(room, GATE_PAD_MOST_NM)
-                middle = (left + x1) // 2
-                pad = Rect(snap_down(middle - width // 2), strap.y1, snap_down(middle - width // 2) + snap_down(width), strap.y2)
+            if room >= self.via_pad_nm:
+                width = min(room, GATE_PAD_MOST_NM) // grid * grid
+                pad_x = ((left + x1) // 2 - width // 2) // grid * grid
+                pad = Rect(pad_x, strap.y1, pad_x + width, strap.y2)
                 canvas.contacts(pad)
                 canvas.via("Metal1", pad)
             left = max(left, x2)
+        canvas.rect("Metal2", poly)
         return poly
 
-    def gate_pad(self, canvas: Canvas, placed: PlacedDevice, side: int, width: int) -> Rect:
+    def gate_pad(self, canvas: Canvas, placed: PlacedDevice, side: int) -> Rect:
         """Contact pad beside a one-finger gate's end on the drain side, clear
         of the source strip, with a via to Metal2; side -1 below, 1 above."""
         finger = placed.terminal("G")[0]
         source, drain = placed.terminal("S")[0], placed.terminal("D")[0]
         activ = placed.shapes("Activ")[0]
-        space = self.kit.rule_nm("M1_e")
         area = band(activ.y1 - STRAP_GAP_NM - BAND_NM) if side < 0 else band(activ.y2 + STRAP_GAP_NM)
 
-        # the pad stands alone on Metal1, so it must meet the area rule
+        # the pad stands alone on Metal1, so it must meet the area rule too
+        grid = self.kit.grid_nm
         least_nm2 = round(float(self.kit.params["M1_d"]) * 1e6)
-        width = max(width, self.kit.grid_nm * math.ceil(least_nm2 / BAND_NM / self.kit.grid_nm))
+        width = max(self.via_pad_nm, grid * math.ceil(least_nm2 / BAND_NM / grid))
+        space = self.kit.rule_nm("M1_e")
         if drain.cx > source.cx:
             pad = Rect(source.x2 + space, area.y1, source.x2 + space + width, area.y2)
         else:
@@ -485,19 +533,20 @@ class Mirror(Cell):
         return pad
 
     def tie_dummy(self, canvas: Canvas, placed: PlacedDevice, area: Rect, rail_y: int) -> Rect:
-        """Source, drain and gate of a dummy joined on Metal1 and run to its rail."""
+        """Source, drain and gate of a dummy joined on Metal1 over a gate
+        contact in area, and run to its rail; returns that Metal1."""
         finger = placed.terminal("G")[0]
         strips = placed.terminal("S") + placed.terminal("D")
-        activ = placed.shapes("Activ")[0]
-        x1, x2 = min(strip.x1 for strip in strips), max(strip.x2 for strip in strips)
-        below = area.y2 <= activ.y1
+        below = area.y2 <= placed.shapes("Activ")[0].y1
         for strip in strips:
             if below:
                 canvas.rect("Metal1", Rect(strip.x1, area.y2 - OVERLAP_NM, strip.x2, strip.y1 + OVERLAP_NM))
             else:
                 canvas.rect("Metal1", Rect(strip.x1, strip.y2 - OVERLAP_NM, strip.x2, area.y1 + OVERLAP_NM))
+        x1, x2 = min(strip.x1 for strip in strips), max(strip.x2 for strip in strips)
         block = Rect(x1, rail_y - OVERLAP_NM, x2, area.y2) if below else Rect(x1, area.y1, x2, rail_y + OVERLAP_NM)
         canvas.rect("Metal1", block)
+
         reach = self.kit.rule_nm("Cnt_a") // 2 + self.kit.rule_nm("Cnt_d")
         half = self.kit.rule_nm("Cnt_a") // 2 + self.kit.rule_nm("M1_c1")
         self.finger_extension(canvas, finger, area)
@@ -506,7 +555,30 @@ class Mirror(Cell):
         return block
 
 
-@functools.lru_cache(maxsize=None)
+@dataclass(frozen=True)
+class FloorPlan:
+    """Where the rows, bands and columns of the cell lie, nm."""
+
+    nmos_x: int
+    nmos_width: int
+    pmos_x: int
+    pmos_width: int
+    column_x: int
+    enable_x: int
+    vss_top: int
+    low_gate: Rect
+    low_activ: int
+    low_drain: Rect
+    nmos_strap: Rect
+    nmos_y: int
+    tail_band: Rect
+    pmos_strap: Rect
+    pmos_y: int
+    vbn_band: Rect
+    vdd_y: int
+
+
+@functools.cache
 def probe(kit: Kit, pcell: str, device, rotation: int = 0, mirror: bool = False) -> PlacedDevice:
     """A device placed alone at the origin, to read its shapes before placing it."""
     return Canvas(kit, "probe").device(pcell, device.pcell_params(), 0, 0, rotation, mirror)
@@ -515,7 +587,3 @@ def probe(kit: Kit, pcell: str, device, rotation: int = 0, mirror: bool = False)
 def band(y1: int) -> Rect:
     """A band of BAND_NM from y1, its x span left to the user."""
     return Rect(0, y1, 0, y1 + BAND_NM)
-
-
-def snap_down(value: int, grid: int = 5) -> int:
-    return grid * (value // grid)
