@@ -211,7 +211,7 @@ def figures_of(run: Run, path: Path, window_s: tuple[float, float]) -> Result:
 def execute(design: Design, run: Run, folder: Path) -> Result:
     folder.mkdir(parents=True, exist_ok=True)
     core_file = folder / "dco_core.spice"
-    core_file.write_text(core_netlist(design.core))
+    core_file.write_text(core_netlist(design.core, vbn_port=True))
     standing = stand_in(design, run.corner, run.coarse_code, run.fine_code, run.vdd_v, folder / "units", run.nqs)
     record = folder / RECORD
     record.unlink(missing_ok=True)
