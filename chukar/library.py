@@ -17,4 +17,5 @@ def cells(units: dict[str, UnitSizes], kit: Kit) -> list[Cell]:
     """Every cell that the build writes and sign-off judges, from its sizes."""
     library = [sizes.replace(kit=kit).cell(name) for name, sizes in units.items()]
     ring = GuardRing("ptap", Rect(0, 0, RING_INNER_NM, RING_INNER_NM), kit)
-    return library + [GuardRingCell("guard_ring", ring, kit)] + core.pair_cells(core.design(kit))
+    core_sizes = core.design(kit).replace(kit=kit)
+    return library + [GuardRingCell("guard_ring", ring, kit)] + core.pair_cells(core_sizes) + [core_sizes.mirror]
