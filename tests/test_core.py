@@ -87,13 +87,11 @@ def test_mirror_and_enable(sizes):
     assert devices["XMOFF"][1:5] == ["IREF", "ENB", "VSS", "VSS"]
     assert devices["XMENP"][1:5] == ["ENB", "EN", "VDD", "VDD"]
     assert devices["XMENN"][1:5] == ["ENB", "EN", "VSS", "VSS"]
-    # EN low also pulls VBN down and the PMOS mirror gate up
-    assert devices["XMVOFF"][1:5] == ["VBN", "ENB", "VSS", "VSS"]
+    # EN low holds VBN and the PMOS mirror gate at VDD and opens the
+    # resistor's path
+    assert devices["XMVON"][1:5] == ["VBN", "EN", "VDD", "VDD"]
     assert devices["XMPEN"][1:5] == ["PB", "EN", "VDD", "VDD"]
-    # the start-up pulls PB down only while EN is high and VBN low
-    assert devices["XMSP"][1:5] == ["SG", "VBN", "EN", "VDD"]
-    assert devices["XMSN"][1:5] == ["SG", "VBN", "VSS", "VSS"]
-    assert devices["XMSTART"][1:5] == ["PB", "SG", "VSS", "VSS"]
+    assert devices["XMRS"][1:5] == ["RS", "EN", "VSS", "VSS"]
 
 
 def test_replica_branch(sizes):
@@ -104,13 +102,14 @@ def test_replica_branch(sizes):
     # the cascode holds the unit's drain near the tail's drain
     assert devices["XMRC"][1:5] == ["PB", "VBN", "RU", "VSS"]
     assert devices["XMRC"][5:] == ["sg13_lv_nmos", "w=6.4u", "l=0.13u", "ng=1"]
+    assert devices["XMRS"][5:] == ["sg13_lv_nmos", "w=5u", "l=0.13u", "ng=1"]
     assert devices["XMRU"][5:] == devices["XMREF"][5:]
     for letter in "AB":
         assert devices[f"XMPD{letter}"][1:5] == ["PB", "PB", "VDD", "VDD"]
         assert devices[f"XMPO{letter}"][1:5] == ["VBN", "PB", "VDD", "VDD"]
         assert devices[f"XMPO{letter}"][5:] == ["sg13_lv_pmos", "w=10u", "l=0.5u", "ng=1"]
     assert devices["XMRP"][1:5] == ["VBN", "VBN", "RB", "VSS"]
-    assert devices["XRRB"][1:5] == ["RB", "VSS", "VSS", "rppd"]
+    assert devices["XRRB"][1:5] == ["RB", "RS", "VSS", "rppd"]
 
 
 def test_replica_at_the_pair_density(sizes):
