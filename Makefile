@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all views sizing lef digest characterise core-runs check-layout test pytest signoff clean
+.PHONY: all views sizing lef digest characterise characterise-core core-runs check-layout test pytest signoff clean
 
 all: views sizing
 
@@ -24,6 +24,12 @@ digest: views
 
 characterise: views
 	$(PYTHON) -m chukar.measure.sc_unit
+
+# extracted pairs and mirror against the sizing, and start-up on the
+# extracted core and bank units
+characterise-core: views
+	signoff extract signoff/dco.toml xpair_p xpair_n tail_mirror sc_unit sc_fine
+	$(PYTHON) -m chukar.measure.core_cells --out build/core_cells
 
 # schematic start-up, pushing and current of the sized core
 core-runs:
