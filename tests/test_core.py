@@ -31,13 +31,9 @@ def blocks(text: str) -> dict[str, tuple[list[str], dict[str, list[str]]]]:
     return found
 
 
-def device_lines(text: str) -> dict[str, list[str]]:
-    """Instance lines of every subcircuit together; names are unique here."""
-    merged = {}
-    for _, lines in blocks(text).values():
-        assert not set(lines) & set(merged)
-        merged.update(lines)
-    return merged
+def device_lines(text: str, cell: str = "tail_mirror") -> dict[str, list[str]]:
+    """Instance lines of one subcircuit."""
+    return blocks(text)[cell][1]
 
 
 # ----------------------------------------------------------------------------
@@ -51,26 +47,36 @@ def test_ports_in_order(sizes):
     assert blocks(core_netlist(sizes, vbn_port=True))["dco_core"][0] == list(PORTS)
 
 
-def test_mirror_cell_ahead_of_core(sizes):
+def test_cells_ahead_of_core(sizes):
     names = list(blocks(core_netlist(sizes)))
-    assert names == ["tail_mirror", "dco_core"]
-    instance = blocks(core_netlist(sizes))["dco_core"][1]["XMIRROR"]
-    assert instance[1:] == ["IREF", "EN", "TAIL", "VBN", "VDD", "VSS", "tail_mirror"]
-    forced = blocks(core_netlist(sizes, vbn_port=True))["dco_core"][1]["XMIRROR"]
-    assert forced[4] == "VBNR"
+    assert names == ["xpair_p", "xpair_n", "tail_mirror", "dco_core"]
+    instances = blocks(core_netlist(sizes))["dco_core"][1]
+    assert instances["XPAIRP"][1:] == ["OUTP", "OUTN", "VDD", "xpair_p"]
+    assert instances["XPAIRN"][1:] == ["OUTP", "OUTN", "TAIL", "VBN", "VSS", "xpair_n"]
+    assert instances["XMIRROR"][1:] == ["IREF", "EN", "TAIL", "VBN", "VDD", "VSS", "tail_mirror"]
+    forced = blocks(core_netlist(sizes, vbn_port=True))["dco_core"][1]
+    assert forced["XMIRROR"][4] == "VBNR" and forced["XPAIRN"][4] == "VBN"
+
+
+def test_pre_layout_on_every_mos(sizes):
+    text = core_netlist(sizes, pre_layout=0)
+    mos = [line for line in text.splitlines() if " sg13_lv_" in line]
+    assert mos and all(line.endswith("pre_layout=0") for line in mos)
 
 
 def test_pairs_cross_coupled(sizes):
-    devices = device_lines(core_netlist(sizes))
-    # drain, gate, source, body
-    assert devices["XMP1"][1:5] == ["OUTP", "OUTN", "VDD", "VDD"]
-    assert devices["XMP2"][1:5] == ["OUTN", "OUTP", "VDD", "VDD"]
-    assert devices["XMN1"][1:5] == ["OUTP", "GP", "TAIL", "VSS"]
-    assert devices["XMN2"][1:5] == ["OUTN", "GN", "TAIL", "VSS"]
+    pmos = device_lines(core_netlist(sizes), "xpair_p")
+    nmos = device_lines(core_netlist(sizes), "xpair_n")
+    # drain, gate, source, body, every piece
+    for letter in "ABCD":
+        assert pmos[f"XMP1{letter}"][1:5] == ["OUTP", "OUTN", "VDD", "VDD"]
+        assert pmos[f"XMP2{letter}"][1:5] == ["OUTN", "OUTP", "VDD", "VDD"]
+        assert nmos[f"XMN1{letter}"][1:5] == ["OUTP", "GP", "TAIL", "VSS"]
+        assert nmos[f"XMN2{letter}"][1:5] == ["OUTN", "GN", "TAIL", "VSS"]
 
 
 def test_nmos_gates_coupled_from_the_opposite_node(sizes):
-    devices = device_lines(core_netlist(sizes))
+    devices = device_lines(core_netlist(sizes), "xpair_n")
     # MN1 drains OUTP, so its gate must follow OUTN
     assert devices["XCCP"][1:4] == ["OUTN", "GP", "cap_cmim"]
     assert devices["XCCN"][1:4] == ["OUTP", "GN", "cap_cmim"]
@@ -125,14 +131,15 @@ def test_tail_ratio_is_unit_count(sizes):
 
 
 def test_only_pairs_carry_rf_models(sizes):
-    devices = device_lines(core_netlist(sizes))
-    marked = sorted(name for name, words in devices.items() if "rfmode=1" in words)
-    assert marked == ["XMN1", "XMN2", "XMP1", "XMP2"]
+    found = blocks(core_netlist(sizes))
+    marked = sorted(name for _, lines in found.values() for name, words in lines.items() if "rfmode=1" in words)
+    assert marked == sorted(f"XM{kind}{number}{letter}" for kind in "NP" for number in (1, 2) for letter in "ABCD")
 
 
 def test_no_multiplier(sizes):
-    for words in device_lines(core_netlist(sizes)).values():
-        assert not any(word.startswith("m=") for word in words)
+    for _, lines in blocks(core_netlist(sizes)).values():
+        for words in lines.values():
+            assert not any(word.startswith("m=") for word in words)
 
 
 # ----------------------------------------------------------------------------

@@ -358,6 +358,13 @@ def characterise(design: Design, extracted: Path, built: Path, out: Path, worker
                     f"{name:12} {cell:8} {label + ' (' + unit + ')':22} {value * scale:11.4f} {reference * scale:11.4f} {'':>11}"
                 )
                 compared.append((f"{name} {cell} {label}", value, reference))
+            # the budget counts the addition that extraction made at TT
+            budgeted = schematic_pair.cap_diff_f + budget.CORE_EXTRA_F[cell]
+            lines.append(
+                f"{name:12} {cell:8} {'C diff., budget (fF)':22} {extracted_pair.cap_diff_f * 1e15:11.4f} {'':>11} "
+                f"{budgeted * 1e15:11.4f}"
+            )
+            compared.append((f"{name} {cell} C differential against the budget", extracted_pair.cap_diff_f, budgeted))
             balance = difference(extracted_pair.cap_p_f, extracted_pair.cap_n_f)
             lines.append(f"{name:12} {cell:8} {'OUTP / OUTN - 1 (%)':22} {balance * 100:11.2f}")
 

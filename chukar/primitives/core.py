@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from chukar.kit import Kit, default_kit
 from chukar.primitives.devices import MimDevice, MosDevice, Resistor, check_count, check_length
 from chukar.primitives.mirror import TAIL_UNITS_MOST, Mirror
+from chukar.primitives.pair import CrossCoupledPair
 from chukar.spice import set_mos_parameter
 from chukar.views.netlist import subcircuit
 
@@ -46,7 +47,7 @@ class CoreSizes:
         check_count("tail_units", self.tail_units, 1, TAIL_UNITS_MOST, "tail ratio")
 
         # build every device once so the kit's rules apply here
-        for device in ("pmos", "nmos", "coupling", "bias", "reference", "tail", "enable_n", "enable_p", "mirror"):
+        for device in ("pmos", "nmos", "coupling", "bias", "reference", "tail", "enable_n", "enable_p", "mirror", "pair_p", "pair_n"):
             getattr(self, device)
 
     @property
@@ -105,6 +106,16 @@ class CoreSizes:
         return MosDevice("nmos", self.replica_switch_w_nm, self.enable_l_nm, kit=self.kit)
 
     @property
+    def pair_p(self) -> CrossCoupledPair:
+        """The PMOS pair, cross-coupled directly."""
+        return CrossCoupledPair("xpair_p", self.pmos, None, None, self.kit)
+
+    @property
+    def pair_n(self) -> CrossCoupledPair:
+        """The NMOS pair with its coupling MIMs and gate bias."""
+        return CrossCoupledPair("xpair_n", self.nmos, self.coupling, self.bias, self.kit)
+
+    @property
     def mirror(self) -> Mirror:
         return Mirror(
             "tail_mirror",
@@ -125,32 +136,21 @@ class CoreSizes:
 
 
 def core_netlist(sizes: CoreSizes, name: str = "dco_core", vbn_port: bool = False, pre_layout: int | None = None) -> str:
-    """The core with its tail mirror and replica, each cell's subcircuit
-    ahead of the core's.
+    """The core from its three cells, each cell's subcircuit ahead of the
+    core's.
 
     With vbn_port the pair's VBN is a port for a bench to drive, and the
     replica's output is left on its own node VBNR. pre_layout, when given,
     is set on every MOS; the kit's default is 1.
     """
-    mirror = sizes.mirror
-    # The pairs carry the kit's RF models, whose NQS channel matters at
-    # 5 GHz. Sign-off keeps the mark through extraction.
-    rf = " rfmode=1"
+    cells = (sizes.pair_p, sizes.pair_n, sizes.mirror)
     ports = PORTS if vbn_port else tuple(port for port in PORTS if port != "VBN")
     replica = "VBNR" if vbn_port else "VBN"
     lines = [
-        # PMOS pair, cross-coupled directly
-        sizes.pmos.spice("MP1", "OUTP", "OUTN", "VDD", "VDD") + rf,
-        sizes.pmos.spice("MP2", "OUTN", "OUTP", "VDD", "VDD") + rf,
-        # NMOS pair, cross-coupled through the MIMs
-        sizes.nmos.spice("MN1", "OUTP", "GP", "TAIL", "VSS") + rf,
-        sizes.nmos.spice("MN2", "OUTN", "GN", "TAIL", "VSS") + rf,
-        sizes.coupling.spice("CCP", "OUTN", "GP"),
-        sizes.coupling.spice("CCN", "OUTP", "GN"),
-        sizes.bias.spice("RBP", "GP", "VBN", "VSS"),
-        sizes.bias.spice("RBN", "GN", "VBN", "VSS"),
-        # tail mirror with the replica
-        f"XMIRROR IREF EN TAIL {replica} VDD VSS {mirror.name}",
+        f"XPAIRP OUTP OUTN VDD {sizes.pair_p.name}",
+        f"XPAIRN OUTP OUTN TAIL VBN VSS {sizes.pair_n.name}",
+        f"XMIRROR IREF EN TAIL {replica} VDD VSS {sizes.mirror.name}",
     ]
-    text = mirror.spice() + "\n" + subcircuit(name, ports, lines, title="complementary core, NMOS pair coupled through MIMs, tail mirror")
+    title = "complementary core, NMOS pair coupled through MIMs, tail mirror with VBN replica"
+    text = "\n".join(cell.spice() for cell in cells) + "\n" + subcircuit(name, ports, lines, title=title)
     return text if pre_layout is None else set_mos_parameter(text, "pre_layout", pre_layout)

@@ -27,9 +27,14 @@ ROUTE_LENGTH_UM = 50.0
 ROUTE_WIDTH_UM  = 10.0
 ROUTE_LOOP_H    = 35e-12
 
-# Cross-coupling wires of the two pairs, per tank node, until the pairs are
-# drawn and extracted
-CORE_WIRING_SIDE_F = 10e-15
+# Differential capacitance that extraction adds to each pair at its DC point,
+# the extracted cell less its own netlist, both at pre_layout=0, at TT (make
+# characterise-core). It holds the wiring and the RF model's finger-by-finger
+# gate capacitance of the extracted devices.
+CORE_EXTRA_F = {
+    "xpair_p": 86.23e-15,
+    "xpair_n": 12.61e-15,
+}
 
 LOAD_SIDE_F = 20e-15
 
@@ -246,7 +251,7 @@ def tank_at(figures: CornerFigures, spiral: Spiral, coarse_code: int, fine_code:
 
     items = [
         Item("core", admittance.capacitance_f),
-        Item("core wiring, estimate", CORE_WIRING_SIDE_F / 2),
+        Item("core, added by extraction", sum(CORE_EXTRA_F.values())),
         Item("routes, estimate", route_side_cap_f(spiral.kit) / 2),
         Item("loads", LOAD_SIDE_F / 2),
     ]

@@ -12,6 +12,7 @@ from chukar import spice
 from chukar.kit import Kit, default_kit
 from chukar.primitives.core import CoreSizes, core_netlist
 from chukar.primitives.mirror import TAIL_PIECES
+from chukar.primitives.pair import PIECES as PAIR_PIECES
 from chukar.primitives.pair import CrossCoupledPair
 from chukar.sizing.unit import SizingError
 from chukar.spice import Corner
@@ -22,8 +23,8 @@ VBN_LEAST_V   = 0.3
 SWEEP_FILE    = "vbn_sweep.dat"
 
 # devices whose saturation the DC point checks, with their kind
-# one half of the tail stands for the whole
-CHECKED = {"tail": ("xmirror.xmtail1", "n"), "nmos_pair": ("xmn1", "n"), "pmos_pair": ("xmp1", "p")}
+# one piece of each device stands for the whole
+CHECKED = {"tail": ("xmirror.xmtail1", "n"), "nmos_pair": ("xpairn.xmn1a", "n"), "pmos_pair": ("xpairp.xmp1a", "p")}
 MIRROR  = {"reference": ("xmirror.xmref", "n")}
 FIGURES = ("vds", "vdss", "ids", "gm", "gds", "cgg")
 
@@ -70,10 +71,7 @@ def design(kit: Kit | None = None) -> CoreSizes:
 
 def pair_cells(sizes: CoreSizes) -> list[CrossCoupledPair]:
     """The PMOS pair, coupled directly, and the NMOS pair with its MIMs and gate bias."""
-    return [
-        CrossCoupledPair("xpair_p", sizes.pmos, None, None, sizes.kit),
-        CrossCoupledPair("xpair_n", sizes.nmos, sizes.coupling, sizes.bias, sizes.kit),
-    ]
+    return [sizes.pair_p, sizes.pair_n]
 
 
 # ----------------------------------------------------------------------------
@@ -281,8 +279,8 @@ def dc_point(sizes: CoreSizes, corner: Corner, folder, kit: Kit | None = None, v
         vref_v=figures["vref"],
         core_current_a=figures["core_current"],
         tail=device_point(figures, "tail", TAIL_PIECES),
-        nmos_pair=device_point(figures, "nmos_pair"),
-        pmos_pair=device_point(figures, "pmos_pair"),
+        nmos_pair=device_point(figures, "nmos_pair", PAIR_PIECES),
+        pmos_pair=device_point(figures, "pmos_pair", PAIR_PIECES),
         reference=device_point(figures, "reference"),
     )
 
