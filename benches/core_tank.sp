@@ -4,7 +4,8 @@
 * stand-ins: the banks are a capacitor with a series resistor from each tank
 * node to VSS, so that they draw no DC current, with the differential
 * capacitance and loss of the unit figures of the sizing code at this corner
-* and supply. The fixed capacitor is one capacitor from OUTP to OUTN.
+* and supply. The fixed capacitor is one capacitor from OUTP to OUTN, and so
+* is the capacitance that extraction adds to the pairs.
 
 $header
 * At -40 C with EN low the NMOS gates sit at a few nV, and the first time
@@ -23,6 +24,7 @@ CBN OUTN BN $bank_side_cap
 RBP BP 0 $bank_side_ohm
 RBN BN 0 $bank_side_ohm
 CFIX OUTP OUTN $fixed_cap
+CEXT OUTP OUTN $core_extra
 CLP OUTP 0 20f
 CLN OUTN 0 20f
 

@@ -320,26 +320,3 @@ def test_stand_in_at_another_supply(sized, tmp_path):
     assert high.bank_cap_f < low.bank_cap_f
     assert low.bank_cap_f - high.bank_cap_f < 1e-15
 
-
-# ----------------------------------------------------------------------------
-# Listed misses
-# ----------------------------------------------------------------------------
-
-
-def test_listed_miss_is_printed_and_does_not_fail():
-    listed = {"pushing ss_m40_1v08_bcs": "row 27"}
-    failing, known = core_tank.split_listed(["pushing ss_m40_1v08_bcs: -110.1 MHz/V is above 100 MHz/V"], listed)
-    assert failing == []
-    assert known == ["pushing ss_m40_1v08_bcs: -110.1 MHz/V is above 100 MHz/V (row 27)"]
-
-
-def test_unlisted_miss_still_fails():
-    listed = {"pushing ss_m40_1v08_bcs": "row 27"}
-    found = ["pushing ss_m40_1v08: -101.0 MHz/V is above 100 MHz/V", "pushing ss_m40_1v08_bcs: -110.1 MHz/V is above 100 MHz/V"]
-    failing, known = core_tank.split_listed(found, listed)
-    assert failing == [found[0]] and len(known) == 1
-
-
-def test_listed_miss_that_is_met_fails():
-    failing, known = core_tank.split_listed([], {"pushing ss_m40_1v08_bcs": "row 27"})
-    assert known == [] and failing == ["pushing ss_m40_1v08_bcs: listed as a miss but met; take it off the list"]

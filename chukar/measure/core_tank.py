@@ -145,6 +145,7 @@ def deck(design: Design, run: Run, standing: StandIn, core_file: Path) -> str:
         bank_side_cap=f"{standing.side()[0]:.6g}",
         bank_side_ohm=f"{standing.side()[1]:.6g}",
         fixed_cap=f"{standing.fixed_cap_f:.6g}",
+        core_extra=f"{sum(budget.CORE_EXTRA_F.values()):.6g}",
         vdd=f"{run.vdd_v:g}",
         enable=enable,
         kick_a=f"{kick:g}",
@@ -322,31 +323,6 @@ def misses(results: list[Result], limits: Limits) -> list[str]:
     return found
 
 
-# Misses that the design study shows out of reach for now, each with the
-# review row that records the attempts. They are printed and do not fail the
-# runs; one that no longer misses fails them, so that it is taken off.
-LISTED_MISSES = {
-    "pushing ss_m40_1v08_bcs": "design review row 27: the replica's VBN follows VDD at SS, -40 C",
-}
-
-
-def split_listed(found: list[str], listed: dict[str, str] = LISTED_MISSES) -> tuple[list[str], list[str]]:
-    """The misses that fail the runs, and the listed ones with their reasons.
-
-    A listed miss that did not occur is itself a failure.
-    """
-    failing, known = [], []
-    for line in found:
-        key = line.split(":")[0]
-        if key in listed:
-            known.append(f"{line} ({listed[key]})")
-        else:
-            failing.append(line)
-    seen = {line.split(":")[0] for line in found}
-    failing += [f"{key}: listed as a miss but met; take it off the list" for key in listed if key not in seen]
-    return failing, known
-
-
 def pushing_pairs(results: list[Result]) -> dict[str, tuple[Result, Result]]:
     """The two pushing runs of each corner, lower supply first."""
     pairs = {}
@@ -425,9 +401,8 @@ def main() -> None:
         design = sized_design(Path(scratch))
         results = run_all(design, plan(design), arguments.out.resolve(), arguments.workers)
     lines = report(results, design.spiral.current_sheet_h() + budget.ROUTE_LOOP_H)
-    found, known = split_listed(misses(results, limits))
-    lines += [f"listed miss: {line}" for line in known]
-    lines += [f"miss: {line}" for line in found] or ["every other run meets its limits" if known else "every run meets its limits"]
+    found = misses(results, limits)
+    lines += [f"miss: {line}" for line in found] or ["every run meets its limits"]
     arguments.out.mkdir(parents=True, exist_ok=True)
     (arguments.out / "report.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

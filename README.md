@@ -36,6 +36,7 @@ The make targets are listed in the following table.
 | `make lef` | copies the built LEF views into `lef/`, where they are committed |
 | `make digest` | rewrites `tests/cases/layout_digest.txt`, the per-layer digest of the built GDS cells that pytest compares with a fresh build |
 | `make characterise` | the switched-capacitor units measured on their extracted netlists |
+| `make characterise-core` | the extracted pairs and mirror against the sizing code, and the start-up runs on the extracted core and bank units (`doc/core_cells.rst`) |
 | `make core-runs` | schematic start-up, pushing and current of the sized core, held to the specification's limits |
 | `make check-layout` | the own layout check, which holds every matched structure in `build/gds` to a closed guard ring |
 | `make test` | pytest, the layout check, `make core-runs`, then `signoff run signoff/dco.toml`, then `signoff/pending` |
