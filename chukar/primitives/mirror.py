@@ -36,8 +36,10 @@ DUMMIES_PER_ROW     = 2
 # ----------------------------------------------------------------------------
 # The rows are drawn upwards from the VSS band: the NMOS row with its gate
 # strap below and the TAIL band above, then the PMOS row with its gate strap
-# below, the VBN line above and the VDD rail on top. The enable devices and
-# the pair copy stand right of both rows, wired through Metal3 columns.
+# below, the VBN line above and the VDD rail on top. The enable devices, the
+# cascode, the pair copy on its resistor and the resistor's switch stand
+# right of both rows, wired through Metal3 columns. RU leaves the mirror row
+# on Metal2 between its halves and runs to its column between the rings.
 
 DEVICE_GAP_NM    = 300    # Activ to Activ in a row
 STRAP_GAP_NM     = 250    # contact strips to a gate strap or a landing
@@ -49,7 +51,7 @@ VSS_BAND_NM      = 3000
 VDD_RAIL_NM      = 1500
 RING_ROOM_NM     = 2500   # a row's wiring to a rail, across its guard ring
 ROW_GAP_NM       = 500    # between the two rings
-COLUMN_NM        = 400    # Metal3 column of an enable net
+COLUMN_NM        = 400    # Metal3 column of a net right of the rows
 COLUMN_PITCH_NM  = 800
 ENABLE_PITCH_NM  = 1500   # enable devices side by side
 ENABLE_GAP_NM    = 400    # enable devices to a supply band
@@ -57,8 +59,8 @@ TAP_GAP_NM       = 1000   # enable PMOS Activ to its well tap
 TAP_INSET_NM     = 200
 OVERLAP_NM       = 10     # a strap drawn into the shape it joins
 
-# Metal3 columns of the enable nets, left to right
-COLUMNS = ("EN", "ENB", "VBN", "PB")
+# Metal3 columns of the nets right of the rows, left to right
+COLUMNS = ("RU", "EN", "ENB", "VBN", "PB")
 
 
 @dataclass(frozen=True)
@@ -208,12 +210,11 @@ class Mirror(Cell):
         centre = nmos_x + self.row_width(self.nmos_row[:3]) + DEVICE_GAP_NM // 2
         column_x = nmos_x + nmos_width + RING_ROOM_NM
 
-        # the enable devices under the mirror's gate line set its least height
+        # the pull-down under the mirror's gate line sets its least height
         vss_top = VSS_BAND_NM
         low_gate = band(vss_top + ENABLE_GAP_NM)
         low_activ = low_gate.y2 + STRAP_GAP_NM
-        low_drain = band(low_activ + self.activ(self.enable_n).height + STRAP_GAP_NM)
-        nmos_strap = band(max(vss_top + RING_ROOM_NM, low_drain.y2 + BAND_SPACE_NM))
+        nmos_strap = band(max(vss_top + RING_ROOM_NM, low_activ + self.activ(self.enable_n).height + STRAP_GAP_NM))
         nmos_y = nmos_strap.y2 + STRAP_GAP_NM
         nmos_top = nmos_y + self.unit.finger_nm
         tail_band = Rect(0, nmos_top + STRAP_GAP_NM, 0, nmos_top + STRAP_GAP_NM + TAIL_BAND_NM)
@@ -222,9 +223,22 @@ class Mirror(Cell):
         pmos_y = pmos_strap.y2 + STRAP_GAP_NM
         vbn_band = band(pmos_y + self.replica_pmos.finger_nm + STRAP_GAP_NM)
 
-        # the enable PMOS devices and their stubs stand above the VBN line
-        upper = 3 * BAND_NM + BAND_SPACE_NM + 2 * STRAP_GAP_NM + self.activ(self.enable_p).height + ENABLE_GAP_NM
-        vdd_y = vbn_band.y2 + max(RING_ROOM_NM, BAND_SPACE_NM + upper)
+        # RU leaves the mirror row in the gap between the rings
+        ru_band = band(tail_band.y2 + RING_ROOM_NM + (ROW_GAP_NM - BAND_NM) // 2)
+
+        # The cascode stands over the switch and above the pair copy, because
+        # the copy's stub runs left across the cascode's column.
+        switch_y = vss_top + ENABLE_GAP_NM
+        lower, upper = self.own_heads(self.replica_res)
+        copy_y = switch_y - lower.y1 + upper.y2 + ENABLE_GAP_NM + BAND_NM + STRAP_GAP_NM
+        below = max(switch_y + self.activ(self.replica_switch).height, copy_y + self.activ(self.replica_nmos).height)
+        cascode_source = band(below + STRAP_GAP_NM + BAND_NM + BAND_SPACE_NM)
+        cascode_y = cascode_source.y2 + BAND_SPACE_NM + BAND_NM + STRAP_GAP_NM
+        cascode_top = cascode_y + self.activ(self.replica_cascode).height + STRAP_GAP_NM + BAND_NM
+
+        # the enable PMOS devices and their stubs stand above the VBN line and the cascode
+        upper = 4 * BAND_NM + 2 * BAND_SPACE_NM + 2 * STRAP_GAP_NM + self.activ(self.enable_p).height + ENABLE_GAP_NM
+        vdd_y = max(vbn_band.y2 + max(RING_ROOM_NM, BAND_SPACE_NM + upper), cascode_top + BAND_SPACE_NM + upper)
         return FloorPlan(
             nmos_x=nmos_x,
             nmos_width=nmos_width,
@@ -235,13 +249,17 @@ class Mirror(Cell):
             vss_top=vss_top,
             low_gate=low_gate,
             low_activ=low_activ,
-            low_drain=low_drain,
             nmos_strap=nmos_strap,
             nmos_y=nmos_y,
             tail_band=tail_band,
             pmos_strap=pmos_strap,
             pmos_y=pmos_y,
             vbn_band=vbn_band,
+            ru_band=ru_band,
+            cascode_source=cascode_source,
+            cascode_y=cascode_y,
+            switch_y=switch_y,
+            copy_y=copy_y,
             vdd_y=vdd_y,
         )
 
@@ -249,10 +267,10 @@ class Mirror(Cell):
         plan = self.floor_plan()
         nmos = self.place_row(canvas, self.nmos_row, plan.nmos_x, plan.nmos_y, "mirror")
         pmos = self.place_row(canvas, self.pmos_row, plan.pmos_x, plan.pmos_y, "replica")
-        iref_strap = self.draw_mirror_row(canvas, plan, nmos)
+        iref_strap, ru_riser = self.draw_mirror_row(canvas, plan, nmos)
         pb_strap, vbn_start = self.draw_replica_row(canvas, plan, pmos)
         self.draw_rings(canvas, plan)
-        right = self.draw_enable(canvas, plan, iref_strap.x1, pb_strap.x1, vbn_start)
+        right = self.draw_enable(canvas, plan, iref_strap.x1, pb_strap.x1, vbn_start, ru_riser.x1)
 
         # supply rails across the cell, the ground band tapped underneath
         vss = Rect(0, 0, right, VSS_BAND_NM)
@@ -263,9 +281,9 @@ class Mirror(Cell):
         canvas.pin("VSS", "Metal1", vss)
         canvas.pin("VDD", "Metal1", Rect(0, plan.vdd_y, right, plan.vdd_y + VDD_RAIL_NM))
 
-    def draw_mirror_row(self, canvas: Canvas, plan: "FloorPlan", nmos: dict[str, PlacedDevice]) -> Rect:
+    def draw_mirror_row(self, canvas: Canvas, plan: "FloorPlan", nmos: dict[str, PlacedDevice]) -> tuple[Rect, Rect]:
         """Sources down to the VSS band, tail drains up to the TAIL band, the
-        gate strap below; returns the strap."""
+        gate strap below; returns the strap and the RU riser."""
         tail1, reference, unit, tail2 = (nmos[name] for name in ("MTAIL1", "MREF", "MRU", "MTAIL2"))
         crossing = []
         for device in (tail1, reference, unit, tail2):
@@ -288,11 +306,11 @@ class Mirror(Cell):
             halves.append(area)
         canvas.pin("TAIL", "Metal3", halves[0].joined(halves[1]))
 
-        # the replica unit's drain runs up between the halves to the PMOS gate line
+        # the replica unit's drain runs up between the halves and out of the ring
         drain = unit.terminal("D")[0]
         landing = self.landing(canvas, drain, band(drain.y2 + STRAP_GAP_NM))
-        canvas.rect("Metal2", Rect(landing.x1, landing.y1, landing.x2, plan.pmos_strap.y2))
-        return strap
+        riser = canvas.rect("Metal2", Rect(landing.x1, landing.y1, landing.x2, plan.ru_band.y2))
+        return strap, riser
 
     def draw_replica_row(self, canvas: Canvas, plan: "FloorPlan", pmos: dict[str, PlacedDevice]) -> tuple[Rect, int]:
         """Sources up to VDD, the diode pieces onto the gate strap, the output
@@ -325,10 +343,10 @@ class Mirror(Cell):
         mirror.draw(canvas)
         replica.draw(canvas)
 
-    def draw_enable(self, canvas: Canvas, plan: "FloorPlan", iref_x: int, pb_x: int, vbn_x: int) -> int:
-        """The enable devices and the pair copy right of the rows, each
-        terminal on a Metal2 stub to the Metal3 column of its net; returns
-        the right edge of the cell."""
+    def draw_enable(self, canvas: Canvas, plan: "FloorPlan", iref_x: int, pb_x: int, vbn_x: int, ru_x: int) -> int:
+        """The enable devices, the cascode, the pair copy and the switch right
+        of the rows, each terminal on a Metal2 stub to the Metal3 column of
+        its net; returns the right edge of the cell."""
         columns = {}
         for index, net in enumerate(COLUMNS):
             x = plan.column_x + index * COLUMN_PITCH_NM
@@ -357,66 +375,78 @@ class Mirror(Cell):
             strip = placed.terminal("S")[0]
             canvas.rect("Metal1", Rect(strip.x1, strip.y2 - OVERLAP_NM, strip.x2, plan.vdd_y + OVERLAP_NM))
 
-        # pull-downs of IREF and VBN, the IREF drain on the mirror's gate line
+        def drain_up(placed: PlacedDevice) -> Rect:
+            drain = placed.terminal("D")[0]
+            return self.landing(canvas, drain, band(drain.y2 + STRAP_GAP_NM))
+
+        # IREF pull-down, its drain on the mirror's gate line
         x = plan.enable_x
         iref_off = self.place(canvas, self.enable_n, x, plan.low_activ)
-        vbn_off = self.place(canvas, self.enable_n, x + ENABLE_PITCH_NM, plan.low_activ)
-        pads = []
-        for placed in (iref_off, vbn_off):
-            source_down(placed)
-            pads.append(self.gate_pad(canvas, placed, -1))
-        stub("ENB", pads[0].joined(pads[1]))
-        stub("VBN", self.landing(canvas, vbn_off.terminal("D")[0], plan.low_drain))
+        source_down(iref_off)
+        stub("ENB", self.gate_pad(canvas, iref_off, -1))
         iref_end = self.landing(canvas, iref_off.terminal("D")[0], plan.nmos_strap)
         canvas.pin("IREF", "Metal2", Rect(iref_x, plan.nmos_strap.y1, iref_end.x2, plan.nmos_strap.y2))
 
         # inverter NMOS above the gate line
         inverter_gate = band(plan.nmos_strap.y2 + BAND_SPACE_NM)
-        inverter_n = self.place(canvas, self.enable_n, x + 2 * ENABLE_PITCH_NM, inverter_gate.y2 + STRAP_GAP_NM)
+        inverter_n = self.place(canvas, self.enable_n, x + ENABLE_PITCH_NM, inverter_gate.y2 + STRAP_GAP_NM)
         source_down(inverter_n)
         stub("EN", self.gate_pad(canvas, inverter_n, -1), pin="EN")
-        drain = inverter_n.terminal("D")[0]
-        stub("ENB", self.landing(canvas, drain, band(drain.y2 + STRAP_GAP_NM)))
+        stub("ENB", drain_up(inverter_n))
 
-        # pair copy on its rppd, whose lower head goes to VSS
+        # resistor switch, its drain on the lower head of the rppd beside it
+        switch = self.place(canvas, self.replica_switch, x + 2 * ENABLE_PITCH_NM, plan.switch_y)
+        source_down(switch)
+        stub("EN", self.gate_pad(canvas, switch, 1))
         lower, upper = self.own_heads(self.replica_res)
-        resistor_x, resistor_y = x + 3 * ENABLE_PITCH_NM, plan.vss_top + ENABLE_GAP_NM - lower.y1
+        resistor_x, resistor_y = x + 3 * ENABLE_PITCH_NM, plan.switch_y - lower.y1
         canvas.device("rppd", self.replica_res.pcell_params(), resistor_x, resistor_y)
         lower, upper = lower.moved(resistor_x, resistor_y), upper.moved(resistor_x, resistor_y)
-        canvas.rect("Metal1", Rect(lower.x1, plan.vss_top - OVERLAP_NM, lower.x2, lower.y1 + OVERLAP_NM))
-        copy_gate = band(upper.y2 + ENABLE_GAP_NM)
-        copy = self.place(canvas, self.replica_nmos, upper.x1 - self.source_inset(self.replica_nmos), copy_gate.y2 + STRAP_GAP_NM)
+        canvas.rect("Metal1", Rect(switch.terminal("D")[0].x1, lower.y1, lower.x2, lower.y2))
+
+        # pair copy on the upper head, diode-connected
+        copy = self.place(canvas, self.replica_nmos, upper.x1 - self.source_inset(self.replica_nmos), plan.copy_y)
         source = copy.terminal("S")[0]
         canvas.rect("Metal1", Rect(source.x1, upper.y2 - OVERLAP_NM, source.x2, source.y1 + OVERLAP_NM))
-        drain = copy.terminal("D")[0]
-        copy_drain = self.landing(canvas, drain, band(drain.y2 + STRAP_GAP_NM))
+        copy_drain = drain_up(copy)
         canvas.rect("Metal2", self.gate_pad(canvas, copy, -1).joined(copy_drain))
         stub("VBN", copy_drain)
 
-        # inverter PMOS and the PMOS gate pull-up under the VDD rail
+        # cascode over the switch, its source on RU
+        cascode = self.place(canvas, self.replica_cascode, x + 2 * ENABLE_PITCH_NM, plan.cascode_y)
+        stub("RU", self.landing(canvas, cascode.terminal("S")[0], plan.cascode_source))
+        stub("VBN", self.gate_pad(canvas, cascode, -1))
+        stub("PB", drain_up(cascode))
+
+        # inverter PMOS, the PMOS gate pull-up and the VBN pull-up under the VDD rail
         upper_gate = band(plan.vdd_y - ENABLE_GAP_NM - BAND_NM)
         upper_activ = upper_gate.y1 - STRAP_GAP_NM - self.activ(self.enable_p).height
         inverter_p = self.place(canvas, self.enable_p, x, upper_activ, flipped=True)
         pb_up = self.place(canvas, self.enable_p, x + ENABLE_PITCH_NM, upper_activ, flipped=True)
+        vbn_up = self.place(canvas, self.enable_p, x + 2 * ENABLE_PITCH_NM, upper_activ, flipped=True)
         pads = []
-        for placed in (inverter_p, pb_up):
+        for placed in (inverter_p, pb_up, vbn_up):
             source_up(placed)
             pads.append(self.gate_pad(canvas, placed, 1))
-        stub("EN", pads[0].joined(pads[1]))
+        stub("EN", pads[0].joined(pads[-1]))
         inverter_drain = band(upper_activ - STRAP_GAP_NM - BAND_NM)
+        pb_drain = band(inverter_drain.y1 - BAND_SPACE_NM - BAND_NM)
         stub("ENB", self.landing(canvas, inverter_p.terminal("D")[0], inverter_drain))
-        stub("PB", self.landing(canvas, pb_up.terminal("D")[0], band(inverter_drain.y1 - BAND_SPACE_NM - BAND_NM)))
+        stub("PB", self.landing(canvas, pb_up.terminal("D")[0], pb_drain))
+        stub("VBN", self.landing(canvas, vbn_up.terminal("D")[0], band(pb_drain.y1 - BAND_SPACE_NM - BAND_NM)))
 
         # their well, tied under the rail
         side = self.kit.rule_nm("NBL_a")
         tap = Tap("ntap", side, side, self.kit)
-        well_tap = canvas.device(tap.pcell, tap.pcell_params(), pb_up.shapes("Activ")[0].x2 + TAP_GAP_NM, plan.vdd_y - side // 2)
+        well_tap = canvas.device(tap.pcell, tap.pcell_params(), vbn_up.shapes("Activ")[0].x2 + TAP_GAP_NM, plan.vdd_y - side // 2)
         well = well_tap.shapes("NWell")[0]
-        for placed in (inverter_p, pb_up):
+        for placed in (inverter_p, pb_up, vbn_up):
             well = well.joined(placed.shapes("NWell")[0])
         canvas.rect("NWell", well)
 
-        # PMOS gate line and VBN line from the rows into their columns
+        # RU, PMOS gate line and VBN line from the rows into their columns
+        ru_line = canvas.rect("Metal2", Rect(ru_x, plan.ru_band.y1, columns["RU"].x2, plan.ru_band.y2))
+        reach("RU", ru_line)
         canvas.rect("Metal2", Rect(pb_x, plan.pmos_strap.y1, columns["PB"].x2, plan.pmos_strap.y2))
         reach("PB", plan.pmos_strap)
         vbn_line = Rect(vbn_x, plan.vbn_band.y1, columns["VBN"].x2, plan.vbn_band.y2)
@@ -582,13 +612,17 @@ class FloorPlan:
     vss_top: int
     low_gate: Rect
     low_activ: int
-    low_drain: Rect
     nmos_strap: Rect
     nmos_y: int
     tail_band: Rect
     pmos_strap: Rect
     pmos_y: int
     vbn_band: Rect
+    ru_band: Rect
+    cascode_source: Rect
+    cascode_y: int
+    switch_y: int
+    copy_y: int
     vdd_y: int
 
 
