@@ -100,7 +100,7 @@ def test_dummies_are_one_finger_of_their_row(mirror):
     for name in ("XDUMN1", "XDUMN2"):
         assert devices[name][5:] == ["sg13_lv_nmos", "w=6u", "l=0.2u", "ng=1"]
     for name in ("XDUMP1", "XDUMP2"):
-        assert devices[name][5:] == devices["XMPDA"][5:] == ["sg13_lv_pmos", "w=8u", "l=0.5u", "ng=1"]
+        assert devices[name][5:] == devices["XMPDA"][5:] == ["sg13_lv_pmos", "w=10u", "l=0.5u", "ng=1"]
 
 
 def test_sizing_reads_its_devices(mirror):
@@ -136,8 +136,8 @@ def test_every_netlist_device_is_drawn(mirror, canvas):
     drawn = Counter(instance.cell.basic_name() for instance in canvas.cell.each_inst())
     # the model is the last word that is no parameter
     listed = Counter([word for word in words if "=" not in word][-1] for words in device_lines(mirror).values())
-    assert drawn["nmos"] == listed["sg13_lv_nmos"] == 10
-    assert drawn["pmos"] == listed["sg13_lv_pmos"] == 8
+    assert drawn["nmos"] == listed["sg13_lv_nmos"] == 11
+    assert drawn["pmos"] == listed["sg13_lv_pmos"] == 9
     assert drawn["rppd"] == listed["rppd"] == 1
 
 
