@@ -69,9 +69,9 @@ class Mirror(Cell):
 
     The replica copies one mirror unit's current through a PMOS mirror into a
     diode-connected copy of the NMOS pair at the pair's current density, over
-    an rppd resistor that stands for the tail's drain voltage. A second pair
-    copy with its gate on VBN holds the unit's drain where the tail's drain
-    sits, so that the replica's current does not follow VDD.
+    an rppd resistor that stands for the tail's drain voltage. A cascode with
+    its gate on VBN, four times the pair copy, holds the unit's drain near the
+    tail's drain, so that the replica's current follows VDD less.
 
     The cascode loop could also rest with no current at all, so VBN waits at
     VDD while EN is low, and on EN it comes down to its level from above. EN
