@@ -41,7 +41,9 @@ VFB FB 0 $fine_bit
 IKICK OUTN OUTP PULSE(0 $kick_a $kick_at 1p 1p 10p 1)
 
 .control
-tran 2p $stop 0 2p
+* With rfmode=1 on the units at 125 C the first step from an output step of
+* 2 ps fails to converge; 5 ps output with the 2 ps maximum step runs.
+tran 5p $stop 0 2p
 wrdata $record v(outp) v(outn) vdd#branch
 .endc
 .end
