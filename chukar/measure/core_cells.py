@@ -242,15 +242,13 @@ def startup_deck(design: Design, run: StartupRun, netlists: dict[str, str]) -> s
     units = {"sc_unit": netlists["sc_unit"], "sc_fine": netlists["sc_fine"]}
     if run.unit_rfmode:
         units = {name: spice.set_mos_parameter(text, "rfmode", 1) for name, text in units.items()}
-    spiral = " ".join(f"{key}={value}" for key, value in design.spiral.pcell_params().items())
-    spiral += f" lroute={budget.ROUTE_LOOP_H:g} rroute={budget.route_loop_ohm():.6g}"
     enable = f"PULSE(0 {corner.vdd_v:g} {core_tank.ENABLE_AT_S:g} {core_tank.ENABLE_RISE_S:g} {core_tank.ENABLE_RISE_S:g} 1 2)"
     template = string.Template(STARTUP.read_text())
     return template.substitute(
         header="\n".join(spice.header(corner)),
         inductor=core_tank.INDUCTOR,
         cells="\n".join([netlists[name] for name in (*PAIRS, MIRROR)] + list(units.values())),
-        spiral=spiral,
+        spiral=core_tank.spiral_parameters(design),
         coarse="\n".join(bank_lines("sc_unit", COARSE_UNITS, "CB")),
         fine="\n".join(bank_lines("sc_fine", FINE_UNITS, "FB")),
         coarse_bit=f"{bit_level(run.coarse_code, COARSE_UNITS, corner.vdd_v):g}",

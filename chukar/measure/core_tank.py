@@ -123,6 +123,12 @@ class Run:
         return f"{self.kind}_{self.corner}_c{self.coarse_code}_f{self.fine_code}_{self.vdd_v:.2f}{tail}"
 
 
+def spiral_parameters(design: Design) -> str:
+    """Instance parameters of the inductor model: the spiral and the routes."""
+    spiral = " ".join(f"{key}={value}" for key, value in design.spiral.pcell_params().items())
+    return spiral + f" lroute={budget.ROUTE_LOOP_H:g} rroute={budget.route_loop_ohm():.6g}"
+
+
 def deck(design: Design, run: Run, standing: StandIn, core_file: Path) -> str:
     figures = design.corners[run.corner]
     corner = dataclasses.replace(figures.corner, vdd_v=run.vdd_v)
@@ -134,14 +140,12 @@ def deck(design: Design, run: Run, standing: StandIn, core_file: Path) -> str:
         enable = f"{run.vdd_v:g}"
         kick, kick_at, stop = PUSHING_KICK_A, PUSHING_KICK_AT, PUSHING_STOP_S
 
-    spiral = " ".join(f"{key}={value}" for key, value in design.spiral.pcell_params().items())
-    spiral += f" lroute={budget.ROUTE_LOOP_H:g} rroute={budget.route_loop_ohm():.6g}"
     template = string.Template(BENCH.read_text())
     return template.substitute(
         header="\n".join(spice.header(corner)),
         inductor=INDUCTOR,
         core=core_file,
-        spiral=spiral,
+        spiral=spiral_parameters(design),
         bank_side_cap=f"{standing.side()[0]:.6g}",
         bank_side_ohm=f"{standing.side()[1]:.6g}",
         fixed_cap=f"{standing.fixed_cap_f:.6g}",
