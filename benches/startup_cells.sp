@@ -9,7 +9,7 @@ $header
 * At -40 C with EN low the NMOS gates sit at a few nV, and the first time
 * step fails to converge there. 1 Tohm from every node to ground mends it and
 * draws 1 pA per volt.
-.option rshunt=1e12
+.option rshunt=1e12 $method
 .include $inductor
 $cells
 
@@ -41,9 +41,7 @@ VFB FB 0 $fine_bit
 IKICK OUTN OUTP PULSE(0 $kick_a $kick_at 1p 1p 10p 1)
 
 .control
-* With rfmode=1 on the units at 125 C the first step from an output step of
-* 2 ps fails to converge; 5 ps output with the 2 ps maximum step runs.
-tran 5p $stop 0 2p
+tran $step $stop 0 2p
 wrdata $record v(outp) v(outn) vdd#branch
 .endc
 .end

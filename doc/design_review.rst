@@ -347,3 +347,124 @@ except where the row says otherwise.
      - medium
      - ``Kit.device_library`` gives each load a temporary folder of its own.
      - ``tests/test_devices.py`` (six processes loading at once).
+
+6 Findings of the core cells
+============================
+
+Drawing the pairs and the mirror, and bringing the core's VBN from a replica instead of
+a bench source, gave the findings in the following table. The schematic runs named here
+are ``make core-runs`` and ``make sizing``; the extracted figures are those of ``make
+characterise-core`` (``doc/core_cells.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - The pair sizes of 30 and 10 fingers do not split into the four equal pieces of
+       an even finger count that a common-centroid row pair (A B B A over B A A B) needs,
+       with sources at both ends of every piece.
+     - low
+     - 24 and 8 fingers of 6.25 um, the same total widths. ``CrossCoupledPair`` refuses
+       other splits.
+     - ``tests/test_pair.py`` (refusals), ``tests/test_core.py`` (piece nodes).
+   * - 27
+     - The first replica (a mirror unit's current turned round by a PMOS mirror into a
+       diode-connected pair copy over an rppd resistor) made VBN follow VDD by 0.38 V/V
+       at SS, -40 C, 1.08 V. The PMOS mirror's output has only VDD - VBN, about 0.17 V,
+       and the unit's drain sat at VDD less a PMOS Vsg. The schematic pushing at coarse 32,
+       fine 4 was -107 MHz/V at ss_m40_1v08 and -120 MHz/V at ss_m40_1v08_bcs, against
+       -54 MHz/V with VBN held by a source. Recorded attempts: PMOS mirror of 16 / 0.5,
+       20 / 0.5, 16 / 1, 20 / 1 and 20 / 2 um (0.24 to 0.47 V/V, each depending mostly on
+       where VBN sat); a 1 pF capacitor on VBN (-96 MHz/V, so ripple is not the cause); a
+       tail of 0.35 and 0.5 um length (no gain); the replica resistor as a triode NMOS
+       (0.12 V/V at -40 C but 0.46 to 0.69 V/V at 125 C).
+     - high
+     - A cascode with its gate on VBN (6.4 / 0.13 um) holds the unit's drain near the
+       tail's drain, and the resistor was set to 0.5 / 9 um for balanced margins at
+       SS, 125 C. VBN now follows VDD by 0.11 to 0.28 V/V.
+     - ``make core-runs``: every pushing figure is below 100 MHz/V in magnitude (section 6
+       of ``doc/core_sizing.rst``); ``tests/test_sizing_core.py`` (replica VBN inside the
+       saturated window at three corners).
+   * - 28
+     - The cascode loop of row 27 also rests with no current at all, and from EN low it
+       stayed there: no run oscillated. A long device pulling about 2 uA from the PMOS
+       mirror gate charged the 0.8 pF on VBN too slowly (0.23 V after 40 ns). A start-up
+       that sensed VBN with a small inverter cut off near 0.4 to 0.55 V, where the loop
+       gains little, and VBN reached only 0.5 V in 40 ns at SS, -40 C. A device bypassing
+       the cascode raised the supply sensitivity back to 0.29 to 0.37 V/V.
+     - high
+     - While EN is low a PMOS holds VBN at VDD and an NMOS switch opens the resistor's
+       path, so the replica comes down to its level from above when EN rises and never
+       meets the resting state. The cascode is four times the pair copy, so that the loop
+       gains well above one on the way down. Nothing flows from VDD with EN low.
+     - ``make core-runs`` (every start-up run reaches 0.6 V within 15 ns of EN);
+       ``make characterise-core`` (EN-low currents, start-up on the extracted cells).
+   * - 29
+     - At -40 C with EN low, the first transient step failed to converge with the NMOS
+       gates at a few nV (core-runs at SS, -40 C, highest code). On the extracted cells
+       with ``rfmode=1`` on the units, the first step from a 2 ps output step failed at
+       SS, 125 C, highest code, whatever the tolerances, iteration limits or integration
+       method.
+     - medium
+     - ``.option rshunt=1e12`` (1 pA per volt on every node) in both start-up benches, and
+       a 5 ps output step with the 2 ps maximum step in ``benches/startup_cells.sp``.
+     - Every run of ``make core-runs`` and ``make characterise-core``.
+   * - 30
+     - The sizing budgeted the core at the kit's default ``pre_layout=1``, while sign-off's
+       extraction writes ``pre_layout=0`` (design-review finding 16). The core's
+       capacitance at the DC point fell from 317 to 202 fF at TT at ``pre_layout=0``.
+     - high
+     - The sizing code simulates the core at ``PRE_LAYOUT = 0``, as the extracted cells
+       and the top are simulated.
+     - ``tests/test_core.py`` (``pre_layout=0`` on every MOS line), ``make sizing``.
+   * - 31
+     - The extracted pairs hold 99 fF more differential capacitance than their own
+       netlists at the same DC point and ``pre_layout``: 86 fF for xpair_p and 13 fF for
+       xpair_n, against the 5 fF that the budget estimated for the core's wiring. About
+       30 fF of it is wiring (15 fF between OUTP and OUTN in xpair_p); the rest is the RF
+       model simulated finger by finger, as sign-off's extraction writes each finger as a
+       device.
+     - high
+     - The budget carries the extraction's addition as a figure of ``make
+       characterise-core`` (``CORE_EXTRA_F``), and the schematic runs carry it as a
+       stand-in capacitor. The fixed MIM falls from 217 to 136 fF.
+     - ``make characterise-core`` (extracted against the budget within 5 % at TT),
+       ``make core-runs``.
+   * - 32
+     - A mirror image of the pair wiring about the vertical axis does not exchange A and
+       B in an A B B A row, and any net that crosses the axis meets its own image there.
+     - low
+     - The array and its wiring are the same drawing turned half a turn about the centre,
+       with A and B exchanged. The OUTP and OUTN pins are exact mirror images.
+     - ``tests/test_pair.py`` (symmetry); the extracted OUTP and OUTN agree within
+       0.02 % in xpair_n and exactly in xpair_p.
+   * - 33
+     - The ntap1 PCells centre their contacts, so two ntap sides butted at a ring corner
+       can place contacts closer than Cnt_b (28 violations on rings of 1.32 and 2 um inner
+       height).
+     - medium
+     - ``GuardRing`` works out from probe instances the shortest Activ bridge (0 to 30
+       nm) that clears Cnt_b, and draws it with the taps' NWell and nBuLay. ptap rings
+       need none.
+     - 16 trial rings of both kinds in sign-off's DRC; ``tests/test_guard_ring.py``.
+   * - 34
+     - Sign-off's LVS refuses the cell ``guard_ring`` because its schematic holds no
+       device ("the schematic holds no device"); taps are wires to it.
+     - low
+     - A ``tool:`` row in ``signoff/pending`` for that item. DRC, PEX and LEF pass on the
+       cell, and ``make check-layout`` stands in for the ring's closure.
+     - ``signoff run signoff/dco.toml``, ``make check-layout``.
+   * - 35
+     - Limits of the own layout check: Metal1 must cover the whole tap polygon, so a ring
+       with only a narrower Metal1 strip fails; the sides are split by the hole's box;
+       "ring open" and "ring missing" are told apart by closing gaps of up to 8 um, and
+       both fail.
+     - low
+     - Stated here; the rings of the library draw Metal1 over the whole tap.
+     - ``tests/test_check_layout.py``.

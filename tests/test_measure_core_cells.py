@@ -179,3 +179,58 @@ def test_startup_plan_covers_both_model_kinds():
     assert {(run.corner, run.coarse_code, run.unit_rfmode) for run in runs} == {
         (corner, code, rfmode) for corner in ("ss_m40_1v08", "ss_125_1v08") for code in (0, 63) for rfmode in (False, True)
     }
+
+
+# ----------------------------------------------------------------------------
+# Fallback of the numerical setting
+# ----------------------------------------------------------------------------
+
+
+def fake_runs(monkeypatch, outcomes):
+    """spice.run that raises or passes in turn, recording the decks."""
+    decks = []
+
+    def run(deck, folder, expect=()):
+        decks.append(deck)
+        outcome = outcomes[len(decks) - 1]
+        if outcome:
+            raise spice.SpiceError(outcome)
+        return {}
+
+    monkeypatch.setattr(core_cells.spice, "run", run)
+    return decks
+
+
+START = "ngspice exited with 1: doAnalyses: TRAN:  Timestep too small; time = 2e-14, timestep = 2.5e-24"
+LATE = "ngspice exited with 1: doAnalyses: TRAN:  Timestep too small; time = 3.1e-08, timestep = 2.5e-24"
+
+
+def test_first_step_failure_moves_to_the_next_setting(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [START, None])
+    setting, _ = core_cells.run_with_fallback(lambda chosen: " ".join(chosen), tmp_path)
+    assert setting == core_cells.SETTINGS[1]
+    assert decks == [" ".join(chosen) for chosen in core_cells.SETTINGS[:2]]
+
+
+def test_late_failure_is_not_run_again(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, [LATE, None])
+    with pytest.raises(spice.SpiceError, match="3.1e-08"):
+        core_cells.run_with_fallback(lambda chosen: "deck", tmp_path)
+
+
+def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, ["ngspice exited with 1: can't find model", None])
+    with pytest.raises(spice.SpiceError, match="model"):
+        core_cells.run_with_fallback(lambda chosen: "deck", tmp_path)
+
+
+def test_every_setting_failing_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, [START] * len(core_cells.SETTINGS))
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        core_cells.run_with_fallback(lambda chosen: "deck", tmp_path)
+
+
+def test_first_run_kept_when_it_starts(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [None])
+    setting, _ = core_cells.run_with_fallback(lambda chosen: "deck", tmp_path)
+    assert setting == core_cells.SETTINGS[0] and len(decks) == 1

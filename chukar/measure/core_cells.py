@@ -6,6 +6,7 @@ import argparse
 import dataclasses
 import math
 import os
+import re
 import string
 import tempfile
 import time
@@ -236,7 +237,40 @@ def bit_level(code: int, units: int, vdd_v: float) -> float:
     raise MeasureError(f"code {code} of {units} units: the bench drives whole banks only")
 
 
-def startup_deck(design: Design, run: StartupRun, netlists: dict[str, str]) -> str:
+# With rfmode=1 on the units, the first time step after the operating point
+# fails to converge in some runs, and which setting fails changes from run
+# to run (row 29 of the design review). A run that fails there is run again
+# with the next setting; every setting keeps the 2 ps maximum step.
+SETTINGS = (
+    ("5p", ""),
+    ("2p", "method=gear"),
+)
+FIRST_STEP_FAILURE = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+FIRST_STEP_S = 1e-12
+
+
+def failed_at_start(error: SpiceError) -> bool:
+    """Whether ngspice gave up on the time step within the first picosecond."""
+    match = FIRST_STEP_FAILURE.search(str(error))
+    return match is not None and float(match.group(1)) < FIRST_STEP_S
+
+
+def run_with_fallback(deck_for, folder: Path) -> tuple[tuple[str, str], float]:
+    """Run deck_for(setting) with each setting in turn until one gets past the
+    first step; the setting used and the run's seconds."""
+    for index, setting in enumerate(SETTINGS):
+        started = time.monotonic()
+        try:
+            spice.run(deck_for(setting), folder)
+        except SpiceError as error:
+            if not failed_at_start(error) or index + 1 == len(SETTINGS):
+                raise
+            continue
+        return setting, time.monotonic() - started
+    raise MeasureError("no setting to run with")
+
+
+def startup_deck(design: Design, run: StartupRun, netlists: dict[str, str], setting: tuple[str, str] = SETTINGS[0]) -> str:
     figures = design.corners[run.corner]
     corner = figures.corner
     units = {"sc_unit": netlists["sc_unit"], "sc_fine": netlists["sc_fine"]}
@@ -260,6 +294,8 @@ def startup_deck(design: Design, run: StartupRun, netlists: dict[str, str]) -> s
         kick_at=f"{core_tank.ENABLE_AT_S:g}",
         stop=f"{core_tank.STARTUP_STOP_S:g}",
         record=core_tank.RECORD,
+        step=setting[0],
+        method=setting[1],
     )
 
 
@@ -272,6 +308,7 @@ class StartupResult:
     reach_s: float | None
     dead_reason: str | None
     seconds: float
+    setting: tuple[str, str] = SETTINGS[0]
 
     @property
     def rate_s_per_ns(self) -> float:
@@ -281,13 +318,11 @@ class StartupResult:
 def execute_startup(design: Design, run: StartupRun, netlists: dict[str, str], folder: Path) -> StartupResult:
     record = folder / core_tank.RECORD
     record.unlink(missing_ok=True)
-    started = time.monotonic()
-    spice.run(startup_deck(design, run, netlists), folder)
-    seconds = time.monotonic() - started
+    setting, seconds = run_with_fallback(lambda chosen: startup_deck(design, run, netlists, chosen), folder)
     stand_in = core_tank.Run("startup", run.corner, run.coarse_code, run.fine_code, design.corners[run.corner].corner.vdd_v)
     result = core_tank.figures_of(stand_in, record, core_tank.STARTUP_WINDOW)
     return StartupResult(
-        run, result.amplitude_v, result.frequency_zc_hz, result.current_a, result.reach_s, result.dead_reason, seconds
+        run, result.amplitude_v, result.frequency_zc_hz, result.current_a, result.reach_s, result.dead_reason, seconds, setting
     )
 
 
@@ -409,14 +444,14 @@ def startup(design: Design, extracted: Path, out: Path, workers: int) -> tuple[l
         jobs = [pool.submit(execute_startup, design, run, netlists, out / run.name) for run in runs]
         results = [job.result() for job in jobs]
 
-    lines = [f"{'run':40} {'amp V':>7} {'f GHz':>9} {'I mA':>7} {'0.6 V ns':>9} {'s/ns':>6}  dead"]
+    lines = [f"{'run':40} {'amp V':>7} {'f GHz':>9} {'I mA':>7} {'0.6 V ns':>9} {'s/ns':>6} {'setting':>16}  dead"]
     for result in results:
         amplitude = "-" if result.amplitude_v is None else f"{result.amplitude_v:.3f}"
         frequency = "-" if result.frequency_hz is None else f"{result.frequency_hz * 1e-9:.4f}"
         reach = "-" if result.reach_s is None else f"{result.reach_s * 1e9:.2f}"
         lines.append(
             f"{result.run.name:40} {amplitude:>7} {frequency:>9} {result.current_a * 1e3:7.3f} {reach:>9} "
-            f"{result.rate_s_per_ns:6.2f}  {result.dead_reason or ''}"
+            f"{result.rate_s_per_ns:6.2f} {' '.join(result.setting).strip():>16}  {result.dead_reason or ''}"
         )
     return results, lines
 
