@@ -234,3 +234,36 @@ def test_first_run_kept_when_it_starts(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, [None])
     setting, _ = core_cells.run_with_fallback(lambda chosen: "deck", tmp_path)
     assert setting == core_cells.SETTINGS[0] and len(decks) == 1
+
+
+# ----------------------------------------------------------------------------
+# Wiring balance
+# ----------------------------------------------------------------------------
+
+
+def write_pairs(folder, outp_f, outn_f):
+    (folder / "xpair_p.spice").write_text(
+        f".subckt xpair_p OUTP OUTN VDD\nC1 OUTP VDD {outp_f}\nC2 OUTN VDD {outn_f}\n.ends\n"
+    )
+    (folder / "xpair_n.spice").write_text(
+        ".subckt xpair_n OUTP OUTN TAIL VBN VSS\nC1 OUTP VSS 10f\nC2 OUTN VSS 10f\nC3 GP VSS 5f\nC4 GN VSS 5f\n.ends\n"
+    )
+
+
+@pytest.mark.parametrize("outp, outn", [("10.19f", "10f"), ("10f", "10.19f")])
+def test_wiring_balance_inside_the_limit(tmp_path, outp, outn):
+    write_pairs(tmp_path, outp, outn)
+    lines, found = core_cells.wiring_balance(tmp_path)
+    assert found == [] and len(lines) == 3
+
+
+@pytest.mark.parametrize("outp, outn", [("10.21f", "10f"), ("10f", "10.21f")])
+def test_wiring_balance_just_past_the_limit(tmp_path, outp, outn):
+    write_pairs(tmp_path, outp, outn)
+    _, found = core_cells.wiring_balance(tmp_path)
+    assert len(found) == 1 and found[0].startswith("xpair_p: OUTP/OUTN")
+
+
+def test_wiring_balance_missing_netlist(tmp_path):
+    with pytest.raises(core_cells.extracted.ExtractedError, match="missing"):
+        core_cells.wiring_balance(tmp_path)

@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from chukar import spice
-from chukar.measure import core_tank
+from chukar.measure import core_tank, extracted
 from chukar.sizing import budget, core
 from chukar.sizing.design import Design, sized_design
 from chukar.sizing.window import COARSE_UNITS, F_TOP_HZ, FINE_UNITS
@@ -437,6 +437,27 @@ def characterise(design: Design, extracted: Path, built: Path, out: Path, worker
     return lines
 
 
+# tank and gate nodes whose extracted wiring must agree within the balance limit
+BALANCED = {"xpair_p": (("OUTP", "OUTN"),), "xpair_n": (("OUTP", "OUTN"), ("GP", "GN"))}
+
+
+def wiring_balance(folder: Path) -> tuple[list[str], list[str]]:
+    """Report lines of the extracted wiring on each pair of nodes, and the
+    pairs that differ by more than the limit."""
+    lines, found = [], []
+    for cell, pairs in BALANCED.items():
+        nodes = [node for pair in pairs for node in pair]
+        figures = extracted.read_capacitance_f(Path(folder) / f"{cell}.spice", nodes)
+        for first, second in pairs:
+            ratio = extracted.balance(figures[first], figures[second])
+            lines.append(
+                f"{cell} wiring: {first} {figures[first] * 1e15:.3f} fF, {second} {figures[second] * 1e15:.3f} fF, "
+                f"ratio {ratio:.4f}"
+            )
+        found += [f"{cell}: {line}" for line in extracted.unbalanced(figures, pairs)]
+    return lines, found
+
+
 def startup(design: Design, extracted: Path, out: Path, workers: int) -> tuple[list[StartupResult], list[str]]:
     netlists = {cell: extracted_netlist(extracted, cell) for cell in EXTRACTED_CELLS}
     runs = startup_plan()
@@ -470,14 +491,16 @@ def main(argv: list[str] | None = None) -> None:
     with tempfile.TemporaryDirectory() as scratch:
         design = sized_design(Path(scratch))
     lines = characterise(design, arguments.extracted, arguments.built, out / "cells", workers)
-    found = []
+    balance_lines, found = wiring_balance(arguments.extracted)
+    lines += balance_lines + [f"miss: {line}" for line in found]
     if arguments.skip_startup:
         lines.append("start-up runs not run (--skip-startup)")
     else:
         results, startup_lines = startup(design, arguments.extracted, out / "startup", workers)
         lines += startup_lines
-        found = startup_misses(results)
-        lines += [f"miss: {line}" for line in found] or ["every start-up run reaches its level"]
+        missed = startup_misses(results)
+        lines += [f"miss: {line}" for line in missed] or ["every start-up run reaches its level"]
+        found += missed
     out.mkdir(parents=True, exist_ok=True)
     (out / "report.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
