@@ -387,10 +387,14 @@ characterise-core`` (``doc/core_cells.rst``).
      - high
      - A cascode with its gate on VBN (6.4 / 0.13 um) holds the unit's drain near the
        tail's drain, and the resistor was set to 0.5 / 9 um for balanced margins at
-       SS, 125 C. VBN now follows VDD by 0.11 to 0.28 V/V.
-     - ``make core-runs``: every pushing figure is below 100 MHz/V in magnitude (section 6
-       of ``doc/core_sizing.rst``); ``tests/test_sizing_core.py`` (replica VBN inside the
-       saturated window at three corners).
+       SS, 125 C. VBN now follows VDD by 0.11 to 0.28 V/V at the four CI corners of the
+       DC point (60 mV steps of one operating point each, a probe script that is not in
+       the repository). The figures of the attempts above are probes of the intermediate
+       designs with the same script and with pushing runs of ``core_tank``.
+     - ``make core-runs`` at commit ece508b: every pushing figure is below 100 MHz/V in
+       magnitude, the largest -81.2 MHz/V at ss_m40_1v08 and -94.3 MHz/V at
+       ss_m40_1v08_bcs. ``tests/test_sizing_core.py`` (replica VBN inside the saturated
+       window at three corners).
    * - 28
      - The cascode loop of row 27 also rests with no current at all, and from EN low it
        stayed there: no run oscillated. A long device pulling about 2 uA from the PMOS
@@ -403,8 +407,9 @@ characterise-core`` (``doc/core_cells.rst``).
        path, so the replica comes down to its level from above when EN rises and never
        meets the resting state. The cascode is four times the pair copy, so that the loop
        gains well above one on the way down. Nothing flows from VDD with EN low.
-     - ``make core-runs`` (every start-up run reaches 0.6 V within 15 ns of EN);
-       ``make characterise-core`` (EN-low currents, start-up on the extracted cells).
+     - ``make core-runs`` at commit ece508b (every start-up run reaches 0.6 V within
+       15 ns of EN); ``make characterise-core`` at commit 803e217 (EN-low currents,
+       start-up on the extracted cells).
    * - 29
      - At -40 C with EN low, the first transient step failed to converge with the NMOS
        gates at a few nV (core-runs at SS, -40 C, highest code). On the extracted cells
@@ -468,3 +473,14 @@ characterise-core`` (``doc/core_cells.rst``).
      - low
      - Stated here; the rings of the library draw Metal1 over the whole tap.
      - ``tests/test_check_layout.py``.
+   * - 36
+     - With EN low the replica holds VBN at VDD, so the NMOS pair is on and only the
+       tail, off, blocks the path from VDD. The core then draws 70.6 uA from VDD at FF,
+       125 C, 1.32 V, the subthreshold leakage of 420 um of tail (0.56 uA at TT, 3.5 nA at
+       SS, -40 C). The specification has no standby row, and nothing else flows.
+     - low
+     - Stated here and in ``doc/core_cells.rst``. Holding VBN at VSS instead would stack
+       the off pair on the tail, but the replica's loop then starts from its resting state
+       (row 28).
+     - One operating point of the schematic core with EN low at each of the three
+       corners, and ``make characterise-core`` (mirror EN-low currents).

@@ -1,0 +1,402 @@
+=========================
+Core cells of the DCO
+=========================
+
+The core is drawn as three cells. ``xpair_p`` holds the PMOS pair, cross-coupled
+directly. ``xpair_n`` holds the NMOS pair with its two coupling MIMs and the two rppd
+resistors that bias its gates from VBN. ``tail_mirror`` holds the NMOS tail mirror fed by
+IREF, the replica that makes VBN, and the enable devices. Every matched structure sits in
+a guard ring drawn by the ``GuardRing`` primitive, which is also signed off on its own as
+``guard_ring``. The sizes come from ``chukar/sizing/core.py`` and the netlists and layouts
+from ``chukar/primitives/pair.py``, ``mirror.py`` and ``guard_ring.py``.
+
+Unless a section says otherwise, every figure of sections 3 and 4 was printed by ``make
+characterise-core`` at commit 803e217 on 2026-12-23, on the netlists that ``signoff
+extract`` wrote at that commit. Cell sizes and areas are those of ``signoff run
+signoff/dco.toml`` at commit ece508b.
+
+1 Cells
+=======
+
+1.1 Pairs
+---------
+
+Each side of a pair is split into four pieces of a quarter of its fingers (six fingers
+of 6.25 um for the PMOS, two for the NMOS), so that every piece has sources at both ends.
+The pieces stand in two rows, A B B A over B A A B, with a one-finger dummy at each row
+end whose terminals all sit on the ring's rail. The wiring of one half of the array is the
+other half turned by half a turn about the centre, with A and B exchanged, because a
+mirror image would not exchange the sides of an A B B A row and would short any net that
+crosses the axis. The OUTP and OUTN pins, TopMetal1 areas over each half, are exact mirror
+images. Every pair device carries ``rfmode=1`` in the netlist, and sign-off keeps the mark
+through extraction.
+
+The ports of the pairs are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Cell
+     - Layer
+     - Description
+   * - OUTP, OUTN
+     - both
+     - TopMetal1
+     - tank nodes
+   * - VDD
+     - xpair_p
+     - Metal1
+     - sources, wells and the ntap ring
+   * - TAIL
+     - xpair_n
+     - Metal3
+     - common source, to the mirror
+   * - VBN
+     - xpair_n
+     - Metal2
+     - gate bias through the rppd resistors
+   * - VSS
+     - xpair_n
+     - Metal1
+     - bodies and the ptap ring
+
+In ``xpair_n`` the coupling MIMs (14 x 14 um) and the bias resistors (0.5 / 10 um) sit
+outside the ring, mirror-placed, with the MIM top plates on the tank nodes and the bottom
+plates on the opposite side's gates.
+
+1.2 Mirror and replica
+----------------------
+
+The mirror row holds one dummy, the first tail half (35 fingers of 6 / 0.2 um), the
+reference MREF, the replica's unit MRU, the second tail half and one dummy, so that the
+reference and the replica's unit sit at the centre of the tail. The PMOS row of the
+replica holds its two mirror devices in one-finger pieces of 10 / 0.5 um, ordered
+A B B A, with a dummy at each end. The rows sit in a ptap and an ntap ring.
+
+The replica copies one mirror unit's current through the PMOS mirror into a
+diode-connected copy of one NMOS pair device (1.6 / 0.13 um, the pair's current density)
+over an rppd resistor (0.5 / 9 um) that stands for the tail's drain voltage. A cascode
+(6.4 / 0.13 um) with its gate on VBN holds the unit's drain near the tail's drain, so that
+VBN follows VDD less. While EN is low, a PMOS holds VBN at VDD, a second PMOS holds the
+PMOS mirror gate at VDD, an NMOS switch opens the resistor's path and MOFF pulls the
+mirror gate line to VSS. When EN rises VBN comes down to its level from above, which
+keeps the replica away from the state in which its loop carries no current.
+
+The ports of the mirror are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - IREF
+     - Metal2
+     - reference current into the diode MREF, 50 uA nominal
+   * - EN
+     - Metal2
+     - high enables the mirror and the replica
+   * - TAIL
+     - Metal3
+     - tail current out of the pairs
+   * - VBN
+     - Metal2
+     - replica output, to the pair's bias resistors
+   * - VDD, VSS
+     - Metal1
+     - supply and ground
+
+1.3 Sizes
+---------
+
+The drawn cells are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - xpair_p
+     - 19.70 x 20.72
+     - 408.2
+   * - xpair_n
+     - 49.28 x 21.11
+     - 1040.3
+   * - tail_mirror
+     - 61.67 x 37.25
+     - 2297.2
+   * - guard_ring
+     - 10.68 x 19.86
+     - 212.1
+
+The cell ``guard_ring`` is the ptap ring that ``xpair_n`` draws around its pair, drawn on
+its own.
+
+2 Sign-off and own checks
+=========================
+
+Every cell passes DRC, PEX and LEF in ``signoff run signoff/dco.toml``, and every cell but
+``guard_ring`` passes LVS. Sign-off's LVS refuses a cell whose schematic holds no device,
+and the ring is tap PCells and Metal1 only, so that item stands in ``signoff/pending`` as a
+``tool:`` row. ``make check-layout`` holds each matched structure (``pair`` in both pairs,
+``mirror`` and ``replica`` in ``tail_mirror``) to a closed ring of its tap kind with Metal1
+over the whole ring, and runs in ``make test``. The planted fault
+``tests/faults/guard_ring.patch`` leaves the ring out of ``xpair_n``, and sign-off's fault
+run confirms that ``make check-layout`` then fails with "ring missing".
+
+The extracted wiring of the tank and gate nodes is given in the following table, as the
+sum of every capacitor on the node in the netlists of ``signoff extract`` at commit
+ece508b (``make characterise-core``, which fails when a ratio exceeds 1.02).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Nodes
+     - Wiring (fF)
+     - Ratio
+   * - xpair_p
+     - OUTP, OUTN
+     - 45.771, 45.771
+     - 1.0000
+   * - xpair_n
+     - OUTP, OUTN
+     - 17.740, 17.744
+     - 1.0002
+   * - xpair_n
+     - GP, GN
+     - 13.465, 13.488
+     - 1.0017
+
+3 Characterisation
+==================
+
+The benches of ``chukar/measure/core_cells.py`` run each extracted cell and its own
+netlist at the sizing code's DC point of the corner (the outputs, TAIL and VBN held by
+sources at the solved levels). Both netlists carry ``pre_layout=0`` on every MOS, the
+setting at which the sizing code solves the core. The pair bench drives one tank node at
+a time at the sizing's f_top (5.55 GHz) and forms the differential admittance from the
+two runs. gm is minus twice its real part, and the capacitance on a node is taken with the
+other node held. The mirror bench holds TAIL at the DC point's level with EN high and at
+VDD with EN low, and feeds IREF with 50 uA.
+
+``tests/test_measure_core_cells.py`` runs both benches on ideal cells with known figures
+(1 mS of gm each way, 10 fF and 14 fF on the nodes and 3 fF across, a 2 mS mirror on
+10 kohm), and reads back each figure exactly.
+
+3.1 Pairs
+---------
+
+The pair figures are given in the following table. The sizing column is the cell's own
+netlist, which is also what the sizing code simulates (the core's netlist instances the
+three cells). The budget adds to it the capacitance that extraction adds at TT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cell
+     - gm, extracted / sizing (mS)
+     - C differential, extracted / sizing / budget (fF)
+     - C on OUTP, extracted / sizing (fF)
+   * - tt
+     - xpair_p
+     - 13.41 / 13.43
+     - 219.9 / 133.7 / 219.9
+     - 290.5 / 169.0
+   * - tt
+     - xpair_n
+     - 9.02 / 9.36
+     - 67.4 / 54.8 / 67.4
+     - 96.1 / 74.2
+   * - ss_m40_1v08
+     - xpair_p
+     - 14.10 / 14.12
+     - 218.5 / 132.4 / 218.6
+     - 288.8 / 167.4
+   * - ss_m40_1v08
+     - xpair_n
+     - 8.76 / 9.05
+     - 71.7 / 59.2 / 71.8
+     - 100.8 / 78.8
+   * - ff_125_1v32
+     - xpair_p
+     - 12.95 / 12.96
+     - 221.7 / 135.1 / 221.4
+     - 292.6 / 170.9
+   * - ff_125_1v32
+     - xpair_n
+     - 8.49 / 8.83
+     - 64.2 / 51.5 / 64.1
+     - 92.6 / 70.8
+
+The extracted and the sizing gm agree within 4 %. The extracted capacitance differs by far
+more than 5 %: xpair_p adds 86 fF across the tank (+64 %) and xpair_n 13 fF (+23 %).
+About 30 fF of the PMOS pair's addition is wiring, 15 fF of it between OUTP and OUTN. The
+rest comes from the RF model, which the extracted netlist simulates finger by finger
+because sign-off writes each finger as a device of its own. The sizing was corrected: the
+budget carries the addition at TT (``CORE_EXTRA_F`` in ``chukar/sizing/budget.py``), and
+with it the budgeted differential capacitance agrees with the extracted one within 0.2 %
+at all three corners. The capacitance on each node alone stays listed as differing
+(+28 to +73 %), because the tank sees only the differential figure. The OUTP and OUTN
+figures of each extracted pair agree within 0.01 %.
+
+3.2 Mirror
+----------
+
+The mirror figures are given in the following table, extracted, with the sizing code's DC
+point in parentheses where it has one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TAIL (mA)
+     - TAIL / IREF
+     - VBN (V)
+     - VDD, EN high (uA)
+     - VDD, EN low (nA)
+     - TAIL, EN low (nA)
+   * - tt
+     - 2.828 (2.828)
+     - 56.6
+     - 0.864 (0.864)
+     - 88.8
+     - 8.5
+     - 680
+   * - ss_m40_1v08
+     - 2.564 (2.564)
+     - 51.3
+     - 0.905 (0.905)
+     - 77.0
+     - 0.06
+     - 4.4
+   * - ff_125_1v32
+     - 3.241 (3.241)
+     - 64.8
+     - 0.811 (0.811)
+     - 104.3
+     - 1094
+     - 84 984
+
+At DC the extracted mirror and its own netlist agree to the last printed digit, because the
+extraction adds only capacitance and diffusion areas, and the sizing code's DC point of
+the whole core gives the same TAIL current and VBN. The ratio of TAIL to IREF is 70 units
+less the channel-length modulation of the reference, whose drain sits at its gate, against
+the tail's lower drain. With EN low, VBN sits at VDD and the supply current is leakage,
+1.1 uA at its largest (FF, 125 C, 1.32 V). The TAIL current with EN low is the tail's own
+leakage with its drain held at VDD, 85 uA at FF, 125 C. In the whole core with EN low
+(schematic core at ``pre_layout=0``, the outputs joined by 1 ohm, one operating point
+each) VDD supplies 0.56 uA at TT, 3.5 nA at SS, -40 C and 70.6 uA at FF, 125 C. That last
+figure is the tail's leakage, which the NMOS pair, whose gates sit at VDD while EN is low,
+passes from the PMOS pair (row 36 of the design review).
+
+4 Start-up on the extracted cells
+=================================
+
+``benches/startup_cells.sp`` runs the DCO with the extracted ``xpair_p``, ``xpair_n`` and
+``tail_mirror`` in place of the schematic core, 63 extracted ``sc_unit`` on one coarse bit
+and 8 extracted ``sc_fine`` on one fine bit, on the project's inductor model with the route
+R and L. The fixed capacitor (the budget's remainder, moved by the corner's MIM factor) and
+the 20 fF loads are ideal stand-ins. EN rises at 1 ns with the tank seeded by the 64 uV
+impulse of the schematic runs, and the amplitude is the differential peak 45 to 50 ns
+after EN. Every run is made twice, once as extracted and once with ``rfmode=1`` added to
+every MOS of the units. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Units
+     - Amplitude (V)
+     - 0.6 V after EN (ns)
+     - Frequency (GHz)
+     - Mean current (mA)
+     - Rate (s/ns)
+   * - ss_m40_1v08
+     - lowest
+     - as extracted
+     - 1.114
+     - 17.4
+     - 5.415
+     - 2.14
+     - 8.2
+   * - ss_m40_1v08
+     - lowest
+     - rfmode=1
+     - 1.073
+     - 19.4
+     - 5.451
+     - 2.28
+     - 22.3
+   * - ss_m40_1v08
+     - highest
+     - as extracted
+     - 1.012
+     - 23.2
+     - 4.461
+     - 2.44
+     - 7.1
+   * - ss_m40_1v08
+     - highest
+     - rfmode=1
+     - 1.012
+     - 23.2
+     - 4.459
+     - 2.44
+     - 21.4
+   * - ss_125_1v08
+     - lowest
+     - as extracted
+     - 0.957
+     - 10.5
+     - 5.439
+     - 2.65
+     - 6.7
+   * - ss_125_1v08
+     - lowest
+     - rfmode=1
+     - 0.924
+     - 11.6
+     - 5.487
+     - 2.69
+     - 19.7
+   * - ss_125_1v08
+     - highest
+     - as extracted
+     - 0.763
+     - 17.5
+     - 4.476
+     - 2.85
+     - 6.4
+   * - ss_125_1v08
+     - highest
+     - rfmode=1
+     - 0.763
+     - 17.5
+     - 4.475
+     - 2.85
+     - 19.2
+
+Every run reaches 0.6 V, both ways. The lowest amplitude is 0.763 V at the highest code at
+SS, 125 C, 1.08 V. At the highest code the units' switches are on and ``rfmode=1`` changes
+nothing that the table shows; at the lowest code it lowers the amplitude by 33 to 41 mV,
+the loss of the off banks' pull-ups.
+
+The rate is the wall time of each ngspice run over the 51 ns simulated, with the eight
+runs sharing the machine's eight cores: 6.4 to 8.2 s/ns as extracted and 19.2 to 22.3 s/ns
+with ``rfmode=1`` on the units. This is five to six times the 1.3 s/ns that the CI budget
+assumes for the extracted top, so the start-up line of that budget does not hold for
+these netlists, which write every finger of the pairs as its own device.
+
+With ``rfmode=1`` on the units the first time step after the operating point failed to
+converge in some runs, and which numerical setting failed changed from run to run. The
+bench therefore runs with a 5 ps output step and the 2 ps maximum step, and a run that
+fails within the first picosecond is run again with Gear integration and a 2 ps output
+step. Only the run at SS, -40 C, highest code with ``rfmode=1`` needed it (the setting
+column of the report). At SS, 125 C, highest code, as extracted, both settings gave the
+same figures within 0.04 % of amplitude (0.7633 and 0.7630 V) and 0.08 % of frequency
+(4.4758 and 4.4723 GHz).
