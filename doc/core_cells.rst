@@ -12,8 +12,8 @@ from ``chukar/primitives/pair.py``, ``mirror.py`` and ``guard_ring.py``.
 
 Unless a section says otherwise, every figure of sections 3 and 4 was printed by ``make
 characterise-core`` at commit 803e217 on 2026-12-23, on the netlists that ``signoff
-extract`` wrote at that commit. Cell sizes and areas are those of ``signoff run
-signoff/dco.toml`` at commit ece508b.
+extract`` wrote at that commit. Cell areas are those of ``signoff run
+signoff/dco.toml`` in the CI run of commit 07c181a.
 
 1 Cells
 =======

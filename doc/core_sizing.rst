@@ -6,51 +6,104 @@ The core is a complementary cross-coupled pair on the kit's ``inductor2``. The P
 is cross-coupled directly across OUTP and OUTN. The NMOS pair is cross-coupled through two
 ``cap_cmim`` capacitors, with its gates biased through ``rppd`` resistors from VBN, so the
 DC stack is Vsg,p + Vds,n + Vds,tail. An NMOS tail mirror fed by IREF sets the current,
-and EN low pulls the mirror gate line to VSS through an NMOS switch driven by a small
-inverter. The netlist is written by ``chukar/primitives/core.py`` and the sizes are fixed
-in ``chukar/sizing/core.py``. In this issue VBN comes from a bench source, and the
-mirror's VBN replica is designed with the mirror cell.
+and a replica beside it makes VBN. EN low pulls the mirror gate line to VSS through an
+NMOS switch driven by a small inverter, and holds VBN at VDD. The core's netlist, written
+by ``chukar/primitives/core.py``, instances three cells: ``xpair_p``, ``xpair_n`` and
+``tail_mirror``, whose drawing is described in ``doc/core_cells.rst``. The sizes are fixed
+by ``design()`` in ``chukar/sizing/core.py``.
 
-Every figure of sections 1 to 5 and 7 was printed by ``make sizing`` and every figure of
-section 6 by ``make core-runs``, both run on 2026-12-23 at commit d80e5c0. Corners are
-those of ``signoff/dco.limits.toml``.
+Every figure of the sizing sections (1 to 5 and 7) was printed by ``make sizing``, and
+every figure of the schematic-run section (6) by ``make core-runs``, both run on
+2026-12-23 at commit ece508b. Device sizes that ``make sizing`` does not print and the
+bench settings are those of the code at that commit, and a figure whose text names another
+run comes from that run. Corners are those of ``signoff/dco.limits.toml``.
 
 1 Core
 ======
 
-The sizes are listed in the following table. The pairs carry the kit's RF models
-(``rfmode=1``), and the tail, the reference and the enable devices the quasi-static ones.
+The sizes are listed in the following table. Each side of a pair is drawn as four pieces
+of a quarter of its fingers, all of 6.25 um, and the tail as two halves of 35 units. The
+pairs carry the kit's RF models (``rfmode=1``), and the devices of ``tail_mirror`` the
+quasi-static ones. The one-finger dummies at the row ends are left out of the table.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
+     - Cell
      - Size
      - Nodes
-   * - PMOS pair, MP1 and MP2
-     - 150 / 0.13 um, 30 fingers each
-     - OUTP, OUTN cross-coupled, source VDD
-   * - NMOS pair, MN1 and MN2
-     - 50 / 0.13 um, 10 fingers each
-     - drains OUTP, OUTN, gates GP, GN, source TAIL
+   * - PMOS pair, MP1A to MP1D and MP2A to MP2D
+     - xpair_p
+     - 150 / 0.13 um, 24 fingers each side, in pieces of 6
+     - drains OUTP (MP1), OUTN (MP2), gates cross-coupled, source VDD
+   * - NMOS pair, MN1A to MN1D and MN2A to MN2D
+     - xpair_n
+     - 50 / 0.13 um, 8 fingers each side, in pieces of 2
+     - drains OUTP (MN1), OUTN (MN2), gates GP, GN, source TAIL
    * - Coupling MIM, CCP and CCN
-     - 14 x 14 um, 0.296 pF
+     - xpair_n
+     - 14 x 14 um
      - top plate on OUTN (OUTP), bottom plate on GP (GN)
    * - Gate bias rppd, RBP and RBN
+     - xpair_n
      - 0.5 / 10 um, 5.2 kohm body
      - GP (GN) to VBN
    * - Reference MREF
+     - tail_mirror
      - 6 / 0.2 um
      - diode on IREF
-   * - Tail MTAIL
-     - 70 units of 6 / 0.2 um, 70 fingers
+   * - Tail MTAIL1 and MTAIL2
+     - tail_mirror
+     - 70 units of 6 / 0.2 um, 35 fingers each
      - TAIL, gate IREF
-   * - Enable MENP, MENN, MOFF
-     - 1 / 0.13, 0.5 / 0.13, 0.5 / 0.13 um
-     - inverter EN to ENB, and IREF to VSS while EN is low
+   * - Replica unit MRU
+     - tail_mirror
+     - 6 / 0.2 um
+     - drain RU, gate IREF
+   * - Replica cascode MRC
+     - tail_mirror
+     - 6.4 / 0.13 um
+     - drain PB, gate VBN, source RU
+   * - PMOS mirror MPDA, MPDB and MPOA, MPOB
+     - tail_mirror
+     - 10 / 0.5 um each, two pieces per side
+     - diode on PB (MPD), output VBN (MPO), source VDD
+   * - Pair copy MRP
+     - tail_mirror
+     - 1.6 / 0.13 um
+     - diode on VBN, source RB
+   * - Replica rppd RRB
+     - tail_mirror
+     - 0.5 / 9 um
+     - RB to RS
+   * - Replica switch MRS
+     - tail_mirror
+     - 5 / 0.13 um
+     - RS to VSS, gate EN
+   * - Enable inverter MENP and MENN
+     - tail_mirror
+     - 1 / 0.13 and 0.5 / 0.13 um
+     - EN to ENB
+   * - Mirror off MOFF
+     - tail_mirror
+     - 0.5 / 0.13 um
+     - IREF to VSS, gate ENB
+   * - Pull-ups MVON and MPEN
+     - tail_mirror
+     - 1 / 0.13 um each
+     - VBN (MVON) and PB (MPEN) to VDD, gate EN
 
-The port list is that of the architecture (OUTP, OUTN, VDD, VSS, EN, IREF) with VBN added
-as a port until the replica exists.
+The replica copies the current of one mirror unit (MRU) through the PMOS mirror into MRP,
+a diode-connected copy of one NMOS pair device at the pair's current density, over RRB,
+which stands for the tail's drain voltage. MRC, with its gate on VBN, holds the unit's
+drain near the tail's drain, so that VBN follows VDD less. While EN is low, MVON holds VBN
+and MPEN the PMOS mirror gate at VDD, and MRS opens the resistor's path. When EN rises,
+VBN comes down to its level from above, so the replica never starts from the state in
+which its loop carries no current (rows 27 and 28 of the design review).
+
+The port list is that of the architecture (OUTP, OUTN, VDD, VSS, EN, IREF). VBN runs
+inside the core from ``tail_mirror`` to ``xpair_n``.
 
 2 Inductor
 ==========
@@ -99,70 +152,98 @@ estimate that scales the sized banks by 1 / L.
    * - 1.0
      - 13
      - 12.21
-     - 140.5
+     - 179.6
    * - 1.1
      - 14
      - 13.16
-     - 97.3
+     - 136.4
    * - 1.2
      - 16
      - 14.63
-     - 60.5
+     - 99.6
    * - 1.3
      - 17
      - 15.42
-     - 28.8
+     - 67.9
 
-L stays at 1.1 nH. The core, whose pairs are not drawn yet, is the largest item of the
-budget, and the 97 fF of fixed MIM is the reserve that takes up its wiring once it is
-extracted. 1.2 nH would raise Q by 11 % but leave only 60 fF, and would change the unit
-steps and so the two unit cells already signed off.
+L stays at 1.1 nH. The core, with the capacitance that extraction adds to the pairs, is
+the largest item of the budget, and 1.1 nH leaves 136 fF of fixed MIM beside it. 1.2 nH
+would raise Q by 11 % and still leave 100 fF, but it would change the unit steps and so
+the two unit cells already signed off.
 
 3 DC point
 ==========
 
-The sizing code sweeps VBN at each corner and takes the value at which the smaller of the
-two saturation margins (drain voltage less the model's saturation voltage) of the tail and
-the NMOS pair is largest. It fails when either margin is negative at SS, -40 C, 1.08 V or
-FF, 125 C, 1.32 V. The VBN that the replica must make at each corner is given in the
-following table.
+The sizing code sweeps VBN with a source at each corner, on the core's netlist with VBN
+made a port and the replica's output left on a node of its own. The sweep gives the range
+of VBN over which the tail and the NMOS pair are both saturated, with their drain voltage
+above the model's saturation voltage, and the balanced VBN at which the smaller of the two
+margins is largest. The DC point itself is then solved with VBN from the replica. Every
+MOS carries ``pre_layout=0``, the setting that sign-off's extraction writes (row 30 of the
+design review). The sizing code fails when either margin at the replica's VBN is negative
+at SS, -40 C, 1.08 V or FF, 125 C, 1.32 V. The figures of each corner are given in the
+following table, the current being that drawn from VDD and the margins those at the
+replica's VBN.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - VBN (V)
+     - VBN, replica (V)
+     - VBN, balanced (V)
      - Saturated VBN range (V)
      - Core current (mA)
      - Tail margin (mV)
      - NMOS pair margin (mV)
    * - tt
-     - 0.950
-     - 0.775 to 1.090
-     - 3.03
-     - 133
-     - 129
+     - 0.864
+     - 0.940
+     - 0.770 to 1.085
+     - 2.92
+     - 71
+     - 204
    * - ss_m40_1v08
      - 0.905
-     - 0.830 to 0.965
-     - 2.55
-     - 56
-     - 59
+     - 0.900
+     - 0.825 to 0.960
+     - 2.64
+     - 61
+     - 54
    * - ff_125_1v32
-     - 0.985
-     - 0.720 to 1.210
-     - 3.65
-     - 203
-     - 206
+     - 0.811
+     - 0.980
+     - 0.715 to 1.205
+     - 3.35
+     - 74
+     - 361
    * - ss_125_1v08
-     - 0.895
-     - 0.840 to 0.940
-     - 2.82
-     - 39
-     - 41
+     - 0.887
+     - 0.890
+     - 0.835 to 0.930
+     - 2.90
+     - 38
+     - 44
+   * - ss_m40_1v08_bcs
+     - 0.867
+     - 0.900
+     - 0.825 to 0.960
+     - 2.54
+     - 32
+     - 90
+   * - ff_125_1v32_wcs
+     - 0.879
+     - 0.980
+     - 0.715 to 1.205
+     - 3.52
+     - 126
+     - 298
 
-The tightest corner is SS, 125 C, 1.08 V, where VBN must lie within 100 mV. The MIM
-crossings share the DC point of their MOS corner.
+The replica's VBN lies inside the saturated range at every corner. The tightest range is
+that of SS, 125 C, 1.08 V (0.835 to 0.930 V), where the replica's 0.887 V lies close to
+the balanced 0.890 V. At FF, 125 C, 1.32 V the replica sits well below the balanced VBN, so the
+tail has the smaller margin. The MIM crossings share the saturated range of their MOS
+corner, but they take the other resistor corner, which moves the replica's VBN through
+RRB. The smallest margin of all is that of the tail at ss_m40_1v08_bcs, 32 mV.
 
 4 Capacitance budget
 ====================
@@ -170,9 +251,12 @@ crossings share the DC point of their MOS corner.
 The budget lists every load of the tank at the lowest code at TT, and the fixed MIM is
 what remains of the capacitance that tunes the inductor to 5.55 GHz. The core's
 capacitance is the imaginary part of its differential admittance from an AC solve at the
-DC point. The banks take the unit figures of the sizing code plus the wiring that
-extraction added to each unit (1.48 fF coarse, 0.80 fF fine, from ``make characterise``
-at commit 06bbf9d). The items are listed in the following table.
+DC point, with ``pre_layout=0`` on every MOS. The capacitance that extraction adds to the
+two pairs, 98.84 fF from ``make characterise-core`` at commit 803e217 (``CORE_EXTRA_F`` in
+``chukar/sizing/budget.py``, row 31 of the design review), is an item of its own. The banks
+take the unit figures of the sizing code plus the wiring that extraction added to each
+unit (1.48 fF coarse, 0.80 fF fine, from ``make characterise`` at commit 06bbf9d). The
+items are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -180,9 +264,9 @@ at commit 06bbf9d). The items are listed in the following table.
    * - Item
      - Differential C (fF)
    * - Core, AC solve at the DC point
-     - 321.4
-   * - Core wiring, estimate of 10 fF per node
-     - 5.0
+     - 188.5
+   * - Core, added by extraction
+     - 98.8
    * - Routes, 50 x 10 um of TopMetal1 per node over a Metal3 shield, estimate
      - 5.4
    * - Loads, 20 fF per node
@@ -194,11 +278,12 @@ at commit 06bbf9d). The items are listed in the following table.
    * - Inductor, in its model
      - 13.1
    * - Fixed MIM, remainder
-     - 97.3
+     - 136.4
 
 The range is then solved at the corners that bound it, with the core, banks and inductor
-at each corner and the fixed MIM moved by the corner's MIM factor. The results are given
-in the following table. ``tests/test_sizing_budget.py`` holds each of these bounds.
+at each corner, the extraction's addition unchanged, and the fixed MIM moved by the
+corner's MIM factor. The results are given in the following table.
+``tests/test_sizing_budget.py`` holds each of these bounds.
 
 .. list-table::
    :header-rows: 1
@@ -213,11 +298,11 @@ in the following table. ``tests/test_sizing_budget.py`` holds each of these boun
      - 5.3 min
    * - f_top
      - ff_125_1v32_wcs
-     - 5.474
+     - 5.468
      - 5.3 min
    * - f_bottom
      - ss_m40_1v08_bcs
-     - 4.744
+     - 4.748
      - 4.9 max
 
 5 Loss budget and start-up margin
@@ -225,7 +310,7 @@ in the following table. ``tests/test_sizing_budget.py`` holds each of these boun
 
 The loss budget at TT is given in the following table, as conductances across the tank at
 resonance. The core's net figure is the real part of its admittance, which includes its
-own output conductance of 1.02 mS.
+own output conductance of 0.91 mS.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +320,7 @@ own output conductance of 1.02 mS.
      - Highest code (mS)
    * - Inductor
      - 1.770
-     - 2.534
+     - 2.530
    * - Routes, 0.18 ohm in series at 27 C
      - 0.004
      - 0.009
@@ -246,8 +331,8 @@ own output conductance of 1.02 mS.
      - 0.006 (0.037)
      - 0.014, on
    * - Core, net
-     - -10.25
-     - -10.67
+     - -11.39
+     - -11.44
 
 The start-up margin is (gmn + gmp) Rp / 2 with the effective gm of the AC solve, that is
 the core's negative conductance times the tank's parallel resistance. It is given for
@@ -264,46 +349,50 @@ below 1.5 at any corner.
      - Margin, lowest code
      - Margin, lowest code, NQS banks
    * - tt
-     - 343
-     - 3.66
-     - 5.52
-     - 4.37
+     - 344
+     - 3.93
+     - 6.13
+     - 4.86
    * - ss_m40_1v08
-     - 395
-     - 4.17
-     - 6.90
-     - 5.06
+     - 394
+     - 4.58
+     - 7.81
+     - 5.75
    * - ff_125_1v32
-     - 278
-     - 2.91
-     - 4.18
-     - 3.57
+     - 279
+     - 3.06
+     - 4.56
+     - 3.88
    * - ss_125_1v08
-     - 236
-     - 2.05
-     - 3.41
-     - 2.96
+     - 233
+     - 2.26
+     - 3.85
+     - 3.35
    * - ss_m40_1v08_bcs
-     - 463
-     - 4.77
-     - 7.07
-     - 5.31
+     - 464
+     - 5.24
+     - 8.04
+     - 6.04
    * - ff_125_1v32_wcs
      - 241
-     - 2.59
-     - 4.09
-     - 3.44
+     - 2.77
+     - 4.52
+     - 3.81
 
 6 Schematic runs
 ================
 
 ``benches/core_tank.sp`` simulates the core netlist on the project's inductor model, with
-the route R and L as model parameters and 20 fF on each node. The banks and the fixed
-capacitor are ideal stand-ins and nothing else is. Each bank is a capacitor in series
-with a resistor from each node to VSS, so that it draws no DC current, holding the
-differential capacitance and loss of the unit figures at that corner, code and supply.
-The fixed capacitor is one capacitor from OUTP to OUTN. VBN is a source at the value of
-section 3. Every run uses one thread and a 2 ps maximum step.
+the route R and L as model parameters and 20 fF on each node. The core carries
+``pre_layout=0`` on every MOS, as in the sizing, and its VBN comes from its own replica.
+The banks, the fixed capacitor and the capacitance that extraction adds to the pairs are
+ideal stand-ins. Each bank is a capacitor in series with a resistor from each node to VSS,
+so that it draws no DC current, holding the differential capacitance and loss of the unit
+figures at that corner, code and supply. The fixed capacitor (CFIX) and the extraction's
+addition (CEXT) are each one capacitor from OUTP to OUTN. The bench sets ``.option
+rshunt=1e12``, 1 Tohm from every node to ground, because at -40 C with EN low the first
+time step otherwise fails to converge with the NMOS gates at a few nV (row 29 of the design
+review). Every run uses one thread and a 2 ps maximum step.
 
 The start-up runs raise EN at 1 ns with a 100 ps edge and seed the tank at the same
 instant with a 10 ps differential current impulse of 6.4 uA, which leaves about 64 uV
@@ -321,75 +410,79 @@ given in the following table, the last two rows with the NQS loss of the off ban
      - Mean current (mA)
    * - tt
      - lowest
-     - 1.029
-     - 8.0
-     - 5.606
-     - 2.91
+     - 1.163
+     - 7.5
+     - 5.466
+     - 2.73
    * - tt
      - highest
-     - 0.949
-     - 9.8
-     - 4.643
-     - 2.99
+     - 1.036
+     - 10.3
+     - 4.579
+     - 2.89
    * - ss_m40_1v08
      - lowest
-     - 1.034
-     - 8.9
-     - 5.603
-     - 2.34
+     - 1.118
+     - 10.4
+     - 5.426
+     - 2.13
    * - ss_m40_1v08
      - highest
-     - 0.951
-     - 11.0
-     - 4.553
-     - 2.46
+     - 1.019
+     - 14.9
+     - 4.459
+     - 2.43
    * - ss_125_1v08
      - lowest
-     - 0.872
-     - 8.0
-     - 5.631
-     - 2.69
+     - 0.968
+     - 6.9
+     - 5.449
+     - 2.63
    * - ss_125_1v08
      - highest
-     - 0.702
-     - 12.6
-     - 4.556
-     - 2.81
+     - 0.769
+     - 12.0
+     - 4.468
+     - 2.85
    * - ff_125_1v32
      - lowest
-     - 0.972
-     - 6.1
-     - 5.601
-     - 3.59
+     - 1.128
+     - 5.6
+     - 5.515
+     - 3.33
    * - ff_125_1v32
      - highest
-     - 0.884
-     - 7.9
-     - 4.732
-     - 3.64
+     - 0.979
+     - 7.7
+     - 4.704
+     - 3.47
    * - ss_m40_1v08, NQS banks
      - lowest
-     - 0.966
-     - 9.7
-     - 5.630
-     - 2.44
+     - 1.066
+     - 11.8
+     - 5.441
+     - 2.31
    * - ss_125_1v08, NQS banks
      - lowest
-     - 0.826
-     - 8.6
-     - 5.642
-     - 2.73
+     - 0.926
+     - 7.4
+     - 5.459
+     - 2.70
 
-Every start-up run reaches 0.6 V within 50 ns of EN, the lowest amplitude being 0.702 V
-at the highest code at SS, 125 C, 1.08 V. The core current stays below 5 mA, the largest
-being 3.64 mA at FF, 125 C, 1.32 V.
+Every start-up run reaches 0.6 V within 15 ns of EN, the slowest being the highest code at
+SS, -40 C, 1.08 V (14.9 ns). The lowest amplitude is 0.769 V, at the highest code at SS,
+125 C, 1.08 V. The mean current of every run, the pushing runs included, stays below
+5 mA, the largest being 3.55 mA in the pushing run at ff_125_1v32_wcs and 1.32 V.
 
 The pushing runs hold EN high, start the oscillation with a 30 mA impulse of 10 ps, and
-measure from the settling time of the sizing code (five times the slower of the gate bias
-and mirror time constants, 7.7 ns at TT, rounded up to 8 ns) to 13 ns. Code is coarse 32,
-fine 4. The runs cover every corner of ``signoff/dco.limits.toml``, the two MIM crossings
-included, although the pushing row names only the first four. The results are given in
-the following table.
+measure from the settling time of the sizing code to 13 ns. The settling time is five
+times the slower of the gate bias and mirror time constants (1.54 and 0.41 ns at TT),
+rounded up to the next 0.5 ns, which gives 7.70 ns and a window from 8 ns at TT. Code is
+coarse 32, fine 4. The runs cover every corner of ``signoff/dco.limits.toml``, the two MIM
+crossings included, although the pushing row names only the first four. The results are
+given in the following table, with the part that the banks alone give (the report's
+"banks alone" figure, -f dC / 2C from the change of their capacitance with VDD in the
+unit figures).
 
 .. list-table::
    :header-rows: 1
@@ -398,52 +491,60 @@ the following table.
      - Supplies (V)
      - Frequencies (GHz)
      - Pushing (MHz/V)
+     - Banks alone (MHz/V)
    * - tt
      - 1.17, 1.23
-     - 5.04921, 5.04856
-     - -10.7
+     - 4.95709, 4.95673
+     - -6.0
+     - 11.6
    * - ss_m40_1v08
      - 1.08, 1.14
-     - 4.98751, 4.98655
-     - -16.1
+     - 4.86057, 4.85570
+     - -81.2
+     - 10.4
    * - ff_125_1v32
      - 1.26, 1.32
-     - 5.10697, 5.10409
-     - -48.1
+     - 5.05723, 5.05783
+     - 10.0
+     - 12.1
    * - ss_125_1v08
      - 1.08, 1.14
-     - 5.00331, 5.00560
-     - 38.2
+     - 4.87889, 4.87851
+     - -6.3
+     - 9.9
    * - ss_m40_1v08_bcs
      - 1.08, 1.14
-     - 5.21384, 5.21083
-     - -50.1
+     - 5.09651, 5.09085
+     - -94.3
+     - 10.8
    * - ff_125_1v32_wcs
      - 1.26, 1.32
-     - 4.89133, 4.89030
-     - -17.2
+     - 4.82880, 4.82957
+     - 12.8
+     - 11.8
 
-Every pushing figure lies below 100 MHz/V in magnitude. The off banks alone contribute
-10.7 to 12.4 MHz/V at this code at every corner, from the change of their off capacitance
-with VDD in the unit figures (the report's "banks alone" figure, -f dC / 2C). In every
-window the zero-crossing and FFT frequencies agree within 0.05 MHz, at the 10 kHz that the
-report prints. ``make core-runs`` fails when any of these figures misses the limits of
-``signoff/dco.limits.toml``, and ``make test`` runs it.
+Every pushing figure lies below 100 MHz/V in magnitude, the largest being -94.3 MHz/V at
+ss_m40_1v08_bcs and, among the corners of the pushing row, -81.2 MHz/V at ss_m40_1v08.
+Both lie at SS, -40 C, where row 27 of the design review traces the pushing to the
+replica's VBN following VDD. In every window the zero-crossing and FFT frequencies agree within 0.05 MHz, at
+the 10 kHz that the report prints. ``make core-runs`` fails when any of these figures
+misses the limits of ``signoff/dco.limits.toml``, and ``make test`` runs it. Every run
+meets its limits.
 
-The frequencies at TT lie 1.0 % (lowest code) and 1.1 % (highest code, 4.593 GHz in the
-budget) above the budget, because the large-signal capacitance of the core is smaller than
-its small-signal value at the DC point. ``tests/test_measure_core_tank.py`` holds one TT
-run of the bench within 2 % of the budget's resonance at coarse 32, fine 4.
+At TT the start-up run at the lowest code oscillates at 5.466 GHz, 1.5 % below the
+budget's 5.55 GHz, and the pushing runs at coarse 32, fine 4 lie 0.9 % below the budget's
+5.002 GHz at that code. ``tests/test_measure_core_tank.py`` holds one TT run of the bench
+within 2 % of the budget's resonance at coarse 32, fine 4.
 
 7 Leeson figure
 ===============
 
 ``chukar/sizing/leeson.py`` evaluates the expression of the thesis "DiCAD Design
-Methodology" (Section 4.4) on the sized tank at coarse 32, fine 4 and TT: 4.996 GHz, a
-loaded Q of 11.69 and 1.72 mW in the tank, with F = 2, give -123.6 dBc/Hz at 1 MHz. The
+Methodology" (Section 4.4) on the sized tank at coarse 32, fine 4 and TT: 5.002 GHz, a
+loaded Q of 11.70 and 1.72 mW in the tank, with F = 2, give -123.6 dBc/Hz at 1 MHz. The
 tank power takes the current-limited amplitude (4 / pi) I Rp, which exceeds the supply,
-so it is held at VDD (1.2 V). With the 0.972 V of the TT pushing run at 1.17 V, the power
-would be 1.13 mW and the figure -121.7 dBc/Hz. It holds no flicker noise.
+so it is held at VDD (1.2 V). With the 1.080 V of the TT pushing run at 1.17 V, the power
+would be 1.39 mW and the figure -122.6 dBc/Hz. It holds no flicker noise.
 
 8 Design iterations
 ===================
@@ -452,27 +553,32 @@ The first sizing had 20 x 20 um coupling MIMs, 20.8 kohm gate resistors and a ta
 units of 10 / 0.3 um. Its gate bias time constant was 12.5 ns, and the frequency still
 moved by up to 10 MHz inside a 5 to 13 ns window, so that over five small changes of size
 pushing read between 31 and 111 MHz/V at the four corners. The gate resistors were cut to
-5.2 kohm and the MIMs to 14 um (1.5 ns), the tail was made shorter (0.2 um, a mirror time
-constant of 0.48 ns) and raised to 70 units for the amplitude at SS, 125 C, and the
-pushing window now starts after the sizing code's settling time. These runs used the same
-bench through ``chukar.measure.core_tank`` with the sizes changed in the working tree
-before commit 4ecd652, and they are not reproducible from a commit.
+5.2 kohm and the MIMs to 14 um (1.5 ns), the tail was made shorter (0.2 um) and raised to
+70 units for the amplitude at SS, 125 C, and the pushing window now starts after the
+sizing code's settling time. These runs used the same bench through
+``chukar.measure.core_tank`` with the sizes changed in the working tree before commit
+4ecd652, and they are not reproducible from a commit.
 
 An earlier form of the bank stand-in put its loss resistor from each node straight to VSS.
 It drew about 1 mA of DC current from the tank nodes at the NQS loss and moved the DC
 point, which is why the stand-in is now a series RC (``tests/test_measure_core_tank.py``
 checks its admittance at 5 GHz).
 
+Drawing the pairs and the mirror changed the core again: the pairs' finger counts, the
+replica and its enable devices, the solve at ``pre_layout=0`` and the extraction's item in
+the budget. Those changes and the attempts behind them are recorded in rows 26 to 36 of
+the design review.
+
 9 Open points
 =============
 
-The core's capacitance will grow when the pairs are drawn, and the 10 fF per node of
-wiring is an estimate until they are extracted. The fixed MIM of 97 fF is the reserve for
-it. The amplitude at the highest code at SS, 125 C, 1.08 V is 0.10 V above the limit, and
-the extracted banks, whose off-state Q is higher, and the route loss will move it. The
-on-state loss of the banks with the NQS models was not solved, because the unit figures
-hold the off state only. The inductor model leaves out current crowding across the width,
-so its Q of 13.2 is likely high, and its oxide capacitance counts area and fringe of each
-wire in full, which for a 200 um wire beside another is 39 % above Magic's figure
-(``tests/test_inductor_model.py``, the sidewall test). VBN is a bench source here, and the
-replica must hold it inside the saturated range of section 3 at every corner.
+The pushing at ss_m40_1v08_bcs, -94.3 MHz/V, is the figure closest to its limit, and the
+replica's supply sensitivity adds to it. The amplitude at the highest code at SS,
+125 C, 1.08 V is 0.769 V against the 0.6 V limit. The extraction's addition to the core
+is taken at TT and used unchanged at every corner. The on-state loss of the banks with
+the NQS models was not solved, because the unit figures hold the off state only. The
+inductor model leaves out current crowding across the width, so its Q of 13.2 is likely
+high, and its oxide capacitance counts area and fringe of each wire in full, which for a
+200 um wire beside another is 39 % above Magic's figure (``tests/test_inductor_model.py``,
+the sidewall test). With EN low the core still draws the tail's leakage from VDD, because
+the replica then holds the NMOS pair on (row 36 of the design review).
