@@ -8,7 +8,7 @@ from chukar.measure import extracted
 from chukar.measure.extracted import ExtractedError, balance, node_capacitance_f, unbalanced
 
 NETLIST = """\
-* pair, extracted by hand
+* pair, written in the form of an extracted netlist
 .subckt pair OUTP OUTN VSS
 X0 OUTP gn VSS VSS sg13_lv_nmos w=6.25u l=0.13u
 Cw0 OUTN OUTP 4e-15

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import dataclasses
 import math
 import os
 import re
@@ -57,7 +56,7 @@ def extracted_netlist(folder: Path, cell: str) -> str:
     if not path.is_file():
         raise MeasureError(f"no extracted netlist {path}; run signoff extract first")
     text = path.read_text()
-    if f".subckt {cell} " not in text or f".ends" not in text:
+    if f".subckt {cell} " not in text or ".ends" not in text:
         raise MeasureError(f"{path} holds no subcircuit {cell}")
     return text
 

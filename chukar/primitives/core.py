@@ -6,8 +6,8 @@ import dataclasses
 from dataclasses import dataclass, field
 
 from chukar.kit import Kit, default_kit
-from chukar.primitives.devices import MimDevice, MosDevice, Resistor, check_count, check_length
-from chukar.primitives.mirror import TAIL_UNITS_MOST, Mirror
+from chukar.primitives.devices import MimDevice, MosDevice, Resistor, check_length
+from chukar.primitives.mirror import Mirror
 from chukar.primitives.pair import CrossCoupledPair
 from chukar.spice import set_mos_parameter
 from chukar.views.netlist import subcircuit
@@ -44,10 +44,10 @@ class CoreSizes:
         for item in dataclasses.fields(self):
             if item.name.endswith("_nm"):
                 check_length(self.kit, item.name, getattr(self, item.name))
-        check_count("tail_units", self.tail_units, 1, TAIL_UNITS_MOST, "tail ratio")
 
-        # build every device once so the kit's rules apply here
-        for device in ("pmos", "nmos", "coupling", "bias", "reference", "tail", "enable_n", "enable_p", "mirror", "pair_p", "pair_n"):
+        # build every device once so the kit's rules apply here; the mirror
+        # checks the tail ratio
+        for device in ("mirror", "pmos", "nmos", "coupling", "bias", "reference", "enable_n", "enable_p", "pair_p", "pair_n"):
             getattr(self, device)
 
     @property
@@ -72,7 +72,7 @@ class CoreSizes:
 
     @property
     def tail(self) -> MosDevice:
-        return MosDevice("nmos", self.tail_unit_w_nm * self.tail_units, self.tail_l_nm, self.tail_units, kit=self.kit)
+        return self.mirror.tail
 
     @property
     def enable_n(self) -> MosDevice:

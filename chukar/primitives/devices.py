@@ -89,6 +89,14 @@ class MosDevice:
         return {"w": nm_to_spice(self.w_nm), "l": nm_to_spice(self.l_nm), "ng": self.fingers}
 
 
+def check_mos(owner: str, role: str, device, kind: str) -> None:
+    """A cell's device in one role is a MosDevice of the given kind."""
+    if not isinstance(device, MosDevice):
+        raise ValueError(f"{owner}: the {role} must be a MosDevice, not {device!r}")
+    if device.kind != kind:
+        raise ValueError(f"{owner}: the {role} must be {kind}, not {device.kind}")
+
+
 # ----------------------------------------------------------------------------
 # MIM capacitor
 # ----------------------------------------------------------------------------

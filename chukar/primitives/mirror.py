@@ -7,7 +7,7 @@ import math
 from dataclasses import dataclass, field
 
 from chukar.kit import Kit, default_kit
-from chukar.primitives.devices import MosDevice, Resistor, Tap, check_count, check_kit
+from chukar.primitives.devices import MosDevice, Resistor, Tap, check_count, check_kit, check_mos
 from chukar.primitives.guard_ring import GuardRing
 from chukar.views.cell import Cell, Port, port_table
 from chukar.views.layout import ENDCAP_ENCLOSURE, Canvas, PlacedDevice, Rect
@@ -107,11 +107,7 @@ class Mirror(Cell):
             ("enable_n", "nmos"),
             ("enable_p", "pmos"),
         ):
-            device = getattr(self, role)
-            if not isinstance(device, MosDevice):
-                raise ValueError(f"{self.name}: the {role} must be a MosDevice, not {device!r}")
-            if device.kind != kind:
-                raise ValueError(f"{self.name}: the {role} must be {kind}, not {device.kind}")
+            check_mos(self.name, role, getattr(self, role), kind)
         if self.unit.fingers != 1:
             raise ValueError(f"{self.name}: the mirror unit is one finger, so that the tail is whole units")
         if not isinstance(self.replica_res, Resistor):

@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from chukar.kit import Kit, default_kit
-from chukar.primitives.devices import MimDevice, MosDevice, Tap, check_kit
+from chukar.primitives.devices import MimDevice, MosDevice, Tap, check_kit, check_mos
 from chukar.views.cell import Cell, Port, port_table
 from chukar.views.layout import Canvas, Rect, snap
 
@@ -76,10 +76,7 @@ class SwitchedCapUnit(Cell):
             ("pull_down", self.pull_down, "nmos"),
             ("pull_up", self.pull_up, "pmos"),
         ):
-            if not isinstance(device, MosDevice):
-                raise ValueError(f"{self.name}: the {role} must be a MosDevice, not {device!r}")
-            if device.kind != kind:
-                raise ValueError(f"{self.name}: the {role} must be {kind}, not {device.kind}")
+            check_mos(self.name, role, device, kind)
         if self.switch.fingers != 1:
             raise ValueError(f"{self.name}: the switch is drawn with one finger so that both terminals match")
         for role, device in (("pull_down", self.pull_down), ("pull_up", self.pull_up)):
