@@ -289,7 +289,7 @@ the tail's lower drain. With EN low, VBN sits at VDD and the supply current is l
 1.1 uA at its largest (FF, 125 C, 1.32 V). The TAIL current with EN low is the tail's own
 leakage with its drain held at VDD, 85 uA at FF, 125 C. In the whole core with EN low
 (schematic core at ``pre_layout=0``, the outputs joined by 1 ohm, one operating point
-each) VDD supplies 0.56 uA at TT, 3.5 nA at SS, -40 C and 70.6 uA at FF, 125 C. That last
+each, from a probe script at commit ece508b that is not in the repository) VDD supplies 0.56 uA at TT, 3.5 nA at SS, -40 C and 70.6 uA at FF, 125 C. That last
 figure is the tail's leakage, which the NMOS pair, whose gates sit at VDD while EN is low,
 passes from the PMOS pair (row 36 of the design review).
 
@@ -397,6 +397,7 @@ converge in some runs, and which numerical setting failed changed from run to ru
 bench therefore runs with a 5 ps output step and the 2 ps maximum step, and a run that
 fails within the first picosecond is run again with Gear integration and a 2 ps output
 step. Only the run at SS, -40 C, highest code with ``rfmode=1`` needed it (the setting
-column of the report). At SS, 125 C, highest code, as extracted, both settings gave the
-same figures within 0.04 % of amplitude (0.7633 and 0.7630 V) and 0.08 % of frequency
+column of the report). Two ngspice runs of the bench's deck at SS, 125 C, highest code,
+as extracted, one with each setting (deck of commit 0a6d14a, run outside the bench
+script), gave the same figures within 0.04 % of amplitude (0.7633 and 0.7630 V) and 0.08 % of frequency
 (4.4758 and 4.4723 GHz).

@@ -398,7 +398,8 @@ characterise-core`` (``doc/core_cells.rst``).
    * - 28
      - The cascode loop of row 27 also rests with no current at all, and from EN low it
        stayed there: no run oscillated. A long device pulling about 2 uA from the PMOS
-       mirror gate charged the 0.8 pF on VBN too slowly (0.23 V after 40 ns). A start-up
+       mirror gate charged the 0.8 pF on VBN too slowly (0.23 V after 40 ns, in probe
+       runs of the intermediate designs that are not in the repository). A start-up
        that sensed VBN with a small inverter cut off near 0.4 to 0.55 V, where the loop
        gains little, and VBN reached only 0.5 V in 40 ns at SS, -40 C. A device bypassing
        the cascode raised the supply sensitivity back to 0.29 to 0.37 V/V.
@@ -414,16 +415,22 @@ characterise-core`` (``doc/core_cells.rst``).
      - At -40 C with EN low, the first transient step failed to converge with the NMOS
        gates at a few nV (core-runs at SS, -40 C, highest code). On the extracted cells
        with ``rfmode=1`` on the units, the first step from a 2 ps output step failed at
-       SS, 125 C, highest code, whatever the tolerances, iteration limits or integration
-       method.
+       SS, 125 C, highest code, whatever the tolerances or iteration limits, and with a
+       5 ps output step it failed instead at SS, -40 C, highest code.
      - medium
-     - ``.option rshunt=1e12`` (1 pA per volt on every node) in both start-up benches, and
-       a 5 ps output step with the 2 ps maximum step in ``benches/startup_cells.sp``.
-     - Every run of ``make core-runs`` and ``make characterise-core``.
+     - ``.option rshunt=1e12`` (1 pA per volt on every node) in both start-up benches.
+       ``benches/startup_cells.sp`` runs with a 5 ps output step and the 2 ps maximum
+       step, and a run that fails within the first picosecond is run again with Gear
+       integration and a 2 ps output step.
+     - Every run of ``make core-runs`` at ece508b and of ``make characterise-core`` at
+       803e217, where one of the eight start-up runs took the second setting;
+       ``tests/test_measure_core_cells.py`` (the fallback's cases).
    * - 30
      - The sizing budgeted the core at the kit's default ``pre_layout=1``, while sign-off's
        extraction writes ``pre_layout=0`` (design-review finding 16). The core's
-       capacitance at the DC point fell from 317 to 202 fF at TT at ``pre_layout=0``.
+       capacitance at the DC point at TT was 317 fF at ``pre_layout=1`` (``make sizing``
+       at d80e5c0) and is 188.5 fF at ``pre_layout=0`` for the drawn pieces (``make
+       sizing`` at ece508b).
      - high
      - The sizing code simulates the core at ``PRE_LAYOUT = 0``, as the extracted cells
        and the top are simulated.
@@ -438,9 +445,9 @@ characterise-core`` (``doc/core_cells.rst``).
      - high
      - The budget carries the extraction's addition as a figure of ``make
        characterise-core`` (``CORE_EXTRA_F``), and the schematic runs carry it as a
-       stand-in capacitor. The fixed MIM falls from 217 to 136 fF.
-     - ``make characterise-core`` (extracted against the budget within 5 % at TT),
-       ``make core-runs``.
+       stand-in capacitor. The fixed MIM is 136.4 fF (``make sizing`` at ece508b).
+     - ``make characterise-core`` at 803e217 (extracted against the budget within 0.2 %
+       at the three corners), ``make core-runs`` at ece508b.
    * - 32
      - A mirror image of the pair wiring about the vertical axis does not exchange A and
        B in an A B B A row, and any net that crosses the axis meets its own image there.
@@ -457,7 +464,9 @@ characterise-core`` (``doc/core_cells.rst``).
      - ``GuardRing`` works out from probe instances the shortest Activ bridge (0 to 30
        nm) that clears Cnt_b, and draws it with the taps' NWell and nBuLay. ptap rings
        need none.
-     - 16 trial rings of both kinds in sign-off's DRC; ``tests/test_guard_ring.py``.
+     - 16 trial rings of both kinds in sign-off's DRC while the ring was written (the
+       trial cells are not in the repository); ``tests/test_guard_ring.py``; the rings of
+       ``xpair_p`` and ``tail_mirror`` in every sign-off run.
    * - 34
      - Sign-off's LVS refuses the cell ``guard_ring`` because its schematic holds no
        device ("the schematic holds no device"); taps are wires to it.
@@ -483,4 +492,5 @@ characterise-core`` (``doc/core_cells.rst``).
        the off pair on the tail, but the replica's loop then starts from its resting state
        (row 28).
      - One operating point of the schematic core with EN low at each of the three
-       corners, and ``make characterise-core`` (mirror EN-low currents).
+       corners, at commit ece508b (a probe script that is not in the repository), and
+       ``make characterise-core`` at 803e217 (mirror EN-low currents).
