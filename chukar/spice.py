@@ -2,6 +2,7 @@
 # spice.py    running ngspice on the kit's models
 # ----------------------------------------------------------------------------
 
+import argparse
 import math
 import os
 import re
@@ -190,9 +191,10 @@ def figures_from_output(text: str) -> tuple[dict, dict]:
             garbled[name] = token
             continue
         if name in figures and figures[name] != value:
-            garbled[name] = f"printed twice ({figures[name]:g} and {value:g})"
+            garbled[name] = f"printed twice ({figures.pop(name):g} and {value:g})"
             continue
-        figures[name] = value
+        if name not in garbled:
+            figures[name] = value
     return figures, garbled
 
 
@@ -257,6 +259,9 @@ def last_lines(text: str, count: int = 6) -> str:
 
 def read_table(path, width: int, least_rows: int = 3) -> np.ndarray:
     """A wrdata sweep of finite numbers in exactly width columns."""
+    for name, value in (("width", width), ("least_rows", least_rows)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise SpiceError(f"{name} = {value!r} is no count of columns or rows")
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"ngspice wrote no sweep file {path}")
@@ -267,6 +272,23 @@ def read_table(path, width: int, least_rows: int = 3) -> np.ndarray:
     if table.shape[1] != width or table.shape[0] < least_rows or not np.all(np.isfinite(table)):
         raise SpiceError(f"sweep file {path} does not hold {width} finite columns in {least_rows} rows or more")
     return table
+
+
+def workers(count: int | None = None) -> int:
+    """The number of single-thread runs at once, one per core unless given."""
+    if count is None:
+        return os.cpu_count() or 1
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise SpiceError(f"{count!r} is no number of workers")
+    return count
+
+
+def workers_argument(text: str) -> int:
+    """--workers on a command line, refused before any run starts."""
+    try:
+        return workers(int(text))
+    except (ValueError, SpiceError):
+        raise argparse.ArgumentTypeError(f"{text!r} is no number of workers") from None
 
 
 # ----------------------------------------------------------------------------

@@ -24,6 +24,11 @@ VALUE = re.compile(
 )
 
 
+def is_number(value) -> bool:
+    """A finite real number, not a flag or a string."""
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
 def parse_si(text) -> float:
     """Value of a string such as '0.15u', '1.5m' or '33.3pH' in SI units."""
     if isinstance(text, bool):

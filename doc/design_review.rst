@@ -494,3 +494,152 @@ characterise-core`` (``doc/core_cells.rst``).
      - One operating point of the schematic core with EN low at each of the three
        corners, at commit ece508b (a probe script that is not in the repository), and
        ``make characterise-core`` at 803e217 (mirror EN-low currents).
+
+7 Findings of the measurement review
+====================================
+
+The review of the core cells fed the measurement and sizing code 83 bad inputs and 25
+mutants (random seed 7741). 57 inputs gave a clear error, 6 raised raw Python exceptions
+and 20 passed silently or gave a wrong figure, and pytest killed 23 of the 25 mutants
+(design-review finding 22). The rows below group those cases, and rows 46 to 49 are
+further cases of the same kinds found while mending them. Every test named here fails
+on the code of commit cdd5547 and passes after the mend, except the pins of row 45,
+which pass on both and fail on the mutants.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 37
+     - A start-up record that oscillates from 46 to 47 ns and then sits at +0.9 V gives
+       0.85 V and no miss, because neither ``core_tank.misses`` nor
+       ``core_cells.startup_misses`` reads the window's dead reason.
+     - high
+     - A dead window is a miss of its run in both, whatever its amplitude reads.
+     - ``tests/test_measure_core_tank.py`` (``test_record_that_stops_is_a_miss``,
+       ``test_misses_just_past_each_limit``), ``tests/test_measure_core_cells.py``
+       (``test_dead_window_is_a_miss``).
+   * - 38
+     - White noise of 0.5 V rms reads 124.4 GHz by zero crossings and 42.9 GHz by FFT,
+       and equal tones at 5.0 and 5.6 GHz read 5.612 and 4.995 GHz. Neither window is
+       called dead, and nothing compares the two figures.
+     - high
+     - A window whose crossing intervals spread by more than 25 % of their median is
+       dead. Every run reports both figures and their difference, and a difference above
+       the agreement rows' 1 MHz (read from the limits file, the three rows held equal) is
+       a miss.
+     - ``tests/test_measure_frequency.py`` (noise, equal tones, spread just inside and
+       past 25 %, agreement just inside and past 1 MHz in both orders, a garbled limit),
+       ``tests/test_measure_core_tank.py`` and ``tests/test_measure_core_cells.py``
+       (agreement misses in both orders, report columns).
+   * - 39
+     - A ``vdd#branch`` of +3 mA reads as -3 mA drawn with no miss, and a sample of 1e400
+       reads as -inf with no miss.
+     - high
+     - A current that is not drawn from VDD is a miss. The wrdata reader refuses a number
+       that is not finite, and a mean current that is not finite fails the run.
+     - ``tests/test_measure_core_tank.py`` (``test_record_supply_current_sign``,
+       ``test_record_infinite_current_sample``, ``test_current_not_drawn_is_a_miss``),
+       ``tests/test_measure_frequency.py`` (1e400 and -1e999 in a wrdata file),
+       ``tests/test_measure_core_cells.py`` (``test_startup_current_off``).
+   * - 40
+     - NaN is passed on: ``budget.tank_at`` with a NaN fixed capacitance returns 1.000 GHz
+       (the search bound) and accepts -200 fF, ``extracted.main --limit nan`` passes a 22 %
+       imbalance, ``core_cells.disagreements(bound=nan)`` returns nothing,
+       ``core.check_saturation`` passes a NaN tail vds, and ``limits_from`` accepts a
+       current max of -5 mA.
+     - medium
+     - Each tank item, each device figure, each limit and each bound is checked on
+       construction or on use, as a positive (or, for a balance limit, non-negative) finite
+       number. The resonance search fails on a susceptance that is not finite, and the
+       saturation check fails on a margin that is not a number.
+     - ``tests/test_sizing_budget.py`` (fixed MIM, items, unread inductor),
+       ``tests/test_sizing_core.py`` (device figures, saturation),
+       ``tests/test_measure_extracted.py`` (limit in the function and the command),
+       ``tests/test_measure_core_cells.py`` (bound), ``tests/test_measure_core_tank.py``
+       (limits file and ``Limits``).
+   * - 41
+     - ``core_cells.wiring_balance`` reads an extracted netlist cut before ``.ends`` (GP
+       and GN 3.124 fF, ratio 1.0000, no miss), and ``node_capacitance_f`` counts a node
+       of the same name in another subcircuit (OUTP 17.740 fF becomes 22.740 fF).
+     - medium
+     - The node capacitance is read from the named cell's subcircuit alone, which must
+       be defined once, end with its own ``.ends`` and hold no other subcircuit. The
+       command takes the cell from ``--cell`` or from the file's name.
+     - ``tests/test_measure_extracted.py`` (the other cell first and last, cut, doubled,
+       nested, wrongly ended and absent subcircuits), ``tests/test_measure_core_cells.py``
+       (``test_wiring_balance_netlist_cut_before_its_end``).
+   * - 42
+     - ``StandIn.side()`` returns -5.06 ohm for a bank conductance of -1e-4 S and raises
+       ZeroDivisionError at 0 S.
+     - medium
+     - The stand-in refuses a capacitance, conductance or frequency that is not a positive
+       finite number.
+     - ``tests/test_measure_core_tank.py``
+       (``test_stand_in_refuses_what_has_no_series_form``).
+   * - 43
+     - Raw exceptions from ``pushing_supplies('1.2')``, ``core.settling`` with a reference
+       gm of 0, ``start_up_margin(adm, '250')``, ``characterise(workers=-1)`` (only after
+       a full sizing) and ``failed_at_start`` on "time = 1e-".
+     - medium
+     - Each argument is checked with the module's own error. A count of workers is refused
+       by the command line before the sizing starts and by every pool of runs. A time
+       that cannot be read is no first-step failure, so the solver's error stands.
+     - ``tests/test_measure_core_tank.py`` (supplies, workers),
+       ``tests/test_sizing_core.py`` (settling, margin), ``tests/test_measure_core_cells.py``
+       (workers, unreadable times), ``tests/test_spice.py`` (``test_workers``).
+   * - 44
+     - ``spice.read_table(path, True)`` accepts a one-column table, and
+       ``extracted.balance(inf, 1e-15)`` returns inf.
+     - low
+     - The width and the least row count must be whole numbers of one or more, and a
+       balance takes finite capacitances only.
+     - ``tests/test_spice.py`` (width, row count, garbled tables),
+       ``tests/test_measure_extracted.py`` (infinite and NaN in both places).
+   * - 45
+     - Two mutants survived pytest: ``UNIT_EXTRA_F[("sc_fine", "off")]`` doubled in the
+       budget, because nothing pinned that table or the fixed MIM, and the guard of
+       ``spice.figures_from_output`` against a figure printed twice with different values
+       deleted.
+     - medium
+     - The table is held to the extracted less the sizing figures of ``make
+       characterise`` at commit 06bbf9d, kept in ``tests/cases/unit_extraction_tt.csv``,
+       and the fixed MIM to 136.37 fF within 0.5 fF (``make sizing`` at cdd5547).
+     - ``tests/test_sizing_budget.py`` (``test_unit_wiring_is_the_extraction_less_the_sizing``,
+       ``test_fixed_mim_value``), ``tests/test_spice.py`` (figures printed twice in both
+       orders). Both mutants, applied to a copy, fail these tests.
+   * - 46
+     - A window that holds ten crossings or more and then stops (oscillation from 46 to
+       49 ns, then +0.9 V), or that decays from 0.84 V to 39 mV inside the window, is live
+       and reads its peak amplitude. The probe did not try these.
+     - high
+     - A window is dead when no rising crossing falls within 1.5 median periods of either
+       edge, or when the amplitude of its last two periods is below half of the window's.
+     - ``tests/test_measure_frequency.py`` (``test_oscillation_that_stops_is_dead``,
+       ``test_decaying_oscillation_is_dead``, edge gap and end amplitude just inside and
+       past their limits).
+   * - 47
+     - A figure printed twice with different values was reported as garbled but its first
+       value stayed among the returned figures, so a caller that did not name it in
+       ``expect`` read it.
+     - low
+     - A figure printed twice with different values is dropped from the figures.
+     - ``tests/test_spice.py`` (``test_figures_printed_twice``).
+   * - 48
+     - ``core_cells.extracted_netlist`` passed a file in which the cell's subcircuit is cut
+       short whenever any ``.ends`` stood in it, for example that of another cell.
+     - medium
+     - It reads the cell's subcircuit with the same check as row 41.
+     - ``tests/test_measure_core_cells.py`` (``test_extracted_netlist_cut_or_doubled``).
+   * - 49
+     - A count of 0 workers meant one per core in ``core_tank.run_all``, with no error.
+     - low
+     - ``spice.workers`` takes a positive whole number or None, and every pool and command
+       line uses it.
+     - ``tests/test_spice.py`` (``test_workers``), ``tests/test_measure_core_tank.py``
+       (``test_run_all_refuses_workers``).

@@ -9,7 +9,7 @@ from types import SimpleNamespace
 import pytest
 
 from chukar import spice
-from chukar.measure import core_cells
+from chukar.measure import core_cells, core_tank
 from chukar.measure.core_cells import MeasureError, StartupResult, StartupRun
 from chukar.sizing.core import DcPoint, DevicePoint
 from chukar.spice import TYPICAL
@@ -88,6 +88,13 @@ def test_difference_refuses_garbled_figures(measured, reference):
         core_cells.difference(measured, reference)
 
 
+@pytest.mark.parametrize("bound", [math.nan, math.inf, 0.0, -0.05, "0.05", True])
+def test_disagreement_bound_garbled(bound):
+    # a NaN bound used to let every figure pass
+    with pytest.raises(MeasureError, match="bound"):
+        core_cells.disagreements([("above", 1.5, 1.0)], bound)
+
+
 # ----------------------------------------------------------------------------
 # Netlists
 # ----------------------------------------------------------------------------
@@ -101,6 +108,21 @@ def test_missing_extracted_netlist(tmp_path):
 def test_garbled_extracted_netlist(tmp_path):
     (tmp_path / "xpair_n.spice").write_text("* nothing here\n")
     with pytest.raises(MeasureError, match="no subcircuit"):
+        core_cells.extracted_netlist(tmp_path, "xpair_n")
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (".subckt xpair_n OUTP OUTN TAIL VBN VSS\nC1 OUTP VSS 1f\n", "no .ends"),
+        (".subckt other A\n.ends other\n.subckt xpair_n OUTP\nC1 OUTP VSS 1f\n", "no .ends"),
+        (".subckt xpair_n OUTP\n.ends xpair_n\n.subckt xpair_n OUTP\n.ends xpair_n\n", "2 times"),
+    ],
+    ids=["cut short", "cut short after another cell", "defined twice"],
+)
+def test_extracted_netlist_cut_or_doubled(tmp_path, text, message):
+    (tmp_path / "xpair_n.spice").write_text(text)
+    with pytest.raises(MeasureError, match=message):
         core_cells.extracted_netlist(tmp_path, "xpair_n")
 
 
@@ -158,14 +180,49 @@ def test_startup_deck(rfmode):
     assert len(marked) == (2 if rfmode else 0)
 
 
-def startup_result(amplitude_v):
-    return StartupResult(StartupRun("ss_125_1v08", 0, 0, False), amplitude_v, 5.6e9, 3e-3, 30e-9, None, 51.0)
+LIMITS = core_tank.Limits(amplitude_v=0.6, current_a=5e-3, pushing_mhz_per_v=100.0, agreement_hz=1e6)
+
+
+def startup_result(amplitude_v, fft_hz=5.6e9, current_a=3e-3, dead_reason=None):
+    zc_hz = None if dead_reason else 5.6e9
+    fft_hz = None if dead_reason else fft_hz
+    return StartupResult(StartupRun("ss_125_1v08", 0, 0, False), amplitude_v, zc_hz, fft_hz, current_a, 30e-9, dead_reason, 51.0)
 
 
 def test_startup_misses_just_past_the_level():
-    assert core_cells.startup_misses([startup_result(0.6)]) == []
-    assert len(core_cells.startup_misses([startup_result(0.599)])) == 1
-    assert len(core_cells.startup_misses([startup_result(None)])) == 1
+    assert core_cells.startup_misses([startup_result(0.6)], LIMITS) == []
+    assert len(core_cells.startup_misses([startup_result(0.599)], LIMITS)) == 1
+    assert len(core_cells.startup_misses([startup_result(None)], LIMITS)) == 1
+
+
+def test_dead_window_is_a_miss():
+    # oscillation from 46 to 47 ns, then +0.9 V, reads 0.85 V with a dead window
+    found = core_cells.startup_misses([startup_result(0.85, dead_reason="5 rising crossings are fewer than 10")], LIMITS)
+    assert len(found) == 1 and "window dead" in found[0]
+
+
+@pytest.mark.parametrize("fft_hz, count", [(5.6e9 + 0.999e6, 0), (5.6e9 + 1.001e6, 1), (5.6e9 - 1.001e6, 1)])
+def test_startup_agreement_just_past_the_limit(fft_hz, count):
+    found = core_cells.startup_misses([startup_result(0.8, fft_hz=fft_hz)], LIMITS)
+    assert len(found) == count
+    assert all("differ by 1.001 MHz" in line for line in found)
+
+
+@pytest.mark.parametrize("current_a", [-3e-3, 0.0, -math.inf, math.nan, 5e-3])
+def test_startup_current_off(current_a):
+    found = core_cells.startup_misses([startup_result(0.8, current_a=current_a)], LIMITS)
+    assert len(found) == 1 and "current" in found[0]
+
+
+def test_startup_report_gives_both_figures(monkeypatch, tmp_path):
+    results = [startup_result(0.8, fft_hz=5.6e9 + 0.25e6), startup_result(0.85, dead_reason="flat")]
+    monkeypatch.setattr(core_cells, "extracted_netlist", lambda folder, cell: "")
+    given = iter(results)
+    monkeypatch.setattr(core_cells, "execute_startup", lambda design, run, netlists, folder: next(given))
+    monkeypatch.setattr(core_cells, "startup_plan", lambda: [result.run for result in results])
+    _, lines = core_cells.startup(None, tmp_path, tmp_path, 1)
+    assert lines[1].split()[1:4] == ["0.800", "5.6000", "0.250"]
+    assert lines[2].split()[1:4] == ["0.850", "-", "-"] and lines[2].endswith("flat")
 
 
 def test_startup_rate():
@@ -267,3 +324,46 @@ def test_wiring_balance_just_past_the_limit(tmp_path, outp, outn):
 def test_wiring_balance_missing_netlist(tmp_path):
     with pytest.raises(core_cells.extracted.ExtractedError, match="missing"):
         core_cells.wiring_balance(tmp_path)
+
+
+def test_wiring_balance_netlist_cut_before_its_end(tmp_path):
+    # xpair_n cut after its gate capacitors used to read GP and GN at 1.0000
+    write_pairs(tmp_path, "10f", "10f")
+    path = tmp_path / "xpair_n.spice"
+    path.write_text(path.read_text().replace(".ends\n", ""))
+    with pytest.raises(core_cells.extracted.ExtractedError, match="no .ends"):
+        core_cells.wiring_balance(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Arguments
+# ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("workers", ["-1", "0", "two"])
+def test_workers_refused_before_any_run(monkeypatch, workers):
+    # the sizing must not start for a count of workers that cannot run
+    monkeypatch.setattr(core_cells, "sized_design", lambda folder: pytest.fail("sizing started"))
+    with pytest.raises(SystemExit) as stop:
+        core_cells.main(["--workers", workers])
+    assert stop.value.code == 2
+
+
+@pytest.mark.parametrize("workers", [-1, 0, True, 2.0])
+def test_workers_refused_by_the_runs(tmp_path, workers):
+    with pytest.raises(spice.SpiceError, match="workers"):
+        core_cells.characterise(None, tmp_path, tmp_path, tmp_path, workers)
+    with pytest.raises(spice.SpiceError, match="workers"):
+        core_cells.startup(None, tmp_path, tmp_path, workers)
+
+
+@pytest.mark.parametrize("text", ["time = 1e-", "time = 1e-1e-3", "time = .", "time = 1.5e-15."])
+def test_first_step_time_unreadable(text):
+    # an unreadable time is no first-step failure, so the error is raised as it is
+    assert not core_cells.failed_at_start(spice.SpiceError(f"TRAN:  Timestep too small; {text}, timestep = 1e-24"))
+
+
+def test_first_step_time_read():
+    assert core_cells.failed_at_start(spice.SpiceError("Timestep too small; time = 2e-14, timestep = 2.5e-24"))
+    assert core_cells.failed_at_start(spice.SpiceError("Timestep too small; time = 0, timestep = 2.5e-24"))
+    assert not core_cells.failed_at_start(spice.SpiceError("Timestep too small; time = 1e-12, timestep = 2.5e-24"))

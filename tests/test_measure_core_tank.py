@@ -32,6 +32,12 @@ def test_pushing_supplies_outside_range(vdd):
         core_tank.pushing_supplies(vdd)
 
 
+@pytest.mark.parametrize("vdd", ["1.2", None, math.nan, math.inf, True])
+def test_pushing_supplies_garbled(vdd):
+    with pytest.raises(RunError, match="not a number"):
+        core_tank.pushing_supplies(vdd)
+
+
 def result(vdd: float, frequency_hz: float | None) -> Result:
     run = Run("pushing", "tt", 32, 4, vdd)
     return Result(run, 0.9, frequency_hz, frequency_hz, 3e-3, None, None if frequency_hz else "flat")
@@ -74,6 +80,26 @@ def test_stand_in_series_form():
     assert admittance.imag / omega == pytest.approx(800e-15, rel=1e-9, abs=0)
 
 
+@pytest.mark.parametrize(
+    "field, value",
+    [
+        ("bank_conductance_s", -1e-4),
+        ("bank_conductance_s", 0.0),
+        ("bank_conductance_s", math.nan),
+        ("bank_cap_f", -400e-15),
+        ("fixed_cap_f", math.inf),
+        ("frequency_hz", "5e9"),
+    ],
+)
+def test_stand_in_refuses_what_has_no_series_form(field, value):
+    # a negative conductance used to give a series resistor of -5.06 ohm, and
+    # zero a ZeroDivisionError
+    figures = {"bank_cap_f": 400e-15, "bank_conductance_s": 0.2e-3, "fixed_cap_f": 100e-15, "frequency_hz": 5e9}
+    figures[field] = value
+    with pytest.raises(RunError, match=field):
+        StandIn(**figures)
+
+
 # ----------------------------------------------------------------------------
 # Figures of a record
 # ----------------------------------------------------------------------------
@@ -110,6 +136,43 @@ def test_record_never_reaching_the_level(tmp_path):
     figures = core_tank.figures_of(Run("startup", "tt", 0, 0, 1.2), path, core_tank.STARTUP_WINDOW)
     assert figures.reach_s is None
     assert figures.amplitude_v == pytest.approx(0.3, rel=1e-3)
+
+
+def test_record_supply_current_sign(tmp_path):
+    # ngspice's vdd#branch is negative when VDD delivers current, so +3 mA
+    # reads as -3 mA drawn, which is a miss
+    time_s = np.linspace(0, 51e-9, 51_001)
+    differential = 0.8 * np.sin(2 * math.pi * 5e9 * time_s)
+    path = write_record(tmp_path / "tank.dat", time_s, differential / 2, -differential / 2, np.full_like(time_s, 3e-3))
+    figures = core_tank.figures_of(Run("startup", "tt", 0, 0, 1.2), path, core_tank.STARTUP_WINDOW)
+    assert figures.current_a == pytest.approx(-3e-3, rel=1e-9)
+    found = core_tank.misses([figures], LIMITS)
+    assert len(found) == 1 and "not drawn from VDD" in found[0]
+
+
+def test_record_infinite_current_sample(tmp_path):
+    time_s = np.linspace(0, 51e-9, 5_101)
+    differential = 0.8 * np.sin(2 * math.pi * 5e9 * time_s)
+    path = write_record(tmp_path / "tank.dat", time_s, differential / 2, -differential / 2, np.full_like(time_s, -3e-3))
+    lines = path.read_text().splitlines()
+    words = lines[4800].split()
+    words[5] = "1e400"
+    lines[4800] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WrdataError, match="not a finite number"):
+        core_tank.figures_of(Run("startup", "tt", 0, 0, 1.2), path, core_tank.STARTUP_WINDOW)
+
+
+@pytest.mark.parametrize("stop_at_s", [47e-9, 49e-9])
+def test_record_that_stops_is_a_miss(tmp_path, stop_at_s):
+    # oscillation until stop_at_s, then +0.9 V: 0.875 V over the window, dead
+    time_s = np.linspace(0, 51e-9, 51_001)
+    differential = np.where(time_s < stop_at_s, 0.85 * np.sin(2 * math.pi * 5e9 * time_s), 0.9)
+    path = write_record(tmp_path / "tank.dat", time_s, differential / 2, -differential / 2, np.full_like(time_s, -3e-3))
+    figures = core_tank.figures_of(Run("startup", "tt", 0, 0, 1.2), path, core_tank.STARTUP_WINDOW)
+    assert figures.amplitude_v == pytest.approx(0.875, abs=1e-3)
+    found = core_tank.misses([figures], LIMITS)
+    assert len(found) == 1 and "window dead" in found[0]
 
 
 def test_record_flat_is_dead(tmp_path):
@@ -199,7 +262,7 @@ def test_oscillation_against_the_budget(sized, tmp_path):
 # Limits
 # ----------------------------------------------------------------------------
 
-LIMITS = core_tank.Limits(amplitude_v=0.6, current_a=5e-3, pushing_mhz_per_v=100.0)
+LIMITS = core_tank.Limits(amplitude_v=0.6, current_a=5e-3, pushing_mhz_per_v=100.0, agreement_hz=1e6)
 
 
 def test_limits_from_the_specification():
@@ -231,6 +294,18 @@ unit = "mA"
 name = "pushing"
 max = 100
 unit = "MHz/V"
+[[spec]]
+name = "agree_range"
+max = 1.0
+unit = "MHz"
+[[spec]]
+name = "agree_sweep"
+max = 1.0
+unit = "MHz"
+[[spec]]
+name = "agree_pushing"
+max = 1.0
+unit = "MHz"
 """
 
 
@@ -243,11 +318,22 @@ unit = "MHz/V"
         (ROWS + ROWS, "found 2"),
         (ROWS.replace("min = 0.6\nunit = \"V\"\n[[spec]]\nname = \"current\"", "min = 0.5\nunit = \"V\"\n[[spec]]\nname = \"current\""), "differ"),
         ("[[spec]\n", "unreadable TOML"),
+        (ROWS.replace("max = 5.0", "max = -5.0"), "limit of -5.0"),
+        (ROWS.replace("max = 100", "max = 0"), "limit of 0"),
+        (ROWS.replace("max = 1.0\nunit = \"MHz\"\n[[spec]]\nname = \"agree_sweep\"", "max = 2.0\nunit = \"MHz\"\n[[spec]]\nname = \"agree_sweep\""), "agreement rows differ"),
+        (ROWS.replace('name = "agree_pushing"', 'name = "agree"'), "found 0"),
     ],
 )
 def test_limits_garbled(tmp_path, text, message):
     with pytest.raises(RunError, match=message):
         core_tank.limits_from(limits_file(tmp_path, text))
+
+
+@pytest.mark.parametrize("field", ["amplitude_v", "current_a", "pushing_mhz_per_v", "agreement_hz", "reach_s"])
+@pytest.mark.parametrize("value", [math.nan, -1.0, 0.0, "1"])
+def test_limits_refuse_what_no_run_can_be_held_to(field, value):
+    with pytest.raises(RunError, match=field):
+        dataclasses.replace(LIMITS, **{field: value})
 
 
 def test_limits_file_missing(tmp_path):
@@ -259,8 +345,10 @@ def startup(amplitude, current=3e-3, reach=10e-9, corner="tt"):
     return Result(Run("startup", corner, 63, 8, 1.2), amplitude, 4.6e9, 4.6e9, current, reach, None)
 
 
-def pushing(vdd, frequency_hz, corner="tt"):
-    return Result(Run("pushing", corner, 32, 4, vdd), 0.9, frequency_hz, frequency_hz, 3e-3, None, None)
+def pushing(vdd, frequency_hz, corner="tt", fft_hz=None):
+    dead_reason = None if frequency_hz else "flat"
+    fft_hz = fft_hz or frequency_hz
+    return Result(Run("pushing", corner, 32, 4, vdd), 0.9, frequency_hz, fft_hz, 3e-3, None, dead_reason)
 
 
 def test_misses_just_past_each_limit():
@@ -274,7 +362,43 @@ def test_misses_just_past_each_limit():
     assert core_tank.misses([pushing(1.17, 5000e6), pushing(1.23, 5005.99e6)], LIMITS) == []
     assert len(core_tank.misses([pushing(1.17, 5000e6), pushing(1.23, 5006.01e6)], LIMITS)) == 1
     assert len(core_tank.misses([pushing(1.17, 5006.01e6), pushing(1.23, 5000e6)], LIMITS)) == 1
-    assert len(core_tank.misses([pushing(1.17, None), pushing(1.23, 5000e6)], LIMITS)) == 1
+    # a dead window is a miss of its run and of its corner's slope
+    found = core_tank.misses([pushing(1.17, None), pushing(1.23, 5000e6)], LIMITS)
+    assert len(found) == 2 and "window dead, flat" in found[0] and found[1] == "pushing tt: a window is dead"
+
+
+@pytest.mark.parametrize("offset_hz, count", [(0.999e6, 0), (1.001e6, 1), (-1.001e6, 1)])
+def test_agreement_just_past_the_limit(offset_hz, count):
+    runs = [pushing(1.17, 5000e6, fft_hz=5000e6 + offset_hz), pushing(1.23, 5000e6)]
+    assert len(core_tank.misses(runs, LIMITS)) == count
+    assert len(core_tank.misses(runs[::-1], LIMITS)) == count
+
+
+@pytest.mark.parametrize("current_a", [-3e-3, 0.0, -math.inf, math.nan])
+def test_current_not_drawn_is_a_miss(current_a):
+    found = core_tank.misses([dataclasses.replace(startup(0.7), current_a=current_a)], LIMITS)
+    assert len(found) == 1 and "not drawn from VDD" in found[0]
+
+
+def test_report_gives_the_disagreement():
+    lines = core_tank.report([pushing(1.17, 5000e6, fft_hz=5000.25e6), pushing(1.23, 5000e6)])
+    assert lines[0].split()[9:11] == ["dF", "MHz"]
+    assert lines[1].split()[1:5] == ["0.900", "5.00000", "5.00025", "0.250"]
+
+
+@pytest.mark.parametrize("workers", [-1, 0, True])
+def test_run_all_refuses_workers(workers, tmp_path):
+    with pytest.raises(core_tank.spice.SpiceError, match="workers"):
+        core_tank.run_all(None, [], tmp_path, workers)
+
+
+@pytest.mark.parametrize("workers", ["-1", "0", "x"])
+def test_main_refuses_workers_before_sizing(monkeypatch, workers):
+    monkeypatch.setattr(core_tank, "sized_design", lambda folder: pytest.fail("sizing started"))
+    monkeypatch.setattr("sys.argv", ["core_tank", "--workers", workers])
+    with pytest.raises(SystemExit) as stop:
+        core_tank.main()
+    assert stop.value.code == 2
 
 
 def test_misses_name_the_corner_in_either_order():

@@ -201,7 +201,9 @@ def test_too_few_points_is_dead(points):
 
 def test_peak_below_band_is_dead(grid):
     # a 3 to 7 GHz chirp spreads its energy over 40 bins, while 0.45 V at 180 MHz
-    # (1.8 bins of 100 MHz) leaves the highest magnitude at the edge of the DC lobe
+    # (1.8 bins of 100 MHz) leaves the highest magnitude at the edge of the DC lobe.
+    # The uneven crossings call the window dead first, so the spectral search
+    # is also held on its own.
     def trace(time_s):
         chirp = 0.5 * np.sin(2 * math.pi * (3e9 * time_s + 0.5 * 4e9 / RECORD_S * time_s**2))
         return chirp + 0.45 * np.sin(2 * math.pi * 180e6 * time_s)
@@ -209,8 +211,139 @@ def test_peak_below_band_is_dead(grid):
     result = measure_window(grid, trace(grid), 0.0, RECORD_S)
     assert result.crossings >= 10 and result.amplitude_v >= 0.1
     assert not result.alive
-    assert "edge" in result.dead_reason
     assert result.frequency_zc_hz is None and result.frequency_fft_hz is None
+    assert frequency.fft_frequency_hz(grid, trace(grid)) is None
+
+
+def test_peak_at_the_top_of_the_band_is_none():
+    # a tone at the Nyquist frequency of a 1 ps grid puts the peak on the last bin
+    time_s = np.arange(2000) * 1e-12
+    assert frequency.fft_frequency_hz(time_s, np.cos(math.pi * np.arange(2000))) is None
+
+
+# ----------------------------------------------------------------------------
+# Windows that hold no single steady tone
+# ----------------------------------------------------------------------------
+# A 51 ns start-up record on a 1 ps grid, windowed from 46 to 51 ns.
+
+START_S, STOP_S = 46e-9, 51e-9
+
+
+@pytest.fixture(scope="module")
+def record():
+    return np.linspace(0.0, 51e-9, 51_001)
+
+
+def test_white_noise_is_dead(record):
+    # 0.5 V rms crosses zero at random intervals far from any period
+    noise = np.random.default_rng(7741).normal(0.0, 0.5, record.size)
+    result = measure_window(record, noise, START_S, STOP_S)
+    assert result.amplitude_v > 1.0 and result.crossings > 100
+    assert not result.alive and "spread" in result.dead_reason
+    assert result.frequency_zc_hz is None and result.frequency_fft_hz is None
+
+
+def test_equal_tones_are_dead(record):
+    # equal tones at 5.0 and 5.6 GHz beat to nothing every 1.67 ns, and the
+    # carrier's phase turns by half a period at each null
+    trace = sine(record, 0.5, 5.0e9, 1.0) + sine(record, 0.5, 5.6e9, 0.4)
+    result = measure_window(record, trace, START_S, STOP_S)
+    assert not result.alive and "spread" in result.dead_reason
+
+
+@pytest.mark.parametrize("stop_at_s, reason", [(47e-9, "fewer than 10"), (49e-9, "no rising crossing")])
+def test_oscillation_that_stops_is_dead(record, stop_at_s, reason):
+    # oscillation, then the differential output sits at +0.9 V; 1 ns holds 5
+    # crossings, 3 ns holds 15 but leaves 2 ns without one
+    trace = np.where(record < stop_at_s, sine(record, 0.85, phase=0.0), 0.9)
+    result = measure_window(record, trace, START_S, STOP_S)
+    assert result.amplitude_v == pytest.approx(0.875, abs=1e-3)
+    assert not result.alive and reason in result.dead_reason
+
+
+def test_decaying_oscillation_is_dead(record):
+    # 0.9 V decaying with 1.5 ns reads 0.84 V over the window but ends near 39 mV
+    trace = np.exp(-(record - START_S) / 1.5e-9) * sine(record, 0.9)
+    result = measure_window(record, trace, START_S, STOP_S)
+    assert not result.alive and "falls" in result.dead_reason
+
+
+def stretched_period(time_s, long_period_s):
+    """-cos of a 5 GHz phase in which the cycle from 10.25 to 11.25 takes long_period_s."""
+    period = 1 / F0
+    slow_start = 10.25 * period
+    slow_stop = slow_start + long_period_s
+    cycles = np.where(
+        time_s < slow_start,
+        time_s / period,
+        np.where(time_s < slow_stop, 10.25 + (time_s - slow_start) / long_period_s, 11.25 + (time_s - slow_stop) / period),
+    )
+    return -0.5 * np.cos(2 * math.pi * cycles)
+
+
+@pytest.mark.parametrize("long_period_s, alive", [(248e-12, True), (252e-12, False)])
+def test_period_spread_limit(grid, long_period_s, alive):
+    # -cos rises through zero at a quarter of a cycle, so one interval spans the
+    # slow cycle whole: 248 ps is 24 % over the 200 ps median, 252 ps is 26 %
+    result = measure_window(grid, stretched_period(grid, long_period_s), 0.0, RECORD_S)
+    assert result.alive is alive
+    if not alive:
+        assert "26 %" in result.dead_reason
+
+
+@pytest.mark.parametrize("lead_periods, alive", [(1.45, True), (1.55, False)])
+def test_edge_gap_limit(grid, lead_periods, alive):
+    # silent until 3 ns, then sin rises through zero at 3.2 ns and every 200 ps
+    period = 1 / F0
+    trace = np.where(grid >= 3e-9, sine(grid, 0.5, phase=-2 * math.pi * F0 * 3e-9), 0.0)
+    start = 3e-9 + period - lead_periods * period
+    result = measure_window(grid, trace, start, RECORD_S)
+    assert result.alive is alive
+    if not alive:
+        assert "1.6 periods" in result.dead_reason
+
+
+@pytest.mark.parametrize("end_ratio, alive", [(0.51, True), (0.49, False)])
+def test_end_amplitude_limit(grid, end_ratio, alive):
+    # 0.5 V until 9.4 ns, a rising crossing, then end_ratio of it for 3 periods
+    trace = sine(grid, 0.5, phase=0.0) * np.where(grid < 9.4e-9, 1.0, end_ratio)
+    result = measure_window(grid, trace, 0.0, RECORD_S)
+    assert result.alive is alive
+    if not alive:
+        assert "falls" in result.dead_reason
+
+
+# ----------------------------------------------------------------------------
+# Agreement of the two figures
+# ----------------------------------------------------------------------------
+
+
+def window(zc_hz, fft_hz):
+    return frequency.WindowFrequency(0.0, 5e-9, 0.9, 25, zc_hz, fft_hz, None)
+
+
+@pytest.mark.parametrize("offset_hz, disagrees", [(0.999e6, False), (1.001e6, True)])
+def test_agreement_limit_in_both_orders(offset_hz, disagrees):
+    assert window(5e9, 5e9 + offset_hz).disagrees(1e6) is disagrees
+    assert window(5e9 + offset_hz, 5e9).disagrees(1e6) is disagrees
+    assert window(5e9 + offset_hz, 5e9).disagreement_hz == pytest.approx(offset_hz, abs=1e-3)
+
+
+def test_dead_window_has_no_agreement():
+    silent = frequency.dead(0.0, 5e-9, "flat", 0.0, 0)
+    assert silent.disagreement_hz is None and not silent.disagrees(1e6)
+
+
+@pytest.mark.parametrize("limit", [math.nan, 0.0, -1e6, "1e6", None])
+def test_agreement_limit_garbled(limit):
+    with pytest.raises(ValueError):
+        window(5e9, 5e9).disagrees(limit)
+
+
+def test_frequency_step_disagrees(grid):
+    cycles = np.where(grid < 5e-9, 4.8e9 * grid, 24 + 5.2e9 * (grid - 5e-9))
+    result = measure_window(grid, -0.5 * np.cos(2 * math.pi * cycles), 0.0, RECORD_S)
+    assert result.alive and result.disagrees(1e6)
 
 
 # ----------------------------------------------------------------------------
@@ -369,6 +502,8 @@ def test_wrdata_empty_file_raises(tmp_path, text):
     [
         (GOOD_ROWS + " 2.0e-12  3.0e-01  2.0e-12  abc \n", "line 3: 'abc' is not a number"),
         (GOOD_ROWS + " 2.0e-12  nan  2.0e-12  -3.0e-01 \n", "line 3: 'nan' is not a number"),
+        (GOOD_ROWS + " 2.0e-12  3.0e-01  2.0e-12  1e400 \n", "line 3: '1e400' is not a finite number"),
+        (GOOD_ROWS + " 2.0e-12  -1e999  2.0e-12  -3.0e-01 \n", "line 3: '-1e999' is not a finite number"),
         (GOOD_ROWS + " 2.0e-12  3.0e-01  2.0e-12 \n", "line 3: 3 columns"),
         (GOOD_ROWS + " 2.0e-12  3.0e-01  2.0e-12 -3.0e-01 4.0 \n", "line 3: 5 columns"),
         (GOOD_ROWS + " 1.0e-12  3.0e-01  1.0e-12 -3.0e-01 \n", "line 3: time does not increase"),
@@ -399,3 +534,6 @@ def test_limits_are_those_of_the_review():
     assert frequency.MIN_AMPLITUDE_V == 0.1
     assert frequency.MIN_CROSSINGS == 10
     assert frequency.PADDING == 16
+    assert frequency.MAX_PERIOD_SPREAD == 0.25
+    assert frequency.MAX_EDGE_PERIODS == 1.5
+    assert frequency.LEAST_END_RATIO == 0.5

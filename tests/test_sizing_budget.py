@@ -2,8 +2,10 @@
 # test_sizing_budget.py    capacitance budget, loss budget and range
 # ----------------------------------------------------------------------------
 
+import csv
 import dataclasses
 import math
+from pathlib import Path
 
 import pytest
 
@@ -135,6 +137,25 @@ def test_margin_hand_figure():
     assert ideal_tank(1e-12, conductance_s=2e-3, core_s=3e-3).margin() == pytest.approx(1.5)
 
 
+@pytest.mark.parametrize("capacitance_f", [math.nan, -1e-15, math.inf, "1p"])
+def test_item_refuses_what_is_no_load(capacitance_f):
+    with pytest.raises(SizingError, match="capacitance_f"):
+        Item("load", capacitance_f)
+
+
+@pytest.mark.parametrize("field", ["conductance_s", "conductance_nqs_s"])
+def test_item_refuses_a_negative_or_unread_loss(field):
+    for value in (-1e-4, math.nan):
+        with pytest.raises(SizingError, match=field):
+            Item("load", 1e-12, **{field: value})
+
+
+def test_unread_inductor_fails_the_resonance():
+    tank = dataclasses.replace(ideal_tank(1e-12), spiral=SeriesInductor(math.nan, 0.0))
+    with pytest.raises(SizingError, match="susceptance"):
+        tank.frequency_hz
+
+
 def test_no_resonance_in_range():
     with pytest.raises(SizingError, match="no tank resonance"):
         ideal_tank(1e-18).frequency_hz
@@ -177,6 +198,38 @@ def test_bank_item_state_refused(sized):
 def test_code_outside_range(sized, coarse, fine):
     with pytest.raises(SizingError, match="code"):
         tank_at(sized.typical, sized.spiral, coarse, fine, sized.fixed_cap_f)
+
+
+@pytest.mark.parametrize("fixed", [math.nan, -200e-15, 0.0, math.inf, "136f"])
+def test_fixed_mim_that_is_no_capacitance(sized, fixed):
+    # a NaN fixed MIM used to give 1.000 GHz, the search bound
+    with pytest.raises(SizingError, match="fixed MIM"):
+        tank_at(sized.typical, sized.spiral, 0, 0, fixed)
+
+
+# ----------------------------------------------------------------------------
+# Pinned figures
+# ----------------------------------------------------------------------------
+
+
+def unit_extraction_rows():
+    path = Path(__file__).parent / "cases" / "unit_extraction_tt.csv"
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def test_unit_wiring_is_the_extraction_less_the_sizing():
+    rows = unit_extraction_rows()
+    assert {(row["cell"], row["state"]) for row in rows} == set(budget.UNIT_EXTRA_F)
+    for row in rows:
+        added = (float(row["extracted_fF"]) - float(row["sizing_fF"])) * 1e-15
+        assert budget.UNIT_EXTRA_F[(row["cell"], row["state"])] == pytest.approx(added, abs=0.5e-18)
+
+
+def test_fixed_mim_value(sized):
+    # make sizing gives 136.3724 fF; a unit's wiring doubled in the budget
+    # moves it by 6 fF or more
+    assert sized.fixed_cap_f == pytest.approx(136.37e-15, abs=0.5e-15)
 
 
 def test_route_hand_figures():

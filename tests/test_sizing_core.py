@@ -95,6 +95,26 @@ def test_saturation_just_past_limit():
         check_saturation(point(0.1, -1e-3))
 
 
+@pytest.mark.parametrize("figure", ["vds_v", "vdss_v", "gm_s", "cgg_f"])
+@pytest.mark.parametrize("value", [math.nan, math.inf, "0.3", None])
+def test_device_point_refuses_what_is_not_a_figure(figure, value):
+    # a NaN tail vds used to pass the saturation check
+    figures = {"vds_v": 0.3, "vdss_v": 0.2, "ids_a": 1e-3, "gm_s": 1e-2, "gds_s": 1e-3, "cgg_f": 1e-14}
+    figures[figure] = value
+    with pytest.raises(SizingError, match=figure):
+        DevicePoint(**figures)
+
+
+def test_saturation_refuses_a_margin_that_is_no_number():
+    class Unread:
+        vds_v, vdss_v, margin_v = math.nan, 0.2, math.nan
+
+    unread = point(0.1, 0.1)
+    object.__setattr__(unread, "tail", Unread())
+    with pytest.raises(SizingError, match="tail out of saturation"):
+        check_saturation(unread)
+
+
 def test_pmos_margin_does_not_gate():
     check_saturation(
         DcPoint("test", 0.9, False, 0.9, 0.8, 1.0, 0.6, 0.2, 0.6, 2e-3, device(0.1), device(0.1), device(-0.1), device(0.3))
@@ -231,7 +251,7 @@ def test_margin_hand_figure():
     assert core.start_up_margin(admittance, 300.0) > core.start_up_margin(admittance, 150.0)
 
 
-@pytest.mark.parametrize("ohm", [0.0, -150.0])
+@pytest.mark.parametrize("ohm", [0.0, -150.0, "250", None, math.nan, math.inf, True])
 def test_margin_refuses_bad_resistance(ohm):
     with pytest.raises(SizingError):
         core.start_up_margin(core.CoreAdmittance(5e9, -10e-3, 300e-15), ohm)
@@ -250,6 +270,14 @@ def test_settling_hand_figures(sizes, typical):
     gates = point.tail.cgg_f + point.reference.cgg_f
     assert settle.mirror_s == pytest.approx(gates / point.reference.gm_s, rel=1e-9, abs=0)
     assert settle.settle_s == pytest.approx(5 * settle.bias_s, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("gm_s", [0.0, -1e-3])
+def test_settling_refuses_a_reference_without_gm(sizes, gm_s):
+    reference = DevicePoint(vds_v=0.5, vdss_v=0.1, ids_a=50e-6, gm_s=gm_s, gds_s=1e-6, cgg_f=1e-13)
+    dc = DcPoint("test", 0.9, False, 0.9, 0.8, 1.0, 0.6, 0.2, 0.6, 2e-3, device(0.1), device(0.1), device(0.3), reference)
+    with pytest.raises(SizingError, match="never settles"):
+        core.settling(sizes, dc)
 
 
 @pytest.mark.parametrize("bias_s, mirror_s", [(2e-9, 1e-9), (1e-9, 2e-9)])

@@ -86,6 +86,25 @@ def test_unparsable_figure_raises(tmp_path):
         spice.run(deck, tmp_path / "garbled", expect=("ratio", "gain"))
 
 
+def test_figure_printed_twice_with_different_values_raises(tmp_path):
+    deck = DIVIDER.replace("print ratio", "print ratio\necho ratio = 0.5")
+    with pytest.raises(SpiceError, match="printed twice"):
+        spice.run(deck, tmp_path / "twice", expect=("ratio",))
+
+
+@pytest.mark.parametrize("second", ["0.76", "0.749", "-0.75"])
+def test_figures_printed_twice(second):
+    figures, garbled = spice.figures_from_output(f"ratio = 0.75\nratio = {second}\n")
+    assert "ratio" not in figures and "printed twice" in garbled["ratio"]
+    figures, garbled = spice.figures_from_output(f"ratio = {second}\nratio = 0.75\n")
+    assert "ratio" not in figures and "printed twice" in garbled["ratio"]
+
+
+def test_figure_printed_twice_alike_is_kept():
+    figures, garbled = spice.figures_from_output("ratio = 0.75\nratio = 7.5e-1\n")
+    assert figures == {"ratio": 0.75} and garbled == {}
+
+
 def test_failed_measure_raises(tmp_path):
     deck = """* measure that never triggers
 V1 a 0 DC 0 AC 1
@@ -258,3 +277,48 @@ def test_mos_parameter_refusals():
         spice.set_mos_parameter("XM1 B A VSS VSS sg13_lv_pmos w=1u\n+ l=0.13u\n", "rfmode", 1)
     with pytest.raises(spice.SpiceError, match="no instance parameter"):
         spice.set_mos_parameter(NETLIST, "pre layout", 0)
+
+
+# ----------------------------------------------------------------------------
+# Sweep tables and workers
+# ----------------------------------------------------------------------------
+
+
+def write_table(tmp_path, rows: str) -> Path:
+    path = tmp_path / "sweep.dat"
+    path.write_text(rows)
+    return path
+
+
+def test_read_table_hand_figures(tmp_path):
+    table = spice.read_table(write_table(tmp_path, "0 1\n1 2\n2 3\n"), 2)
+    assert table.shape == (3, 2) and table[2, 1] == 3.0
+
+
+@pytest.mark.parametrize("width", [True, 1.0, 0, -2, "2"])
+def test_read_table_refuses_a_garbled_width(tmp_path, width):
+    # True used to stand for one column
+    with pytest.raises(SpiceError, match="width"):
+        spice.read_table(write_table(tmp_path, "0\n1\n2\n"), width)
+
+
+@pytest.mark.parametrize("rows", [False, 0, 2.5])
+def test_read_table_refuses_a_garbled_row_count(tmp_path, rows):
+    with pytest.raises(SpiceError, match="least_rows"):
+        spice.read_table(write_table(tmp_path, "0 1\n1 2\n2 3\n"), 2, rows)
+
+
+@pytest.mark.parametrize(
+    "rows", ["0 1\n1 2\n", "0 1\n1 2\n2\n", "0 1\n1 inf\n2 3\n", "0 1\n1 x\n2 3\n"], ids=["short", "ragged", "infinite", "text"]
+)
+def test_read_table_refuses_a_garbled_file(tmp_path, rows):
+    with pytest.raises(SpiceError):
+        spice.read_table(write_table(tmp_path, rows), 2)
+
+
+def test_workers():
+    assert spice.workers(3) == 3
+    assert spice.workers() >= 1
+    for count in (0, -1, True, 2.0, "2"):
+        with pytest.raises(SpiceError, match="workers"):
+            spice.workers(count)

@@ -2,9 +2,11 @@
 # test_units.py    SI strings and grid lengths
 # ----------------------------------------------------------------------------
 
+import math
+
 import pytest
 
-from chukar.units import has_prefix, nm_to_spice, parse_si, si_to_nm, um_to_nm
+from chukar.units import has_prefix, is_number, nm_to_spice, parse_si, si_to_nm, um_to_nm
 
 
 @pytest.mark.parametrize(
@@ -58,3 +60,11 @@ def test_garbled_lengths(value):
 def test_prefix_is_told_apart_from_a_plain_number():
     assert has_prefix("0.15u") and has_prefix("1m") and has_prefix("3pH")
     assert not has_prefix("1.14") and not has_prefix(1.14) and not has_prefix("u")
+
+
+@pytest.mark.parametrize(
+    "value, expected",
+    [(1, True), (-2.5, True), (0.0, True), (True, False), ("1", False), (None, False), (math.nan, False), (-math.inf, False)],
+)
+def test_is_number(value, expected):
+    assert is_number(value) is expected

@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import os
 import re
 import string
 import tempfile
@@ -17,8 +16,9 @@ from chukar import spice
 from chukar.measure import core_tank, extracted
 from chukar.sizing import budget, core
 from chukar.sizing.design import Design, sized_design
-from chukar.sizing.window import COARSE_UNITS, F_TOP_HZ, FINE_UNITS
+from chukar.sizing.window import COARSE_UNITS, F_TOP_HZ, FINE_UNITS, LIMITS_FILE
 from chukar.spice import Corner, SpiceError
+from chukar.units import is_number
 
 ROOT    = Path(__file__).resolve().parents[2]
 STARTUP = ROOT / "benches" / "startup_cells.sp"
@@ -56,8 +56,10 @@ def extracted_netlist(folder: Path, cell: str) -> str:
     if not path.is_file():
         raise MeasureError(f"no extracted netlist {path}; run signoff extract first")
     text = path.read_text()
-    if f".subckt {cell} " not in text or ".ends" not in text:
-        raise MeasureError(f"{path} holds no subcircuit {cell}")
+    try:
+        extracted.subcircuit_lines(text, cell, str(path))
+    except extracted.ExtractedError as error:
+        raise MeasureError(str(error)) from None
     return text
 
 
@@ -194,6 +196,8 @@ def difference(measured: float, reference: float) -> float:
 
 def disagreements(rows: list[tuple[str, float, float]], bound: float = AGREEMENT) -> list[str]:
     """Each (label, extracted, sizing) whose difference is above the bound."""
+    if not is_number(bound) or bound <= 0:
+        raise MeasureError(f"agreement bound {bound!r} is not a positive number")
     found = []
     for label, measured, reference in rows:
         change = difference(measured, reference)
@@ -244,14 +248,15 @@ SETTINGS = (
     ("5p", ""),
     ("2p", "method=gear"),
 )
-FIRST_STEP_FAILURE = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
+FIRST_STEP_FAILURE = re.compile(r"Timestep too small; time = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.+-])")
 FIRST_STEP_S = 1e-12
 
 
 def failed_at_start(error: SpiceError) -> bool:
-    """Whether ngspice gave up on the time step within the first picosecond."""
+    """Whether ngspice gave up on the time step within the first picosecond.
+    A time that cannot be read is no first-step failure, so the error stands."""
     match = FIRST_STEP_FAILURE.search(str(error))
-    return match is not None and float(match.group(1)) < FIRST_STEP_S
+    return match is not None and 0 <= float(match.group(1)) < FIRST_STEP_S
 
 
 def run_with_fallback(deck_for, folder: Path) -> tuple[tuple[str, str], float]:
@@ -303,6 +308,7 @@ class StartupResult:
     run: StartupRun
     amplitude_v: float | None
     frequency_hz: float | None
+    frequency_fft_hz: float | None
     current_a: float
     reach_s: float | None
     dead_reason: str | None
@@ -313,6 +319,12 @@ class StartupResult:
     def rate_s_per_ns(self) -> float:
         return self.seconds / (core_tank.STARTUP_STOP_S * 1e9)
 
+    @property
+    def disagreement_hz(self) -> float | None:
+        if self.frequency_hz is None or self.frequency_fft_hz is None:
+            return None
+        return abs(self.frequency_hz - self.frequency_fft_hz)
+
 
 def execute_startup(design: Design, run: StartupRun, netlists: dict[str, str], folder: Path) -> StartupResult:
     record = folder / core_tank.RECORD
@@ -321,7 +333,15 @@ def execute_startup(design: Design, run: StartupRun, netlists: dict[str, str], f
     stand_in = core_tank.Run("startup", run.corner, run.coarse_code, run.fine_code, design.corners[run.corner].corner.vdd_v)
     result = core_tank.figures_of(stand_in, record, core_tank.STARTUP_WINDOW)
     return StartupResult(
-        run, result.amplitude_v, result.frequency_zc_hz, result.current_a, result.reach_s, result.dead_reason, seconds, setting
+        run,
+        result.amplitude_v,
+        result.frequency_zc_hz,
+        result.frequency_fft_hz,
+        result.current_a,
+        result.reach_s,
+        result.dead_reason,
+        seconds,
+        setting,
     )
 
 
@@ -334,11 +354,15 @@ def startup_plan() -> list[StartupRun]:
     ]
 
 
-def startup_misses(results: list[StartupResult], level_v: float = core_tank.STARTUP_LEVEL_V) -> list[str]:
+def startup_misses(results: list[StartupResult], limits: core_tank.Limits) -> list[str]:
+    """Every run whose window is dead, whose figures disagree, whose current
+    is off or whose amplitude is below the level."""
     found = []
     for result in results:
-        if result.amplitude_v is None or result.amplitude_v < level_v:
-            found.append(f"{result.run.name}: amplitude {result.amplitude_v} V is below {level_v:g} V")
+        name = result.run.name
+        found += core_tank.run_misses(name, result.dead_reason, result.disagreement_hz, result.current_a, limits)
+        if result.amplitude_v is None or result.amplitude_v < limits.amplitude_v:
+            found.append(f"{name}: amplitude {result.amplitude_v} V is below {limits.amplitude_v:g} V")
     return found
 
 
@@ -350,6 +374,7 @@ def startup_misses(results: list[StartupResult], level_v: float = core_tank.STAR
 def characterise(design: Design, extracted: Path, built: Path, out: Path, workers: int) -> list[str]:
     """Pair and mirror figures, extracted against the cells' own netlists
     and the sizing's DC point, as report lines."""
+    workers = spice.workers(workers)
     netlists = {
         "extracted": {cell: extracted_netlist(extracted, cell) for cell in (*PAIRS, MIRROR)},
         "schematic": {cell: schematic_netlist(built, cell) for cell in (*PAIRS, MIRROR)},
@@ -446,7 +471,7 @@ def wiring_balance(folder: Path) -> tuple[list[str], list[str]]:
     lines, found = [], []
     for cell, pairs in BALANCED.items():
         nodes = [node for pair in pairs for node in pair]
-        figures = extracted.read_capacitance_f(Path(folder) / f"{cell}.spice", nodes)
+        figures = extracted.read_capacitance_f(Path(folder) / f"{cell}.spice", cell, nodes)
         for first, second in pairs:
             ratio = extracted.balance(figures[first], figures[second])
             lines.append(
@@ -458,19 +483,23 @@ def wiring_balance(folder: Path) -> tuple[list[str], list[str]]:
 
 
 def startup(design: Design, extracted: Path, out: Path, workers: int) -> tuple[list[StartupResult], list[str]]:
+    workers = spice.workers(workers)
     netlists = {cell: extracted_netlist(extracted, cell) for cell in EXTRACTED_CELLS}
     runs = startup_plan()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(execute_startup, design, run, netlists, out / run.name) for run in runs]
         results = [job.result() for job in jobs]
 
-    lines = [f"{'run':40} {'amp V':>7} {'f GHz':>9} {'I mA':>7} {'0.6 V ns':>9} {'s/ns':>6} {'setting':>16}  dead"]
+    lines = [
+        f"{'run':40} {'amp V':>7} {'f GHz':>9} {'dF MHz':>7} {'I mA':>7} {'0.6 V ns':>9} {'s/ns':>6} {'setting':>16}  dead"
+    ]
     for result in results:
         amplitude = "-" if result.amplitude_v is None else f"{result.amplitude_v:.3f}"
         frequency = "-" if result.frequency_hz is None else f"{result.frequency_hz * 1e-9:.4f}"
+        apart = "-" if result.disagreement_hz is None else f"{result.disagreement_hz * 1e-6:.3f}"
         reach = "-" if result.reach_s is None else f"{result.reach_s * 1e9:.2f}"
         lines.append(
-            f"{result.run.name:40} {amplitude:>7} {frequency:>9} {result.current_a * 1e3:7.3f} {reach:>9} "
+            f"{result.run.name:40} {amplitude:>7} {frequency:>9} {apart:>7} {result.current_a * 1e3:7.3f} {reach:>9} "
             f"{result.rate_s_per_ns:6.2f} {' '.join(result.setting).strip():>16}  {result.dead_reason or ''}"
         )
     return results, lines
@@ -481,10 +510,11 @@ def main(argv: list[str] | None = None) -> None:
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
     parser.add_argument("--built", type=Path, default=Path("build/spice"))
     parser.add_argument("--out", type=Path, default=Path("build/core_cells"))
-    parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--workers", type=spice.workers_argument, default=None)
     parser.add_argument("--skip-startup", action="store_true", help="the AC and DC figures only")
     arguments = parser.parse_args(argv)
-    workers = arguments.workers or os.cpu_count() or 1
+    workers = spice.workers(arguments.workers)
+    limits = core_tank.limits_from(LIMITS_FILE)
     out = arguments.out.resolve()
 
     with tempfile.TemporaryDirectory() as scratch:
@@ -497,7 +527,7 @@ def main(argv: list[str] | None = None) -> None:
     else:
         results, startup_lines = startup(design, arguments.extracted, out / "startup", workers)
         lines += startup_lines
-        missed = startup_misses(results)
+        missed = startup_misses(results, limits)
         lines += [f"miss: {line}" for line in missed] or ["every start-up run reaches its level"]
         found += missed
     out.mkdir(parents=True, exist_ok=True)

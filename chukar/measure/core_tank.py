@@ -5,7 +5,6 @@
 import argparse
 import dataclasses
 import math
-import os
 import string
 import tempfile
 import tomllib
@@ -22,6 +21,7 @@ from chukar.sizing import budget, core
 from chukar.sizing.design import Design, sized_design
 from chukar.sizing.unit import unit_figures
 from chukar.sizing.window import COARSE_UNITS, FINE_UNITS, LIMITS_FILE
+from chukar.units import is_number
 
 ROOT     = Path(__file__).resolve().parents[2]
 BENCH    = ROOT / "benches" / "core_tank.sp"
@@ -71,6 +71,12 @@ class StandIn:
     bank_conductance_s: float
     fixed_cap_f: float
     frequency_hz: float
+
+    def __post_init__(self):
+        for name in ("bank_cap_f", "bank_conductance_s", "fixed_cap_f", "frequency_hz"):
+            value = getattr(self, name)
+            if not is_number(value) or value <= 0:
+                raise RunError(f"stand-in {name} = {value!r} is not a positive number")
 
     def side(self) -> tuple[float, float]:
         """Series C and R from one tank node to VSS whose admittance at the
@@ -175,6 +181,12 @@ class Result:
     dead_reason: str | None
     bank_cap_f: float = math.nan
 
+    @property
+    def disagreement_hz(self) -> float | None:
+        if self.frequency_zc_hz is None or self.frequency_fft_hz is None:
+            return None
+        return abs(self.frequency_zc_hz - self.frequency_fft_hz)
+
 
 def reach_time_s(time_s: np.ndarray, differential_v: np.ndarray, level_v: float, after_s: float) -> float | None:
     """First time after after_s that |v| reaches level_v, less after_s."""
@@ -206,7 +218,11 @@ def figures_of(run: Run, path: Path, window_s: tuple[float, float]) -> Result:
     inside = (time_s >= start) & (time_s <= stop)
     if inside.sum() < 2:
         raise RunError(f"{run.name}: the record holds no window {start:g} to {stop:g} s")
+    # ngspice gives the branch current into the source's positive node, so
+    # the current that VDD delivers is its negative
     current = -float(np.trapezoid(waves.values["vdd#branch"][inside], time_s[inside]) / (time_s[inside][-1] - time_s[inside][0]))
+    if not math.isfinite(current):
+        raise RunError(f"{run.name}: the mean supply current is {current!r}")
     reach = reach_time_s(time_s, differential, STARTUP_LEVEL_V, ENABLE_AT_S) if run.kind == "startup" else None
     return Result(run, window.amplitude_v, window.frequency_zc_hz, window.frequency_fft_hz, current, reach, window.dead_reason)
 
@@ -226,6 +242,8 @@ def execute(design: Design, run: Run, folder: Path) -> Result:
 def pushing_supplies(vdd_v: float) -> tuple[float, float]:
     """60 mV inside 1.08 to 1.32 V, starting at the corner's supply where it
     lies on an edge of the range."""
+    if not is_number(vdd_v):
+        raise RunError(f"supply {vdd_v!r} is not a number of volts")
     if math.isclose(vdd_v, SUPPLY_LEAST_V):
         return SUPPLY_LEAST_V, round(SUPPLY_LEAST_V + PUSHING_SPAN_V, 6)
     if math.isclose(vdd_v, SUPPLY_MOST_V):
@@ -265,6 +283,9 @@ LIMIT_ROWS = {
     "amp_high_code": ("min", "V"),
     "current":       ("max", "mA"),
     "pushing":       ("max", "MHz/V"),
+    "agree_range":   ("max", "MHz"),
+    "agree_sweep":   ("max", "MHz"),
+    "agree_pushing": ("max", "MHz"),
 }
 
 
@@ -273,7 +294,14 @@ class Limits:
     amplitude_v: float
     current_a: float
     pushing_mhz_per_v: float
+    agreement_hz: float = 1e6
     reach_s: float = STARTUP_WINDOW[1] - ENABLE_AT_S
+
+    def __post_init__(self):
+        for name in ("amplitude_v", "current_a", "pushing_mhz_per_v", "agreement_hz", "reach_s"):
+            value = getattr(self, name)
+            if not is_number(value) or value <= 0:
+                raise RunError(f"limit {name} = {value!r} is not a positive number")
 
 
 def limits_from(path) -> Limits:
@@ -297,11 +325,35 @@ def limits_from(path) -> Limits:
         value = row.get(bound)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise RunError(f"{path}: row {name!r} has no numeric {bound} limit")
+        if value <= 0:
+            raise RunError(f"{path}: row {name!r} has a {bound} limit of {value}, which no run can be held to")
         values[name] = float(value)
 
     if values["amp_low_code"] != values["amp_high_code"]:
         raise RunError(f"{path}: the two amplitude rows differ, and the runs hold one limit")
-    return Limits(values["amp_high_code"], values["current"] * 1e-3, values["pushing"])
+    if len({values[name] for name in ("agree_range", "agree_sweep", "agree_pushing")}) != 1:
+        raise RunError(f"{path}: the three agreement rows differ, and the runs hold one limit")
+    return Limits(values["amp_high_code"], values["current"] * 1e-3, values["pushing"], values["agree_pushing"] * 1e6)
+
+
+def run_misses(name: str, dead_reason: str | None, disagreement_hz: float | None, current_a: float, limits: Limits) -> list[str]:
+    """A dead window, figures that disagree, and a supply current that is
+    not drawn or is over its limit."""
+    found = []
+    if dead_reason is not None:
+        found.append(f"{name}: window dead, {dead_reason}")
+    elif disagreement_hz is None:
+        found.append(f"{name}: the window gave only one frequency figure")
+    elif not disagreement_hz <= limits.agreement_hz:
+        found.append(
+            f"{name}: zero-crossing and FFT frequencies differ by {disagreement_hz * 1e-6:.3f} MHz, "
+            f"over {limits.agreement_hz * 1e-6:g} MHz"
+        )
+    if not current_a > 0:
+        found.append(f"{name}: current {current_a * 1e3:.3f} mA is not drawn from VDD")
+    elif current_a >= limits.current_a:
+        found.append(f"{name}: current {current_a * 1e3:.3f} mA is not below {limits.current_a * 1e3:g} mA")
+    return found
 
 
 def misses(results: list[Result], limits: Limits) -> list[str]:
@@ -309,8 +361,7 @@ def misses(results: list[Result], limits: Limits) -> list[str]:
     found = []
     for result in results:
         name = result.run.name
-        if result.current_a >= limits.current_a:
-            found.append(f"{name}: current {result.current_a * 1e3:.3f} mA is not below {limits.current_a * 1e3:g} mA")
+        found += run_misses(name, result.dead_reason, result.disagreement_hz, result.current_a, limits)
         if result.run.kind != "startup":
             continue
         if result.amplitude_v is None or result.amplitude_v < limits.amplitude_v:
@@ -364,21 +415,22 @@ def plan(design: Design) -> list[Run]:
 
 
 def run_all(design: Design, runs: list[Run], folder: Path, workers: int | None = None) -> list[Result]:
-    workers = workers or os.cpu_count() or 1
+    workers = spice.workers(workers)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(execute, design, run, folder / run.name) for run in runs]
         return [job.result() for job in jobs]
 
 
 def report(results: list[Result], inductance_h: float | None = None) -> list[str]:
-    lines = [f"{'run':44} {'amp V':>7} {'f ZC GHz':>10} {'f FFT GHz':>10} {'I mA':>6} {'0.6 V ns':>9}  dead"]
+    lines = [f"{'run':44} {'amp V':>7} {'f ZC GHz':>10} {'f FFT GHz':>10} {'dF MHz':>7} {'I mA':>6} {'0.6 V ns':>9}  dead"]
     for result in results:
         amplitude = "-" if result.amplitude_v is None else f"{result.amplitude_v:.3f}"
         zc = "-" if result.frequency_zc_hz is None else f"{result.frequency_zc_hz * 1e-9:.5f}"
         fft = "-" if result.frequency_fft_hz is None else f"{result.frequency_fft_hz * 1e-9:.5f}"
+        apart = "-" if result.disagreement_hz is None else f"{result.disagreement_hz * 1e-6:.3f}"
         reach = "-" if result.reach_s is None else f"{result.reach_s * 1e9:.2f}"
         lines.append(
-            f"{result.run.name:44} {amplitude:>7} {zc:>10} {fft:>10} {result.current_a * 1e3:6.3f} {reach:>9}  "
+            f"{result.run.name:44} {amplitude:>7} {zc:>10} {fft:>10} {apart:>7} {result.current_a * 1e3:6.3f} {reach:>9}  "
             f"{result.dead_reason or ''}"
         )
 
@@ -395,7 +447,7 @@ def report(results: list[Result], inductance_h: float | None = None) -> list[str
 def main() -> None:
     parser = argparse.ArgumentParser(description="Schematic start-up, pushing and current runs of the sized core.")
     parser.add_argument("--out", type=Path, default=Path("build/core_tank"))
-    parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--workers", type=spice.workers_argument, default=None)
     arguments = parser.parse_args()
     if arguments.out.exists() and not arguments.out.is_dir():
         parser.error(f"--out {arguments.out} is a file")

@@ -13,6 +13,13 @@ MIN_AMPLITUDE_V = 0.1
 MIN_CROSSINGS   = 10
 PADDING         = 16
 
+# A single tone crosses zero at even intervals. Noise, beating tones and an
+# oscillation that stops or dies inside the window do not, and their
+# crossings and spectral peak give figures that mean nothing.
+MAX_PERIOD_SPREAD = 0.25
+MAX_EDGE_PERIODS  = 1.5
+LEAST_END_RATIO   = 0.5
+
 # The peak search starts above the Hann main lobe of DC, two bins of the
 # unpadded record, so an offset is never read as the tone. A live window holds
 # at least 9 periods, which puts its fundamental well above this.
@@ -44,6 +51,20 @@ class WindowFrequency:
     def alive(self) -> bool:
         return self.dead_reason is None
 
+    @property
+    def disagreement_hz(self) -> float | None:
+        """Zero-crossing less FFT frequency, in magnitude."""
+        if not self.alive:
+            return None
+        return abs(self.frequency_zc_hz - self.frequency_fft_hz)
+
+    def disagrees(self, limit_hz: float) -> bool:
+        """Whether the two figures of a live window differ by more than the limit."""
+        limit_hz = check_number("limit_hz", limit_hz)
+        if not limit_hz > 0:
+            raise ValueError(f"limit_hz = {limit_hz!r} is not positive")
+        return self.alive and self.disagreement_hz > limit_hz
+
 
 def dead(start_s, stop_s, reason, amplitude_v=None, crossings=None) -> WindowFrequency:
     return WindowFrequency(start_s, stop_s, amplitude_v, crossings, None, None, reason)
@@ -54,7 +75,7 @@ def dead(start_s, stop_s, reason, amplitude_v=None, crossings=None) -> WindowFre
 # ----------------------------------------------------------------------------
 
 
-def check_time(name: str, value) -> float:
+def check_number(name: str, value) -> float:
     if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
         raise ValueError(f"{name} must be a number, not {value!r}")
     if not math.isfinite(value):
@@ -128,10 +149,29 @@ def fft_frequency_hz(time_s: np.ndarray, value_v: np.ndarray) -> float | None:
     return (peak + offset) / (size * step_s)
 
 
+def irregularity(window_s: np.ndarray, window_v: np.ndarray, crossings_s: np.ndarray, amplitude_v: float) -> str | None:
+    """Why the crossings are not those of one steady tone, or None."""
+    intervals = np.diff(crossings_s)
+    period = float(np.median(intervals))
+    spread = float(np.max(np.abs(intervals - period))) / period
+    if spread > MAX_PERIOD_SPREAD:
+        return f"crossing intervals spread by {spread * 100:.0f} % of the median period, which no single tone gives"
+
+    # stopped or dying before the window ends
+    edges = (crossings_s[0] - window_s[0], window_s[-1] - crossings_s[-1])
+    if max(edges) > MAX_EDGE_PERIODS * period:
+        return f"no rising crossing for {max(edges) * 1e9:.3g} ns at an edge of the window, {max(edges) / period:.1f} periods"
+    last = window_s >= window_s[-1] - 2 * period
+    end_v = float((window_v[last].max() - window_v[last].min()) / 2)
+    if end_v < LEAST_END_RATIO * amplitude_v:
+        return f"amplitude falls to {end_v * 1e3:.0f} mV in the last two periods from {amplitude_v * 1e3:.0f} mV"
+    return None
+
+
 def measure_window(time_s, value_v, start_s, stop_s) -> WindowFrequency:
     """Amplitude, crossing count and both frequency figures of a differential trace."""
-    start_s = check_time("start_s", start_s)
-    stop_s = check_time("stop_s", stop_s)
+    start_s = check_number("start_s", start_s)
+    stop_s = check_number("stop_s", stop_s)
     if start_s >= stop_s:
         raise ValueError(f"start_s = {start_s:g} s is not before stop_s = {stop_s:g} s")
     time_s, value_v = check_trace(time_s, value_v)
@@ -163,6 +203,9 @@ def measure_window(time_s, value_v, start_s, stop_s) -> WindowFrequency:
         reasons.append(f"{crossings} rising crossings are fewer than {MIN_CROSSINGS}")
     if reasons:
         return dead(start_s, stop_s, " and ".join(reasons), amplitude_v, crossings)
+    irregular = irregularity(window_s, window_v, crossings_s, amplitude_v)
+    if irregular:
+        return dead(start_s, stop_s, irregular, amplitude_v, crossings)
 
     # figures
     frequency_zc_hz = (crossings - 1) / (crossings_s[-1] - crossings_s[0])
@@ -196,7 +239,10 @@ def parse_row(path: Path, number: int, line: str) -> list[float]:
     for token in line.split():
         if not NUMBER.fullmatch(token):
             raise WrdataError(f"{path}, line {number}: {token!r} is not a number")
-        row.append(float(token))
+        value = float(token)
+        if not math.isfinite(value):
+            raise WrdataError(f"{path}, line {number}: {token!r} is not a finite number")
+        row.append(value)
     return row
 
 

@@ -15,6 +15,7 @@ from chukar.sizing.inductor import TOPMETAL1, Spiral
 from chukar.sizing.unit import SizingError, UnitFigures, UnitSizes, unit_figures
 from chukar.sizing.window import COARSE_UNITS, F_BOTTOM_HZ, F_TOP_HZ, FINE_UNITS
 from chukar.spice import Corner
+from chukar.units import is_number
 
 # ----------------------------------------------------------------------------
 # Stated estimates
@@ -64,6 +65,14 @@ class Item:
     capacitance_f: float
     conductance_s: float = 0.0
     conductance_nqs_s: float | None = None
+
+    def __post_init__(self):
+        for key in ("capacitance_f", "conductance_s", "conductance_nqs_s"):
+            value = getattr(self, key)
+            if value is None and key == "conductance_nqs_s":
+                continue
+            if not is_number(value) or value < 0:
+                raise SizingError(f"tank item {self.name!r}: {key} = {value!r} is not a number of zero or more")
 
     @property
     def nqs_s(self) -> float:
@@ -128,7 +137,10 @@ class Tank:
         """Where the inductor's susceptance cancels the loads'."""
         def residual(frequency_hz):
             omega = 2 * math.pi * frequency_hz
-            return self.inductor_admittance(frequency_hz).imag + omega * self.capacitance_f
+            value = self.inductor_admittance(frequency_hz).imag + omega * self.capacitance_f
+            if not math.isfinite(value):
+                raise SizingError(f"{self.corner}: the tank's susceptance at {frequency_hz:g} Hz is {value!r}")
+            return value
 
         low, high = FREQUENCY_LEAST_HZ, FREQUENCY_MOST_HZ
         if residual(low) >= 0 or residual(high) <= 0:
@@ -243,6 +255,8 @@ def tank_at(figures: CornerFigures, spiral: Spiral, coarse_code: int, fine_code:
     for name, code, most in (("coarse", coarse_code, COARSE_UNITS), ("fine", fine_code, FINE_UNITS)):
         if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= most:
             raise SizingError(f"{name} code {code!r} lies outside 0 to {most}")
+    if fixed_cap_f is not None and not (is_number(fixed_cap_f) and fixed_cap_f > 0):
+        raise SizingError(f"fixed MIM {fixed_cap_f!r} F is not a positive capacitance")
     corner = figures.corner
     low = coarse_code == 0 and fine_code == 0
     admittance = figures.core_top if low else figures.core_bottom

@@ -16,6 +16,7 @@ from chukar.primitives.pair import PIECES as PAIR_PIECES
 from chukar.primitives.pair import CrossCoupledPair
 from chukar.sizing.unit import SizingError
 from chukar.spice import Corner
+from chukar.units import is_number
 
 IREF_A        = 50e-6
 VBN_STEP_V    = 0.005
@@ -176,6 +177,12 @@ class DevicePoint:
     gds_s: float
     cgg_f: float
 
+    def __post_init__(self):
+        for key in ("vds_v", "vdss_v", "ids_a", "gm_s", "gds_s", "cgg_f"):
+            value = getattr(self, key)
+            if not is_number(value):
+                raise SizingError(f"device figure {key} = {value!r} is not a number")
+
     @property
     def margin_v(self) -> float:
         """Drain voltage above the model's saturation voltage."""
@@ -303,6 +310,8 @@ class Settling:
 
 
 def settling(sizes: CoreSizes, point: DcPoint) -> Settling:
+    if not point.reference.gm_s > 0:
+        raise SizingError(f"{point.corner}: the mirror reference has a gm of {point.reference.gm_s!r} S, so its gate line never settles")
     gates = point.tail.cgg_f + point.reference.cgg_f
     return Settling(
         bias_s=sizes.bias.resistance_ohm * sizes.coupling.cap_f,
@@ -314,7 +323,7 @@ def check_saturation(point: DcPoint) -> None:
     """Raise when the tail or the NMOS pair is out of saturation."""
     for label in ("tail", "nmos_pair"):
         device = getattr(point, label)
-        if device.margin_v < 0:
+        if not device.margin_v >= 0:
             raise SizingError(
                 f"{point.corner}: {label} out of saturation, vds {device.vds_v:.3f} V below "
                 f"vdss {device.vdss_v:.3f} V at VBN {point.vbn_v:.3f} V"
@@ -351,6 +360,6 @@ def core_admittance(
 
 def start_up_margin(admittance: CoreAdmittance, parallel_ohm: float) -> float:
     """(gmn + gmp) Rp / 2 with the effective gm of the AC solve."""
-    if not parallel_ohm > 0:
-        raise SizingError(f"tank parallel resistance {parallel_ohm} ohm must be positive")
+    if not is_number(parallel_ohm) or parallel_ohm <= 0:
+        raise SizingError(f"tank parallel resistance {parallel_ohm!r} ohm must be a positive number")
     return admittance.negative_gm_s * parallel_ohm
