@@ -382,7 +382,10 @@ every MOS of the units. The results are given in the following table.
      - 19.2
 
 Every run reaches 0.6 V, both ways. The lowest amplitude is 0.763 V at the highest code at
-SS, 125 C, 1.08 V. At the highest code the units' switches are on and ``rfmode=1`` changes
+SS, 125 C, 1.08 V. ``make characterise-core`` at commit 758eaee, where a dead window, a
+mean current that VDD does not deliver and zero-crossing and FFT frequencies more than
+1 MHz apart became misses, printed the same amplitudes, frequencies, currents and times
+for all eight runs. Its two frequency figures differ by at most 0.034 MHz. At the highest code the units' switches are on and ``rfmode=1`` changes
 nothing that the table shows; at the lowest code it lowers the amplitude by 33 to 41 mV,
 the loss of the off banks' pull-ups.
 
