@@ -201,6 +201,51 @@ class Kit:
         return values
 
     # ------------------------------------------------------------------------
+    # Model parameters
+    # ------------------------------------------------------------------------
+
+    def model_parameters(self, library: str, subcircuit: str) -> dict[str, str]:
+        """The .param expressions of one subcircuit in a model library, such
+        as rhigh in resistors_mod.lib, by name."""
+        path = self.require(self.models / library)
+        text = path.read_text()
+        match = re.search(rf"^\.subckt\s+{re.escape(subcircuit)}\b.*?$(.*?)^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if match is None:
+            raise KitError(f"subcircuit {subcircuit} is not in {path}")
+
+        # the .param line and its continuation lines, up to the first blank
+        block, started = [], False
+        for line in match.group(1).splitlines():
+            stripped = line.split(";")[0].strip()
+            if stripped.lower().startswith(".param"):
+                started = True
+                stripped = stripped[len(".param") :]
+            elif started and stripped.startswith("+"):
+                stripped = stripped[1:]
+            elif started:
+                break
+            else:
+                continue
+            block.append(stripped)
+        found = dict(re.findall(r"(\w+)\s*=\s*(\S+)", " ".join(block)))
+        if not found:
+            raise KitError(f"subcircuit {subcircuit} in {path} holds no .param line")
+        return found
+
+    def model_value(self, library: str, subcircuit: str, name: str) -> float:
+        """One plain-number parameter of a model subcircuit."""
+        found = self.model_parameters(library, subcircuit)
+        if name not in found:
+            raise KitError(f"{subcircuit} in {library} has no parameter {name}")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise KitError(f"{subcircuit} in {library}: {name} = {found[name]} is an expression, not a number") from None
+        if not math.isfinite(value):
+            raise KitError(f"{subcircuit} in {library}: {name} = {found[name]} is not finite")
+        return value
+
+    # ------------------------------------------------------------------------
     # PCells
     # ------------------------------------------------------------------------
 

@@ -121,6 +121,77 @@ def test_ntap_at_and_below_nbl_a(kit):
 
 
 # ----------------------------------------------------------------------------
+# Resistors
+# ----------------------------------------------------------------------------
+
+
+def test_rppd_keeps_its_rules_and_line(kit):
+    resistor = Resistor(500, 10_000, kit)
+    assert resistor.kind == "rppd" and resistor.bends == 0
+    assert resistor.spice("R", "A", "B", "VSS") == "XR A B VSS rppd w=0.5u l=10u"
+    assert resistor.resistance_ohm == pytest.approx(260 * 20, rel=1e-9)
+    with pytest.raises(ValueError, match="rppd_minL"):
+        Resistor(500, 495, kit)
+
+
+def test_rhigh_length_at_and_below_min_l(kit):
+    # rhigh_minL is 0.96 um, rppd_minL 0.5 um
+    Resistor(500, 960, kit, "rhigh")
+    with pytest.raises(ValueError, match="rhigh_minL"):
+        Resistor(500, 955, kit, "rhigh")
+
+
+def test_rhigh_width_at_and_below_min_w(kit):
+    Resistor(500, 5000, kit, "rhigh")
+    with pytest.raises(ValueError, match="rhigh_minW"):
+        Resistor(495, 5000, kit, "rhigh")
+
+
+def test_bends_at_and_above_max_b(kit):
+    Resistor(500, 5000, kit, "rhigh", 100)
+    with pytest.raises(ValueError, match="rhigh_maxB"):
+        Resistor(500, 5000, kit, "rhigh", 101)
+    for bends in (-1, 1.0, True, "3"):
+        with pytest.raises(ValueError, match="bends"):
+            Resistor(500, 5000, kit, "rhigh", bends)
+
+
+@pytest.mark.parametrize("kind", ["rhi", "RHIGH", "", None, ["rhigh"]])
+def test_unknown_resistor_kind(kit, kind):
+    with pytest.raises(ValueError, match="resistor kind"):
+        Resistor(500, 5000, kit, kind)
+
+
+def test_folded_rhigh_line_and_figures(kit):
+    resistor = Resistor(500, 5000, kit, "rhigh", 3)
+    assert resistor.spice("RP", "TP", "BN", "VSS") == "XRP TP BN VSS rhigh w=0.5u l=5u b=3"
+    assert resistor.pcell_params() == {"w": "0.5u", "l": "5u", "b": 3}
+
+    # four segments of 5 um and three bends of 2 / 1.85 x 0.5 + 0.18 um
+    assert resistor.body_length_nm == pytest.approx(22_161.6, abs=0.1)
+    assert resistor.resistance_ohm == pytest.approx(1360 * 22.1616 / 0.5, rel=1e-6)
+
+    # 90 aF/um2 and 25 aF/um over the body and 0.86 um of heads
+    length = 22.1616 + 0.86
+    assert resistor.capacitance_f == pytest.approx((90 * length * 0.5 + 25 * 2 * (length + 0.5)) * 1e-18, rel=1e-6)
+
+
+def test_model_parameter_that_is_an_expression(kit):
+    assert kit.model_value("resistors_mod.lib", "rhigh", "cax") == pytest.approx(90e-18)
+    with pytest.raises(KitError, match="expression"):
+        kit.model_value("resistors_mod.lib", "rhigh", "leff")
+    with pytest.raises(KitError, match="no parameter"):
+        kit.model_value("resistors_mod.lib", "rhigh", "cay")
+    with pytest.raises(KitError, match="not in"):
+        kit.model_parameters("resistors_mod.lib", "rhighest")
+
+
+def test_model_library_missing(tmp_path):
+    with pytest.raises(KitError, match="kit file missing"):
+        Kit(tmp_path).model_parameters("resistors_mod.lib", "rhigh")
+
+
+# ----------------------------------------------------------------------------
 # Kit
 # ----------------------------------------------------------------------------
 

@@ -181,37 +181,72 @@ class Tap:
 
 
 # ----------------------------------------------------------------------------
-# Poly resistor
+# Poly resistors
 # ----------------------------------------------------------------------------
+
+RESISTOR_KINDS = ("rppd", "rhigh")
+RESISTOR_MODELS = "resistors_mod.lib"
 
 
 @dataclass(frozen=True)
 class Resistor:
-    """An rppd body of one segment, its third terminal on the substrate."""
+    """A poly resistor of the kit, folded by bends, its third terminal on the substrate.
+
+    l_nm is the length of one segment, as the PCell takes it.
+    """
 
     w_nm: int
     l_nm: int
     kit: Kit = field(default_factory=default_kit, compare=False, repr=False)
+    kind: str = "rppd"
+    bends: int = 0
 
     def __post_init__(self):
         check_length(self.kit, "w_nm", self.w_nm)
         check_length(self.kit, "l_nm", self.l_nm)
+        if not isinstance(self.kind, str) or self.kind not in RESISTOR_KINDS:
+            raise ValueError(f"resistor kind {self.kind!r} is not one of {', '.join(RESISTOR_KINDS)}")
         for name, value in (("w_nm", self.w_nm), ("l_nm", self.l_nm)):
             side = name[0].upper()
-            least = self.kit.length_nm(f"rppd_min{side}")
-            most = self.kit.length_nm(f"rppd_max{side}")
+            least = self.kit.length_nm(f"{self.kind}_min{side}")
+            most = self.kit.length_nm(f"{self.kind}_max{side}")
             if value < least:
-                raise ValueError(f"rppd_min{side}: {name} = {value} is below {least} nm")
+                raise ValueError(f"{self.kind}_min{side}: {name} = {value} is below {least} nm")
             if value > most:
-                raise ValueError(f"rppd_max{side}: {name} = {value} is above {most} nm")
+                raise ValueError(f"{self.kind}_max{side}: {name} = {value} is above {most} nm")
+        least, most = (int(self.kit.params[f"{self.kind}_{end}B"]) for end in ("min", "max"))
+        check_count("bends", self.bends, least, most, f"{self.kind}_maxB")
+
+    @property
+    def space_nm(self) -> int:
+        """Poly space between folded segments, the PCell's default."""
+        return self.kit.length_nm(f"{self.kind}_defPS")
+
+    @property
+    def body_length_nm(self) -> float:
+        """Length of the body along its folds, as the kit's model counts it."""
+        kappa = float(self.kit.params[f"{self.kind}_kappa"])
+        return (self.bends + 1) * self.l_nm + (2 / kappa * self.w_nm + self.space_nm) * self.bends
 
     @property
     def resistance_ohm(self) -> float:
         """Body resistance from the kit's sheet figure, heads left out."""
-        return self.kit.value("rppdG2_rspec") * self.l_nm / self.w_nm
+        return self.kit.value(f"{self.kind}G2_rspec") * self.body_length_nm / self.w_nm
+
+    @property
+    def capacitance_f(self) -> float:
+        """Body and heads to the substrate, from the area and perimeter
+        figures of the kit's model, which puts half at each end."""
+        model = lambda name: self.kit.model_value(RESISTOR_MODELS, self.kind, name)
+        length_um = self.body_length_nm / 1000 + model("lhead") * 1e6
+        width_um = self.w_nm / 1000
+        area_um2 = length_um * width_um
+        perimeter_um = 2 * (length_um + width_um)
+        return model("cax") * area_um2 + model("cpx") * perimeter_um
 
     def spice(self, name: str, plus: str, minus: str, body: str) -> str:
-        return f"X{name} {plus} {minus} {body} rppd w={nm_to_spice(self.w_nm)} l={nm_to_spice(self.l_nm)}"
+        bends = f" b={self.bends}" if self.bends else ""
+        return f"X{name} {plus} {minus} {body} {self.kind} w={nm_to_spice(self.w_nm)} l={nm_to_spice(self.l_nm)}{bends}"
 
     def pcell_params(self) -> dict:
-        return {"w": nm_to_spice(self.w_nm), "l": nm_to_spice(self.l_nm)}
+        return {"w": nm_to_spice(self.w_nm), "l": nm_to_spice(self.l_nm), "b": self.bends}
