@@ -141,13 +141,13 @@ class UnitPair(Cell):
         Port("PB", "TopMetal1"),
         Port("NB", "TopMetal1"),
         Port("B", "Metal3", "INPUT"),
-        Port("VDD", "Metal1", "INOUT", "POWER"),
+        Port("BN", "Metal2", "INPUT"),
         Port("VSS", "Metal1", "INOUT", "GROUND"),
     )
     TITLE = "two units, for the hierarchy test"
 
     def lines(self):
-        return [f"XA PA NA B VDD VSS {self.unit.name}", f"XB PB NB B VDD VSS {self.unit.name}"]
+        return [f"XA PA NA B BN VSS {self.unit.name}", f"XB PB NB B BN VSS {self.unit.name}"]
 
     def children(self):
         return [self.unit]
@@ -159,7 +159,7 @@ class UnitPair(Cell):
             for port in ("P", "N"):
                 for layer, rect in placed.pins(port):
                     canvas.pin(port + suffix, layer, rect)
-        for port in ("B", "VDD", "VSS"):
+        for port in ("B", "BN", "VSS"):
             (layer, left), (_, right) = placed_pin(first, port), placed_pin(second, port)
             canvas.pin(port, layer, left.joined(right))
 
@@ -200,8 +200,8 @@ def test_child_subcircuit_is_written_once(pair):
     assert text.count(".ends sc_unit\n") == 1
     assert text.index(".subckt sc_unit ") < text.index(".subckt unit_pair ")
     assert re.findall(r"^X[AB] .* sc_unit$", text, re.MULTILINE) == [
-        "XA PA NA B VDD VSS sc_unit",
-        "XB PB NB B VDD VSS sc_unit",
+        "XA PA NA B BN VSS sc_unit",
+        "XB PB NB B BN VSS sc_unit",
     ]
 
 

@@ -2,30 +2,32 @@
 # test_sizing_unit.py    switched-capacitor unit figures against hand sums
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import functools
 import math
 
 import numpy as np
 import pytest
 
+from chukar import spice
 from chukar.kit import default_kit
 from chukar.sizing import unit
 from chukar.sizing.unit import SizingError, UnitSizes
 from chukar.spice import TYPICAL, Corner
 
-# The hand figures below were worked out for these sizes, the first drawing
-# of the units with 10 um bias devices, so they are fixed here rather than
-# taken from the product's starting points. They are built on first use.
+# The hand figures below were worked out for these sizes, which are fixed
+# here rather than taken from the product's starting points. They are built
+# on first use.
 
 
 @functools.cache
 def coarse() -> UnitSizes:
-    return UnitSizes(2800, 4900, 130, 150, 10_000, 300, 10_000)
+    return UnitSizes(2800, 4900, 130, 500, 5000, 3)
 
 
 @functools.cache
 def fine() -> UnitSizes:
-    return UnitSizes(1400, 1220, 130, 150, 10_000, 300, 10_000)
+    return UnitSizes(1400, 1220, 130, 500, 5000, 3, 150, 1000)
 
 OMEGA = 2 * math.pi * 5e9
 VDD = 1.2
@@ -40,23 +42,22 @@ EPSILON_OX = 3.9 * 8.854e-12
 
 NMOS_K       = 300e-6     # A/V2, L 0.13 um
 NMOS_VT      = 0.51       # V
-NMOS_LONG_K  = 330e-6     # A/V2, L 10 um
-NMOS_LONG_VT = 0.20
-PMOS_LONG_K  = 110e-6
-PMOS_LONG_VT = 0.35
-
 NMOS_TOX     = 2.2404e-9  # m, channel and overlap
 NMOS_LOV     = 29.423e-9  # m
-PMOS_TOX     = 1.9704e-9
-PMOS_LOV     = 25.254e-9
 DRAIN_Z1     = 0.34       # um, drain length of a one-finger device
 
 # bottom (F/um2), STI side (F/um) and gate edge (F/um): zero-bias C, Vbi, grading
 NMOS_JUNCTION = ((0.97636e-15, 0.70829, 0.31309), (25.279e-18, 0.79368, 0.27362), (30e-18, 2.0, 0.5424))
-PMOS_JUNCTION = ((0.86306e-15, 0.7686, 0.3618), (31.915e-18, 1.7036, 0.2548), (27.474e-18, 1.399, 0.6475))
 
-# Inversion layer and poly depletion add about 0.5 nm to the electrical oxide
-INVERSION_FACTOR = 1.97 / (1.97 + 0.5)
+# rhigh of resistors_mod.lib: sheet, width lost by the subcircuit and by the
+# r3_cmc model (xw), contact figure, head length, area and perimeter C
+RHIGH_SHEET_OHM   = 1360
+RHIGH_WIDTH_LOSS  = 0.08     # um
+RHIGH_CONTACT     = 80e-6    # ohm m
+RHIGH_HEAD_UM     = 0.86
+RHIGH_AREA_F_UM2  = 90e-18
+RHIGH_EDGE_F_UM   = 25e-18
+RHIGH_KAPPA       = 1.85
 
 MIM_AREA_F_UM2  = 1.5e-15
 MIM_EDGE_F_UM   = 40e-18
@@ -98,45 +99,56 @@ def wiring_f(side_um):
     return (METAL5_AREA_AF * plate**2 + METAL5_EDGE_AF * 4 * plate) * 1e-18 + DROP_WIRING_F
 
 
-def terminal_f(switch_w_um, mim_side_um):
-    """TP to ground with the bit low: switch and pull-down drains reverse biased
-    by VDD, pull-up inverted with no drain-source voltage. Ward-Dutton puts a
-    third of the pull-up's channel capacitance on its drain there."""
+def rhigh_length_um(w_um=0.5, l_um=5.0, bends=3):
+    """Body length as the kit's model counts it, with its narrowed width in the bends."""
+    return (bends + 1) * l_um + (2 / RHIGH_KAPPA * (w_um - 0.04) + 0.18) * bends
+
+
+def rhigh_ohm(w_um=0.5):
+    return RHIGH_SHEET_OHM * rhigh_length_um() / (w_um - RHIGH_WIDTH_LOSS) + 2 * RHIGH_CONTACT / (w_um * 1e-6)
+
+
+def rhigh_f(w_um=0.5):
+    """The whole resistor to the substrate; the kit's model puts half at each end."""
+    length = rhigh_length_um() + RHIGH_HEAD_UM
+    return RHIGH_AREA_F_UM2 * length * w_um + RHIGH_EDGE_F_UM * 2 * (length + w_um)
+
+
+def terminal_f(switch_w_um, mim_side_um, pull_down_w_um=None):
+    """TP to ground with the bit low and BN at VDD: switch and pull-down
+    drains reverse biased by VDD, and the resistor's end."""
     switch = junction_f(NMOS_JUNCTION, switch_w_um, VDD) + overlap_f(NMOS_TOX, NMOS_LOV, switch_w_um)
-    pull_down = junction_f(NMOS_JUNCTION, 0.15, VDD) + overlap_f(NMOS_TOX, NMOS_LOV, 0.15)
-    channel = INVERSION_FACTOR * EPSILON_OX / PMOS_TOX * 0.3e-6 * 10e-6 / 3
-    pull_up = channel + junction_f(PMOS_JUNCTION, 0.3, 0.0) + overlap_f(PMOS_TOX, PMOS_LOV, 0.3)
-    return switch + pull_down + pull_up + wiring_f(mim_side_um)
+    pull_down = 0.0
+    if pull_down_w_um:
+        pull_down = junction_f(NMOS_JUNCTION, pull_down_w_um, VDD) + overlap_f(NMOS_TOX, NMOS_LOV, pull_down_w_um)
+    return switch + pull_down + rhigh_f() / 2 + wiring_f(mim_side_um)
 
 
-def series_q(capacitor_f, shunt_f, shunt_ohm):
-    impedance = 1 / (1j * OMEGA * capacitor_f) + 1 / (1j * OMEGA * shunt_f + 1 / shunt_ohm)
+def series_q(capacitor_f, shunt_f, shunt_ohm=None, shunt_s=None):
+    """Q of two series capacitors, the second shunted by a resistance or an admittance."""
+    admittance = 1j * OMEGA * shunt_f + (1 / shunt_ohm if shunt_ohm else shunt_s)
+    impedance = 1 / (1j * OMEGA * capacitor_f) + 1 / admittance
     return -impedance.imag / impedance.real
 
 
-def pull_up_current_a(terminal_v):
-    """Square-law pull-up, gate at 0 V, source at VDD."""
-    drive = VDD - PMOS_LONG_VT
-    gain = PMOS_LONG_K * 0.3 / 10
-    source_drain = VDD - terminal_v
-    saturated = gain * drive**2 / 2
-    triode = gain * (drive * source_drain - source_drain**2 / 2)
-    return np.where(source_drain >= drive, saturated, triode)
+def line_s(resistance_ohm, capacitance_f):
+    """Input admittance of a uniform RC line whose far end is grounded."""
+    theta = np.sqrt(1j * OMEGA * resistance_ohm * capacitance_f)
+    return theta / np.tanh(theta) / resistance_ohm
 
 
 HAND = {}
-for name, switch_w_um, side_um in (("coarse", 4.9, 2.8), ("fine", 1.22, 1.4)):
+for name, switch_w_um, side_um, pull_down_w_um in (("coarse", 4.9, 2.8, None), ("fine", 1.22, 1.4, 0.15)):
     mim = mim_f(side_um)
-    terminal = terminal_f(switch_w_um, side_um)
+    terminal = terminal_f(switch_w_um, side_um, pull_down_w_um)
     switch_ohm = triode_ohm(NMOS_K, NMOS_VT, switch_w_um, 0.13)
-    pull_up_ohm = triode_ohm(PMOS_LONG_K, PMOS_LONG_VT, 0.3, 10)
+    resistor_ohm = rhigh_ohm()
     on = mim / 2
     off = mim * terminal / (mim + terminal) / 2
-    voltage = np.linspace(0, VDD * (1 - math.exp(-1)), 2001)
     HAND[name] = {
         "switch_on_ohm": switch_ohm,
-        "pull_down_ohm": triode_ohm(NMOS_LONG_K, NMOS_LONG_VT, 0.15, 10),
-        "pull_up_ohm": pull_up_ohm,
+        "resistor_ohm": resistor_ohm,
+        "resistor_cap_f": rhigh_f(),
         "mim_cap_f": mim,
         "wiring_cap_f": wiring_f(side_um),
         "terminal_cap_f": terminal,
@@ -144,16 +156,16 @@ for name, switch_w_um, side_um in (("coarse", 4.9, 2.8), ("fine", 1.22, 1.4)):
         "off_cap_f": off,
         "step_cap_f": on - off,
         "on_q": 1 / (OMEGA * switch_ohm * on),
-        "off_q": series_q(mim, terminal, pull_up_ohm),
-        "bias_time_constant_s": pull_up_ohm * (terminal + mim),
-        "bias_rise_63_s": (terminal + mim) * np.trapezoid(1 / pull_up_current_a(voltage), voltage),
+        "off_q": series_q(mim, terminal, resistor_ohm),
+        "off_q_segmented": series_q(mim, terminal - rhigh_f() / 2, shunt_s=line_s(resistor_ohm, rhigh_f())),
+        "bias_time_constant_s": resistor_ohm * (terminal + mim),
     }
 
 # relative tolerances, each well inside a factor of 2
 TOLERANCE = {
     "switch_on_ohm": 0.15,
-    "pull_down_ohm": 0.15,
-    "pull_up_ohm": 0.15,
+    "resistor_ohm": 0.001,
+    "resistor_cap_f": 0.01,
     "mim_cap_f": 0.01,
     "wiring_cap_f": 0.01,
     "terminal_cap_f": 0.12,
@@ -162,8 +174,8 @@ TOLERANCE = {
     "step_cap_f": 0.10,
     "on_q": 0.15,
     "off_q": 0.30,
+    "off_q_segmented": 0.30,
     "bias_time_constant_s": 0.10,
-    "bias_rise_63_s": 0.20,
 }
 
 
@@ -193,10 +205,10 @@ def figures(tmp_path_factory, kit):
 
 def test_provisional_sizes(kit):
     start_coarse, start_fine = unit.start_sizes("sc_unit", kit), unit.start_sizes("sc_fine", kit)
-    assert (start_coarse.mim_side_nm, start_coarse.switch_w_nm, start_coarse.switch_l_nm) == (2800, 4900, 130)
-    assert (start_fine.mim_side_nm, start_fine.switch_w_nm) == (1400, 1220)
-    assert (start_coarse.pull_down_w_nm, start_coarse.pull_down_l_nm) == (150, 1000)
-    assert (start_coarse.pull_up_w_nm, start_coarse.pull_up_l_nm) == (150, 3000)
+    assert (start_coarse.switch_l_nm, start_coarse.resistor_w_nm) == (130, kit.length_nm("rhigh_minW"))
+    assert (start_coarse.resistor_l_nm, start_coarse.resistor_bends) == (unit.RESISTOR_L_NM, unit.RESISTOR_BENDS)
+    assert start_coarse.pull_down is None
+    assert (start_fine.pull_down_w_nm, start_fine.pull_down_l_nm) == (150, 1000)
     with pytest.raises(unit.SizingError, match="no starting sizes"):
         unit.start_sizes("sc_other", kit)
     assert coarse().mim.cap_f == pytest.approx(12.2e-15, rel=0.01, abs=0)
@@ -207,64 +219,105 @@ def test_sizes_follow_the_kit_rules(kit):
         coarse().replace(mim_side_nm=2802)
     with pytest.raises(ValueError, match="integer"):
         coarse().replace(switch_w_nm=4900.0)
-    with pytest.raises(ValueError, match="pmos_maxL"):
-        coarse().replace(pull_up_l_nm=kit.length_nm("pmos_maxL") + 5)
+    with pytest.raises(ValueError, match="rhigh_minW"):
+        coarse().replace(resistor_w_nm=kit.length_nm("rhigh_minW") - 5)
+    with pytest.raises(ValueError, match="rhigh_maxB"):
+        coarse().replace(resistor_bends=101)
     with pytest.raises(ValueError, match="Mim_"):
         coarse().replace(mim_side_nm=1000)
     with pytest.raises(ValueError, match="Mim_g"):
         coarse().replace(mim_side_nm=80_000)
+    with pytest.raises(SizingError, match="width and its length"):
+        coarse().replace(pull_down_w_nm=150)
 
 
 def test_netlist_names_the_unit_devices():
     text = unit.unit_netlist(coarse())
-    assert text.splitlines()[1] == ".subckt sc_unit P N B VDD VSS"
+    assert text.splitlines()[1] == ".subckt sc_unit P N B BN VSS"
     assert "XSW TP B TN VSS sg13_lv_nmos w=4.9u l=0.13u ng=1" in text
-    assert "XUP TP B VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1" in text
+    assert "XRP TP BN VSS rhigh w=0.5u l=5u b=3" in text
     assert "XCP P TP cap_cmim w=2.8u l=2.8u" in text
     assert "rfmode" not in text
-    assert unit.unit_netlist(coarse(), "nqs", nqs=True).count("rfmode=1") == 5
+    assert unit.unit_netlist(fine(), "rf", rfmode=True).count("rfmode=1") == 1
 
 
-@pytest.mark.parametrize("nqs", [False, True])
-def test_netlist_is_the_cell_with_its_wiring(nqs):
+@pytest.mark.parametrize("rfmode", [False, True])
+def test_netlist_is_the_cell_with_its_wiring(rfmode):
     # the benches' unit and the drawn cell share their device lines
     cell = coarse().cell("sc_unit")
-    body = unit.unit_netlist(coarse(), "sc_unit", nqs=nqs).splitlines()[2:-1]
-    assert body[:-2] == cell.device_lines(rfmode=nqs)
+    body = unit.unit_netlist(coarse(), "sc_unit", rfmode=rfmode).splitlines()[2:-1]
+    assert body[:-2] == cell.device_lines(rfmode=rfmode)
     assert [line.split()[:3] for line in body[-2:]] == [["CWP", "TP", "VSS"], ["CWN", "TN", "VSS"]]
 
 
+def test_segmented_netlist_replaces_only_the_resistors():
+    text = unit.unit_netlist(fine(), "seg", rfmode=True, resistance_ohm=70e3, segments=10)
+    assert "rhigh" not in text
+    assert "XRP TP BN VSS seg_line" in text and "XRN TN BN VSS seg_line" in text
+    assert "XDP TP B VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1" in text
+    assert text.index(".subckt seg_line ") < text.index(".subckt seg ")
+
+
 # ----------------------------------------------------------------------------
-# Pure figures
+# Segmented resistor
 # ----------------------------------------------------------------------------
+
+
+def ladder_parts(text):
+    resistors = [float(line.split()[3]) for line in text.splitlines() if line.startswith("R")]
+    capacitors = [float(line.split()[3]) for line in text.splitlines() if line.startswith("C")]
+    return resistors, capacitors
+
+
+@pytest.mark.parametrize("segments", [1, 10, 20])
+def test_ladder_keeps_the_totals(segments):
+    resistors, capacitors = ladder_parts(unit.ladder("line", 70e3, 2.2e-15, segments))
+    assert len(resistors) == segments and len(capacitors) == segments + 1
+    assert sum(resistors) == pytest.approx(70e3, rel=1e-5)
+    assert sum(capacitors) == pytest.approx(2.2e-15, rel=1e-5)
+    # half a part at each end, as the kit's model puts the whole at the ends for one segment
+    assert capacitors[0] == pytest.approx(capacitors[-1], rel=1e-9)
+    assert capacitors[0] == pytest.approx(1.1e-15 / segments, rel=1e-5)
+
+
+@pytest.mark.parametrize(
+    "arguments", [(70e3, 2.2e-15, 0), (70e3, 2.2e-15, 2.0), (70e3, 2.2e-15, True), (-70e3, 2.2e-15, 10), (70e3, math.nan, 10)]
+)
+def test_ladder_refuses_garbled_parts(arguments):
+    with pytest.raises(SizingError):
+        unit.ladder("line", *arguments)
+
+
+def test_ladder_against_the_line(tmp_path):
+    # 20 segments of a 70 kohm, 2.2 fF line at 5 GHz (omega R C = 4.8) come
+    # within 1 % of the uniform line's input admittance; 1 segment does not
+    deck = "\n".join(
+        [
+            "* ladder against the uniform line",
+            unit.ladder("line20", 70e3, 2.2e-15, 20),
+            unit.ladder("line1", 70e3, 2.2e-15, 1),
+            "VA a 0 DC 0 AC 1",
+            "VB b 0 DC 0 AC 1",
+            "XA a 0 0 line20",
+            "XB b 0 0 line1",
+            ".control",
+            "ac lin 1 5e9 5e9",
+            "let ga = real(-i(va))",
+            "let gb = real(-i(vb))",
+            "print ga gb",
+            ".endc",
+            ".end",
+        ]
+    )
+    printed = spice.run(deck, tmp_path, expect=("ga", "gb"))
+    assert printed["ga"] == pytest.approx(line_s(70e3, 2.2e-15).real, rel=0.01)
+    assert abs(printed["gb"] / line_s(70e3, 2.2e-15).real - 1) > 0.2
 
 
 def test_bottom_plate_estimate():
     # 4.0 um plate: 16 um2 at 7.136 aF/um2 and 16 um of edge at 27.527 aF/um
     assert unit.bottom_plate_cap_f(coarse()) == pytest.approx(554.6e-18, rel=1e-3, abs=0)
     assert unit.wiring_cap_f(coarse()) == pytest.approx(HAND["coarse"]["wiring_cap_f"], rel=1e-3, abs=0)
-
-
-def test_rise_time_of_a_resistor():
-    # a resistor to VDD reaches 63 % in exactly R C
-    voltage = np.linspace(0, VDD, 121)
-    current = (VDD - voltage) / 100e3
-    rise = unit.rise_time_s(voltage, current, 10e-15, VDD * (1 - math.exp(-1)))
-    assert rise == pytest.approx(1e-9, rel=2e-3)
-
-
-def test_rise_time_of_a_current_source():
-    voltage = np.linspace(0, VDD, 13)
-    rise = unit.rise_time_s(voltage, np.full(13, 1e-6), 30e-15, 0.75)
-    assert rise == pytest.approx(30e-15 * 0.75 / 1e-6, rel=1e-9, abs=0)
-
-
-def test_rise_time_refuses_a_short_sweep():
-    voltage = np.linspace(0, 0.5, 11)
-    with pytest.raises(SizingError, match="does not cover"):
-        unit.rise_time_s(voltage, np.full(11, 1e-6), 30e-15, 0.75)
-    with pytest.raises(SizingError, match="not positive"):
-        unit.rise_time_s(voltage, np.zeros(11), 30e-15, 0.4)
 
 
 def test_series_step_and_its_inverse():
@@ -296,31 +349,50 @@ def test_figures_agree_with_the_series_model(figures, cell):
     unit_cell = figures[cell]
     mim, terminal = unit_cell.mim_cap_f, unit_cell.terminal_cap_f
     assert unit_cell.on_cap_f == pytest.approx(mim / 2, rel=0.01, abs=0)
-    assert unit_cell.off_cap_f == pytest.approx(mim * terminal / (mim + terminal) / 2, rel=0.01, abs=0)
+    # off: each MIM in series with its terminal, which the resistor shunts
+    side = 1 / (1j * OMEGA * mim) + 1 / (1j * OMEGA * terminal + 1 / unit_cell.resistor_ohm)
+    assert unit_cell.off_cap_f == pytest.approx(-1 / (OMEGA * (2 * side).imag), rel=0.01, abs=0)
+    assert unit_cell.off_q == pytest.approx(-side.imag / side.real, rel=0.05)
     assert unit_cell.step_cap_f == pytest.approx(unit_cell.on_cap_f - unit_cell.off_cap_f, rel=1e-12, abs=0)
     assert unit_cell.on_q == pytest.approx(1 / (OMEGA * unit_cell.switch_on_ohm * mim / 2), rel=0.03)
-    assert unit_cell.off_q == pytest.approx(series_q(mim, terminal, unit_cell.pull_up_ohm), rel=0.15)
-    assert unit_cell.bias_time_constant_s == pytest.approx(unit_cell.pull_up_ohm * (terminal + mim), rel=1e-12, abs=0)
+    assert unit_cell.bias_time_constant_s == pytest.approx(unit_cell.resistor_ohm * (terminal + mim), rel=1e-12, abs=0)
 
 
-def test_pull_up_loses_q_in_the_nqs_model(figures):
-    # the inverted 10 um channel is a distributed RC line at 5 GHz
-    for unit_cell in figures.values():
-        assert unit_cell.off_q_nqs < unit_cell.off_q / 5
-        assert unit_cell.off_cap_nqs_f < unit_cell.off_cap_f
+@pytest.mark.parametrize("cell", ["coarse", "fine"])
+def test_segmented_resistor_loses_more(figures, cell):
+    # the kit's model holds the resistor's C at its ends; spread along it the
+    # same R and C pass more current to the substrate at 5 GHz
+    unit_cell = figures[cell]
+    assert unit_cell.off_q_segmented < unit_cell.off_q_kit < unit_cell.off_q
+    assert unit_cell.off_cap_segmented_f == pytest.approx(unit_cell.off_cap_f, rel=0.1)
 
 
-def test_hot_corner_resistances(tmp_path, kit, figures):
-    # gate tunnelling at 125 C rivals the 1 mV channel current of the long devices
-    hot = Corner("ff_125_1v32", "ff", 1.32, 125, "bcs", "bcs")
-    unit_hot = unit.unit_figures(coarse(), hot, kit, tmp_path)
-    for name in ("switch_on_ohm", "pull_down_ohm", "pull_up_ohm"):
-        assert 0.8 < getattr(unit_hot, name) / getattr(figures["coarse"], name) < 2
+def test_pull_down_only_in_the_fine_unit(figures):
+    assert figures["coarse"].pull_down_ohm is None
+    # W / L of 0.15 / 1 um at full drive: some tens of kohm
+    assert 5e3 < figures["fine"].pull_down_ohm < 100e3
+
+
+def test_resistor_corners(tmp_path, kit, figures):
+    # rhigh falls with temperature (tc1 -2300 ppm/K) and with its bcs sheet of 1020 ohm
+    hot = unit.unit_figures(coarse(), unit.HOT_CORNER, kit, tmp_path / "hot")
+    cold = unit.unit_figures(coarse(), unit.COLD_CORNER, kit, tmp_path / "cold")
+    typical = figures["coarse"]
+    assert hot.resistor_ohm < 0.75 * typical.resistor_ohm
+    assert cold.resistor_ohm > 1.25 * typical.resistor_ohm
+    assert cold.bias_time_constant_s > typical.bias_time_constant_s
+    assert hot.off_q_segmented < typical.off_q_segmented
 
 
 def test_figures_need_a_folder():
     with pytest.raises(SizingError, match="folder"):
         unit.unit_figures(coarse(), TYPICAL)
+
+
+def test_figure_that_is_no_number_is_refused(figures):
+    for value in (math.nan, -1e-15, 0.0, None):
+        with pytest.raises(SizingError, match="off_q_segmented"):
+            dataclasses.replace(figures["coarse"], off_q_segmented=value)
 
 
 # ----------------------------------------------------------------------------
@@ -349,31 +421,27 @@ def test_size_unit_refuses_a_mim_above_the_rules(tmp_path, kit):
 
 
 # ----------------------------------------------------------------------------
-# Pull-up sweep
+# Resistor sweep
 # ----------------------------------------------------------------------------
 
 
-def test_pull_up_sweep_changes_only_the_pull_up(tmp_path, kit, figures):
-    hot = Corner("ff_125_1v32", "ff", 1.32, 125, "bcs", "bcs")
-    swept = unit.pull_up_sweep(coarse(), [10_000, 5_000], tmp_path, hot)
-    assert [length for length, _ in swept] == [10_000, 5_000]
-    assert all(result.corner == "ff_125_1v32" for _, result in swept)
+def test_resistor_sweep_changes_only_the_resistor(tmp_path, kit, figures):
+    swept = unit.resistor_sweep(coarse(), [5000, 2500], tmp_path)
+    assert [length for length, _ in swept] == [5000, 2500]
+    assert all(set(result) == {"tt", "ff_125_1v32", "ss_m40_1v08"} for _, result in swept)
 
-    # at 1 mV the long pull-up is a resistor close to L / W, so half the
-    # length gives about half the resistance; the switch does not move
-    longer, shorter = swept[0][1], swept[1][1]
-    assert 0.4 < shorter.pull_up_ohm / longer.pull_up_ohm < 0.65
+    # half the segment length gives a little more than half the resistance,
+    # because the bends and contacts stay; the switch does not move
+    longer, shorter = swept[0][1]["tt"], swept[1][1]["tt"]
+    assert 0.5 < shorter.resistor_ohm / longer.resistor_ohm < 0.6
     assert shorter.switch_on_ohm == pytest.approx(longer.switch_on_ohm, rel=1e-6, abs=0)
-
-    # the sweep at the sizes' own length repeats unit_figures at that corner
-    same = unit.unit_figures(coarse(), hot, kit, tmp_path / "same")
-    assert longer.pull_up_ohm == pytest.approx(same.pull_up_ohm, rel=1e-9, abs=0)
+    assert longer.resistor_ohm == pytest.approx(figures["coarse"].resistor_ohm, rel=1e-9, abs=0)
 
 
-def test_pull_up_sweep_with_swapped_arguments_fails(tmp_path):
+def test_resistor_sweep_with_swapped_arguments_fails(tmp_path):
     with pytest.raises(SizingError, match="sizes first"):
-        unit.pull_up_sweep([1000, 3000], coarse(), tmp_path)
+        unit.resistor_sweep([1000, 3000], coarse(), tmp_path)
     with pytest.raises(ValueError, match="integer"):
-        unit.pull_up_sweep(coarse(), [tmp_path], 1000)
+        unit.resistor_sweep(coarse(), [tmp_path], 1000)
     with pytest.raises(SizingError, match="at least one"):
-        unit.pull_up_sweep(coarse(), [], tmp_path)
+        unit.resistor_sweep(coarse(), [], tmp_path)

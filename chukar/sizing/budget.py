@@ -48,6 +48,13 @@ UNIT_EXTRA_F = {
     ("sc_fine", "on"):  0.804e-15,
 }
 
+# Off-state Q of the extracted MOS-biased sc_unit under the NQS models, the
+# figure that the resistor bias must beat on the segmented model at TT
+OFF_Q_SEGMENTED_LEAST = 17.8
+
+# terminal time constant at the high-resistance corner and -40 C
+TIME_CONSTANT_MOST_S = 6e-9
+
 FREQUENCY_LEAST_HZ = 1e9
 FREQUENCY_MOST_HZ  = 20e9
 
@@ -97,13 +104,37 @@ def bank_item(name: str, count: int, figures: UnitFigures, state: str, omega: fl
     if state == "on":
         cap, q, q_nqs = figures.on_cap_f, figures.on_q, None
     elif state == "off":
-        cap, q, q_nqs = figures.off_cap_f, figures.off_q, figures.off_q_nqs
+        cap, q, q_nqs = figures.off_cap_f, figures.off_q, figures.off_q_segmented
     else:
         raise SizingError(f"unit state {state!r} is neither on nor off")
     cell_cap = cap + UNIT_EXTRA_F[(name, state)]
     conductance = count * omega * cap / q
-    nqs = None if q_nqs is None else count * omega * figures.off_cap_nqs_f / q_nqs
+    nqs = None if q_nqs is None else count * omega * figures.off_cap_segmented_f / q_nqs
     return Item(f"{name} x{count} {state}", count * cell_cap, conductance, nqs)
+
+
+def cell_off_q_segmented(name: str, figures: UnitFigures) -> float:
+    """Off-state Q on the segmented resistor of the cell as extraction draws
+    it. The stripe coupling that extraction adds is lossless, so it raises
+    the Q by the ratio of the capacitances."""
+    extra = UNIT_EXTRA_F[(name, "off")]
+    return figures.off_q_segmented * (figures.off_cap_segmented_f + extra) / figures.off_cap_segmented_f
+
+
+def check_bias(typical: UnitFigures, cold: UnitFigures, name: str = "sc_unit") -> None:
+    """The coarse unit's off-state Q on the segmented resistor at TT, and
+    its time constant at the high-resistance corner and -40 C."""
+    quality = cell_off_q_segmented(name, typical)
+    if not quality > OFF_Q_SEGMENTED_LEAST:
+        raise SizingError(
+            f"{name} at {typical.corner}: off-state Q {quality:.2f} on the segmented resistor is not above "
+            f"{OFF_Q_SEGMENTED_LEAST}"
+        )
+    if not cold.bias_time_constant_s < TIME_CONSTANT_MOST_S:
+        raise SizingError(
+            f"{name} at {cold.corner}: bias time constant {cold.bias_time_constant_s * 1e9:.2f} ns is not below "
+            f"{TIME_CONSTANT_MOST_S * 1e9:g} ns"
+        )
 
 
 # ----------------------------------------------------------------------------

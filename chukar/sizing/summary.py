@@ -5,7 +5,7 @@
 import math
 import tempfile
 
-from chukar.sizing import core, leeson
+from chukar.sizing import budget, core, leeson
 from chukar.sizing.unit import SizingError
 from chukar.sizing.design import DC_CORNERS, Design, inductance_choices, sized_design
 from chukar.sizing.window import COARSE_UNITS, FINE_UNITS
@@ -15,6 +15,10 @@ F_TOP_CORNERS    = ("tt", "ff_125_1v32_wcs")
 F_BOTTOM_CORNERS = ("ss_m40_1v08_bcs",)
 
 START_UP_MARGIN_LEAST = 1.5
+
+# the bias resistor's corners: low resistance at 125 C, high at -40 C
+HOT_CORNER  = "ff_125_1v32"
+COLD_CORNER = "ss_m40_1v08"
 
 # phase-noise row: coarse 32, fine 4 at TT, 1 MHz offset
 NOISE_CODE      = (32, 4)
@@ -59,22 +63,38 @@ def window_rows(design: Design) -> list[tuple]:
 
 def unit_rows(design: Design) -> list[tuple]:
     table = []
+    hot, cold = design.corners[HOT_CORNER], design.corners[COLD_CORNER]
     for name, (sizes, figures) in design.units.items():
+        resistor = sizes.resistor
         table += [
             (f"{name} MIM side", sizes.mim_side_nm / 1000, "um"),
             (f"{name} switch W", sizes.switch_w_nm / 1000, "um"),
-            (f"{name} pull-down W / L", f"{sizes.pull_down_w_nm / 1000:g} / {sizes.pull_down_l_nm / 1000:g}", "um"),
-            (f"{name} pull-up W / L", f"{sizes.pull_up_w_nm / 1000:g} / {sizes.pull_up_l_nm / 1000:g}", "um"),
+            (f"{name} rhigh W / L, bends", f"{resistor.w_nm / 1000:g} / {resistor.l_nm / 1000:g}, {resistor.bends}", "um"),
+            (f"{name} rhigh body length", resistor.body_length_nm / 1000, "um"),
+        ]
+        if sizes.pull_down is not None:
+            table.append((f"{name} pull-down W / L", f"{sizes.pull_down_w_nm / 1000:g} / {sizes.pull_down_l_nm / 1000:g}", "um"))
+        table += [
             (f"{name} switch on-resistance", figures.switch_on_ohm, "ohm"),
+            (f"{name} rhigh resistance", figures.resistor_ohm * 1e-3, "kohm"),
+            (f"{name} rhigh capacitance", figures.resistor_cap_f * 1e15, "fF"),
             (f"{name} terminal capacitance", figures.terminal_cap_f * 1e15, "fF"),
             (f"{name} on capacitance", figures.on_cap_f * 1e15, "fF"),
             (f"{name} off capacitance", figures.off_cap_f * 1e15, "fF"),
             (f"{name} step", figures.step_cap_f * 1e15, "fF"),
             (f"{name} on-state Q at 5 GHz", figures.on_q, ""),
             (f"{name} off-state Q at 5 GHz", figures.off_q, ""),
-            (f"{name} off-state Q, NQS models", figures.off_q_nqs, ""),
-            (f"{name} bias time constant", figures.bias_time_constant_s * 1e9, "ns"),
-            (f"{name} bias rise to 63 %", figures.bias_rise_63_s * 1e9, "ns"),
+        ]
+        for label, corner in (("tt", design.typical), (HOT_CORNER, hot)):
+            unit = corner.units[name]
+            table += [
+                (f"{name} {label} off-state Q, RF switch, kit rhigh", unit.off_q_kit, ""),
+                (f"{name} {label} off-state Q, RF switch, segmented rhigh", unit.off_q_segmented, ""),
+            ]
+        table += [
+            (f"{name} tt off-state Q, segmented, with extraction's C", budget.cell_off_q_segmented(name, figures), ""),
+            (f"{name} tt bias time constant", figures.bias_time_constant_s * 1e9, "ns"),
+            (f"{name} {COLD_CORNER} bias time constant", cold.units[name].bias_time_constant_s * 1e9, "ns"),
         ]
     return table
 
@@ -146,7 +166,7 @@ def loss_rows(design: Design) -> list[tuple]:
         for label, conductance, nqs in design.tank("tt", *code).losses():
             table.append((f"tt {name} code loss: {label}", conductance * 1e3, "mS"))
             if nqs != conductance:
-                table.append((f"tt {name} code loss: {label}, NQS", nqs * 1e3, "mS"))
+                table.append((f"tt {name} code loss: {label}, RF switch, segmented rhigh", nqs * 1e3, "mS"))
     point = design.typical.point
     output = (point.nmos_pair.gds_s + point.pmos_pair.gds_s) / 2
     table.append(("tt core output conductance, in the net figure", output * 1e3, "mS"))
@@ -204,6 +224,7 @@ def check(design: Design) -> None:
     """The sizing's own limits, raised as errors."""
     for name in DC_CORNERS:
         core.check_saturation(design.corners[name].point)
+    budget.check_bias(design.typical.units["sc_unit"], design.corners[COLD_CORNER].units["sc_unit"])
     for name in design.corners:
         margin = design.tank(name, COARSE_UNITS, FINE_UNITS).margin()
         if margin < START_UP_MARGIN_LEAST:

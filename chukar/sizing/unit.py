@@ -8,11 +8,10 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
 
 from chukar import spice
 from chukar.kit import Kit, default_kit
-from chukar.primitives.devices import MimDevice, MosDevice, check_kit, check_length
+from chukar.primitives.devices import MimDevice, MosDevice, Resistor, check_kit, check_length
 from chukar.primitives.switched_cap import SwitchedCapUnit
 from chukar.sizing.window import unit_steps_f
 from chukar.spice import TYPICAL, Corner
@@ -21,12 +20,16 @@ from chukar.views.netlist import subcircuit
 FREQUENCY_HZ  = 5e9
 OMEGA         = 2 * math.pi * FREQUENCY_HZ
 PROBE_V       = 1e-3
-SWEEP_STEP_V  = 0.01
-RISE_FRACTION = 1 - math.exp(-1)
 
-# Via stack from the Metal5 bottom plate down to the three drains, and the
-# short Metal1 strap between them. An estimate until the cell is extracted.
+# Via stack from the Metal5 bottom plate down to the switch terminal, and
+# the short Metal1 strap to the resistor head. An estimate until the cell
+# is extracted.
 DROP_WIRING_F = 0.2e-15
+
+# The kit's model puts the resistor's capacitance at its two ends, which at
+# 5 GHz misses that the resistor is a distributed RC line. The segmented
+# model spreads the same capacitance over this many sections.
+SEGMENTS = 20
 
 
 class SizingError(RuntimeError):
@@ -43,20 +46,26 @@ class UnitSizes:
     mim_side_nm: int
     switch_w_nm: int
     switch_l_nm: int
-    pull_down_w_nm: int
-    pull_down_l_nm: int
-    pull_up_w_nm: int
-    pull_up_l_nm: int
+    resistor_w_nm: int
+    resistor_l_nm: int
+    resistor_bends: int
+    pull_down_w_nm: int | None = None
+    pull_down_l_nm: int | None = None
     kit: Kit = field(default_factory=default_kit, compare=False, repr=False)
 
     def __post_init__(self):
         check_kit(self.kit)
+        optional = ("pull_down_w_nm", "pull_down_l_nm")
         for item in dataclasses.fields(self):
-            if item.name != "kit":
-                check_length(self.kit, item.name, getattr(self, item.name))
+            value = getattr(self, item.name)
+            if item.name in ("kit", "resistor_bends") or (item.name in optional and value is None):
+                continue
+            check_length(self.kit, item.name, value)
+        if (self.pull_down_w_nm is None) != (self.pull_down_l_nm is None):
+            raise SizingError("a pull-down needs both its width and its length, or neither")
 
         # build every device once so the kit's rules apply here
-        for device in ("mim", "switch", "pull_down", "pull_up"):
+        for device in ("mim", "switch", "resistor", "pull_down"):
             getattr(self, device)
 
     @property
@@ -68,44 +77,49 @@ class UnitSizes:
         return MosDevice("nmos", self.switch_w_nm, self.switch_l_nm, kit=self.kit)
 
     @property
-    def pull_down(self) -> MosDevice:
-        return MosDevice("nmos", self.pull_down_w_nm, self.pull_down_l_nm, kit=self.kit)
+    def resistor(self) -> Resistor:
+        return Resistor(self.resistor_w_nm, self.resistor_l_nm, kit=self.kit, kind="rhigh", bends=self.resistor_bends)
 
     @property
-    def pull_up(self) -> MosDevice:
-        return MosDevice("pmos", self.pull_up_w_nm, self.pull_up_l_nm, kit=self.kit)
+    def pull_down(self) -> MosDevice | None:
+        if self.pull_down_w_nm is None:
+            return None
+        return MosDevice("nmos", self.pull_down_w_nm, self.pull_down_l_nm, kit=self.kit)
 
     def replace(self, **changes) -> "UnitSizes":
         return dataclasses.replace(self, **changes)
 
     def cell(self, name: str) -> SwitchedCapUnit:
-        return SwitchedCapUnit(name, self.mim, self.switch, self.pull_down, self.pull_up, self.kit)
+        return SwitchedCapUnit(name, self.mim, self.switch, self.resistor, self.pull_down, self.kit)
 
 
-# Bias devices at the narrowest width. The pull-down is kept short so that a
-# switch turning on gets its terminals to VSS within about a nanosecond. The
-# pull-up is longer because its inverted channel loads the off-state terminal:
-# longer raises the off-state Q and lowers the step, and slows the rise.
-BIAS_W_NM      = 150
-PULL_DOWN_L_NM = 1000
-PULL_UP_L_NM   = 3000
+# Bias resistor at the kit's narrowest rhigh, because the loss of a long
+# distributed line goes as its width. Three bends keep it about as tall as
+# the coarse switch. The fine unit's pull-down is kept short so that a
+# dithered cell gets its terminals to VSS within a fraction of a nanosecond.
+RESISTOR_L_NM      = 5000
+RESISTOR_BENDS     = 3
+PULL_DOWN_W_NM     = 150
+PULL_DOWN_L_NM     = 1000
 
 
-def provisional(kit: Kit, mim_side_nm: int, switch_w_nm: int) -> UnitSizes:
+def provisional(kit: Kit, mim_side_nm: int, switch_w_nm: int, pull_down: bool = False) -> UnitSizes:
     return UnitSizes(
         mim_side_nm=mim_side_nm,
         switch_w_nm=switch_w_nm,
         switch_l_nm=130,
-        pull_down_w_nm=BIAS_W_NM,
-        pull_down_l_nm=PULL_DOWN_L_NM,
-        pull_up_w_nm=BIAS_W_NM,
-        pull_up_l_nm=PULL_UP_L_NM,
+        resistor_w_nm=kit.length_nm("rhigh_minW"),
+        resistor_l_nm=RESISTOR_L_NM,
+        resistor_bends=RESISTOR_BENDS,
+        pull_down_w_nm=PULL_DOWN_W_NM if pull_down else None,
+        pull_down_l_nm=PULL_DOWN_L_NM if pull_down else None,
         kit=kit,
     )
 
 
-# starting MIM side and switch width of the sizing loop, nm
-STARTS = {"sc_unit": (2800, 4900), "sc_fine": (1400, 1220)}
+# starting MIM side and switch width of the sizing loop, nm, and whether
+# the cell has pull-downs
+STARTS = {"sc_unit": (3140, 5820, False), "sc_fine": (1740, 1950, True)}
 
 # steps above this start from the coarse unit
 COARSE_STEP_LEAST_F = 2.5e-15
@@ -139,124 +153,158 @@ def wiring_cap_f(sizes: UnitSizes) -> float:
     return bottom_plate_cap_f(sizes) + DROP_WIRING_F
 
 
-def unit_netlist(sizes: UnitSizes, name: str = "sc_unit", nqs: bool = False) -> str:
+def ladder(name: str, resistance_ohm: float, capacitance_f: float, segments: int = SEGMENTS) -> str:
+    """A resistor from A to B as segments of R / n, its capacitance to SUB
+    spread in n equal parts, half a part at each end."""
+    if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
+        raise SizingError(f"{segments!r} is no count of segments")
+    for label, value in (("resistance", resistance_ohm), ("capacitance", capacitance_f)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise SizingError(f"ladder {name}: {label} {value!r} is not a positive number")
+    nodes = ["A", *(f"s{index}" for index in range(1, segments)), "B"]
+    part = capacitance_f / segments
+    lines = [f"R{index} {nodes[index]} {nodes[index + 1]} {resistance_ohm / segments:.6g}" for index in range(segments)]
+    for index, node in enumerate(nodes):
+        share = part / 2 if index in (0, segments) else part
+        lines.append(f"C{index} {node} SUB {share:.6g}")
+    return subcircuit(name, ("A", "B", "SUB"), lines, title=f"resistor as {segments} RC segments")
+
+
+def unit_netlist(
+    sizes: UnitSizes, name: str = "sc_unit", rfmode: bool = False, resistance_ohm: float | None = None, segments: int = SEGMENTS
+) -> str:
     """The cell's own devices with estimated terminal wiring, for the benches here.
 
-    nqs selects the kit's RF models, which are non-quasi-static.
+    rfmode selects the kit's RF model, which is non-quasi-static, for the
+    switch. With resistance_ohm each resistor is a segmented line of that
+    resistance and the kit's capacitance in place of the kit's model.
     """
     cell = sizes.cell(name)
     wiring = f"{wiring_cap_f(sizes):.6g}"
-    lines = cell.device_lines(rfmode=nqs) + [f"CWP TP VSS {wiring}", f"CWN TN VSS {wiring}"]
-    return subcircuit(name, cell.port_names, lines, title="switched-capacitor unit with estimated terminal wiring")
+    lines = cell.device_lines(rfmode=rfmode)
+    parts = []
+    if resistance_ohm is not None:
+        line = f"{name}_line"
+        parts.append(ladder(line, resistance_ohm, sizes.resistor.capacitance_f, segments))
+        lines = [
+            f"X{words[0][1:]} {words[1]} {words[2]} {words[3]} {line}" if words[4] == "rhigh" else " ".join(words)
+            for words in (text.split() for text in lines)
+        ]
+    lines += [f"CWP TP VSS {wiring}", f"CWN TN VSS {wiring}"]
+    parts.append(subcircuit(name, cell.port_names, lines, title="switched-capacitor unit with estimated terminal wiring"))
+    return "\n".join(parts)
 
 
 def bias_deck(sizes: UnitSizes, corner: Corner, kit: Kit) -> str:
     vdd = corner.vdd_v
     half = PROBE_V / 2
-    return "\n".join(
-        [
-            f"* unit bias devices at {corner.name}",
-            *spice.header(corner, kit),
-            "",
-            "* supplies",
-            f"VDD vdd 0 {vdd:g}",
-            f"VON on 0 {vdd:g}",
-            "VOFF off 0 0",
-            "",
-            "* switch on, both terminals near VSS",
-            f"VSA sa 0 {half:g}",
-            f"VSB sb 0 {-half:g}",
-            sizes.switch.spice("SW", "sa", "on", "sb", "0"),
+    lines = [
+        f"* unit bias devices at {corner.name}",
+        *spice.header(corner, kit),
+        "",
+        "* supplies",
+        f"VON on 0 {vdd:g}",
+        "",
+        "* switch on, both terminals near VSS",
+        f"VSA sa 0 {half:g}",
+        f"VSB sb 0 {-half:g}",
+        sizes.switch.spice("SW", "sa", "on", "sb", "0"),
+        "",
+        "* resistor at the terminal level of the off state",
+        f"VRA ra 0 {vdd + half:g}",
+        f"VRB rb 0 {vdd - half:g}",
+        sizes.resistor.spice("RB", "ra", "rb", "0"),
+    ]
+    measures = [
+        f"let switch_on_ohm = {PROBE_V:g} / ((i(vsb) - i(vsa)) / 2)",
+        f"let resistor_ohm = {PROBE_V:g} / i(vrb)",
+    ]
+    if sizes.pull_down is not None:
+        lines += [
             "",
             "* pull-downs on, drains either side of VSS",
             f"VPDA pda 0 {half:g}",
             f"VPDB pdb 0 {-half:g}",
             sizes.pull_down.spice("DPA", "pda", "on", "0", "0"),
             sizes.pull_down.spice("DPB", "pdb", "on", "0", "0"),
-            "",
-            "* pull-ups on, drains either side of VDD, the first swept for the rise",
-            f"VPUA pua 0 {vdd - half:g}",
-            f"VPUB pub 0 {vdd + half:g}",
-            sizes.pull_up.spice("UPA", "pua", "off", "vdd", "vdd"),
-            sizes.pull_up.spice("UPB", "pub", "off", "vdd", "vdd"),
-            "",
-            # Gate tunnelling at 125 C is comparable with the channel current
-            # of the long devices at 1 mV, so each resistance is taken from
-            # the difference of two drain currents, in which it cancels.
-            ".control",
-            "op",
-            f"let switch_on_ohm = {PROBE_V:g} / ((i(vsb) - i(vsa)) / 2)",
-            f"let pull_down_ohm = {PROBE_V:g} / (i(vpdb) - i(vpda))",
-            f"let pull_up_ohm = {PROBE_V:g} / (i(vpua) - i(vpub))",
-            "print switch_on_ohm pull_down_ohm pull_up_ohm",
-            f"dc vpua 0 {vdd:g} {SWEEP_STEP_V:g}",
-            "wrdata pull_up.dat i(vpua)",
-            ".endc",
-            ".end",
         ]
-    )
+        # Gate tunnelling at 125 C is comparable with the channel current
+        # of the pull-down at 1 mV, so its resistance is taken from the
+        # difference of two drain currents, in which it cancels.
+        measures.append(f"let pull_down_ohm = {PROBE_V:g} / (i(vpdb) - i(vpda))")
+    names = " ".join(measure.split()[1] for measure in measures)
+    return "\n".join(lines + ["", ".control", "op", *measures, f"print {names}", ".endc", ".end"])
 
 
 def terminal_deck(sizes: UnitSizes, corner: Corner, kit: Kit) -> str:
     vdd = corner.vdd_v
-    return "\n".join(
-        [
-            f"* unit terminal capacitance at {corner.name}, bit low",
-            *spice.header(corner, kit),
-            "",
-            f"VDD vdd 0 {vdd:g}",
-            "VB b 0 0",
-            "",
-            "* TP driven, TN held",
-            f"VTP tp 0 DC {vdd:g} AC 1",
-            f"VTN tn 0 DC {vdd:g} AC 0",
-            sizes.switch.spice("SW", "tp", "b", "tn", "0"),
-            sizes.pull_down.spice("DP", "tp", "b", "0", "0"),
-            sizes.pull_down.spice("DN", "tn", "b", "0", "0"),
-            sizes.pull_up.spice("UP", "tp", "b", "vdd", "vdd"),
-            sizes.pull_up.spice("UN", "tn", "b", "vdd", "vdd"),
-            "",
-            "* MIM alone",
-            "VM m 0 DC 0 AC 1",
-            sizes.mim.spice("CM", "m", "0"),
-            "",
-            ".control",
-            f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
-            f"let omega = {OMEGA:.10g}",
-            "let device_cap_f = -imag(i(vtp)) / omega",
-            "let mim_cap_f = -imag(i(vm)) / omega",
-            "print device_cap_f mim_cap_f",
-            ".endc",
-            ".end",
-        ]
-    )
+    lines = [
+        f"* unit terminal capacitance at {corner.name}, bit low",
+        *spice.header(corner, kit),
+        "",
+        "VB b 0 0",
+        f"VBN bn 0 {vdd:g}",
+        "",
+        "* TP driven, TN held",
+        f"VTP tp 0 DC {vdd:g} AC 1",
+        f"VTN tn 0 DC {vdd:g} AC 0",
+        sizes.switch.spice("SW", "tp", "b", "tn", "0"),
+        sizes.resistor.spice("RP", "tp", "bn", "0"),
+    ]
+    if sizes.pull_down is not None:
+        lines.append(sizes.pull_down.spice("DP", "tp", "b", "0", "0"))
+    lines += [
+        "",
+        "* MIM alone",
+        "VM m 0 DC 0 AC 1",
+        sizes.mim.spice("CM", "m", "0"),
+        "",
+        ".control",
+        f"ac lin 1 1e6 1e6",
+        "let device_cap_f = -imag(i(vtp)) / (2 * pi * 1e6)",
+        "let mim_cap_f = -imag(i(vm)) / (2 * pi * 1e6)",
+        "print device_cap_f mim_cap_f",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
 
 
-def unit_deck(sizes: UnitSizes, corner: Corner, kit: Kit) -> str:
+# copies of the unit in the impedance deck: state, bit, subcircuit
+UNIT_STATES = (
+    ("on", "bon", "unit_kit"),
+    ("off", "boff", "unit_kit"),
+    ("off_kit", "boff", "unit_kit_rf"),
+    ("off_segmented", "boff", "unit_segmented_rf"),
+)
+
+
+def unit_deck(sizes: UnitSizes, corner: Corner, kit: Kit, resistance_ohm: float) -> str:
+    """Differential impedance at 5 GHz, the switch on and off, the off state
+    also with the switch's RF model on the kit's resistor and on the
+    segmented one."""
     vdd = corner.vdd_v
-    states = (("on", "bon", "sc_unit"), ("off", "boff", "sc_unit"), ("off_nqs", "boff", "sc_unit_nqs"))
     lines = [
         f"* unit differential impedance at {corner.name}",
         *spice.header(corner, kit),
         "",
-        unit_netlist(sizes),
-        unit_netlist(sizes, "sc_unit_nqs", nqs=True),
-        f"VDD vdd 0 {vdd:g}",
+        unit_netlist(sizes, "unit_kit"),
+        unit_netlist(sizes, "unit_kit_rf", rfmode=True),
+        unit_netlist(sizes, "unit_segmented_rf", rfmode=True, resistance_ohm=resistance_ohm),
         f"VBON bon 0 {vdd:g}",
         "VBOFF boff 0 0",
+        "VBNON bnon 0 0",
+        f"VBNOFF bnoff 0 {vdd:g}",
     ]
 
-    # The long pull-up is inverted when the bit is low, and at 5 GHz its
-    # channel is a distributed RC line. The quasi-static models miss that
-    # loss, so the off state is also solved with the kit's NQS models.
-
     # 1 V differential on each copy
-    for state, bit, cell in states:
+    for state, bit, cell in UNIT_STATES:
+        inverted = "bnon" if bit == "bon" else "bnoff"
         lines += [
             "",
             f"VP{state} p{state} 0 DC 0 AC 0.5 0",
             f"VN{state} n{state} 0 DC 0 AC 0.5 180",
-            f"X{state} p{state} n{state} {bit} vdd 0 {cell}",
+            f"X{state} p{state} n{state} {bit} {inverted} 0 {cell}",
         ]
 
     lines += [
@@ -265,7 +313,7 @@ def unit_deck(sizes: UnitSizes, corner: Corner, kit: Kit) -> str:
         f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
         f"let omega = {OMEGA:.10g}",
     ]
-    for state, _, _ in states:
+    for state, _, _ in UNIT_STATES:
         lines += [
             f"let z_{state} = 1 / -i(vp{state})",
             f"let {state}_cap_f = -1 / (omega * imag(z_{state}))",
@@ -285,18 +333,19 @@ class UnitFigures:
     """Figures of one unit at one corner, taken at 5 GHz.
 
     Capacitances and Qs of the on and off states are differential, from P to
-    N, and the step is on minus off. terminal_cap_f is TP to AC ground with
-    the bit low and TN held, estimated wiring included. bias_time_constant_s
-    is pull_up_ohm * (terminal_cap_f + mim_cap_f), the small-signal settling
-    near VDD. bias_rise_63_s integrates C dV / I(V) of the swept pull-up from
-    0 V to 63 % of VDD, because the pull-up is saturated over most of that
-    swing. The _nqs figures use the kit's RF models with rfmode=1.
+    N, and the step is on minus off, all quasi-static on the kit's models.
+    terminal_cap_f is TP to AC ground with the bit low and BN at VDD,
+    estimated wiring and the kit resistor's end included. The _kit figures
+    put the RF model (rfmode=1) on the switch, and the _segmented figures
+    also replace each resistor by a segmented line of its resistance and
+    capacitance. bias_time_constant_s is resistor_ohm * (terminal_cap_f +
+    mim_cap_f), the Elmore delay of the line into its load near VDD.
     """
 
     corner: str
     switch_on_ohm: float
-    pull_down_ohm: float
-    pull_up_ohm: float
+    resistor_ohm: float
+    resistor_cap_f: float
     mim_cap_f: float
     wiring_cap_f: float
     terminal_cap_f: float
@@ -305,32 +354,20 @@ class UnitFigures:
     step_cap_f: float
     on_q: float
     off_q: float
-    off_cap_nqs_f: float
-    off_q_nqs: float
+    off_cap_kit_f: float
+    off_q_kit: float
+    off_cap_segmented_f: float
+    off_q_segmented: float
     bias_time_constant_s: float
-    bias_rise_63_s: float
+    pull_down_ohm: float | None = None
 
     def __post_init__(self):
         for item in dataclasses.fields(self):
             value = getattr(self, item.name)
-            if item.name != "corner" and not (math.isfinite(value) and value > 0):
+            if item.name == "corner" or (item.name == "pull_down_ohm" and value is None):
+                continue
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise SizingError(f"unit figure {item.name} = {value} is not a positive number")
-
-
-def rise_time_s(voltage_v: np.ndarray, current_a: np.ndarray, cap_f: float, final_v: float) -> float:
-    """Time for a current I(V) to charge cap_f from 0 V to final_v."""
-    if voltage_v[0] > 0 or voltage_v[-1] < final_v:
-        raise SizingError(f"the pull-up sweep does not cover 0 to {final_v:.3f} V")
-    grid = np.append(voltage_v[voltage_v < final_v], final_v)
-    current = np.interp(grid, voltage_v, current_a)
-    if np.any(current <= 0):
-        raise SizingError("the pull-up current is not positive below the rise level")
-    return float(cap_f * np.trapezoid(1 / current, grid))
-
-
-def read_sweep(path: Path) -> tuple[np.ndarray, np.ndarray]:
-    table = spice.read_table(path, 2)
-    return table[:, 0], table[:, 1]
 
 
 def unit_figures(sizes: UnitSizes, corner: Corner = TYPICAL, kit: Kit | None = None, folder=None) -> UnitFigures:
@@ -341,39 +378,28 @@ def unit_figures(sizes: UnitSizes, corner: Corner = TYPICAL, kit: Kit | None = N
     folder = Path(folder)
 
     # bias devices
-    sweep = folder / "bias" / "pull_up.dat"
-    sweep.unlink(missing_ok=True)
-    bias = spice.run(
-        bias_deck(sizes, corner, kit),
-        folder / "bias",
-        expect=("switch_on_ohm", "pull_down_ohm", "pull_up_ohm"),
-    )
-    voltage_v, current_a = read_sweep(sweep)
+    expected = ("switch_on_ohm", "resistor_ohm") + (("pull_down_ohm",) if sizes.pull_down is not None else ())
+    bias = spice.run(bias_deck(sizes, corner, kit), folder / "bias", expect=expected)
 
     # terminal and MIM
-    terminal = spice.run(
-        terminal_deck(sizes, corner, kit),
-        folder / "terminal",
-        expect=("device_cap_f", "mim_cap_f"),
-    )
+    terminal = spice.run(terminal_deck(sizes, corner, kit), folder / "terminal", expect=("device_cap_f", "mim_cap_f"))
     wiring = wiring_cap_f(sizes)
     terminal_cap = terminal["device_cap_f"] + wiring
 
     # whole unit
     unit = spice.run(
-        unit_deck(sizes, corner, kit),
+        unit_deck(sizes, corner, kit, bias["resistor_ohm"]),
         folder / "unit",
-        expect=("on_cap_f", "off_cap_f", "on_q", "off_q", "off_nqs_cap_f", "off_nqs_q"),
+        expect=tuple(f"{state}_{figure}" for state, _, _ in UNIT_STATES for figure in ("cap_f", "q")),
     )
 
-    # The terminal charges through the pull-up with the MIM's far plate held
-    # by the tank, so the MIM counts in full.
-    charged = terminal_cap + terminal["mim_cap_f"]
+    # The terminal charges through the resistor with the MIM's far plate
+    # held by the tank, so the MIM counts in full.
     return UnitFigures(
         corner=corner.name,
         switch_on_ohm=bias["switch_on_ohm"],
-        pull_down_ohm=bias["pull_down_ohm"],
-        pull_up_ohm=bias["pull_up_ohm"],
+        resistor_ohm=bias["resistor_ohm"],
+        resistor_cap_f=sizes.resistor.capacitance_f,
         mim_cap_f=terminal["mim_cap_f"],
         wiring_cap_f=wiring,
         terminal_cap_f=terminal_cap,
@@ -382,10 +408,12 @@ def unit_figures(sizes: UnitSizes, corner: Corner = TYPICAL, kit: Kit | None = N
         step_cap_f=unit["on_cap_f"] - unit["off_cap_f"],
         on_q=unit["on_q"],
         off_q=unit["off_q"],
-        off_cap_nqs_f=unit["off_nqs_cap_f"],
-        off_q_nqs=unit["off_nqs_q"],
-        bias_time_constant_s=bias["pull_up_ohm"] * charged,
-        bias_rise_63_s=rise_time_s(voltage_v, current_a, charged, RISE_FRACTION * corner.vdd_v),
+        off_cap_kit_f=unit["off_kit_cap_f"],
+        off_q_kit=unit["off_kit_q"],
+        off_cap_segmented_f=unit["off_segmented_cap_f"],
+        off_q_segmented=unit["off_segmented_q"],
+        bias_time_constant_s=bias["resistor_ohm"] * (terminal_cap + terminal["mim_cap_f"]),
+        pull_down_ohm=bias.get("pull_down_ohm"),
     )
 
 
@@ -486,36 +514,56 @@ def sizes_by_name(sized: dict) -> dict[str, UnitSizes]:
     return {name: sizes for name, (sizes, _) in sized.items()}
 
 
-def pull_up_sweep(sizes: UnitSizes, lengths_nm, folder, corner: Corner = TYPICAL) -> list[tuple[int, UnitFigures]]:
-    """The unit's figures for several pull-up lengths, other sizes fixed."""
+# corners at which the bias is stated: the low-resistance corner at 125 C
+# for the Q and the high-resistance corner at -40 C for the time constant
+HOT_CORNER  = Corner("ff_125_1v32", "ff", 1.32, 125, "bcs", "bcs")
+COLD_CORNER = Corner("ss_m40_1v08", "ss", 1.08, -40, "wcs", "wcs")
+
+
+def bias_figures(sizes: UnitSizes, folder, kit: Kit | None = None) -> dict[str, UnitFigures]:
+    """The unit's figures at TT and at the two corners of the bias."""
+    folder = Path(folder)
+    return {corner.name: unit_figures(sizes, corner, kit, folder / corner.name) for corner in (TYPICAL, HOT_CORNER, COLD_CORNER)}
+
+
+def resistor_sweep(sizes: UnitSizes, lengths_nm, folder) -> list[tuple[int, dict[str, UnitFigures]]]:
+    """The unit's bias figures for several resistor segment lengths, other
+    sizes fixed."""
     if not isinstance(sizes, UnitSizes):
-        raise SizingError(f"pull_up_sweep needs the unit's sizes first, not {sizes!r}")
+        raise SizingError(f"resistor_sweep needs the unit's sizes first, not {sizes!r}")
     lengths_nm = list(lengths_nm)
     if not lengths_nm:
-        raise SizingError("pull_up_sweep needs at least one pull-up length")
+        raise SizingError("resistor_sweep needs at least one resistor length")
     for length in lengths_nm:
-        check_length(sizes.kit, "pull-up length", length)
+        check_length(sizes.kit, "resistor length", length)
     return [
-        (length, unit_figures(sizes.replace(pull_up_l_nm=length), corner, sizes.kit, Path(folder) / f"pull_up_{length}"))
+        (length, bias_figures(sizes.replace(resistor_l_nm=length), Path(folder) / f"resistor_{length}"))
         for length in lengths_nm
     ]
 
 
 def main() -> None:
-    parser = argparse.ArgumentParser(description="Pull-up length sweep of the sized switched-capacitor units.")
-    parser.add_argument("--lengths", default="1000,2000,3000,5000", help="pull-up lengths in nm")
-    parser.add_argument("--out", type=Path, default=Path("build/sizing/pull_up_sweep"))
+    parser = argparse.ArgumentParser(description="Bias resistor sweep of the sized switched-capacitor units.")
+    parser.add_argument("--lengths", default="3000,6000,9000", help="resistor segment lengths in nm")
+    parser.add_argument("--out", type=Path, default=Path("build/sizing/resistor_sweep"))
     arguments = parser.parse_args()
     lengths = [int(item) for item in arguments.lengths.split(",")]
 
     sized = design_units(arguments.out / "sized")
-    print(f"{'cell':8} {'L um':>5} {'step fF':>8} {'off fF':>7} {'Q off':>6} {'Q off NQS':>10} {'tau ns':>7} {'rise ns':>8}")
+    hot, cold = HOT_CORNER.name, COLD_CORNER.name
+    print(
+        f"{'cell':8} {'l um':>5} {'R kohm':>7} {'C fF':>5} {'step fF':>8} {'off fF':>7} {'Q off':>6} {'Q kit':>6} "
+        f"{'Q seg':>6} {'Q kit hot':>9} {'Q seg hot':>9} {'tau ns':>7} {'tau cold':>8}"
+    )
     for name, (sizes, _) in sized.items():
-        for length, figures in pull_up_sweep(sizes, lengths, arguments.out / name):
+        for length, figures in resistor_sweep(sizes, lengths, arguments.out / name):
+            typical = figures[TYPICAL.name]
             print(
-                f"{name:8} {length / 1000:5g} {figures.step_cap_f * 1e15:8.3f} {figures.off_cap_f * 1e15:7.3f} "
-                f"{figures.off_q:6.1f} {figures.off_q_nqs:10.1f} {figures.bias_time_constant_s * 1e9:7.2f} "
-                f"{figures.bias_rise_63_s * 1e9:8.2f}"
+                f"{name:8} {length / 1000:5g} {typical.resistor_ohm * 1e-3:7.1f} {typical.resistor_cap_f * 1e15:5.2f} "
+                f"{typical.step_cap_f * 1e15:8.3f} {typical.off_cap_f * 1e15:7.3f} {typical.off_q:6.1f} "
+                f"{typical.off_q_kit:6.1f} {typical.off_q_segmented:6.1f} {figures[hot].off_q_kit:9.1f} "
+                f"{figures[hot].off_q_segmented:9.1f} {typical.bias_time_constant_s * 1e9:7.2f} "
+                f"{figures[cold].bias_time_constant_s * 1e9:8.2f}"
             )
 
 
