@@ -445,3 +445,45 @@ def test_resistor_sweep_with_swapped_arguments_fails(tmp_path):
         unit.resistor_sweep(coarse(), [tmp_path], 1000)
     with pytest.raises(SizingError, match="at least one"):
         unit.resistor_sweep(coarse(), [], tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Conduct level of the switch
+# ----------------------------------------------------------------------------
+
+
+def test_conduct_level_interpolates():
+    # 10 uA at 0 V falling by 1 uA per 0.1 V crosses 4.5 uA at 0.55 V
+    source = [0.1 * index for index in range(11)]
+    current = [10e-6 - 1e-6 * index for index in range(11)]
+    assert unit.conduct_level_v(source, current, 4.5e-6) == pytest.approx(0.55, rel=1e-9)
+    assert unit.conduct_level_v(source, current, 10e-6) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_conduct_level_just_past_the_sweep():
+    source, current = [0.0, 0.5, 1.0], [3e-6, 2e-6, 1e-6]
+    assert unit.conduct_level_v(source, current, 1.0001e-6) == pytest.approx(1.0, rel=1e-3)
+    with pytest.raises(SizingError, match="never falls through"):
+        unit.conduct_level_v(source, current, 0.9999e-6)
+    with pytest.raises(SizingError, match="never falls through"):
+        unit.conduct_level_v(source, current, 3.0001e-6)
+
+
+def test_conduct_level_refuses_a_rising_or_garbled_sweep():
+    with pytest.raises(SizingError, match="never falls through"):
+        unit.conduct_level_v([0.0, 0.5, 1.0], [1e-6, 2e-6, 3e-6], 1.5e-6)
+    with pytest.raises(SizingError, match="two or more"):
+        unit.conduct_level_v([0.0, 0.5], [1e-6], 1e-6)
+    with pytest.raises(SizingError, match="two or more"):
+        unit.conduct_level_v([], [], 1e-6)
+
+
+def test_switch_conducts_below_vdd_less_a_threshold(tmp_path, kit):
+    # the gate at VDD with the body at VSS: a body-affected threshold of
+    # 0.4 to 0.7 V below VDD at TT; a hot corner conducts higher up
+    level = unit.switch_conduct_v(coarse(), TYPICAL, kit, tmp_path / "tt")
+    assert 0.5 < level < 0.8
+    hot = unit.switch_conduct_v(coarse(), unit.HOT_CORNER, kit, tmp_path / "hot")
+    assert hot > level
+    with pytest.raises(SizingError, match="folder"):
+        unit.switch_conduct_v(coarse(), TYPICAL, kit)

@@ -20,6 +20,7 @@ from chukar.views.netlist import subcircuit
 FREQUENCY_HZ  = 5e9
 OMEGA         = 2 * math.pi * FREQUENCY_HZ
 PROBE_V       = 1e-3
+SWEEP_STEP_V  = 0.005
 
 # Via stack from the Metal5 bottom plate down to the switch terminal, and
 # the short Metal1 strap to the resistor head. An estimate until the cell
@@ -415,6 +416,57 @@ def unit_figures(sizes: UnitSizes, corner: Corner = TYPICAL, kit: Kit | None = N
         bias_time_constant_s=bias["resistor_ohm"] * (terminal_cap + terminal["mim_cap_f"]),
         pull_down_ohm=bias.get("pull_down_ohm"),
     )
+
+
+# The switch counts as conducting once it carries this current per square
+# at 50 mV across it, a constant-current threshold.
+CONDUCT_A_PER_SQUARE = 100e-9
+CONDUCT_VDS_V        = 0.05
+
+
+def conduct_deck(sizes: UnitSizes, corner: Corner, kit: Kit) -> str:
+    vdd = corner.vdd_v
+    return "\n".join(
+        [
+            f"* switch conduction against its source level at {corner.name}",
+            *spice.header(corner, kit),
+            f"VG g 0 {vdd:g}",
+            "VS s 0 0",
+            f"VD d s {CONDUCT_VDS_V:g}",
+            sizes.switch.spice("SW", "d", "g", "s", "0"),
+            ".control",
+            f"dc vs 0 {vdd:g} {SWEEP_STEP_V:g}",
+            "wrdata conduct.dat -i(vd)",
+            ".endc",
+            ".end",
+        ]
+    )
+
+
+def switch_conduct_v(sizes: UnitSizes, corner: Corner = TYPICAL, kit: Kit | None = None, folder=None) -> float:
+    """The terminal level below which the switch, its gate at VDD, conducts."""
+    if folder is None:
+        raise SizingError("switch_conduct_v needs a folder for its ngspice run")
+    kit = kit or sizes.kit
+    folder = Path(folder)
+    sweep = folder / "conduct.dat"
+    sweep.unlink(missing_ok=True)
+    spice.run(conduct_deck(sizes, corner, kit), folder)
+    table = spice.read_table(sweep, 2)
+    return conduct_level_v(table[:, 0], table[:, 1], CONDUCT_A_PER_SQUARE * sizes.switch_w_nm / sizes.switch_l_nm)
+
+
+def conduct_level_v(source_v, current_a, threshold_a: float) -> float:
+    """Where a current that falls as its source rises crosses the threshold."""
+    source_v, current_a = list(source_v), list(current_a)
+    if len(source_v) != len(current_a) or len(source_v) < 2:
+        raise SizingError("the conduction sweep needs two or more points of equal length")
+    for index in range(len(source_v) - 1):
+        high, low = current_a[index], current_a[index + 1]
+        if high >= threshold_a > low:
+            share = (high - threshold_a) / (high - low)
+            return source_v[index] + share * (source_v[index + 1] - source_v[index])
+    raise SizingError(f"the switch current never falls through {threshold_a:g} A over the sweep")
 
 
 # ----------------------------------------------------------------------------
