@@ -40,12 +40,12 @@ CORE_EXTRA_F = {
 LOAD_SIDE_F = 20e-15
 
 # Wiring of each unit that extraction adds and the sizing estimate leaves
-# out, extracted minus sizing figure at TT (make characterise at 06bbf9d)
+# out, extracted minus sizing figure at TT (make characterise at 6aaa10b)
 UNIT_EXTRA_F = {
-    ("sc_unit", "off"): 1.479e-15,
-    ("sc_unit", "on"):  1.440e-15,
-    ("sc_fine", "off"): 0.798e-15,
-    ("sc_fine", "on"):  0.804e-15,
+    ("sc_unit", "off"): 1.1680e-15,
+    ("sc_unit", "on"):  1.0840e-15,
+    ("sc_fine", "off"): 0.8967e-15,
+    ("sc_fine", "on"):  0.9799e-15,
 }
 
 # Off-state Q of the extracted MOS-biased sc_unit under the NQS models, the
