@@ -2,8 +2,9 @@
 * The dollar placeholders are filled by chukar/measure/core_cells.py for each
 * corner and code. The core is the extracted xpair_p, xpair_n and
 * tail_mirror; the banks are 63 extracted sc_unit and 8 extracted sc_fine
-* instances, every unit of a bank on one bit. The fixed capacitor is an
-* ideal stand-in until tank_cap is drawn.
+* instances, every unit of a bank on one bit. Each bank's inverted bit level
+* on BN comes from a source until bit_driver is drawn. The fixed capacitor
+* is an ideal stand-in until tank_cap is drawn.
 
 $header
 * At -40 C with EN low the NMOS gates sit at a few nV, and the first time
@@ -19,10 +20,10 @@ XPAIRN OUTP OUTN TAIL VBN 0 xpair_n
 XMIRROR IREF EN TAIL VBN VDD 0 tail_mirror
 XL OUTP OUTN 0 inductor2 $spiral
 
-* coarse bank, bit CB
+* coarse bank, bit CB and its inverted level CBN
 $coarse
 
-* fine bank, bit FB
+* fine bank, bit FB and its inverted level FBN
 $fine
 
 * fixed capacitor stand-in, loads
@@ -35,7 +36,9 @@ VDD VDD 0 $vdd
 IREF 0 IREF 50u
 VEN EN 0 $enable
 VCB CB 0 $coarse_bit
+VCBN CBN 0 $coarse_inverted
 VFB FB 0 $fine_bit
+VFBN FBN 0 $fine_inverted
 
 * differential current impulse of 10 ps into the tank
 IKICK OUTN OUTP PULSE(0 $kick_a $kick_at 1p 1p 10p 1)

@@ -138,12 +138,14 @@ def test_schematic_netlist_at_the_sizing_pre_layout(tmp_path):
 
 
 def test_bank_lines():
-    lines = core_cells.bank_lines("sc_unit", 63, "CB")
+    lines = core_cells.bank_lines("sc_unit", 63, "CB", "CBN")
     assert len(lines) == len({line.split()[0] for line in lines}) == 63
-    assert all(line.split()[1:] == ["OUTP", "OUTN", "CB", "VDD", "0", "sc_unit"] for line in lines)
+    assert all(line.split()[1:] == ["OUTP", "OUTN", "CB", "CBN", "0", "sc_unit"] for line in lines)
     for count in (0, True, 2.0):
         with pytest.raises(MeasureError):
-            core_cells.bank_lines("sc_unit", count, "CB")
+            core_cells.bank_lines("sc_unit", count, "CB", "CBN")
+    with pytest.raises(MeasureError, match="both on node CB"):
+        core_cells.bank_lines("sc_unit", 63, "CB", "CB")
 
 
 def test_bit_levels():
@@ -153,7 +155,7 @@ def test_bit_levels():
         core_cells.bit_level(32, 63, 1.08)
 
 
-UNIT = ".subckt {name} P N B VDD VSS\nX0 P B N VSS sg13_lv_nmos w=1u l=0.13u pre_layout=0\n.ends {name}\n"
+UNIT = ".subckt {name} P N B BN VSS\nX0 P B N VSS sg13_lv_nmos w=1u l=0.13u pre_layout=0\n.ends {name}\n"
 
 
 def fake_design():
@@ -170,6 +172,9 @@ def test_startup_deck(rfmode):
     assert sum(line.startswith("XSC_UNIT_") for line in lines) == 63
     assert sum(line.startswith("XSC_FINE_") for line in lines) == 8
     assert "VCB CB 0 1.2" in lines and "VFB FB 0 1.2" in lines
+    assert "VCBN CBN 0 0" in lines and "VFBN FBN 0 0" in lines
+    assert all(line.split()[3:5] == ["CB", "CBN"] for line in lines if line.startswith("XSC_UNIT_"))
+    assert all(line.split()[3:5] == ["FB", "FBN"] for line in lines if line.startswith("XSC_FINE_"))
     assert "CFIX OUTP OUTN 1.1e-13" in lines
     assert "$" not in deck
 
@@ -178,6 +183,17 @@ def test_startup_deck(rfmode):
     assert len(unit_mos) == len(core_cells.EXTRACTED_CELLS)
     marked = [line for line in unit_mos if line.endswith("rfmode=1")]
     assert len(marked) == (2 if rfmode else 0)
+
+
+@pytest.mark.parametrize("coarse, fine", [(0, 0), (63, 0), (0, 8)])
+def test_inverted_levels_follow_each_bank(coarse, fine):
+    # each bank's BN source sits at VDD less its own bit, so one bank on and
+    # the other off catches the two levels swapped
+    netlists = {name: UNIT.format(name=name) for name in core_cells.EXTRACTED_CELLS}
+    lines = core_cells.startup_deck(fake_design(), StartupRun("ss_m40_1v08", coarse, fine, False), netlists).splitlines()
+    coarse_bit, fine_bit = (1.2 if coarse else 0), (1.2 if fine else 0)
+    assert f"VCB CB 0 {coarse_bit:g}" in lines and f"VCBN CBN 0 {1.2 - coarse_bit:g}" in lines
+    assert f"VFB FB 0 {fine_bit:g}" in lines and f"VFBN FBN 0 {1.2 - fine_bit:g}" in lines
 
 
 LIMITS = core_tank.Limits(amplitude_v=0.6, current_a=5e-3, pushing_mhz_per_v=100.0, agreement_hz=1e6)

@@ -224,11 +224,14 @@ class StartupRun:
         return f"startup_{self.corner}_c{self.coarse_code}_f{self.fine_code}{models}"
 
 
-def bank_lines(cell: str, count: int, bit: str) -> list[str]:
-    """count instances of a unit, every one on the tank nodes and one bit."""
+def bank_lines(cell: str, count: int, bit: str, inverted: str) -> list[str]:
+    """count instances of a unit, every one on the tank nodes, one bit and
+    that bit's inverted level."""
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise MeasureError(f"{cell}: {count!r} is no count of units")
-    return [f"X{cell.upper()}_{index} OUTP OUTN {bit} VDD 0 {cell}" for index in range(count)]
+    if bit == inverted:
+        raise MeasureError(f"{cell}: the bit and its inverted level are both on node {bit}")
+    return [f"X{cell.upper()}_{index} OUTP OUTN {bit} {inverted} 0 {cell}" for index in range(count)]
 
 
 def bit_level(code: int, units: int, vdd_v: float) -> float:
@@ -280,6 +283,8 @@ def startup_deck(design: Design, run: StartupRun, netlists: dict[str, str], sett
     units = {"sc_unit": netlists["sc_unit"], "sc_fine": netlists["sc_fine"]}
     if run.unit_rfmode:
         units = {name: spice.set_mos_parameter(text, "rfmode", 1) for name, text in units.items()}
+    coarse_bit = bit_level(run.coarse_code, COARSE_UNITS, corner.vdd_v)
+    fine_bit = bit_level(run.fine_code, FINE_UNITS, corner.vdd_v)
     enable = f"PULSE(0 {corner.vdd_v:g} {core_tank.ENABLE_AT_S:g} {core_tank.ENABLE_RISE_S:g} {core_tank.ENABLE_RISE_S:g} 1 2)"
     template = string.Template(STARTUP.read_text())
     return template.substitute(
@@ -287,10 +292,12 @@ def startup_deck(design: Design, run: StartupRun, netlists: dict[str, str], sett
         inductor=core_tank.INDUCTOR,
         cells="\n".join([netlists[name] for name in (*PAIRS, MIRROR)] + list(units.values())),
         spiral=core_tank.spiral_parameters(design),
-        coarse="\n".join(bank_lines("sc_unit", COARSE_UNITS, "CB")),
-        fine="\n".join(bank_lines("sc_fine", FINE_UNITS, "FB")),
-        coarse_bit=f"{bit_level(run.coarse_code, COARSE_UNITS, corner.vdd_v):g}",
-        fine_bit=f"{bit_level(run.fine_code, FINE_UNITS, corner.vdd_v):g}",
+        coarse="\n".join(bank_lines("sc_unit", COARSE_UNITS, "CB", "CBN")),
+        fine="\n".join(bank_lines("sc_fine", FINE_UNITS, "FB", "FBN")),
+        coarse_bit=f"{coarse_bit:g}",
+        fine_bit=f"{fine_bit:g}",
+        coarse_inverted=f"{corner.vdd_v - coarse_bit:g}",
+        fine_inverted=f"{corner.vdd_v - fine_bit:g}",
         fixed_cap=f"{design.fixed_cap_f * figures.mim_factor:.6g}",
         vdd=f"{corner.vdd_v:g}",
         enable=enable,
