@@ -7,10 +7,13 @@ Switched-capacitor units of the DCO
 
 The cells ``sc_unit`` (coarse bank) and ``sc_fine`` (fine bank) hold two ``cap_cmim``
 capacitors, one from each tank node, joined through an ``sg13_lv_nmos`` switch whose gate
-is the bit B. Each switch terminal (TP, TN) has an NMOS pull-down and a PMOS pull-up, both
-gated by B. With B high the switch is on and the terminals sit at VSS. With B low the
-switch is off and the pull-ups hold the terminals at VDD, so every junction stays reverse
-biased and no inverted bit is needed.
+is the bit B. Each switch terminal (TP, TN) is biased through an ``rhigh`` resistor from
+BN, which the bank's bit driver holds at the inverted bit level. With B high the switch is
+on and BN pulls the terminals to VSS. With B low the switch is off and BN holds the
+terminals at VDD, so every junction stays reverse biased. ``sc_fine`` also keeps an NMOS
+pull-down gated by B on each terminal, because the dithered fine cell must turn on within
+a fraction of the 1.6 ns dither clock. The pull-downs are off in the off state and add no
+loss there. The switch is quasi-static in the schematic netlist.
 
 The ports are listed in the following table.
 
@@ -26,26 +29,26 @@ The ports are listed in the following table.
    * - B
      - Metal3
      - bit, high adds capacitance, in a bus across the full cell width
-   * - VDD
-     - Metal1
-     - supply rail at the top edge, over the pull-up well taps
+   * - BN
+     - Metal2
+     - inverted bit level, in a line across the full cell width above the ground rail
    * - VSS
      - Metal1
      - ground rail at the bottom edge, over the substrate tap
 
 The layout is mirror-symmetric about the switch gate. The MIMs sit over their own Metal5
-bottom plates, which reach down through via stacks to the switch and the two bias devices
-on each side. The switch lies with its drain on the P side, the pull-downs stand with
-their sources on the ground rail, and the pull-ups with their sources towards the VDD
-rail, so that the drawn terminals are those of the netlist.
-On every MIM of 2.1 um or less that was tried in sign-off, the kit's PCell draws a top
-plate narrower than the least TopMetal1 width of 1.64 um (rule TM1.a), so each port stripe
-is drawn at least 1.64 um wide across its MIM.
+bottom plates, which reach down through via stacks to the switch terminals. Each resistor
+is folded three times by the PCell's b parameter, so that both heads lie at its lower end.
+The inner head is strapped on Metal1 to the switch terminal and the outer head drops
+through Via1 to the BN line. In ``sc_fine`` the pull-downs stand outside the resistors
+with their sources on the ground rail. The resistors and pull-downs lie under the Metal5
+plates.
 
 The sizes are set by ``chukar/sizing/unit.py`` on every build. They are listed in the
-following table as ``make sizing`` printed them at commit 06bbf9d, with the cell sizes of
-the LEF views built there. The steps are those of the tuning window at 1.1 nH (5.096 fF
-coarse and 1.274 fF fine), and the switch width holds the on-state Q near 40.
+following table as ``make sizing`` printed them at commit 74cdd57, with the cell sizes of
+the LEF views built there. The steps are those of the tuning window (5.097 fF coarse and
+1.274 fF fine), and the switch width holds the on-state Q near 40. The resistor is 0.5 um
+wide, the kit's least rhigh width (section 2).
 
 .. list-table::
    :header-rows: 1
@@ -53,286 +56,439 @@ coarse and 1.274 fF fine), and the switch width holds the on-state Q near 40.
    * - Cell
      - MIM
      - Switch W / L
+     - rhigh W / L, bends
      - Pull-down W / L
-     - Pull-up W / L
      - Size
    * - sc_unit
-     - 3.14 x 3.14 um
+     - 3.09 x 3.09 um
      - 5.82 / 0.13 um
-     - 0.15 / 1 um
-     - 0.15 / 3 um
-     - 10.88 x 11.59 um
+     - 0.5 / 5 um, 3
+     - none
+     - 10.78 x 8.475 um
    * - sc_fine
-     - 1.74 x 1.74 um
+     - 1.68 x 1.68 um
      - 1.95 / 0.13 um
+     - 0.5 / 5 um, 3
      - 0.15 / 1 um
-     - 0.15 / 3 um
-     - 9.50 x 7.77 um
+     - 12.89 x 8.475 um
 
-Both cells passed drc, lvs, pex and lef in ``signoff run signoff/dco.toml``, run by
-``.ci/run`` on a clean clone at commit 06bbf9d.
+The folded resistor is 22.16 um long along its body, 71.66 kohm and 2.21 fF at TT on the
+kit's model.
 
-2 Figures after extraction
+Both cells passed drc, lvs, pex, lef and rebuilt in ``signoff run signoff/dco.toml --only
+drc,lvs,pex,lef,rebuilt`` at commit d4e1d59. Sign-off gave 13.98 fF of wiring for
+``sc_unit`` and 15.13 fF for ``sc_fine``.
+
+2 Bias resistor
+===============
+
+The kit's resistor model puts the resistor's capacitance at its two ends. At 5 GHz the
+resistor is a distributed RC line (omega R C is about 5 for the chosen resistor), and
+the model misses the current that its body passes to the substrate. The sizing code
+therefore solves the off state three ways: on the kit's models as sign-off simulates
+them, with the switch's RF model (``rfmode=1``) on the kit's resistor, and with the RF
+switch on a segmented resistor. The segmented resistor has the kit model's DC resistance
+at the corner in 20 equal sections, with the capacitance of the kit model's area and
+perimeter figures (90 aF/um2, 25 aF/um, read from ``resistors_mod.lib``) spread along it.
+A test holds the 20 sections within 1 % of the uniform line's conductance.
+
+For a long line the loss goes as the square root of the capacitance over the resistance
+per unit length, which a longer resistor does not change, so the width is the kit's least
+and the length is chosen where the segmented Q peaks. The sweep below was run by
+``python3 -m chukar.sizing.unit --lengths 3000,4000,5000,6000,7000,9000`` at commit
+d4e1d59, for the coarse unit with the other sizes of section 1. The hot corner is the
+low-resistance corner at 125 C (``ff_125_1v32``), and the cold one the high-resistance
+corner at -40 C (``ss_m40_1v08``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment L (um)
+     - R (kohm)
+     - Step (fF)
+     - Q off
+     - Q off, RF, kit
+     - Q off, RF, segmented
+     - Same, hot
+     - Time constant, cold (ns)
+   * - 3
+     - 45.8
+     - 5.185
+     - 12.8
+     - 10.7
+     - 9.3
+     - 6.0
+     - 1.51
+   * - 4
+     - 58.7
+     - 5.146
+     - 17.0
+     - 14.2
+     - 10.9
+     - 7.4
+     - 1.95
+   * - 5
+     - 71.7
+     - 5.104
+     - 21.4
+     - 17.9
+     - 11.5
+     - 8.5
+     - 2.40
+   * - 6
+     - 84.6
+     - 5.061
+     - 26.0
+     - 21.8
+     - 11.4
+     - 9.2
+     - 2.86
+   * - 7
+     - 97.6
+     - 5.019
+     - 30.7
+     - 25.7
+     - 11.2
+     - 9.4
+     - 3.32
+   * - 9
+     - 123.5
+     - 4.934
+     - 40.4
+     - 33.8
+     - 10.8
+     - 9.2
+     - 4.27
+
+The kit's model shows a Q that rises with the length, while the segmented one peaks near
+5 um segments and falls again. A 5 um segment is used. The bias figures of both units at
+the chosen sizes are listed in the following table as ``make sizing`` printed them at
+commit 74cdd57.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sc_unit
+     - sc_fine
+   * - Off-state Q, RF switch, kit rhigh, tt
+     - 17.9
+     - 12.6
+   * - Off-state Q, RF switch, segmented rhigh, tt
+     - 11.5
+     - 7.3
+   * - Off-state Q, RF switch, kit rhigh, ff_125_1v32
+     - 10.9
+     - 7.9
+   * - Off-state Q, RF switch, segmented rhigh, ff_125_1v32
+     - 8.5
+     - 5.6
+   * - Off-state Q, segmented, with the capacitance that extraction adds, tt
+     - 18.1
+     - 14.5
+   * - Bias time constant, tt (ns)
+     - 1.54
+     - 0.57
+   * - Bias time constant, ss_m40_1v08 (ns)
+     - 2.40
+     - 0.87
+
+The sizing's figures hold the unit alone. The capacitance that extraction adds at TT
+(``UNIT_EXTRA_F`` in ``chukar/sizing/budget.py``, section 3) is mostly coupling between
+the TopMetal1 stripes and their own plates, which is lossless and raises the cell's Q by
+the ratio of the capacitances. The sizing check (``budget.check_bias``, run by ``make
+sizing``) requires that Q of ``sc_unit`` on the segmented resistor at TT be above 17.8, the
+extracted MOS-biased unit's figure with the NQS models, and the time constant at
+``ss_m40_1v08`` be below 6 ns. The time constant is the Elmore delay of the resistor into
+its terminal and MIM near VDD. The loss budget carries the segmented figure with the RF
+switch as the NQS conductance of every off bank item. At the lowest code at TT the 63 off
+coarse units take 0.386 mS that way against 0.236 mS quasi-static, and the 8 fine units
+0.034 mS against 0.020 mS, beside 1.77 mS of the inductor.
+
+3 Figures after extraction
 ==========================
 
 The units were measured on the netlists that ``signoff extract signoff/dco.toml sc_unit
-sc_fine`` writes, with ``benches/sc_unit.sp`` run by ``make characterise``. The run that
-gave the figures below was made on 2026-12-23 at commit 06bbf9d. The tank nodes are held at
-0.6 V and driven differentially at 5 GHz, so capacitances and Qs are differential from P
-to N. The rise is the time from the falling bit to TP at 63 % of VDD, and the fall the time
-from the rising bit to TP at 37 % of VDD. Each row is compared with the sizing code's
-figure at the same corner, which comes from the schematic devices and an estimate of the
-terminal wiring.
+sc_fine`` writes, with ``benches/sc_unit.sp`` run by ``make characterise`` at commit
+6aaa10b. BN is driven at the inverted bit level. The tank nodes are held at 0.6 V and
+driven differentially at 5 GHz, so capacitances and Qs are differential from P to N. Each
+cell is measured three ways: as extracted, with ``rfmode=1`` on its switch, and with that
+and each ``rhigh`` replaced by the segmented line of section 2. The figures are listed in
+the following table, with the sizing code's figure of the same kind below each row.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Corner
-     - Source
+     - Netlist
      - On (fF)
      - Off (fF)
      - Step (fF)
      - Q on
      - Q off
-     - Rise (ns)
-     - Fall (ns)
    * - sc_unit
      - tt
      - extracted
-     - 9.083
-     - 4.030
-     - 5.053
+     - 8.490
+     - 3.470
+     - 5.020
+     - 41.9
+     - 37.2
+   * -
+     -
+     - sizing
+     - 7.406
+     - 2.302
+     - 5.104
      - 40.6
-     - 132.5
-     - 13.27
-     - 1.28
-   * -
-     -
-     - sizing
-     - 7.643
-     - 2.551
-     - 5.092
-     - 39.4
-     - 71.7
-     - 9.41
-     -
+     - 21.4
+   * - sc_unit
+     - tt
+     - RF switch
+     - 8.490
+     - 3.243
+     - 5.247
+     - 41.9
+     - 31.1
+   * - sc_unit
+     - tt
+     - RF switch, segmented
+     - 8.490
+     - 3.141
+     - 5.349
+     - 42.0
+     - 20.5
    * - sc_unit
      - ss_m40_1v08
      - extracted
-     - 9.814
-     - 4.157
-     - 5.657
-     - 32.4
-     - 121.7
-     - 15.44
-     - 1.60
-   * -
-     -
-     - sizing
-     - 8.379
-     - 2.655
-     - 5.724
-     - 31.5
-     - 66.8
-     - 11.34
-     -
+     - 9.198
+     - 3.587
+     - 5.612
+     - 33.4
+     - 52.6
+   * - sc_unit
+     - ss_m40_1v08
+     - RF switch
+     - 9.199
+     - 3.349
+     - 5.849
+     - 33.4
+     - 43.6
+   * - sc_unit
+     - ss_m40_1v08
+     - RF switch, segmented
+     - 9.199
+     - 3.226
+     - 5.973
+     - 33.4
+     - 23.5
    * - sc_unit
      - ff_125_1v32
      - extracted
-     - 8.346
-     - 3.898
-     - 4.449
-     - 40.2
-     - 160.1
-     - 12.53
-     - 1.31
-   * -
-     -
-     - sizing
-     - 6.906
-     - 2.444
-     - 4.462
-     - 38.9
-     - 85.3
-     - 8.84
-     -
+     - 7.776
+     - 3.351
+     - 4.425
+     - 41.5
+     - 22.9
+   * - sc_unit
+     - ff_125_1v32
+     - RF switch
+     - 7.776
+     - 3.137
+     - 4.640
+     - 41.5
+     - 19.3
+   * - sc_unit
+     - ff_125_1v32
+     - RF switch, segmented
+     - 7.776
+     - 3.053
+     - 4.723
+     - 41.6
+     - 15.5
    * - sc_fine
      - tt
      - extracted
-     - 3.213
-     - 1.932
-     - 1.281
-     - 42.1
-     - 105.5
-     - 5.52
-     - 0.56
+     - 3.230
+     - 1.876
+     - 1.353
+     - 41.1
+     - 33.7
    * -
      -
      - sizing
-     - 2.409
-     - 1.134
-     - 1.274
-     - 39.3
-     - 50.5
-     - 3.73
-     -
+     - 2.250
+     - 0.980
+     - 1.270
+     - 42.1
+     - 13.4
+   * - sc_fine
+     - tt
+     - RF switch
+     - 3.230
+     - 1.841
+     - 1.388
+     - 41.1
+     - 31.2
+   * - sc_fine
+     - tt
+     - RF switch, segmented
+     - 3.230
+     - 1.783
+     - 1.447
+     - 41.2
+     - 19.5
    * - sc_fine
      - ss_m40_1v08
      - extracted
-     - 3.436
-     - 1.994
-     - 1.443
-     - 32.4
-     - 94.7
-     - 6.39
-     - 0.68
-   * -
-     -
-     - sizing
-     - 2.634
-     - 1.185
-     - 1.450
-     - 30.3
-     - 45.8
-     - 4.42
-     -
+     - 3.437
+     - 1.934
+     - 1.503
+     - 31.9
+     - 46.9
+   * - sc_fine
+     - ss_m40_1v08
+     - RF switch
+     - 3.437
+     - 1.897
+     - 1.541
+     - 31.9
+     - 43.2
+   * - sc_fine
+     - ss_m40_1v08
+     - RF switch, segmented
+     - 3.438
+     - 1.825
+     - 1.613
+     - 32.0
+     - 21.9
    * - sc_fine
      - ff_125_1v32
      - extracted
-     - 2.987
-     - 1.866
-     - 1.121
-     - 42.6
-     - 130.5
-     - 5.21
-     - 0.60
-   * -
-     -
-     - sizing
-     - 2.182
-     - 1.080
-     - 1.102
-     - 39.5
-     - 61.7
-     - 3.57
-     -
+     - 3.019
+     - 1.819
+     - 1.200
+     - 41.3
+     - 21.2
+   * - sc_fine
+     - ff_125_1v32
+     - RF switch
+     - 3.019
+     - 1.786
+     - 1.232
+     - 41.3
+     - 19.6
+   * - sc_fine
+     - ff_125_1v32
+     - RF switch, segmented
+     - 3.019
+     - 1.740
+     - 1.279
+     - 41.3
+     - 15.1
 
-The step after extraction lies within 1.5 % of the sizing figure at every corner, and the
-fine step is 0.254 of the coarse step at TT. The extracted on and off capacitances are
-both about 1.4 fF (coarse) and 0.8 fF (fine) above the sizing figures. Most of that is the
-coupling of the two TopMetal1 stripes and of each stripe to its own bottom plate, which is
-the same in both states, so it adds to the fixed tank capacitance and not to the step. The
-off-state Q is higher after extraction because the wiring adds capacitance on each
-terminal, and the rise is slower for the same reason. The sizing code gives no fall figure.
+The extracted ``sc_unit`` off at TT has Q 20.5 with the RF switch on the segmented
+resistor, above the 17.8 of the MOS-biased unit, and 15.5 at ``ff_125_1v32``. The quasi-static
+step after extraction is 1.6 % below the sizing figure for ``sc_unit`` and 6.5 % above it
+for ``sc_fine`` at TT. The RF switch and the segmented resistor lower the off capacitance,
+so the step with them is 2 to 8 % larger than the quasi-static one at every corner. The
+capacitance that extraction adds at TT, extracted less sizing, is 1.084 fF on and
+1.168 fF off for ``sc_unit``, and 0.980 fF on and 0.897 fF off for ``sc_fine``. These are
+``UNIT_EXTRA_F`` and ``tests/cases/unit_extraction_tt.csv``, and with them ``make sizing``
+gives a fixed MIM of 172.15 fF at commit 74cdd57.
 
-The bench itself was run on an ideal stand-in (``tests/cases/sc_ideal.spice``) whose
-figures have closed forms: 5.00 fF and Q = 63.7 on, 0.833 fF and Q = 75.4 off, a rise of
-12 ns and a fall of 6 ns. ``tests/test_measure_sc_unit.py`` holds each measured figure
-within 1 to 3 % of them. The TT deck of ``sc_unit`` that this run wrote took 0.76 s of one core
-under ``/usr/bin/time``, and 0.10 s without its transient, so the 120 ns transient took
-about 0.62 s, or 5.2 ms per simulated ns.
+4 Turn-on and settling
+======================
 
-3 Pull-up length
-================
-
-The pull-up is on in the off state, and its inverted channel loads the terminal. A longer
-pull-up raises the off-state Q and lowers the step, and it slows the rise. The sweep below
-was run by ``python3 -m chukar.sizing.unit`` at commit 06bbf9d, at TT, with the other sizes
-of section 1 fixed. The NQS column solves the same off state with the kit's RF models
-(``rfmode=1``), which are non-quasi-static.
+The bit rises at 1 ns with BN falling at the same instant, and falls again at 31 ns. The
+switch counts as conducting once TP has fallen to the level at which the switch, its gate
+at VDD, carries 100 nA per square with 50 mV across it, a constant-current threshold that
+the sizing code finds at each corner. The turn-on delay runs from B at half VDD to TP at
+that level, the fall to TP at 37 % of VDD, and the rise, after the bit falls, to TP at
+63 % of VDD. They are measured on the extracted netlists alone, because with the switch's
+RF model the transient stops on a time step that is too small once the bit falls. The
+figures are listed in the following table from the same ``make characterise`` run at
+commit 6aaa10b.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Pull-up L (um)
-     - Step (fF)
-     - Off (fF)
-     - Q off
-     - Q off, NQS
-     - Time constant (ns)
+     - Corner
+     - Conduct level (V)
+     - Turn-on (ns)
+     - Fall (ns)
      - Rise (ns)
+     - Time constant, sizing (ns)
    * - sc_unit
-     - 1
-     - 5.372
-     - 2.271
-     - 19.3
-     - 7.8
-     - 1.46
-     - 3.07
+     - tt
+     - 0.703
+     - 1.070
+     - 1.879
+     - 1.903
+     - 1.538
    * - sc_unit
-     - 2
-     - 5.231
-     - 2.413
-     - 43.0
-     - 8.9
-     - 2.98
-     - 6.15
+     - ss_m40_1v08
+     - 0.512
+     - 2.188
+     - 2.865
+     - 2.910
+     - 2.399
    * - sc_unit
-     - 3
-     - 5.092
-     - 2.551
-     - 71.7
-     - 10.6
-     - 4.57
-     - 9.41
-   * - sc_unit
-     - 5
-     - 4.834
-     - 2.809
-     - 145.0
-     - 16.0
-     - 8.01
-     - 16.44
+     - ff_125_1v32
+     - 0.922
+     - 0.441
+     - 1.067
+     - 1.079
+     - 0.851
    * - sc_fine
-     - 1
-     - 1.460
-     - 0.948
-     - 10.6
-     - 6.4
-     - 0.53
-     - 1.11
+     - tt
+     - 0.681
+     - 0.216
+     - 0.321
+     - 0.879
+     - 0.567
    * - sc_fine
-     - 3
-     - 1.274
-     - 1.134
-     - 50.5
-     - 9.3
-     - 1.81
-     - 3.73
+     - ss_m40_1v08
+     - 0.490
+     - 0.362
+     - 0.423
+     - 1.310
+     - 0.874
    * - sc_fine
-     - 5
-     - 1.123
-     - 1.285
-     - 121.9
-     - 15.5
-     - 3.42
-     - 7.02
+     - ff_125_1v32
+     - 0.899
+     - 0.128
+     - 0.260
+     - 0.512
+     - 0.318
 
-A first drawing with bias devices of 10 um (pull-up 0.3 um wide) gave only 2.45 fF of step
-from a 2.8 um MIM, because the inverted pull-up channel loaded each terminal in the off
-state. ``unit_figures`` at TT gives 18.2 fF on each terminal for those sizes and 6.8 fF with
-the present bias devices, the MIM and switch being the same. The pull-down is now 1 um long, so that a switch turning on
-gets its terminals to 37 % of VDD in about 1.3 ns, and the pull-up 3 um.
+Through its pull-downs ``sc_fine`` conducts 0.22 ns after its bit rises at TT and 0.36 ns
+at ``ss_m40_1v08``, well within half of the 1.6 ns dither clock. ``sc_unit``, biased
+through its resistors alone, takes 1.07 and 2.19 ns. The sizing code's time constant is
+taken near VDD, where the junctions are smallest, and holds no extracted wiring, so it is
+below the measured rise.
 
-4 Open points
+The bench itself was run on an ideal stand-in (``tests/cases/sc_ideal.spice``) of 10 fF
+per side, 2 fF on each terminal, a 100 ohm switch, 1 Mohm to BN and a 500 kohm pull-down,
+whose figures have closed forms. ``tests/test_measure_sc_unit.py`` holds each measured
+figure within 1 to 3 % of them.
+
+5 Open points
 =============
 
-The off-state Q with the NQS models is 9 to 11, against 50 to 72 with the quasi-static
-models that the netlists and sign-off use (``make sizing`` at commit 06bbf9d). Taking the
-5 GHz figures at 5.55 GHz, the 63 coarse and 8 fine units in the off state would add about
-0.56 mS to the tank, about a quarter of the 2.2 mS of a 1.1 nH inductor with Q = 12, where
-the quasi-static figure is about 0.08 mS. The difference is the distributed channel of the
-inverted pull-up. Its conductance at 5 GHz changes little with its length, so a longer
-pull-up raises the NQS figure mainly through the capacitance that it adds. It bears on the
-start-up margin and on the amplitude at the lowest code, so the capacitance and loss
-budget of the core sizing must carry the NQS figure, and the choice of bias device is to
-be settled there. The core sizing now carries it in its loss budget, where the start-up
-margin at the lowest code stays at 2.96 or more with it, so the 3 um pull-up stays (Core
-sizing of the DCO at its DC point, section 5).
+The sizing's own segmented Q of ``sc_unit`` with the capacitance that extraction adds is
+18.1 at TT, 2 % above its bound of 17.8, and the extracted cell gives 20.5. ``sc_fine``
+has no bound of its own. Its segmented Q is 7.3 in the sizing and 19.5 after extraction.
 
-The bias rise takes 13 to 16 ns after extraction, so a unit that switches off settles its
-terminals over tens of nanoseconds. The frequency moves little during that time, because
-the switch opens at once and only the junction capacitance follows the terminal voltage.
-The benches measure each code from its own operating point.
+Magic writes one floating net with about 2 fF to VSS for each resistor of both cells
+(``net_1_15_2_11`` and ``net_7_09_2_13`` in ``sc_unit``). Each lies at the lower corner of
+its resistor's PolyRes region and couples 0.23 fF (``sc_unit``) or 0.17 fF (``sc_fine``)
+to its own terminal. The kit model's end capacitances already hold the body's 2.2 fF, so
+if the net is the body's poly, that capacitance is counted twice, though as a floating
+node it loads the terminal only through the coupling.
+
+``sc_fine`` is 2.1 um wider than ``sc_unit``, because its pull-downs stand outside the
+resistors. The switch stays quasi-static in sign-off, so the figures with the RF switch and
+the segmented resistor appear only in these benches and in the sizing's loss budget.
