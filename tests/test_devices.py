@@ -130,6 +130,7 @@ def test_rppd_keeps_its_rules_and_line(kit):
     assert resistor.kind == "rppd" and resistor.bends == 0
     assert resistor.spice("R", "A", "B", "VSS") == "XR A B VSS rppd w=0.5u l=10u"
     assert resistor.resistance_ohm == pytest.approx(260 * 20, rel=1e-9)
+    assert Resistor(500, 10_000, kit, "rppd", 1).body_length_nm == pytest.approx(20_000 + 2 / 1.85 * 506 + 180, rel=1e-9)
     with pytest.raises(ValueError, match="rppd_minL"):
         Resistor(500, 495, kit)
 
@@ -167,12 +168,13 @@ def test_folded_rhigh_line_and_figures(kit):
     assert resistor.spice("RP", "TP", "BN", "VSS") == "XRP TP BN VSS rhigh w=0.5u l=5u b=3"
     assert resistor.pcell_params() == {"w": "0.5u", "l": "5u", "b": 3}
 
-    # four segments of 5 um and three bends of 2 / 1.85 x 0.5 + 0.18 um
-    assert resistor.body_length_nm == pytest.approx(22_161.6, abs=0.1)
-    assert resistor.resistance_ohm == pytest.approx(1360 * 22.1616 / 0.5, rel=1e-6)
+    # four segments of 5 um and three bends of 2 / 1.85 x 0.46 + 0.18 um,
+    # the model's width being 0.04 um less than the drawn one
+    assert resistor.body_length_nm == pytest.approx(22_031.9, abs=0.1)
+    assert resistor.resistance_ohm == pytest.approx(1360 * 22.0319 / 0.5, rel=1e-6)
 
     # 90 aF/um2 and 25 aF/um over the body and 0.86 um of heads
-    length = 22.1616 + 0.86
+    length = 22.0319 + 0.86
     assert resistor.capacitance_f == pytest.approx((90 * length * 0.5 + 25 * 2 * (length + 0.5)) * 1e-18, rel=1e-6)
 
 

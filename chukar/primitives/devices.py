@@ -224,9 +224,11 @@ class Resistor:
 
     @property
     def body_length_nm(self) -> float:
-        """Length of the body along its folds, as the kit's model counts it."""
+        """Length of the body along its folds, as the kit's model counts it,
+        with the model's width in the bends."""
         kappa = float(self.kit.params[f"{self.kind}_kappa"])
-        return (self.bends + 1) * self.l_nm + (2 / kappa * self.w_nm + self.space_nm) * self.bends
+        width = self.w_nm + self.kit.value(f"{self.kind}G2_lwd") * 1e9
+        return (self.bends + 1) * self.l_nm + (2 / kappa * width + self.space_nm) * self.bends
 
     @property
     def resistance_ohm(self) -> float:

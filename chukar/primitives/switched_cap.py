@@ -22,26 +22,26 @@ PORTS = port_table(
 # ----------------------------------------------------------------------------
 # The unit is mirror-symmetric about x = 0: the P side lies at negative x.
 
-PLATE_GAP_NM          = 2000   # between the two Metal5 bottom plates
-SWITCH_LANDING_NM     = 1250   # switch terminal stack, from the axis
-RESISTOR_X_NM         = 1700   # inner edge of the resistor body
-RESISTOR_BOTTOM_NM    = 2100   # lower end of the resistor body
-BIAS_LINE_BOTTOM_NM   = 1000   # BN line on Metal2 over the ground rail's edge
-DEVICE_BOTTOM_NM      = 1500
-PAD_NM                = 400
-STACK_NM              = 400
-OVERLAP_NM            = 10     # a strap drawn into the shape it joins
-JOG_HALF_NM           = 145    # half width of the switch terminal jogs
-PAD_GAP_NM            = 300    # switch Activ to the gate pad row
-LONG_GATE_END_NM      = 600    # bit line to the end of a long gate
-DEVICE_TO_RAIL_NM     = 400    # long devices and stacks to a rail
-PULL_DOWN_CLEARANCE_NM = 600   # resistor block to the pull-down's Activ
-TOP_MARGIN_NM         = 300    # highest shape to the top edge
-PLATE_TO_EDGE_NM      = 100
-PLATE_BELOW_TOP_NM    = 100
-PLATE_BELOW_DEVICE_NM = 100
-TAP_INSET_NM          = 200    # ground rail tap from the cell edge
-STRIPE_INSET_NM       = 140    # TopMetal1 stripe inside the MIM's edge
+PLATE_GAP_NM           = 2000   # between the two Metal5 bottom plates
+SWITCH_LANDING_NM      = 1250   # switch terminal stack, from the axis
+RESISTOR_X_NM          = 1700   # inner edge of the resistor body
+RESISTOR_BOTTOM_NM     = 2100   # lower end of the resistor body
+BIAS_LINE_BOTTOM_NM    = 1000   # BN line on Metal2 above the ground rail
+DEVICE_BOTTOM_NM       = 1500
+PAD_NM                 = 400
+STACK_NM               = 400
+OVERLAP_NM             = 10     # a strap drawn into the shape it joins
+JOG_HALF_NM            = 145    # half width of the switch terminal jogs
+PAD_GAP_NM             = 300    # switch Activ to the gate pad row
+LONG_GATE_END_NM       = 600    # bit line to the end of a long gate
+DEVICE_TO_RAIL_NM      = 400    # long devices and stacks to a rail
+PULL_DOWN_CLEARANCE_NM = 600    # resistor block to the pull-down's Activ
+TOP_MARGIN_NM          = 300    # highest shape to the top edge
+PLATE_TO_EDGE_NM       = 100
+PLATE_BELOW_TOP_NM     = 100
+PLATE_BELOW_DEVICE_NM  = 100
+TAP_INSET_NM           = 200    # ground rail tap from the cell edge
+STRIPE_INSET_NM        = 140    # TopMetal1 stripe inside the MIM's edge
 
 # The switch lies with its drain (TP) on the P side. A pull-down stands
 # with its source at the bottom on the ground rail.
