@@ -45,7 +45,7 @@ with their sources on the ground rail. The resistors and pull-downs lie under th
 plates.
 
 The sizes are set by ``chukar/sizing/unit.py`` on every build. They are listed in the
-following table as ``make sizing`` printed them at commit 74cdd57, with the cell sizes of
+following table as ``make sizing`` printed them at commit 54ae9da, with the cell sizes of
 the LEF views built there. The steps are those of the tuning window (5.097 fF coarse and
 1.274 fF fine), and the switch width holds the on-state Q near 40. The resistor is 0.5 um
 wide, the kit's least rhigh width (section 2).
@@ -72,11 +72,11 @@ wide, the kit's least rhigh width (section 2).
      - 0.15 / 1 um
      - 12.89 x 8.475 um
 
-The folded resistor is 22.16 um long along its body, 71.66 kohm and 2.21 fF at TT on the
+The folded resistor is 22.03 um long along its body, 71.66 kohm and 2.20 fF at TT on the
 kit's model.
 
 Both cells passed drc, lvs, pex, lef and rebuilt in ``signoff run signoff/dco.toml --only
-drc,lvs,pex,lef,rebuilt`` at commit d4e1d59. Sign-off gave 13.98 fF of wiring for
+drc,lvs,pex,lef,rebuilt`` at commit 54ae9da. Sign-off gave 13.98 fF of wiring for
 ``sc_unit`` and 15.13 fF for ``sc_fine``.
 
 2 Bias resistor
@@ -96,7 +96,7 @@ For a long line the loss goes as the square root of the capacitance over the res
 per unit length, which a longer resistor does not change, so the width is the kit's least
 and the length is chosen where the segmented Q peaks. The sweep below was run by
 ``python3 -m chukar.sizing.unit --lengths 3000,4000,5000,6000,7000,9000`` at commit
-d4e1d59, for the coarse unit with the other sizes of section 1. The hot corner is the
+54ae9da, for the coarse unit with the other sizes of section 1. The hot corner is the
 low-resistance corner at 125 C (``ff_125_1v32``), and the cold one the high-resistance
 corner at -40 C (``ss_m40_1v08``).
 
@@ -163,7 +163,7 @@ corner at -40 C (``ss_m40_1v08``).
 The kit's model shows a Q that rises with the length, while the segmented one peaks near
 5 um segments and falls again. A 5 um segment is used. The bias figures of both units at
 the chosen sizes are listed in the following table as ``make sizing`` printed them at
-commit 74cdd57.
+commit 54ae9da.
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +185,7 @@ commit 74cdd57.
      - 5.6
    * - Off-state Q, segmented, with the capacitance that extraction adds, tt
      - 18.1
-     - 14.5
+     - 14.6
    * - Bias time constant, tt (ns)
      - 1.54
      - 0.57
@@ -202,7 +202,7 @@ extracted MOS-biased unit's figure with the NQS models, and the time constant at
 ``ss_m40_1v08`` be below 6 ns. The time constant is the Elmore delay of the resistor into
 its terminal and MIM near VDD. The loss budget carries the segmented figure with the RF
 switch as the NQS conductance of every off bank item. At the lowest code at TT the 63 off
-coarse units take 0.386 mS that way against 0.236 mS quasi-static, and the 8 fine units
+coarse units take 0.385 mS that way against 0.236 mS quasi-static, and the 8 fine units
 0.034 mS against 0.020 mS, beside 1.77 mS of the inductor.
 
 3 Figures after extraction
@@ -210,7 +210,7 @@ coarse units take 0.386 mS that way against 0.236 mS quasi-static, and the 8 fin
 
 The units were measured on the netlists that ``signoff extract signoff/dco.toml sc_unit
 sc_fine`` writes, with ``benches/sc_unit.sp`` run by ``make characterise`` at commit
-6aaa10b. BN is driven at the inverted bit level. The tank nodes are held at 0.6 V and
+54ae9da. BN is driven at the inverted bit level. The tank nodes are held at 0.6 V and
 driven differentially at 5 GHz, so capacitances and Qs are differential from P to N. Each
 cell is measured three ways: as extracted, with ``rfmode=1`` on its switch, and with that
 and each ``rhigh`` replaced by the segmented line of section 2. The figures are listed in
@@ -279,10 +279,10 @@ the following table, with the sizing code's figure of the same kind below each r
      - ss_m40_1v08
      - RF switch, segmented
      - 9.199
-     - 3.226
+     - 3.225
      - 5.973
      - 33.4
-     - 23.5
+     - 23.6
    * - sc_unit
      - ff_125_1v32
      - extracted
@@ -303,8 +303,8 @@ the following table, with the sizing code's figure of the same kind below each r
      - ff_125_1v32
      - RF switch, segmented
      - 7.776
-     - 3.053
-     - 4.723
+     - 3.052
+     - 4.724
      - 41.6
      - 15.5
    * - sc_fine
@@ -359,8 +359,8 @@ the following table, with the sizing code's figure of the same kind below each r
      - ss_m40_1v08
      - RF switch, segmented
      - 3.438
-     - 1.825
-     - 1.613
+     - 1.824
+     - 1.614
      - 32.0
      - 21.9
    * - sc_fine
@@ -396,7 +396,7 @@ so the step with them is 2 to 8 % larger than the quasi-static one at every corn
 capacitance that extraction adds at TT, extracted less sizing, is 1.084 fF on and
 1.168 fF off for ``sc_unit``, and 0.980 fF on and 0.897 fF off for ``sc_fine``. These are
 ``UNIT_EXTRA_F`` and ``tests/cases/unit_extraction_tt.csv``, and with them ``make sizing``
-gives a fixed MIM of 172.15 fF at commit 74cdd57.
+gives a fixed MIM of 172.15 fF at commit 54ae9da.
 
 4 Turn-on and settling
 ======================
@@ -409,7 +409,7 @@ that level, the fall to TP at 37 % of VDD, and the rise, after the bit falls, to
 63 % of VDD. They are measured on the extracted netlists alone, because with the switch's
 RF model the transient stops on a time step that is too small once the bit falls. The
 figures are listed in the following table from the same ``make characterise`` run at
-commit 6aaa10b.
+commit 54ae9da.
 
 .. list-table::
    :header-rows: 1

@@ -40,7 +40,7 @@ CORE_EXTRA_F = {
 LOAD_SIDE_F = 20e-15
 
 # Wiring of each unit that extraction adds and the sizing estimate leaves
-# out, extracted minus sizing figure at TT (make characterise at 6aaa10b)
+# out, extracted minus sizing figure at TT (make characterise at 54ae9da)
 UNIT_EXTRA_F = {
     ("sc_unit", "off"): 1.1680e-15,
     ("sc_unit", "on"):  1.0840e-15,
