@@ -8,7 +8,6 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-
 from chukar import spice
 from chukar.kit import Kit, default_kit
 from chukar.primitives.devices import MimDevice, MosDevice, Resistor, check_kit, check_length
@@ -261,9 +260,10 @@ def terminal_deck(sizes: UnitSizes, corner: Corner, kit: Kit) -> str:
         sizes.mim.spice("CM", "m", "0"),
         "",
         ".control",
-        f"ac lin 1 1e6 1e6",
-        "let device_cap_f = -imag(i(vtp)) / (2 * pi * 1e6)",
-        "let mim_cap_f = -imag(i(vm)) / (2 * pi * 1e6)",
+        f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
+        f"let omega = {OMEGA:.10g}",
+        "let device_cap_f = -imag(i(vtp)) / omega",
+        "let mim_cap_f = -imag(i(vm)) / omega",
         "print device_cap_f mim_cap_f",
         ".endc",
         ".end",
