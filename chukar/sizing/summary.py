@@ -5,7 +5,7 @@
 import math
 import tempfile
 
-from chukar.sizing import budget, core, leeson
+from chukar.sizing import budget, core, leeson, unit
 from chukar.sizing.unit import SizingError
 from chukar.sizing.design import DC_CORNERS, Design, inductance_choices, sized_design
 from chukar.sizing.window import COARSE_UNITS, FINE_UNITS
@@ -17,8 +17,8 @@ F_BOTTOM_CORNERS = ("ss_m40_1v08_bcs",)
 START_UP_MARGIN_LEAST = 1.5
 
 # the bias resistor's corners: low resistance at 125 C, high at -40 C
-HOT_CORNER  = "ff_125_1v32"
-COLD_CORNER = "ss_m40_1v08"
+HOT_CORNER  = unit.HOT_CORNER.name
+COLD_CORNER = unit.COLD_CORNER.name
 
 # phase-noise row: coarse 32, fine 4 at TT, 1 MHz offset
 NOISE_CODE      = (32, 4)
@@ -86,10 +86,10 @@ def unit_rows(design: Design) -> list[tuple]:
             (f"{name} off-state Q at 5 GHz", figures.off_q, ""),
         ]
         for label, corner in (("tt", design.typical), (HOT_CORNER, hot)):
-            unit = corner.units[name]
+            stated = corner.units[name]
             table += [
-                (f"{name} {label} off-state Q, RF switch, kit rhigh", unit.off_q_kit, ""),
-                (f"{name} {label} off-state Q, RF switch, segmented rhigh", unit.off_q_segmented, ""),
+                (f"{name} {label} off-state Q, RF switch, kit rhigh", stated.off_q_kit, ""),
+                (f"{name} {label} off-state Q, RF switch, segmented rhigh", stated.off_q_segmented, ""),
             ]
         table += [
             (f"{name} tt off-state Q, segmented, with extraction's C", budget.cell_off_q_segmented(name, figures), ""),
