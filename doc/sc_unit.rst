@@ -193,10 +193,13 @@ commit 54ae9da.
      - 2.40
      - 0.87
 
-The sizing's figures hold the unit alone. The capacitance that extraction adds at TT
-(``UNIT_EXTRA_F`` in ``chukar/sizing/budget.py``, section 3) is mostly coupling between
-the TopMetal1 stripes and their own plates, which is lossless and raises the cell's Q by
-the ratio of the capacitances. The sizing check (``budget.check_bias``, run by ``make
+The sizing's figures hold the unit alone. In the extracted ``sc_unit`` the added
+capacitance is 0.36 fF from P to N, 0.83 fF from each stripe to its own plate, 0.83 fF
+from plate to plate and 1.12 fF from each terminal to VSS. The cell's Q is estimated by
+counting the capacitance that extraction adds at TT (``UNIT_EXTRA_F`` in
+``chukar/sizing/budget.py``, section 3) as lossless and across the unit. Part of it loads
+the terminals instead, which raises the Q, so the estimate lies below the extracted figure
+(18.1 against 20.5 for ``sc_unit`` and 14.6 against 19.5 for ``sc_fine``). The sizing check (``budget.check_bias``, run by ``make
 sizing``) requires that Q of ``sc_unit`` on the segmented resistor at TT be above 17.8, the
 extracted MOS-biased unit's figure with the NQS models, and the time constant at
 ``ss_m40_1v08`` be below 6 ns. The time constant is the Elmore delay of the resistor into

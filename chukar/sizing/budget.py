@@ -115,8 +115,9 @@ def bank_item(name: str, count: int, figures: UnitFigures, state: str, omega: fl
 
 def cell_off_q_segmented(name: str, figures: UnitFigures) -> float:
     """Off-state Q on the segmented resistor of the cell as extraction draws
-    it. The stripe coupling that extraction adds is lossless, so it raises
-    the Q by the ratio of the capacitances."""
+    it, estimated. The capacitance that extraction adds is counted as
+    lossless and across the unit, which gives a lower Q than the extracted
+    cell's own, because part of it loads the terminals."""
     extra = UNIT_EXTRA_F[(name, "off")]
     return figures.off_q_segmented * (figures.off_cap_segmented_f + extra) / figures.off_cap_segmented_f
 
