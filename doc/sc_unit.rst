@@ -193,8 +193,8 @@ commit 54ae9da.
      - 2.40
      - 0.87
 
-The sizing's figures hold the unit alone. In the extracted ``sc_unit`` the added
-capacitance is 0.36 fF from P to N, 0.83 fF from each stripe to its own plate, 0.83 fF
+The sizing's figures hold the unit alone. In the ``sc_unit`` netlist that sign-off
+extracted in the ``make characterise`` run at commit 54ae9da, the added capacitance is 0.36 fF from P to N, 0.83 fF from each stripe to its own plate, 0.83 fF
 from plate to plate and 1.12 fF from each terminal to VSS. The cell's Q is estimated by
 counting the capacitance that extraction adds at TT (``UNIT_EXTRA_F`` in
 ``chukar/sizing/budget.py``, section 3) as lossless and across the unit. Part of it loads
