@@ -194,8 +194,10 @@ commit 54ae9da.
      - 0.87
 
 The sizing's figures hold the unit alone. In the ``sc_unit`` netlist that sign-off
-extracted in the ``make characterise`` run at commit 54ae9da, the added capacitance is 0.36 fF from P to N, 0.83 fF from each stripe to its own plate, 0.83 fF
-from plate to plate and 1.12 fF from each terminal to VSS. The cell's Q is estimated by
+extracted in the ``make characterise`` run at commit 54ae9da, the wiring is 0.36 fF
+from P to N, 0.83 fF from each stripe to its own plate, 0.83 fF from plate to plate and
+1.12 fF from each terminal to VSS, where the sizing estimates 0.80 fF to VSS and none of
+the rest. The cell's Q is estimated by
 counting the capacitance that extraction adds at TT (``UNIT_EXTRA_F`` in
 ``chukar/sizing/budget.py``, section 3) as lossless and across the unit. Part of it loads
 the terminals instead, which raises the Q, so the estimate lies below the extracted figure
