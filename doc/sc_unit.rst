@@ -194,21 +194,21 @@ commit 54ae9da.
      - 0.87
 
 The sizing's figures hold the unit alone. In the ``sc_unit`` netlist that sign-off
-extracted in the ``make characterise`` run at commit 54ae9da, the wiring is 0.36 fF
-from P to N, 0.83 fF from each stripe to its own plate, 0.83 fF from plate to plate and
-1.12 fF from each terminal to VSS, where the sizing estimates 0.80 fF to VSS and none of
-the rest. The cell's Q is estimated by
-counting the capacitance that extraction adds at TT (``UNIT_EXTRA_F`` in
-``chukar/sizing/budget.py``, section 3) as lossless and across the unit. Part of it loads
-the terminals instead, which raises the Q, so the estimate lies below the extracted figure
-(18.1 against 20.5 for ``sc_unit`` and 14.6 against 19.5 for ``sc_fine``). The sizing check (``budget.check_bias``, run by ``make
-sizing``) requires that Q of ``sc_unit`` on the segmented resistor at TT be above 17.8, the
-extracted MOS-biased unit's figure with the NQS models, and the time constant at
-``ss_m40_1v08`` be below 6 ns. The time constant is the Elmore delay of the resistor into
-its terminal and MIM near VDD. The loss budget carries the segmented figure with the RF
-switch as the NQS conductance of every off bank item. At the lowest code at TT the 63 off
-coarse units take 0.385 mS that way against 0.236 mS quasi-static, and the 8 fine units
-0.034 mS against 0.020 mS, beside 1.77 mS of the inductor.
+extracted in the ``make characterise`` run at commit 54ae9da, the wiring is 0.36 fF from P
+to N, 0.83 fF from each stripe to its own plate, 0.83 fF from plate to plate and 1.12 fF
+from each terminal to VSS, where the sizing estimates 0.80 fF to VSS and none of the rest.
+The cell's Q is estimated by counting the capacitance that extraction adds at TT
+(``UNIT_EXTRA_F`` in ``chukar/sizing/budget.py``, section 3) as lossless and across the
+unit. Part of it loads the terminals instead, which raises the Q, so the estimate lies
+below the extracted figure (18.1 against 20.5 for ``sc_unit`` and 14.6 against 19.5 for
+``sc_fine``). The sizing check (``budget.check_bias``, run by ``make sizing``) requires
+that Q of ``sc_unit`` on the segmented resistor at TT be above 17.8, the extracted
+MOS-biased unit's figure with the NQS models, and the time constant at ``ss_m40_1v08`` be
+below 6 ns. The time constant is the Elmore delay of the resistor into its terminal and
+MIM near VDD. The loss budget carries the segmented figure with the RF switch as the NQS
+conductance of every off bank item. At the lowest code at TT the 63 off coarse units take
+0.385 mS that way against 0.236 mS quasi-static, and the 8 fine units 0.034 mS against
+0.020 mS, beside 1.77 mS of the inductor.
 
 3 Figures after extraction
 ==========================
