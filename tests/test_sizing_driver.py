@@ -1,0 +1,213 @@
+# ----------------------------------------------------------------------------
+# test_sizing_driver.py    bit driver settling against its bound
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from chukar.sizing import driver
+from chukar.sizing.driver import BitLoad, DriverFigures, DriverSizes
+from chukar.sizing.unit import SizingError
+from chukar.spice import SpiceError
+
+BAND = 0.012
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("driver")
+    return {item.corner: item for item in driver.all_figures(driver.design(), BitLoad(), folder)}
+
+
+def made(corner="tt", fall=1.05, rise=1.05, **changes):
+    """Figures whose terminal settling is the ideal one times fall and rise."""
+    parts = dict(
+        corner=corner,
+        rout_high_ohm=60.0,
+        rout_low_ohm=55.0,
+        resistor_ohm=117e3,
+        resistors=64,
+        bn_fall_s=0.7e-9,
+        bn_rise_s=0.7e-9,
+        far_fall_s=2.5e-9 * fall,
+        far_rise_s=2.5e-9 * rise,
+        ideal_fall_s=2.5e-9,
+        ideal_rise_s=2.5e-9,
+    )
+    parts.update(changes)
+    return DriverFigures(**parts)
+
+
+# ----------------------------------------------------------------------------
+# Hand calculation
+# ----------------------------------------------------------------------------
+
+
+def test_elmore_share_at_one_point():
+    # 100 ohm into 64 x 1.75 fF near ends and 64 x (1.75 + 3) fF far ends,
+    # against 117 kohm x 4.75 fF: 100 x 416 fF / 555.75 fs = 0.07485
+    share = driver.elmore_share(100.0, 117e3, 3.5e-15, 3e-15, 64)
+    assert share == pytest.approx(100 * 416e-15 / (117e3 * 4.75e-15), rel=1e-12)
+    assert share == pytest.approx(0.07485, abs=1e-5)
+
+
+def test_settling_of_one_pole_is_tau_ln_100():
+    tau = 0.5e-9
+    time = np.linspace(0, 10e-9, 20001)
+    value = 1.2 * np.exp(-time / tau)
+    assert driver.settling_time_s(time, value, 0.0, 10e-9, 0.0, 0.012) == pytest.approx(tau * math.log(100), rel=1e-4)
+
+    # from a later start, the same edge
+    assert driver.settling_time_s(time, value, 1e-9, 10e-9, 0.0, 0.012) == pytest.approx(tau * math.log(100) - 1e-9, rel=1e-4)
+
+
+def test_resistors_alone_settle_as_their_far_end_pole(figures):
+    # the ideal step reaches the far end through R alone, and the kit's
+    # model puts half of the 3.5 fF body there
+    typical = figures["tt"]
+    tau = typical.resistor_ohm * (3.5e-15 / 2 + driver.TERMINAL_CAP_F)
+    assert typical.ideal_fall_s == pytest.approx(tau * math.log(100), rel=0.03)
+    assert typical.ideal_rise_s == pytest.approx(typical.ideal_fall_s, rel=0.01)
+
+
+def test_driver_share_near_its_elmore_estimate(figures):
+    # the bench adds the inverter's own delay and drain capacitance
+    for item in figures.values():
+        estimate = driver.elmore_share(max(item.rout_high_ohm, item.rout_low_ohm), item.resistor_ohm, 3.5e-15, driver.TERMINAL_CAP_F, 64)
+        assert estimate * 0.8 < item.worst_share < estimate * 1.6, item.corner
+
+
+# ----------------------------------------------------------------------------
+# The design at its corners
+# ----------------------------------------------------------------------------
+
+
+def test_design_meets_the_share_at_every_corner(figures):
+    assert set(figures) == set(driver.CORNERS)
+    driver.check_figures(list(figures.values()))
+
+    # size_driver stops on its first round from these sizes
+    assert all(item.worst_share <= driver.SHARE_TARGET for item in figures.values())
+
+
+def test_output_resistance_well_below_the_load(figures):
+    for item in figures.values():
+        assert max(item.rout_high_ohm, item.rout_low_ohm) < 0.06 * item.load_ohm, item.corner
+        assert item.bn_fall_s < item.far_fall_s and item.bn_rise_s < item.far_rise_s
+
+
+def test_load_resistance_follows_the_corner(figures):
+    assert figures["tt"].load_ohm == pytest.approx(117e3 / 64, rel=0.03)
+    assert figures["ss_m40_1v08"].load_ohm > figures["tt"].load_ohm > figures["ss_m40_1v08_bcs"].load_ohm
+
+
+# ----------------------------------------------------------------------------
+# Bounds
+# ----------------------------------------------------------------------------
+
+
+def test_share_just_past_the_limit_fails():
+    driver.check_figures([made(fall=1.0999)])
+    with pytest.raises(SizingError, match="tt: the driver adds 10.0% to the terminal settling"):
+        driver.check_figures([made(fall=1.1001)])
+    with pytest.raises(SizingError, match="above 10%"):
+        driver.check_figures([made(rise=1.1001)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_corner_is_named_in_either_order(order):
+    pair = [made("tt", fall=1.12), made("ss", rise=1.15)][::order]
+    with pytest.raises(SizingError, match="^ss: the driver adds 15.0%"):
+        driver.check_figures(pair)
+
+
+@pytest.mark.parametrize("fall, rise", [(1.05, 1.09), (1.09, 1.05)])
+def test_worst_share_takes_either_edge(fall, rise):
+    assert made(fall=fall, rise=rise).worst_share == pytest.approx(0.09)
+
+
+def test_no_figures_to_check_fails():
+    with pytest.raises(SizingError, match="no driver figures"):
+        driver.check_figures([])
+
+
+def test_waveform_just_outside_the_band_at_the_end_is_a_miss():
+    time = np.array([0.0, 1e-9, 2e-9])
+    assert math.isnan(driver.settling_time_s(time, np.array([1.2, 0.5, BAND + 1e-6]), 0.0, 2e-9, 0.0, BAND))
+    settled = driver.settling_time_s(time, np.array([1.2, 0.5, BAND - 1e-6]), 0.0, 2e-9, 0.0, BAND)
+    assert settled == pytest.approx(2e-9, rel=1e-3)
+
+
+def test_waveform_inside_the_band_throughout_settles_at_once():
+    time = np.array([0.0, 1e-9, 2e-9])
+    assert driver.settling_time_s(time, np.array([0.0, 0.001, 0.0]), 0.0, 2e-9, 0.0, BAND) == 0.0
+
+
+def test_unsettled_figure_is_refused():
+    with pytest.raises(SizingError, match="far_rise_s = nan"):
+        made(far_rise_s=math.nan)
+    with pytest.raises(SizingError, match="rout_low_ohm = -1"):
+        made(rout_low_ohm=-1.0)
+
+
+@pytest.mark.parametrize(
+    "time, value, message",
+    [
+        ([0.0, 1e-9, 2e-9], [1.0, math.nan, 0.0], "not a number"),
+        ([0.0, 1e-9], [1.0, 0.5, 0.0], "equal time and value"),
+        ([0.0, 2e-9, 1e-9], [1.0, 0.5, 0.0], "go backwards"),
+        ([0.0, 1e-9, 1.5e-9], [1.0, 0.5, 0.0], "does not cover"),
+    ],
+    ids=["nan", "lengths", "backwards", "short"],
+)
+def test_garbled_waveform_is_refused(time, value, message):
+    with pytest.raises(SizingError, match=message):
+        driver.settling_time_s(np.array(time), np.array(value), 0.0, 2e-9, 0.0, BAND)
+
+
+def test_garbled_waveform_file_is_refused(tmp_path):
+    path = tmp_path / "waveforms.dat"
+    path.write_text("0 1 0 1 0 1 0 1\n1e-9 1 1e-9 1 1e-9 1 1e-9 1\n2e-9 1 2e-9 1 2e-9 1 2e-9 1\n")
+    with pytest.raises(SpiceError, match="10 finite columns"):
+        driver.read_waveforms(path)
+    with pytest.raises(SpiceError, match="no sweep file"):
+        driver.read_waveforms(tmp_path / "missing.dat")
+
+
+def test_load_and_sizes_are_checked(tmp_path):
+    with pytest.raises(SizingError, match="terminal_cap_f"):
+        BitLoad(terminal_cap_f=-1e-15)
+    with pytest.raises(SizingError, match="terminal_cap_f"):
+        BitLoad(terminal_cap_f=math.nan)
+    with pytest.raises(ValueError, match="bit_units"):
+        BitLoad(units=0)
+    with pytest.raises(ValueError, match="grid"):
+        BitLoad(resistor_l_nm=36_002)
+    with pytest.raises(ValueError, match="leave a drain"):
+        dataclasses.replace(driver.design(), nmos_w_nm=11_000, pmos_w_nm=33_000, fingers=11)
+    with pytest.raises(SizingError, match="not in"):
+        driver.corners(("tt", "nowhere"))
+
+
+def test_finger_count_just_past_the_widest_finger():
+    assert driver.finger_count(1000, 2 * driver.FINGER_MOST_NM) == 2
+    assert driver.finger_count(1000, 2 * driver.FINGER_MOST_NM + 10) == 4
+    assert driver.finger_count(2 * driver.FINGER_MOST_NM + 10, 1000) == 4
+    assert driver.on_fingers(12_001, 12) == 12_120
+    assert driver.on_fingers(12_000, 12) == 12_000
+
+
+def test_width_grows_only_past_the_target():
+    assert driver.widened(10_000, driver.SHARE_TARGET, driver.SHARE_TARGET) == 10_000
+    assert driver.widened(10_000, 2 * driver.SHARE_TARGET, driver.SHARE_TARGET) == pytest.approx(20_000)
+    assert driver.widened(10_000, 0.5 * driver.SHARE_TARGET, driver.SHARE_TARGET) == 10_000
+
+
+def test_elmore_share_refuses_a_resistor_without_settling():
+    with pytest.raises(SizingError, match="no settling of its own"):
+        driver.elmore_share(100.0, 0.0, 3.5e-15, 3e-15, 64)
+    with pytest.raises(SizingError, match="rout_ohm"):
+        driver.elmore_share(math.nan, 117e3, 3.5e-15, 3e-15, 64)
