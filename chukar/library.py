@@ -4,7 +4,7 @@
 
 from chukar.kit import Kit
 from chukar.primitives.guard_ring import GuardRingCell
-from chukar.sizing import core
+from chukar.sizing import core, driver
 from chukar.sizing.unit import UnitSizes
 from chukar.views.cell import Cell
 
@@ -12,6 +12,7 @@ from chukar.views.cell import Cell
 def cells(units: dict[str, UnitSizes], kit: Kit) -> list[Cell]:
     """Every cell that the build writes and sign-off judges, from its sizes."""
     library = [sizes.replace(kit=kit).cell(name) for name, sizes in units.items()]
+    library.append(driver.design(kit).cell("bit_driver"))
     core_sizes = core.design(kit).replace(kit=kit)
 
     # the ring primitive on its own, as drawn around the NMOS pair
