@@ -211,3 +211,36 @@ def test_elmore_share_refuses_a_resistor_without_settling():
         driver.elmore_share(100.0, 0.0, 3.5e-15, 3e-15, 64)
     with pytest.raises(SizingError, match="rout_ohm"):
         driver.elmore_share(math.nan, 117e3, 3.5e-15, 3e-15, 64)
+
+
+# ----------------------------------------------------------------------------
+# Extracted driver
+# ----------------------------------------------------------------------------
+
+
+def test_extracted_driver_replaces_the_schematic(tmp_path):
+    path = tmp_path / "bit_driver.spice"
+    path.write_text(".subckt bit_driver B BN VDD VSS\nX0 BN B VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    text = driver.extracted_driver(path)
+    deck = driver.deck(driver.design(), BitLoad(), driver.corners(("tt",))[0], driver_text=text)
+    assert "X0 BN B VSS VSS sg13_lv_nmos w=1u l=0.13u" in deck
+    assert "XMN " not in deck
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        ".subckt bit_driver B BN VSS VDD\n.ends\n",
+        ".subckt other B BN VDD VSS\n.ends\n",
+        ".subckt bit_driver B BN VDD VSS\nX0 BN B VSS VSS sg13_lv_nmos w=1u l=0.13u\n",
+        "",
+    ],
+    ids=["port order", "name", "no end", "empty"],
+)
+def test_garbled_extracted_driver_is_refused(tmp_path, text):
+    path = tmp_path / "bit_driver.spice"
+    path.write_text(text)
+    with pytest.raises(SizingError):
+        driver.extracted_driver(path)
+    with pytest.raises(SizingError, match="missing"):
+        driver.extracted_driver(tmp_path / "absent.spice")

@@ -140,13 +140,27 @@ def load_lines(prefix: str, net: str, count: int) -> str:
     return "\n".join(f"X{prefix}{index + 1} {net} unit_load" for index in range(count))
 
 
-def deck(sizes: DriverSizes, load: BitLoad, corner: Corner, kit: Kit | None = None) -> str:
+def extracted_driver(path) -> str:
+    """The bit_driver subcircuit of an extracted netlist, in place of the schematic."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"extracted netlist missing: {path}")
+    text = path.read_text(errors="replace")
+    heads = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+    if [head[:2] for head in heads] != [[".subckt", "bit_driver"]] or heads[0][2:] != ["B", "BN", "VDD", "VSS"]:
+        raise SizingError(f"{path} does not hold exactly one bit_driver subcircuit with ports B BN VDD VSS")
+    if ".ends" not in text.lower():
+        raise SizingError(f"{path}: the bit_driver subcircuit has no end")
+    return text
+
+
+def deck(sizes: DriverSizes, load: BitLoad, corner: Corner, kit: Kit | None = None, driver_text: str | None = None) -> str:
     vdd = corner.vdd_v
     half = PROBE_V / 2
     template = string.Template(BENCH.read_text())
     return template.substitute(
         header="\n".join(spice.header(corner, kit or sizes.kit)),
-        driver=sizes.cell("bit_driver").subckt(),
+        driver=driver_text or sizes.cell("bit_driver").subckt(),
         resistor_w=nm_to_spice(load.resistor_w_nm),
         resistor_l=nm_to_spice(load.resistor_l_nm),
         terminal_cap=f"{load.terminal_cap_f:.6g}",
@@ -282,12 +296,15 @@ class DriverFigures:
         return max(self.fall_share, self.rise_share)
 
 
-def driver_figures(sizes: DriverSizes, load: BitLoad, corner: Corner, folder, kit: Kit | None = None) -> DriverFigures:
+def driver_figures(
+    sizes: DriverSizes, load: BitLoad, corner: Corner, folder, kit: Kit | None = None, driver_text: str | None = None
+) -> DriverFigures:
+    """driver_text replaces the schematic inverter, with an extracted one for example."""
     folder = Path(folder)
     waveforms = folder / WAVEFORMS
     waveforms.unlink(missing_ok=True)
     printed = spice.run(
-        deck(sizes, load, corner, kit), folder, expect=("rout_high_ohm", "rout_low_ohm", "resistor_ohm")
+        deck(sizes, load, corner, kit, driver_text), folder, expect=("rout_high_ohm", "rout_low_ohm", "resistor_ohm")
     )
     wave = read_waveforms(waveforms)
     vdd = corner.vdd_v
@@ -362,8 +379,10 @@ def corners(names=CORNERS) -> list[Corner]:
     return [table[name] for name in names]
 
 
-def all_figures(sizes: DriverSizes, load: BitLoad, folder, names=CORNERS) -> list[DriverFigures]:
-    return [driver_figures(sizes, load, corner, Path(folder) / corner.name) for corner in corners(names)]
+def all_figures(sizes: DriverSizes, load: BitLoad, folder, names=CORNERS, driver_text: str | None = None) -> list[DriverFigures]:
+    return [
+        driver_figures(sizes, load, corner, Path(folder) / corner.name, driver_text=driver_text) for corner in corners(names)
+    ]
 
 
 def widened(width_nm: int, share: float, target: float) -> int:
@@ -429,13 +448,17 @@ def main(argv: list[str] | None = None) -> None:
     parser.add_argument("--out", type=Path, default=Path("build/sizing/bit_driver"))
     parser.add_argument("--size", action="store_true", help="size afresh from the design instead of checking it")
     parser.add_argument("--terminal-cap", type=float, default=TERMINAL_CAP_F, help="far-end capacitance of each resistor, F")
+    parser.add_argument("--extracted", type=Path, help="an extracted bit_driver netlist to run in place of the schematic")
     arguments = parser.parse_args(argv)
     load = BitLoad(terminal_cap_f=arguments.terminal_cap)
+    if arguments.size and arguments.extracted:
+        parser.error("--size runs the schematic and takes no extracted netlist")
     if arguments.size:
         sizes, figures = size_driver(load, arguments.out)
     else:
         sizes = design(load.kit)
-        figures = all_figures(sizes, load, arguments.out)
+        text = extracted_driver(arguments.extracted) if arguments.extracted else None
+        figures = all_figures(sizes, load, arguments.out, driver_text=text)
     print("\n".join(table(sizes, figures)))
     check_figures(figures)
 
