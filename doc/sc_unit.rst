@@ -336,3 +336,150 @@ The bias rise takes 13 to 16 ns after extraction, so a unit that switches off se
 terminals over tens of nanoseconds. The frequency moves little during that time, because
 the switch opens at once and only the junction capacitance follows the terminal voltage.
 The benches measure each code from its own operating point.
+
+5 Bit driver
+============
+
+The cell ``bit_driver`` is one CMOS inverter (``sg13_lv_nmos`` and ``sg13_lv_pmos``) from the
+bit B to its inverted level BN. The banks place one per bit, and BN feeds the two ``rhigh``
+bias resistors of every unit on that bit, so the 32-unit coarse bit loads it with 64
+resistors in parallel (R/64). The NMOS stands on the ground rail over a ``ptap1`` and the
+PMOS hangs from the supply rail in an NWell tied by an ``ntap1`` under that rail. Their gate
+fingers share columns and are joined by a poly bar, whose contact at the left edge is
+stacked up to the Metal3 input. The drains meet on a Metal1 bar in the same band, with the
+Metal2 output over it.
+
+The ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - B
+     - Metal3
+     - bit, in a bar across the full cell width
+   * - BN
+     - Metal2
+     - inverted bit, over the drain bar and out to the right edge
+   * - VDD
+     - Metal1
+     - supply rail at the top edge, over the well tap
+   * - VSS
+     - Metal1
+     - ground rail at the bottom edge, over the substrate tap
+
+The sizes are set in ``chukar/sizing/driver.py`` and listed in the following table, with the
+cell size of the LEF view built at commit 4ea62ce.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W / L
+     - Fingers
+     - Finger width
+   * - NMOS
+     - 12.6 / 0.13 um
+     - 12
+     - 1.05 um
+   * - PMOS
+     - 32.04 / 0.13 um
+     - 12
+     - 2.67 um
+   * - Cell
+     - 8.20 x 7.97 um
+     -
+     -
+
+The bench ``benches/bit_driver.sp`` drives 64 stand-in loads from the schematic inverter.
+Each load is the kit's ``rhigh`` of 0.5 x 36 um, whose model puts half of its 3.5 fF body
+at each end, with 3 fF at its far end for the switch junction and the bottom plate. A
+second set of equal loads is driven by an ideal step with the same 50 ps edge, which gives
+the settling of the resistors alone. Each time runs from the 50 % point of the input edge
+to the last entry into 1 % of VDD around the final rail. The fall is the edge on which B
+rises. The driver's share is the far-end settling with the inverter over that with the
+ideal step, less one. It must stay within 10 %, and the sizing aims at 7 %. The output
+resistance is the slope at each rail from two forced levels 1 mV apart. Besides TT and
+SS, -40 C, 1.08 V the bench runs the two slow corners with the lowest ``rhigh`` resistance,
+where the driver's share is largest.
+
+The figures below were printed by ``python3 -m chukar.sizing.driver`` at commit 4ea62ce.
+Resistances are in ohm and times in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rout high
+     - Rout low
+     - R/64
+     - BN fall
+     - BN rise
+     - Terminal fall
+     - Terminal rise
+     - Resistors alone
+     - Share fall
+     - Share rise
+   * - tt
+     - 61.9
+     - 55.3
+     - 1826
+     - 0.670
+     - 0.730
+     - 2.679
+     - 2.683
+     - 2.563
+     - 4.6 %
+     - 4.7 %
+   * - ss_m40_1v08
+     - 77.4
+     - 67.1
+     - 2655
+     - 0.826
+     - 0.932
+     - 3.876
+     - 3.880
+     - 3.725
+     - 4.0 %
+     - 4.2 %
+   * - ss_125_1v08
+     - 90.0
+     - 84.4
+     - 1813
+     - 0.938
+     - 0.966
+     - 2.722
+     - 2.719
+     - 2.545
+     - 7.0 %
+     - 6.9 %
+   * - ss_m40_1v08_bcs
+     - 77.4
+     - 67.1
+     - 1595
+     - 0.781
+     - 0.844
+     - 2.390
+     - 2.394
+     - 2.238
+     - 6.8 %
+     - 7.0 %
+
+The output resistance is 3.0 to 5.0 % of R/64. The resistors alone settle in 4.6 time
+constants of R times the far-end capacitance, 2.563 ns at TT against 2.557 ns from 116.9
+kOhm and 4.75 fF. The same command with ``--extracted build/extracted/bit_driver.spice``,
+after ``signoff extract signoff/dco.toml bit_driver`` at commit 4ea62ce, gave every figure
+within 1 ps and 0.1 % of the table, because the cell's 10 fF of wiring is small against the
+112 fF of resistor bodies at BN. With the coarse MIM of about 15 fF added at each far end
+(``--terminal-cap 18e-15``) the terminals settle in 9.7 to 16.0 ns and the share falls to
+2.9 to 5.5 %, because the near-end bodies then weigh less.
+
+The cell passed drc, lvs (2 devices and 4 ports match), pex (10.06 fF of wiring), lef and
+rebuilt in ``signoff run signoff/dco.toml --only drc,lvs,pex,lef,rebuilt`` at commit
+4ea62ce. That run is not a sign-off, because it leaves checks out.
+
+The 3 fF at each far end is an estimate until the units with resistor bias are drawn, and
+a larger figure only lowers the share. The BN route of the bank is not in the bench. The
+inverter adds 44.6 um of gate to the bit's own load of 32 switch gates.
