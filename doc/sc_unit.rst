@@ -401,7 +401,9 @@ the settling of the resistors alone. Each time runs from the 50 % point of the i
 to the last entry into 1 % of VDD around the final rail. The fall is the edge on which B
 rises. The driver's share is the far-end settling with the inverter over that with the
 ideal step, less one. It must stay within 10 %, and the sizing aims at 7 %. The output
-resistance is the slope at each rail from two forced levels 1 mV apart. Besides TT and
+resistance is the slope at each rail from two forced levels 1 mV apart. ``python3 -m
+chukar.sizing.driver --size`` widens each device by its edge's share over 7 % until every
+corner meets that aim, and the sizes of the table above meet it on the first round. Besides TT and
 SS, -40 C, 1.08 V the bench runs the two slow corners with the lowest ``rhigh`` resistance,
 where the driver's share is largest.
 
@@ -467,7 +469,7 @@ Resistances are in ohm and times in ns.
      - 6.8 %
      - 7.0 %
 
-The output resistance is 3.0 to 5.0 % of R/64. The resistors alone settle in 4.6 time
+The output resistance is 2.5 to 5.0 % of R/64. The resistors alone settle in 4.6 time
 constants of R times the far-end capacitance, 2.563 ns at TT against 2.557 ns from 116.9
 kOhm and 4.75 fF. The same command with ``--extracted build/extracted/bit_driver.spice``,
 after ``signoff extract signoff/dco.toml bit_driver`` at commit 4ea62ce, gave every figure
