@@ -7,14 +7,14 @@ MACRO tail_mirror
     CLASS BLOCK ;
     ORIGIN 0 0 ;
     FOREIGN tail_mirror 0 0 ;
-    SIZE 61.670 BY 37.250 ;
+    SIZE 30.350 BY 41.250 ;
     SYMMETRY X Y ;
     PIN EN
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
         LAYER Metal2 ;
-        RECT 52.020 6.050 57.470 6.350 ;
+        RECT 20.700 6.050 26.150 6.350 ;
         END
     END EN
     PIN IREF
@@ -22,7 +22,7 @@ MACRO tail_mirror
         USE ANALOG ;
         PORT
         LAYER Metal2 ;
-        RECT 4.020 5.500 56.025 5.800 ;
+        RECT 4.020 5.500 24.705 5.800 ;
         END
     END IREF
     PIN TAIL
@@ -30,7 +30,7 @@ MACRO tail_mirror
         USE ANALOG ;
         PORT
         LAYER Metal3 ;
-        RECT 4.330 12.300 46.890 15.300 ;
+        RECT 4.330 16.300 15.570 19.300 ;
         END
     END TAIL
     PIN VBN
@@ -38,7 +38,7 @@ MACRO tail_mirror
         USE ANALOG ;
         PORT
         LAYER Metal2 ;
-        RECT 25.165 31.600 54.020 31.900 ;
+        RECT 9.505 35.600 22.700 35.900 ;
         END
     END VBN
     PIN VDD
@@ -46,7 +46,7 @@ MACRO tail_mirror
         USE POWER ;
         PORT
         LAYER Metal1 ;
-        RECT 0.000 35.750 61.670 37.250 ;
+        RECT 0.000 39.750 30.350 41.250 ;
         END
     END VDD
     PIN VSS
@@ -54,268 +54,160 @@ MACRO tail_mirror
         USE GROUND ;
         PORT
         LAYER Metal1 ;
-        RECT 0.000 0.000 61.670 3.000 ;
+        RECT 0.000 0.000 30.350 3.000 ;
         END
     END VSS
     OBS
         LAYER Metal1 ;
-        RECT 27.010 12.300 46.890 15.300 ;
-        RECT 1.170 4.170 50.050 4.950 ;
-        RECT 1.170 15.850 50.050 16.630 ;
-        RECT 58.290 16.910 58.450 24.110 ;
-        RECT 58.800 17.710 58.960 24.360 ;
-        RECT 19.770 19.250 31.450 20.250 ;
-        RECT 30.450 20.250 31.450 32.450 ;
-        RECT 19.770 32.450 31.450 33.450 ;
-        RECT 57.235 32.700 57.525 33.000 ;
-        RECT 57.300 33.000 57.460 34.800 ;
-        RECT 58.735 32.150 59.025 32.450 ;
-        RECT 58.800 32.450 58.960 34.800 ;
-        RECT 55.670 35.050 55.970 35.350 ;
-        RECT 57.170 35.050 57.470 35.350 ;
-        RECT 58.670 35.050 58.970 35.350 ;
-        RECT 58.735 24.360 59.025 24.660 ;
-        RECT 55.735 33.250 56.025 33.550 ;
-        RECT 55.800 33.550 55.960 34.800 ;
-        RECT 55.290 33.800 55.450 35.750 ;
-        RECT 56.790 33.800 56.950 35.750 ;
-        RECT 58.290 33.800 58.450 35.750 ;
-        RECT 60.110 35.280 60.950 35.750 ;
-        RECT 25.830 21.350 25.990 31.600 ;
-        RECT 25.765 31.600 26.055 31.900 ;
-        RECT 25.110 20.800 26.110 21.100 ;
-        RECT 21.390 21.350 21.550 31.600 ;
-        RECT 22.270 21.350 22.430 31.600 ;
-        RECT 28.790 21.350 28.950 31.600 ;
-        RECT 29.670 21.350 29.830 31.600 ;
-        RECT 19.770 20.250 20.770 32.450 ;
-        RECT 21.390 31.600 22.430 32.450 ;
-        RECT 22.870 21.350 23.030 32.450 ;
-        RECT 24.350 21.350 24.510 32.450 ;
-        RECT 26.710 21.350 26.870 32.450 ;
-        RECT 28.190 21.350 28.350 32.450 ;
-        RECT 28.790 31.600 29.830 32.450 ;
-        RECT 23.700 20.800 23.960 21.100 ;
-        RECT 23.750 21.100 23.910 31.350 ;
-        RECT 21.390 33.450 22.430 35.750 ;
-        RECT 22.870 33.450 23.030 35.750 ;
-        RECT 24.350 33.450 24.510 35.750 ;
-        RECT 26.710 33.450 26.870 35.750 ;
-        RECT 28.190 33.450 28.350 35.750 ;
-        RECT 28.790 33.450 29.830 35.750 ;
-        RECT 27.260 20.800 27.520 21.100 ;
-        RECT 27.310 21.100 27.470 31.350 ;
-        RECT 25.230 21.350 25.390 31.600 ;
-        RECT 25.165 31.600 25.455 31.900 ;
-        RECT 29.330 6.050 29.490 12.300 ;
-        RECT 30.490 6.050 30.650 12.300 ;
-        RECT 2.570 5.800 2.730 12.050 ;
-        RECT 3.150 5.800 3.310 12.050 ;
-        RECT 3.750 4.950 3.910 12.050 ;
-        RECT 4.910 4.950 5.070 12.050 ;
-        RECT 6.070 4.950 6.230 12.050 ;
-        RECT 7.230 4.950 7.390 12.050 ;
-        RECT 8.390 4.950 8.550 12.050 ;
-        RECT 9.550 4.950 9.710 12.050 ;
-        RECT 10.710 4.950 10.870 12.050 ;
-        RECT 11.870 4.950 12.030 12.050 ;
-        RECT 13.030 4.950 13.190 12.050 ;
-        RECT 14.190 4.950 14.350 12.050 ;
-        RECT 15.350 4.950 15.510 12.050 ;
-        RECT 16.510 4.950 16.670 12.050 ;
-        RECT 17.670 4.950 17.830 12.050 ;
-        RECT 18.830 4.950 18.990 12.050 ;
-        RECT 19.990 4.950 20.150 12.050 ;
-        RECT 21.150 4.950 21.310 12.050 ;
-        RECT 22.310 4.950 22.470 12.050 ;
-        RECT 23.470 4.950 23.630 12.050 ;
-        RECT 24.650 4.950 24.810 12.050 ;
-        RECT 26.410 4.950 26.570 12.050 ;
-        RECT 27.590 4.950 27.750 12.050 ;
-        RECT 28.750 4.950 28.910 12.050 ;
-        RECT 29.910 4.950 30.070 12.050 ;
-        RECT 1.170 4.950 1.950 15.850 ;
-        RECT 15.730 5.500 16.290 5.800 ;
-        RECT 25.230 5.800 25.390 12.050 ;
-        RECT 25.830 6.050 25.990 12.300 ;
-        RECT 4.330 6.050 4.490 12.300 ;
-        RECT 5.490 6.050 5.650 12.300 ;
-        RECT 6.650 6.050 6.810 12.300 ;
-        RECT 7.810 6.050 7.970 12.300 ;
-        RECT 8.970 6.050 9.130 12.300 ;
-        RECT 10.130 6.050 10.290 12.300 ;
-        RECT 11.290 6.050 11.450 12.300 ;
-        RECT 12.450 6.050 12.610 12.300 ;
-        RECT 13.610 6.050 13.770 12.300 ;
-        RECT 14.770 6.050 14.930 12.300 ;
-        RECT 15.930 6.050 16.090 12.300 ;
-        RECT 17.090 6.050 17.250 12.300 ;
-        RECT 18.250 6.050 18.410 12.300 ;
-        RECT 19.410 6.050 19.570 12.300 ;
-        RECT 20.570 6.050 20.730 12.300 ;
-        RECT 21.730 6.050 21.890 12.300 ;
-        RECT 22.890 6.050 23.050 12.300 ;
-        RECT 24.050 6.050 24.210 12.300 ;
-        RECT 4.330 12.300 24.210 15.300 ;
-        RECT 27.010 6.050 27.170 12.300 ;
-        RECT 28.170 6.050 28.330 12.300 ;
-        RECT 25.765 12.300 26.055 12.600 ;
-        RECT 5.290 5.500 5.850 5.800 ;
-        RECT 2.570 4.950 3.310 5.800 ;
+        RECT 15.210 5.500 15.810 5.800 ;
+        RECT 11.930 16.300 15.570 19.300 ;
+        RECT 1.170 4.170 18.730 4.950 ;
+        RECT 1.170 19.850 18.730 20.630 ;
+        RECT 26.970 18.410 27.130 25.610 ;
+        RECT 27.480 19.210 27.640 25.860 ;
+        RECT 4.110 23.250 15.790 24.250 ;
+        RECT 14.790 24.250 15.790 36.450 ;
+        RECT 4.110 36.450 15.790 37.450 ;
+        RECT 25.915 36.700 26.205 37.000 ;
+        RECT 25.980 37.000 26.140 38.800 ;
+        RECT 27.415 36.150 27.705 36.450 ;
+        RECT 27.480 36.450 27.640 38.800 ;
+        RECT 24.350 39.050 24.650 39.350 ;
+        RECT 25.850 39.050 26.150 39.350 ;
+        RECT 27.350 39.050 27.650 39.350 ;
+        RECT 27.415 25.860 27.705 26.160 ;
+        RECT 24.415 37.250 24.705 37.550 ;
+        RECT 24.480 37.550 24.640 38.800 ;
+        RECT 23.970 37.800 24.130 39.750 ;
+        RECT 25.470 37.800 25.630 39.750 ;
+        RECT 26.970 37.800 27.130 39.750 ;
+        RECT 28.790 39.280 29.630 39.750 ;
+        RECT 10.170 25.350 10.330 35.600 ;
+        RECT 10.105 35.600 10.395 35.900 ;
+        RECT 9.450 24.800 10.450 25.100 ;
+        RECT 5.730 25.350 5.890 35.600 ;
+        RECT 6.610 25.350 6.770 35.600 ;
+        RECT 13.130 25.350 13.290 35.600 ;
+        RECT 14.010 25.350 14.170 35.600 ;
+        RECT 4.110 24.250 5.110 36.450 ;
+        RECT 5.730 35.600 6.770 36.450 ;
+        RECT 7.210 25.350 7.370 36.450 ;
+        RECT 8.690 25.350 8.850 36.450 ;
+        RECT 11.050 25.350 11.210 36.450 ;
+        RECT 12.530 25.350 12.690 36.450 ;
+        RECT 13.130 35.600 14.170 36.450 ;
+        RECT 8.040 24.800 8.300 25.100 ;
+        RECT 8.090 25.100 8.250 35.350 ;
+        RECT 5.730 37.450 6.770 39.750 ;
+        RECT 7.210 37.450 7.370 39.750 ;
+        RECT 8.690 37.450 8.850 39.750 ;
+        RECT 11.050 37.450 11.210 39.750 ;
+        RECT 12.530 37.450 12.690 39.750 ;
+        RECT 13.130 37.450 14.170 39.750 ;
+        RECT 11.600 24.800 11.860 25.100 ;
+        RECT 11.650 25.100 11.810 35.350 ;
+        RECT 9.570 25.350 9.730 35.600 ;
+        RECT 9.505 35.600 9.795 35.900 ;
+        RECT 1.170 4.950 1.950 19.850 ;
+        RECT 7.610 5.500 8.170 5.800 ;
+        RECT 10.000 5.500 10.530 5.800 ;
+        RECT 11.730 5.500 12.290 5.800 ;
+        RECT 12.890 5.500 13.450 5.800 ;
+        RECT 14.050 5.500 14.610 5.800 ;
         RECT 4.090 5.500 4.690 5.800 ;
+        RECT 9.520 5.500 9.780 5.800 ;
+        RECT 9.570 5.800 9.730 9.350 ;
+        RECT 10.170 6.050 10.330 9.600 ;
+        RECT 10.105 9.600 10.395 9.900 ;
+        RECT 4.330 6.050 4.490 16.300 ;
+        RECT 5.490 6.050 5.650 16.300 ;
+        RECT 6.650 6.050 6.810 16.300 ;
+        RECT 7.810 6.050 7.970 16.300 ;
+        RECT 4.330 16.300 7.970 19.300 ;
+        RECT 11.930 6.050 12.090 16.300 ;
+        RECT 13.090 6.050 13.250 16.300 ;
+        RECT 14.250 6.050 14.410 16.300 ;
+        RECT 5.290 5.500 5.850 5.800 ;
         RECT 2.570 3.000 3.310 4.170 ;
         RECT 3.750 3.000 3.910 4.170 ;
         RECT 4.910 3.000 5.070 4.170 ;
         RECT 6.070 3.000 6.230 4.170 ;
         RECT 7.230 3.000 7.390 4.170 ;
         RECT 8.390 3.000 8.550 4.170 ;
-        RECT 9.550 3.000 9.710 4.170 ;
-        RECT 10.710 3.000 10.870 4.170 ;
-        RECT 11.870 3.000 12.030 4.170 ;
-        RECT 13.030 3.000 13.190 4.170 ;
+        RECT 8.990 3.000 9.150 4.170 ;
+        RECT 10.750 3.000 10.910 4.170 ;
+        RECT 11.350 3.000 11.510 4.170 ;
+        RECT 12.510 3.000 12.670 4.170 ;
+        RECT 13.670 3.000 13.830 4.170 ;
+        RECT 14.830 3.000 14.990 4.170 ;
         RECT 6.450 5.500 7.010 5.800 ;
-        RECT 7.610 5.500 8.170 5.800 ;
-        RECT 8.770 5.500 9.330 5.800 ;
-        RECT 9.930 5.500 10.490 5.800 ;
-        RECT 11.090 5.500 11.650 5.800 ;
-        RECT 12.250 5.500 12.810 5.800 ;
-        RECT 13.410 5.500 13.970 5.800 ;
-        RECT 14.570 5.500 15.130 5.800 ;
-        RECT 14.190 3.000 14.350 4.170 ;
-        RECT 15.350 3.000 15.510 4.170 ;
-        RECT 25.180 5.500 25.440 5.800 ;
-        RECT 17.670 3.000 17.830 4.170 ;
-        RECT 18.830 3.000 18.990 4.170 ;
-        RECT 19.990 3.000 20.150 4.170 ;
-        RECT 21.150 3.000 21.310 4.170 ;
-        RECT 22.310 3.000 22.470 4.170 ;
-        RECT 23.470 3.000 23.630 4.170 ;
-        RECT 24.650 3.000 24.810 4.170 ;
-        RECT 26.410 3.000 26.570 4.170 ;
-        RECT 27.590 3.000 27.750 4.170 ;
-        RECT 28.750 3.000 28.910 4.170 ;
-        RECT 29.910 3.000 30.070 4.170 ;
-        RECT 16.510 3.000 16.670 4.170 ;
-        RECT 16.890 5.500 17.450 5.800 ;
-        RECT 18.050 5.500 18.610 5.800 ;
-        RECT 19.210 5.500 19.770 5.800 ;
-        RECT 20.370 5.500 20.930 5.800 ;
-        RECT 21.530 5.500 22.090 5.800 ;
-        RECT 22.690 5.500 23.250 5.800 ;
-        RECT 23.850 5.500 24.430 5.800 ;
-        RECT 25.660 5.500 26.190 5.800 ;
-        RECT 26.790 5.500 27.370 5.800 ;
-        RECT 27.970 5.500 28.530 5.800 ;
-        RECT 29.130 5.500 29.690 5.800 ;
-        RECT 30.290 5.500 30.850 5.800 ;
-        RECT 43.250 6.050 43.410 12.300 ;
-        RECT 44.410 6.050 44.570 12.300 ;
-        RECT 45.570 6.050 45.730 12.300 ;
-        RECT 46.730 6.050 46.890 12.300 ;
-        RECT 55.670 3.400 55.970 3.700 ;
-        RECT 59.740 12.960 60.200 13.260 ;
-        RECT 59.740 13.260 59.900 15.810 ;
-        RECT 60.250 14.210 60.410 16.060 ;
-        RECT 60.185 16.060 60.475 16.360 ;
-        RECT 31.450 5.500 32.010 5.800 ;
-        RECT 32.610 5.500 33.170 5.800 ;
-        RECT 60.120 13.660 60.420 13.960 ;
-        RECT 33.770 5.500 34.330 5.800 ;
-        RECT 34.930 5.500 35.490 5.800 ;
-        RECT 36.090 5.500 36.650 5.800 ;
-        RECT 31.070 4.950 31.230 12.050 ;
-        RECT 32.230 4.950 32.390 12.050 ;
-        RECT 33.390 4.950 33.550 12.050 ;
-        RECT 34.550 4.950 34.710 12.050 ;
-        RECT 35.710 4.950 35.870 12.050 ;
-        RECT 36.870 4.950 37.030 12.050 ;
-        RECT 38.030 4.950 38.190 12.050 ;
-        RECT 39.190 4.950 39.350 12.050 ;
-        RECT 40.350 4.950 40.510 12.050 ;
-        RECT 41.510 4.950 41.670 12.050 ;
-        RECT 42.670 4.950 42.830 12.050 ;
-        RECT 43.830 4.950 43.990 12.050 ;
-        RECT 44.990 4.950 45.150 12.050 ;
-        RECT 46.150 4.950 46.310 12.050 ;
-        RECT 47.310 4.950 47.470 12.050 ;
-        RECT 47.910 5.800 48.070 12.050 ;
-        RECT 48.490 5.800 48.650 12.050 ;
-        RECT 37.250 5.500 37.810 5.800 ;
-        RECT 49.270 4.950 50.050 15.850 ;
-        RECT 38.410 5.500 38.970 5.800 ;
-        RECT 58.670 17.160 58.970 17.460 ;
-        RECT 39.570 5.500 40.130 5.800 ;
-        RECT 58.225 16.610 58.515 16.910 ;
-        RECT 40.730 5.500 41.290 5.800 ;
-        RECT 41.890 5.500 42.450 5.800 ;
-        RECT 43.050 5.500 43.610 5.800 ;
-        RECT 44.210 5.500 44.770 5.800 ;
-        RECT 45.370 5.500 45.930 5.800 ;
-        RECT 46.530 5.500 47.130 5.800 ;
-        RECT 55.800 3.950 55.960 5.500 ;
-        RECT 55.735 5.500 56.025 5.800 ;
-        RECT 57.170 6.050 57.470 6.350 ;
-        RECT 56.790 3.000 56.950 7.100 ;
-        RECT 57.300 6.600 57.460 7.350 ;
-        RECT 57.235 7.350 57.525 7.650 ;
-        RECT 58.290 3.000 58.450 8.400 ;
-        RECT 58.800 3.400 60.200 3.700 ;
-        RECT 58.800 3.700 58.960 8.400 ;
-        RECT 31.070 3.000 31.230 4.170 ;
-        RECT 32.230 3.000 32.390 4.170 ;
-        RECT 33.390 3.000 33.550 4.170 ;
-        RECT 34.550 3.000 34.710 4.170 ;
-        RECT 35.710 3.000 35.870 4.170 ;
-        RECT 36.870 3.000 37.030 4.170 ;
-        RECT 38.030 3.000 38.190 4.170 ;
-        RECT 39.190 3.000 39.350 4.170 ;
-        RECT 40.350 3.000 40.510 4.170 ;
-        RECT 41.510 3.000 41.670 4.170 ;
-        RECT 42.670 3.000 42.830 4.170 ;
-        RECT 43.830 3.000 43.990 4.170 ;
-        RECT 44.990 3.000 45.150 4.170 ;
-        RECT 46.150 3.000 46.310 4.170 ;
-        RECT 47.310 3.000 47.470 4.170 ;
-        RECT 47.910 3.000 48.650 4.170 ;
-        RECT 58.670 8.650 58.970 8.950 ;
-        RECT 55.290 3.000 55.450 4.450 ;
-        RECT 47.910 4.950 48.650 5.800 ;
-        RECT 31.650 6.050 31.810 12.300 ;
-        RECT 32.810 6.050 32.970 12.300 ;
-        RECT 33.970 6.050 34.130 12.300 ;
-        RECT 35.130 6.050 35.290 12.300 ;
-        RECT 36.290 6.050 36.450 12.300 ;
-        RECT 37.450 6.050 37.610 12.300 ;
-        RECT 38.610 6.050 38.770 12.300 ;
-        RECT 39.770 6.050 39.930 12.300 ;
-        RECT 40.930 6.050 41.090 12.300 ;
-        RECT 42.090 6.050 42.250 12.300 ;
+        RECT 2.570 4.950 3.310 5.800 ;
+        RECT 8.990 4.950 9.150 9.350 ;
+        RECT 10.750 4.950 10.910 9.350 ;
+        RECT 2.570 5.800 2.730 16.050 ;
+        RECT 3.150 5.800 3.310 16.050 ;
+        RECT 3.750 4.950 3.910 16.050 ;
+        RECT 4.910 4.950 5.070 16.050 ;
+        RECT 6.070 4.950 6.230 16.050 ;
+        RECT 7.230 4.950 7.390 16.050 ;
+        RECT 8.390 4.950 8.550 16.050 ;
+        RECT 11.350 4.950 11.510 16.050 ;
+        RECT 12.510 4.950 12.670 16.050 ;
+        RECT 13.670 4.950 13.830 16.050 ;
+        RECT 14.830 4.950 14.990 16.050 ;
+        RECT 28.930 15.710 29.090 17.560 ;
+        RECT 28.865 17.560 29.155 17.860 ;
+        RECT 15.990 4.950 16.150 16.050 ;
+        RECT 16.590 5.800 16.750 16.050 ;
+        RECT 17.170 5.800 17.330 16.050 ;
+        RECT 27.350 18.660 27.650 18.960 ;
+        RECT 17.950 4.950 18.730 19.850 ;
+        RECT 25.850 6.050 26.150 6.350 ;
+        RECT 25.470 3.000 25.630 7.100 ;
+        RECT 26.905 18.110 27.195 18.410 ;
+        RECT 25.980 6.600 26.140 7.350 ;
+        RECT 15.990 3.000 16.150 4.170 ;
+        RECT 16.590 3.000 17.330 4.170 ;
+        RECT 25.915 7.350 26.205 7.650 ;
+        RECT 26.970 3.000 27.130 8.400 ;
+        RECT 16.590 4.950 17.330 5.800 ;
+        RECT 27.480 3.400 28.880 3.700 ;
+        RECT 27.480 3.700 27.640 8.400 ;
+        RECT 27.350 8.650 27.650 8.950 ;
+        RECT 15.410 6.050 15.570 16.300 ;
+        RECT 23.970 3.000 24.130 4.450 ;
+        RECT 24.350 3.400 24.650 3.700 ;
+        RECT 24.480 3.950 24.640 5.500 ;
+        RECT 24.415 5.500 24.705 5.800 ;
+        RECT 28.800 15.160 29.100 15.460 ;
+        RECT 28.420 14.460 28.880 14.760 ;
+        RECT 28.420 14.760 28.580 17.310 ;
         LAYER Metal2 ;
-        RECT 0.000 0.000 61.670 3.000 ;
-        RECT 52.820 3.400 55.970 3.700 ;
-        RECT 52.820 7.350 57.525 7.650 ;
-        RECT 52.020 8.650 58.970 8.950 ;
-        RECT 4.330 12.300 24.210 15.300 ;
-        RECT 27.010 12.300 46.890 15.300 ;
-        RECT 60.120 13.660 60.475 16.060 ;
-        RECT 53.620 16.060 60.475 16.360 ;
-        RECT 51.220 16.610 58.515 16.910 ;
-        RECT 53.620 17.160 58.970 17.460 ;
-        RECT 25.765 12.300 26.055 17.900 ;
-        RECT 25.765 17.900 51.620 18.200 ;
-        RECT 23.140 20.800 54.820 21.100 ;
-        RECT 54.420 24.360 59.025 24.660 ;
-        RECT 53.620 32.150 59.025 32.450 ;
-        RECT 54.420 32.700 57.525 33.000 ;
-        RECT 52.820 33.250 56.025 33.550 ;
-        RECT 52.020 35.050 58.970 35.350 ;
+        RECT 0.000 0.000 30.350 3.000 ;
+        RECT 21.500 3.400 24.650 3.700 ;
+        RECT 21.500 7.350 26.205 7.650 ;
+        RECT 20.700 8.650 27.650 8.950 ;
+        RECT 28.800 15.160 29.155 17.560 ;
+        RECT 22.300 17.560 29.155 17.860 ;
+        RECT 19.900 18.110 27.195 18.410 ;
+        RECT 22.300 18.660 27.650 18.960 ;
+        RECT 4.330 16.300 7.970 19.300 ;
+        RECT 11.930 16.300 15.570 19.300 ;
+        RECT 10.105 9.600 10.395 21.900 ;
+        RECT 10.105 21.900 20.300 22.200 ;
+        RECT 7.480 24.800 23.500 25.100 ;
+        RECT 23.100 25.860 27.705 26.160 ;
+        RECT 22.300 36.150 27.705 36.450 ;
+        RECT 23.100 36.700 26.205 37.000 ;
+        RECT 21.500 37.250 24.705 37.550 ;
+        RECT 20.700 39.050 27.650 39.350 ;
         LAYER Metal3 ;
-        RECT 0.000 0.000 61.670 3.000 ;
-        RECT 51.220 16.610 51.620 18.200 ;
-        RECT 53.620 16.060 54.020 32.450 ;
-        RECT 54.420 20.800 54.820 33.000 ;
-        RECT 52.820 3.400 53.220 33.550 ;
-        RECT 52.020 6.050 52.420 35.350 ;
+        RECT 0.000 0.000 30.350 3.000 ;
+        RECT 19.900 18.110 20.300 22.200 ;
+        RECT 22.300 17.560 22.700 36.450 ;
+        RECT 23.100 24.800 23.500 37.000 ;
+        RECT 21.500 3.400 21.900 37.550 ;
+        RECT 20.700 6.050 21.100 39.350 ;
     END
 END tail_mirror
 

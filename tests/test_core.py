@@ -89,7 +89,8 @@ def test_mirror_and_enable(sizes):
     assert devices["XMREF"][1:5] == ["IREF", "IREF", "VSS", "VSS"]
     for half in ("XMTAIL1", "XMTAIL2"):
         assert devices[half][1:5] == ["TAIL", "IREF", "VSS", "VSS"]
-        assert devices[half][5:] == ["sg13_lv_nmos", "w=210u", "l=0.2u", "ng=35"]
+        assert devices[half][5:] == ["sg13_lv_nmos", "w=80u", "l=0.2u", "ng=8"]
+    assert devices["XMREF"][5:] == ["sg13_lv_nmos", "w=3.3u", "l=0.2u", "ng=1"]
     assert devices["XMOFF"][1:5] == ["IREF", "ENB", "VSS", "VSS"]
     assert devices["XMENP"][1:5] == ["ENB", "EN", "VDD", "VDD"]
     assert devices["XMENN"][1:5] == ["ENB", "EN", "VSS", "VSS"]
@@ -124,10 +125,11 @@ def test_replica_at_the_pair_density(sizes):
     assert sizes.nmos.w_nm / sizes.replica_nmos.w_nm == pytest.approx(31.25)
 
 
-def test_tail_ratio_is_unit_count(sizes):
-    assert sizes.tail.w_nm == sizes.tail_units * sizes.reference.w_nm
-    assert sizes.tail.fingers == sizes.tail_units
+def test_tail_is_few_equal_fingers(sizes):
+    assert sizes.tail.w_nm == sizes.tail_fingers * sizes.tail_finger_w_nm
+    assert sizes.tail.fingers == sizes.tail_fingers <= 16
     assert sizes.tail.l_nm == sizes.reference.l_nm
+    assert sizes.mirror.tail == sizes.tail
 
 
 def test_only_pairs_carry_rf_models(sizes):
@@ -150,9 +152,12 @@ def test_no_multiplier(sizes):
 @pytest.mark.parametrize(
     "change, message",
     [
-        ({"tail_units": 0}, "tail ratio"),
-        ({"tail_units": 201}, "tail ratio"),
-        ({"tail_units": 2.0}, "tail_units must be an integer"),
+        ({"tail_fingers": 18}, "tail size"),
+        ({"tail_fingers": 17}, "tail size"),
+        ({"tail_fingers": 2.0}, "tail_fingers must be an integer"),
+        ({"tail_finger_w_nm": 10_010}, "nmos_maxW"),
+        ({"tail_finger_w_nm": 9_995}, "not a multiple of 10 nm"),
+        ({"reference_w_nm": 3_302}, "grid"),
         ({"pmos_w_nm": 150_003}, "grid"),
         ({"pmos_fingers": 7}, "does not split"),
         ({"nmos_l_nm": 120}, "Gat_a"),

@@ -46,7 +46,14 @@ def device_lines(mirror) -> dict[str, list[str]]:
 
 @pytest.mark.parametrize(
     "role, kind",
-    [("unit", "pmos"), ("replica_pmos", "nmos"), ("replica_nmos", "pmos"), ("enable_n", "pmos"), ("enable_p", "nmos")],
+    [
+        ("unit", "pmos"),
+        ("tail", "pmos"),
+        ("replica_pmos", "nmos"),
+        ("replica_nmos", "pmos"),
+        ("enable_n", "pmos"),
+        ("enable_p", "nmos"),
+    ],
 )
 def test_wrong_device_kind_is_refused(mirror, kit, role, kind):
     device = getattr(mirror, role)
@@ -62,10 +69,32 @@ def test_resistor_in_place_of_a_device_is_refused(mirror):
         dataclasses.replace(mirror, replica_res=mirror.unit)
 
 
+def tail_of(mirror, fingers: int, finger_nm: int | None = None, l_nm: int | None = None) -> MosDevice:
+    tail = mirror.tail
+    return MosDevice("nmos", (finger_nm or tail.finger_nm) * fingers, l_nm or tail.l_nm, fingers, mirror.kit)
+
+
+def test_tail_of_more_than_sixteen_fingers_is_refused(mirror):
+    with pytest.raises(ValueError, match="tail size: tail fingers = 18 lies outside 2 to 16"):
+        dataclasses.replace(mirror, tail=tail_of(mirror, 18))
+    assert dataclasses.replace(mirror, tail=tail_of(mirror, 16)).tail_piece.fingers == 8
+
+
 def test_odd_tail_count_is_refused(mirror):
-    with pytest.raises(ValueError, match="69 tail units do not split into 2 equal halves"):
-        dataclasses.replace(mirror, tail_units=69)
-    assert dataclasses.replace(mirror, tail_units=68).tail_piece.fingers == 34
+    with pytest.raises(ValueError, match="15 tail fingers do not split into 2 equal halves"):
+        dataclasses.replace(mirror, tail=tail_of(mirror, 15))
+    assert dataclasses.replace(mirror, tail=tail_of(mirror, 14)).tail_piece.fingers == 7
+
+
+def test_tail_of_another_length_is_refused(mirror):
+    with pytest.raises(ValueError, match="tail's length 205 nm differs from the unit's 200 nm"):
+        dataclasses.replace(mirror, tail=tail_of(mirror, 16, l_nm=205))
+
+
+def test_tail_ratio_is_drawn_width(mirror):
+    # 16 fingers of 10 um over one reference of 3.3 um
+    assert mirror.tail_ratio == pytest.approx(160 / 3.3)
+    assert mirror.tail_piece.w_nm * mirror_module.TAIL_PIECES == mirror.tail.w_nm
 
 
 @pytest.mark.parametrize("fingers", [1, 4])
@@ -98,7 +127,7 @@ def test_dummies_sit_on_their_rails(mirror):
 def test_dummies_are_one_finger_of_their_row(mirror):
     devices = device_lines(mirror)
     for name in ("XDUMN1", "XDUMN2"):
-        assert devices[name][5:] == ["sg13_lv_nmos", "w=6u", "l=0.2u", "ng=1"]
+        assert devices[name][5:] == ["sg13_lv_nmos", "w=10u", "l=0.2u", "ng=1"]
     for name in ("XDUMP1", "XDUMP2"):
         assert devices[name][5:] == devices["XMPDA"][5:] == ["sg13_lv_pmos", "w=10u", "l=0.5u", "ng=1"]
 

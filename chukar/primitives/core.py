@@ -26,9 +26,10 @@ class CoreSizes:
     coupling_side_nm: int
     bias_w_nm: int
     bias_l_nm: int
-    tail_unit_w_nm: int
+    reference_w_nm: int
+    tail_finger_w_nm: int
     tail_l_nm: int
-    tail_units: int
+    tail_fingers: int
     enable_w_nm: int
     enable_l_nm: int
     replica_pmos_w_nm: int
@@ -42,11 +43,14 @@ class CoreSizes:
 
     def __post_init__(self):
         for item in dataclasses.fields(self):
+            value = getattr(self, item.name)
             if item.name.endswith("_nm"):
-                check_length(self.kit, item.name, getattr(self, item.name))
+                check_length(self.kit, item.name, value)
+            elif item.name.endswith("_fingers") and (isinstance(value, bool) or not isinstance(value, int)):
+                raise ValueError(f"{item.name} must be an integer, not {value!r}")
 
         # build every device once so the kit's rules apply here; the mirror
-        # checks the tail ratio
+        # checks the tail
         for device in ("mirror", "pmos", "nmos", "coupling", "bias", "reference", "enable_n", "enable_p", "pair_p", "pair_n"):
             getattr(self, device)
 
@@ -68,11 +72,12 @@ class CoreSizes:
 
     @property
     def reference(self) -> MosDevice:
-        return MosDevice("nmos", self.tail_unit_w_nm, self.tail_l_nm, kit=self.kit)
+        """The mirror's diode device, also the replica's unit."""
+        return MosDevice("nmos", self.reference_w_nm, self.tail_l_nm, kit=self.kit)
 
     @property
     def tail(self) -> MosDevice:
-        return self.mirror.tail
+        return MosDevice("nmos", self.tail_finger_w_nm * self.tail_fingers, self.tail_l_nm, self.tail_fingers, kit=self.kit)
 
     @property
     def enable_n(self) -> MosDevice:
@@ -120,7 +125,7 @@ class CoreSizes:
         return Mirror(
             "tail_mirror",
             self.reference,
-            self.tail_units,
+            self.tail,
             self.replica_pmos,
             self.replica_nmos,
             self.replica_cascode,

@@ -21,8 +21,10 @@ PORTS = port_table(
     Port("VSS", "Metal1", "INOUT", "GROUND"),
 )
 
-# the reference and every tail unit are the same device
-TAIL_UNITS_MOST = 200
+# Sign-off extracts every finger as a device of its own, and the extracted
+# core simulates at a rate set by its device count, so the tail is held to
+# a few wide fingers.
+TAIL_FINGERS_MOST = 16
 
 # The tail is drawn in two halves with the reference and the replica's unit
 # between them, and each PMOS mirror device in two one-finger pieces,
@@ -81,7 +83,7 @@ class Mirror(Cell):
 
     name: str
     unit: MosDevice
-    tail_units: int
+    tail: MosDevice
     replica_pmos: MosDevice
     replica_nmos: MosDevice
     replica_cascode: MosDevice
@@ -100,6 +102,7 @@ class Mirror(Cell):
         self.check_name()
         for role, kind in (
             ("unit", "nmos"),
+            ("tail", "nmos"),
             ("replica_pmos", "pmos"),
             ("replica_nmos", "nmos"),
             ("replica_cascode", "nmos"),
@@ -109,24 +112,26 @@ class Mirror(Cell):
         ):
             check_mos(self.name, role, getattr(self, role), kind)
         if self.unit.fingers != 1:
-            raise ValueError(f"{self.name}: the mirror unit is one finger, so that the tail is whole units")
+            raise ValueError(f"{self.name}: the mirror unit is one finger")
         if not isinstance(self.replica_res, Resistor):
             raise ValueError(f"{self.name}: the replica resistor must be a Resistor, not {self.replica_res!r}")
-        check_count("tail_units", self.tail_units, TAIL_PIECES, TAIL_UNITS_MOST, "tail ratio")
-        if self.tail_units % TAIL_PIECES:
-            raise ValueError(f"{self.name}: {self.tail_units} tail units do not split into {TAIL_PIECES} equal halves")
+        check_count("tail fingers", self.tail.fingers, TAIL_PIECES, TAIL_FINGERS_MOST, "tail size")
+        if self.tail.fingers % TAIL_PIECES:
+            raise ValueError(f"{self.name}: {self.tail.fingers} tail fingers do not split into {TAIL_PIECES} equal halves")
+        if self.tail.l_nm != self.unit.l_nm:
+            raise ValueError(f"{self.name}: the tail's length {self.tail.l_nm} nm differs from the unit's {self.unit.l_nm} nm")
         if self.replica_pmos.fingers != REPLICA_PMOS_PIECES:
             raise ValueError(f"{self.name}: each PMOS mirror device is drawn as {REPLICA_PMOS_PIECES} one-finger pieces")
 
     @property
-    def tail(self) -> MosDevice:
-        """The whole tail, as the sizing code sees it."""
-        return MosDevice("nmos", self.unit.w_nm * self.tail_units, self.unit.l_nm, self.tail_units, kit=self.kit)
+    def tail_ratio(self) -> float:
+        """Tail width over the unit's, the mirror ratio as drawn."""
+        return self.tail.w_nm / self.unit.w_nm
 
     @property
     def tail_piece(self) -> MosDevice:
-        units = self.tail_units // TAIL_PIECES
-        return MosDevice("nmos", self.unit.w_nm * units, self.unit.l_nm, units, kit=self.kit)
+        fingers = self.tail.fingers // TAIL_PIECES
+        return MosDevice("nmos", self.tail.finger_nm * fingers, self.tail.l_nm, fingers, kit=self.kit)
 
     @property
     def replica_pmos_piece(self) -> MosDevice:
@@ -135,7 +140,8 @@ class Mirror(Cell):
 
     @property
     def nmos_dummy(self) -> MosDevice:
-        return MosDevice("nmos", self.unit.finger_nm, self.unit.l_nm, kit=self.kit)
+        """One tail finger, the outer tail fingers' neighbour."""
+        return MosDevice("nmos", self.tail.finger_nm, self.tail.l_nm, kit=self.kit)
 
     @property
     def pmos_dummy(self) -> MosDevice:
@@ -212,7 +218,7 @@ class Mirror(Cell):
         low_activ = low_gate.y2 + STRAP_GAP_NM
         nmos_strap = band(max(vss_top + RING_ROOM_NM, low_activ + self.activ(self.enable_n).height + STRAP_GAP_NM))
         nmos_y = nmos_strap.y2 + STRAP_GAP_NM
-        nmos_top = nmos_y + self.unit.finger_nm
+        nmos_top = nmos_y + max(self.unit.finger_nm, self.tail.finger_nm)
         tail_band = Rect(0, nmos_top + STRAP_GAP_NM, 0, nmos_top + STRAP_GAP_NM + TAIL_BAND_NM)
 
         pmos_strap = band(tail_band.y2 + 2 * RING_ROOM_NM + ROW_GAP_NM)

@@ -87,8 +87,9 @@ def core_rows(design: Design) -> list[tuple]:
         ("coupling MIM side", sizes.coupling_side_nm / 1000, "um"),
         ("bias rppd W / L", f"{sizes.bias_w_nm / 1000:g} / {sizes.bias_l_nm / 1000:g}", "um"),
         ("bias rppd body", sizes.bias.resistance_ohm * 1e-3, "kohm"),
-        ("tail unit W / L", f"{sizes.tail_unit_w_nm / 1000:g} / {sizes.tail_l_nm / 1000:g}", "um"),
-        ("tail units per reference", sizes.tail_units, ""),
+        ("mirror reference W / L", f"{sizes.reference_w_nm / 1000:g} / {sizes.tail_l_nm / 1000:g}", "um"),
+        ("tail finger W / L, fingers", f"{sizes.tail_finger_w_nm / 1000:g} / {sizes.tail_l_nm / 1000:g}, {sizes.tail_fingers}", "um"),
+        ("tail W over reference W", sizes.mirror.tail_ratio, ""),
     ]
     settle = core.settling(sizes, design.typical.point)
     table += [
@@ -103,6 +104,7 @@ def core_rows(design: Design) -> list[tuple]:
             (f"{name} VBN, balanced margins", point.vbn_balanced_v, "V"),
             (f"{name} VBN saturated range", f"{point.vbn_least_v:.3f} to {point.vbn_most_v:.3f}", "V"),
             (f"{name} core current", point.core_current_a * 1e3, "mA"),
+            (f"{name} tail current over IREF", point.tail.ids_a / core.IREF_A, ""),
             (f"{name} tail vds - vdss", point.tail.margin_v * 1e3, "mV"),
             (f"{name} NMOS pair vds - vdss", point.nmos_pair.margin_v * 1e3, "mV"),
             (f"{name} core C at f_top", figures.core_top.capacitance_f * 1e15, "fF"),
