@@ -90,7 +90,7 @@ def test_mirror_and_enable(sizes):
     for half in ("XMTAIL1", "XMTAIL2"):
         assert devices[half][1:5] == ["TAIL", "IREF", "VSS", "VSS"]
         assert devices[half][5:] == ["sg13_lv_nmos", "w=80u", "l=0.2u", "ng=8"]
-    assert devices["XMREF"][5:] == ["sg13_lv_nmos", "w=3.3u", "l=0.2u", "ng=1"]
+    assert devices["XMREF"][5:] == ["sg13_lv_nmos", "w=3.45u", "l=0.2u", "ng=1"]
     assert devices["XMOFF"][1:5] == ["IREF", "ENB", "VSS", "VSS"]
     assert devices["XMENP"][1:5] == ["ENB", "EN", "VDD", "VDD"]
     assert devices["XMENN"][1:5] == ["ENB", "EN", "VSS", "VSS"]
@@ -157,7 +157,7 @@ def test_no_multiplier(sizes):
         ({"tail_fingers": 2.0}, "tail_fingers must be an integer"),
         ({"tail_finger_w_nm": 10_010}, "nmos_maxW"),
         ({"tail_finger_w_nm": 9_995}, "not a multiple of 10 nm"),
-        ({"reference_w_nm": 3_302}, "grid"),
+        ({"reference_w_nm": 3_452}, "grid"),
         ({"pmos_w_nm": 150_003}, "grid"),
         ({"pmos_fingers": 7}, "does not split"),
         ({"nmos_l_nm": 120}, "Gat_a"),

@@ -92,8 +92,8 @@ def test_tail_of_another_length_is_refused(mirror):
 
 
 def test_tail_ratio_is_drawn_width(mirror):
-    # 16 fingers of 10 um over one reference of 3.3 um
-    assert mirror.tail_ratio == pytest.approx(160 / 3.3)
+    # 16 fingers of 10 um over one reference of 3.45 um
+    assert mirror.tail_ratio == pytest.approx(160 / 3.45)
     assert mirror.tail_piece.w_nm * mirror_module.TAIL_PIECES == mirror.tail.w_nm
 
 
@@ -216,3 +216,14 @@ def test_rings_that_do_not_fit_are_refused(mirror, kit, monkeypatch):
         mirror.layout()
     monkeypatch.setattr(mirror_module, "RING_ROOM_NM", reach)
     assert mirror.layout().bbox().width > 0
+
+
+def test_column_vias_do_not_overlap(canvas):
+    # with the 9.5 um replica resistor the RU line and the cascode's source
+    # stub meet the RU column 60 nm apart
+    region = db.Region()
+    cuts = [shape.bbox() for shape in canvas.cell.shapes(canvas.layer("Via2.drawing")).each()]
+    for cut in cuts:
+        region.insert(cut)
+    assert len(cuts) > 0
+    assert region.merged().count() == len(cuts)

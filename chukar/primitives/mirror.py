@@ -353,12 +353,10 @@ class Mirror(Cell):
         for index, net in enumerate(COLUMNS):
             x = plan.column_x + index * COLUMN_PITCH_NM
             columns[net] = Rect(x, 0, x + COLUMN_NM, 0)
-        low, high = {}, {}
+        spans = {net: [] for net in COLUMNS}
 
         def reach(net: str, wire: Rect) -> None:
-            low[net] = min(low.get(net, wire.y1), wire.y1)
-            high[net] = max(high.get(net, wire.y2), wire.y2)
-            canvas.via("Metal2", Rect(columns[net].x1, wire.y1, columns[net].x2, wire.y2))
+            spans[net].append((wire.y1, wire.y2))
 
         def stub(net: str, end: Rect, pin: str | None = None) -> None:
             column = columns[net]
@@ -454,8 +452,19 @@ class Mirror(Cell):
         vbn_line = Rect(vbn_x, plan.vbn_band.y1, columns["VBN"].x2, plan.vbn_band.y2)
         canvas.pin("VBN", "Metal2", vbn_line)
         reach("VBN", vbn_line)
+        # Two wires of one net can meet a column at overlapping heights, and
+        # their vias would then overlap into one cut of another size, so the
+        # vias are drawn once over each merged span.
         for net, column in columns.items():
-            canvas.rect("Metal3", Rect(column.x1, low[net], column.x2, high[net]))
+            merged = []
+            for y1, y2 in sorted(spans[net]):
+                if merged and y1 <= merged[-1][1]:
+                    merged[-1][1] = max(merged[-1][1], y2)
+                else:
+                    merged.append([y1, y2])
+            for y1, y2 in merged:
+                canvas.via("Metal2", Rect(column.x1, y1, column.x2, y2))
+            canvas.rect("Metal3", Rect(column.x1, merged[0][0], column.x2, merged[-1][1]))
         return max(canvas.bbox().x2, well_tap.bbox().x2) + ENABLE_GAP_NM
 
     # ------------------------------------------------------------------------

@@ -54,7 +54,7 @@ def design(kit: Kit | None = None) -> CoreSizes:
         coupling_side_nm     = 14_000,
         bias_w_nm            = 500,
         bias_l_nm            = 10_000,
-        reference_w_nm       = 3_300,
+        reference_w_nm       = 3_450,
         tail_finger_w_nm     = 10_000,
         tail_l_nm            = 200,
         tail_fingers         = 16,
@@ -65,7 +65,7 @@ def design(kit: Kit | None = None) -> CoreSizes:
         replica_pmos_fingers = 2,
         replica_nmos_w_nm    = 1_600,
         replica_cascode_w_nm = 6_400,
-        replica_res_l_nm     = 10_500,
+        replica_res_l_nm     = 9_500,
         replica_switch_w_nm  = 5_000,
         kit                  = kit or default_kit(),
     )
