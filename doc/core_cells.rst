@@ -10,10 +10,15 @@ a guard ring drawn by the ``GuardRing`` primitive, which is also signed off on i
 ``guard_ring``. The sizes come from ``chukar/sizing/core.py`` and the netlists and layouts
 from ``chukar/primitives/pair.py``, ``mirror.py`` and ``guard_ring.py``.
 
-Unless a section says otherwise, every figure of sections 3 and 4 was printed by ``make
-characterise-core`` at commit 803e217 on 2026-12-23, on the netlists that ``signoff
-extract`` wrote at that commit. Cell areas are those of ``signoff run
-signoff/dco.toml`` in the CI run of commit 07c181a.
+Unless a section says otherwise, every figure of section 3 was printed at commit 118b931
+by ``signoff extract signoff/dco.toml xpair_p xpair_n tail_mirror sc_unit sc_fine``
+followed by ``python3 -m chukar.measure.core_cells --out build/core_cells --skip-startup
+--workers 2``, on the netlists that the extraction wrote at that commit. The start-up
+figures of section 4 were printed by ``make characterise-core`` at commit 803e217, with
+the former tail of 70 units, and were not run again on the present tail. Cell areas are
+those of ``signoff run signoff/dco.toml`` in the CI run of commit 07c181a, except that of
+``tail_mirror``, which ``signoff run signoff/dco.toml --only drc,lvs,pex,lef,rebuilt``
+gave at commit 118b931.
 
 1 Cells
 =======
@@ -68,15 +73,18 @@ plates on the opposite side's gates.
 1.2 Mirror and replica
 ----------------------
 
-The mirror row holds one dummy, the first tail half (35 fingers of 6 / 0.2 um), the
-reference MREF, the replica's unit MRU, the second tail half and one dummy, so that the
-reference and the replica's unit sit at the centre of the tail. The PMOS row of the
+The mirror row holds one dummy, the first tail half (8 fingers of 10 / 0.2 um), the
+reference MREF (3.45 / 0.2 um), the replica's unit MRU (the same), the second tail half
+and one dummy, so that the reference and the replica's unit sit at the centre of the
+tail. Each half has a source strip at both ends, and each dummy is one tail finger. The
+tail has 16 fingers, because sign-off's extraction writes every finger as a device of its
+own, and 10 um is the widest finger that the kit's PCell draws. The PMOS row of the
 replica holds its two mirror devices in one-finger pieces of 10 / 0.5 um, ordered
 A B B A, with a dummy at each end. The rows sit in a ptap and an ntap ring.
 
 The replica copies one mirror unit's current through the PMOS mirror into a
 diode-connected copy of one NMOS pair device (1.6 / 0.13 um, the pair's current density)
-over an rppd resistor (0.5 / 9 um) that stands for the tail's drain voltage. A cascode
+over an rppd resistor (0.5 / 9.5 um) that stands for the tail's drain voltage. A cascode
 (6.4 / 0.13 um) with its gate on VBN holds the unit's drain near the tail's drain, so that
 VBN follows VDD less. While EN is low, a PMOS holds VBN at VDD, a second PMOS holds the
 PMOS mirror gate at VDD, an NMOS switch opens the resistor's path and MOFF pulls the
@@ -125,8 +133,8 @@ The drawn cells are given in the following table.
      - 49.28 x 21.11
      - 1040.3
    * - tail_mirror
-     - 61.67 x 37.25
-     - 2297.2
+     - 30.35 x 41.25
+     - 1251.9
    * - guard_ring
      - 10.68 x 19.86
      - 212.1
@@ -203,44 +211,44 @@ three cells). The budget adds to it the capacitance that extraction adds at TT.
      - C on OUTP, extracted / sizing (fF)
    * - tt
      - xpair_p
-     - 13.41 / 13.43
-     - 219.9 / 133.7 / 219.9
-     - 290.5 / 169.0
+     - 12.56 / 12.58
+     - 219.2 / 133.1 / 219.3
+     - 289.7 / 168.5
    * - tt
      - xpair_n
-     - 9.02 / 9.36
-     - 67.4 / 54.8 / 67.4
-     - 96.1 / 74.2
+     - 8.42 / 8.73
+     - 67.1 / 54.3 / 66.9
+     - 95.6 / 73.6
    * - ss_m40_1v08
      - xpair_p
-     - 14.10 / 14.12
-     - 218.5 / 132.4 / 218.6
-     - 288.8 / 167.4
+     - 13.87 / 13.89
+     - 218.3 / 132.2 / 218.4
+     - 288.6 / 167.3
    * - ss_m40_1v08
      - xpair_n
-     - 8.76 / 9.05
-     - 71.7 / 59.2 / 71.8
-     - 100.8 / 78.8
+     - 8.49 / 8.78
+     - 71.9 / 59.3 / 71.9
+     - 100.9 / 78.9
    * - ff_125_1v32
      - xpair_p
-     - 12.95 / 12.96
-     - 221.7 / 135.1 / 221.4
-     - 292.6 / 170.9
+     - 11.27 / 11.28
+     - 220.0 / 133.9 / 220.1
+     - 291.0 / 169.9
    * - ff_125_1v32
      - xpair_n
-     - 8.49 / 8.83
-     - 64.2 / 51.5 / 64.1
-     - 92.6 / 70.8
+     - 7.38 / 7.68
+     - 63.5 / 50.5 / 63.1
+     - 91.5 / 69.4
 
 The extracted and the sizing gm agree within 4 %. The extracted capacitance differs by far
-more than 5 %: xpair_p adds 86 fF across the tank (+64 %) and xpair_n 13 fF (+23 %).
+more than 5 %: xpair_p adds 86 fF across the tank (+65 %) and xpair_n 13 fF (+23 %).
 About 30 fF of the PMOS pair's addition is wiring, 15 fF of it between OUTP and OUTN. The
 rest comes from the RF model, which the extracted netlist simulates finger by finger
 because sign-off writes each finger as a device of its own. The sizing was corrected: the
 budget carries the addition at TT (``CORE_EXTRA_F`` in ``chukar/sizing/budget.py``), and
-with it the budgeted differential capacitance agrees with the extracted one within 0.2 %
+with it the budgeted differential capacitance agrees with the extracted one within 0.6 %
 at all three corners. The capacitance on each node alone stays listed as differing
-(+28 to +73 %), because the tank sees only the differential figure. The OUTP and OUTN
+(+28 to +72 %), because the tank sees only the differential figure. The OUTP and OUTN
 figures of each extracted pair agree within 0.01 %.
 
 3.2 Mirror
@@ -260,38 +268,84 @@ point in parentheses where it has one.
      - VDD, EN low (nA)
      - TAIL, EN low (nA)
    * - tt
-     - 2.828 (2.828)
-     - 56.6
-     - 0.864 (0.864)
-     - 88.8
-     - 8.5
-     - 680
+     - 2.543 (2.543)
+     - 50.9
+     - 0.871 (0.871)
+     - 87.6
+     - 3.9
+     - 353
    * - ss_m40_1v08
-     - 2.564 (2.564)
-     - 51.3
-     - 0.905 (0.905)
-     - 77.0
-     - 0.06
-     - 4.4
+     - 2.490 (2.490)
+     - 49.8
+     - 0.917 (0.917)
+     - 77.7
+     - 0.03
+     - 2.6
    * - ff_125_1v32
-     - 3.241 (3.241)
-     - 64.8
-     - 0.811 (0.811)
-     - 104.3
-     - 1094
-     - 84 984
+     - 2.632 (2.632)
+     - 52.6
+     - 0.806 (0.806)
+     - 99.3
+     - 552
+     - 40 716
 
 At DC the extracted mirror and its own netlist agree to the last printed digit, because the
 extraction adds only capacitance and diffusion areas, and the sizing code's DC point of
-the whole core gives the same TAIL current and VBN. The ratio of TAIL to IREF is 70 units
-less the channel-length modulation of the reference, whose drain sits at its gate, against
-the tail's lower drain. With EN low, VBN sits at VDD and the supply current is leakage,
-1.1 uA at its largest (FF, 125 C, 1.32 V). The TAIL current with EN low is the tail's own
-leakage with its drain held at VDD, 85 uA at FF, 125 C. In the whole core with EN low
-(schematic core at ``pre_layout=0``, the outputs joined by 1 ohm, one operating point
-each, from a probe script at commit ece508b that is not in the repository) VDD supplies 0.56 uA at TT, 3.5 nA at SS, -40 C and 70.6 uA at FF, 125 C. That last
-figure is the tail's leakage, which the NMOS pair, whose gates sit at VDD while EN is low,
-passes from the PMOS pair (row 36 of the design review).
+the whole core gives the same TAIL current and VBN. The tail is 46.4 times as wide as the
+reference. The narrow reference conducts less per micrometre than the 10 um tail fingers,
+which raises the ratio, and its drain sits at its gate, above the tail's drain, which
+lowers it (section 3.1 of ``doc/core_sizing.rst``). With EN low, VBN sits at VDD and the
+supply current is leakage, 0.55 uA at its largest (FF, 125 C, 1.32 V). The TAIL current
+with EN low is the tail's own leakage with its drain held at VDD, 41 uA at FF, 125 C. In
+the whole core with the former tail of 70 units and EN low (schematic core at
+``pre_layout=0``, the outputs joined by 1 ohm, one operating point each, from a probe
+script at commit ece508b that is not in the repository) VDD supplied 0.56 uA at TT,
+3.5 nA at SS, -40 C and 70.6 uA at FF, 125 C. That last figure is the tail's leakage,
+which the NMOS pair, whose gates sit at VDD while EN is low, passes from the PMOS pair
+(row 36 of the design review).
+
+The tail was redrawn from 70 units of 6 / 0.2 um to 16 fingers of 10 / 0.2 um, which took
+the extracted cell from 88 MOS devices to 34. The mirror's figures before and after are
+given in the following table. The former figures were printed by the same two commands at
+commit 758eaee. In both, the extracted cell, its own netlist and the sizing code's DC
+point agree to the printed digit, so one figure stands for all three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TAIL, 70 units (mA)
+     - TAIL, 16 fingers (mA)
+     - TAIL / IREF, 70 units
+     - TAIL / IREF, 16 fingers
+     - VBN, 70 units (V)
+     - VBN, 16 fingers (V)
+   * - tt
+     - 2.828
+     - 2.543
+     - 56.55
+     - 50.86
+     - 0.864
+     - 0.871
+   * - ss_m40_1v08
+     - 2.564
+     - 2.490
+     - 51.28
+     - 49.79
+     - 0.905
+     - 0.917
+   * - ff_125_1v32
+     - 3.241
+     - 2.632
+     - 64.82
+     - 52.63
+     - 0.811
+     - 0.806
+
+The ratio stays within 5 % of its former value only at SS, -40 C, 1.08 V (-2.9 %). It lies
+10.1 % below at TT and 18.8 % below at FF, 125 C, 1.32 V, because the new ratio spreads
+over 6 % across the corners against 26 % before, and the reference was chosen for the
+pushing at SS, -40 C (section 3.1 of ``doc/core_sizing.rst``).
 
 4 Start-up on the extracted cells
 =================================
@@ -303,7 +357,9 @@ R and L. The fixed capacitor (the budget's remainder, moved by the corner's MIM 
 the 20 fF loads are ideal stand-ins. EN rises at 1 ns with the tank seeded by the 64 uV
 impulse of the schematic runs, and the amplitude is the differential peak 45 to 50 ns
 after EN. Every run is made twice, once as extracted and once with ``rfmode=1`` added to
-every MOS of the units. The results are given in the following table.
+every MOS of the units. The runs were made at commit 803e217 with the former tail of 70
+units, whose 70 tail devices the extracted mirror then held, and they have not been run
+on the present tail. The results are given in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -13,16 +13,18 @@ by ``chukar/primitives/core.py``, instances three cells: ``xpair_p``, ``xpair_n`
 by ``design()`` in ``chukar/sizing/core.py``.
 
 Every figure of the sizing sections (1 to 5 and 7) was printed by ``make sizing``, and
-every figure of the schematic-run section (6) by ``make core-runs``, both run on
-2026-12-23 at commit ece508b. Device sizes that ``make sizing`` does not print and the
-bench settings are those of the code at that commit, and a figure whose text names another
-run comes from that run. Corners are those of ``signoff/dco.limits.toml``.
+every figure of the schematic-run section (6) by ``make core-runs``, both run at commit
+118b931 (``python3 -m chukar.sizing.summary`` and ``python3 -m chukar.measure.core_tank
+--out build/core_tank --workers 2``, the commands of the two targets). Device sizes that
+``make sizing`` does not print and the bench settings are those of the code at that
+commit, and a figure whose text names another run comes from that run. Corners are those
+of ``signoff/dco.limits.toml``.
 
 1 Core
 ======
 
 The sizes are listed in the following table. Each side of a pair is drawn as four pieces
-of a quarter of its fingers, all of 6.25 um, and the tail as two halves of 35 units. The
+of a quarter of its fingers, all of 6.25 um, and the tail as two halves of 8 fingers. The
 pairs carry the kit's RF models (``rfmode=1``), and the devices of ``tail_mirror`` the
 quasi-static ones. The one-finger dummies at the row ends are left out of the table.
 
@@ -51,15 +53,15 @@ quasi-static ones. The one-finger dummies at the row ends are left out of the ta
      - GP (GN) to VBN
    * - Reference MREF
      - tail_mirror
-     - 6 / 0.2 um
+     - 3.45 / 0.2 um
      - diode on IREF
    * - Tail MTAIL1 and MTAIL2
      - tail_mirror
-     - 70 units of 6 / 0.2 um, 35 fingers each
+     - 160 / 0.2 um, 16 fingers of 10 um, 8 in each half
      - TAIL, gate IREF
    * - Replica unit MRU
      - tail_mirror
-     - 6 / 0.2 um
+     - 3.45 / 0.2 um
      - drain RU, gate IREF
    * - Replica cascode MRC
      - tail_mirror
@@ -75,7 +77,7 @@ quasi-static ones. The one-finger dummies at the row ends are left out of the ta
      - diode on VBN, source RB
    * - Replica rppd RRB
      - tail_mirror
-     - 0.5 / 9 um
+     - 0.5 / 9.5 um
      - RB to RS
    * - Replica switch MRS
      - tail_mirror
@@ -93,6 +95,12 @@ quasi-static ones. The one-finger dummies at the row ends are left out of the ta
      - tail_mirror
      - 1 / 0.13 um each
      - VBN (MVON) and PB (MPEN) to VDD, gate EN
+
+The tail has at most 16 fingers, because sign-off's extraction writes every finger as a
+device and the extracted DCO simulates at a rate set by its device count (findings 18 and
+28 of the design review). The kit's PCell draws an NMOS finger of 10 um at most, so the
+tail is 160 um wide and the reference is narrowed to 3.45 um to keep the current near its
+former level. The ratio of the two is set in section 3.
 
 The replica copies the current of one mirror unit (MRU) through the PMOS mirror into MRP,
 a diode-connected copy of one NMOS pair device at the pair's current density, over RRB,
@@ -152,23 +160,23 @@ estimate that scales the sized banks by 1 / L.
    * - 1.0
      - 13
      - 12.21
-     - 179.6
+     - 180.7
    * - 1.1
      - 14
      - 13.16
-     - 136.4
+     - 137.4
    * - 1.2
      - 16
      - 14.63
-     - 99.6
+     - 100.6
    * - 1.3
      - 17
      - 15.42
-     - 67.9
+     - 69.0
 
 L stays at 1.1 nH. The core, with the capacitance that extraction adds to the pairs, is
-the largest item of the budget, and 1.1 nH leaves 136 fF of fixed MIM beside it. 1.2 nH
-would raise Q by 11 % and still leave 100 fF, but it would change the unit steps and so
+the largest item of the budget, and 1.1 nH leaves 137 fF of fixed MIM beside it. 1.2 nH
+would raise Q by 11 % and still leave 101 fF, but it would change the unit steps and so
 the two unit cells already signed off.
 
 3 DC point
@@ -182,8 +190,8 @@ margins is largest. The DC point itself is then solved with VBN from the replica
 MOS carries ``pre_layout=0``, the setting that sign-off's extraction writes (row 30 of the
 design review). The sizing code fails when either margin at the replica's VBN is negative
 at SS, -40 C, 1.08 V or FF, 125 C, 1.32 V. The figures of each corner are given in the
-following table, the current being that drawn from VDD and the margins those at the
-replica's VBN.
+following table, the current being that drawn from VDD, the ratio that of the tail's
+current to IREF and the margins those at the replica's VBN.
 
 .. list-table::
    :header-rows: 1
@@ -193,57 +201,118 @@ replica's VBN.
      - VBN, balanced (V)
      - Saturated VBN range (V)
      - Core current (mA)
+     - TAIL / IREF
      - Tail margin (mV)
      - NMOS pair margin (mV)
    * - tt
-     - 0.864
-     - 0.940
-     - 0.770 to 1.085
-     - 2.92
-     - 71
-     - 204
+     - 0.871
+     - 0.955
+     - 0.800 to 1.090
+     - 2.63
+     - 50.9
+     - 56
+     - 203
    * - ss_m40_1v08
-     - 0.905
-     - 0.900
-     - 0.825 to 0.960
-     - 2.64
-     - 61
-     - 54
+     - 0.917
+     - 0.920
+     - 0.865 to 0.965
+     - 2.57
+     - 49.8
+     - 40
+     - 45
    * - ff_125_1v32
-     - 0.811
-     - 0.980
-     - 0.715 to 1.205
-     - 3.35
-     - 74
-     - 361
+     - 0.806
+     - 0.990
+     - 0.730 to 1.220
+     - 2.73
+     - 52.6
+     - 61
+     - 376
    * - ss_125_1v08
-     - 0.887
-     - 0.890
-     - 0.835 to 0.930
-     - 2.90
-     - 38
-     - 44
+     - 0.891
+     - 0.905
+     - 0.865 to 0.940
+     - 2.53
+     - 48.8
+     - 22
+     - 48
    * - ss_m40_1v08_bcs
-     - 0.867
-     - 0.900
-     - 0.825 to 0.960
-     - 2.54
-     - 32
-     - 90
-   * - ff_125_1v32_wcs
      - 0.879
-     - 0.980
-     - 0.715 to 1.205
-     - 3.52
-     - 126
-     - 298
+     - 0.920
+     - 0.865 to 0.965
+     - 2.48
+     - 48.1
+     - 11
+     - 80
+   * - ff_125_1v32_wcs
+     - 0.871
+     - 0.990
+     - 0.730 to 1.220
+     - 2.85
+     - 54.9
+     - 112
+     - 316
 
 The replica's VBN lies inside the saturated range at every corner. The tightest range is
-that of SS, 125 C, 1.08 V (0.835 to 0.930 V), where the replica's 0.887 V lies close to
-the balanced 0.890 V. At FF, 125 C, 1.32 V the replica sits well below the balanced VBN, so the
-tail has the smaller margin. The MIM crossings share the saturated range of their MOS
+that of SS, 125 C, 1.08 V (0.865 to 0.940 V), where the replica's 0.891 V lies close to
+the balanced 0.905 V. At FF, 125 C, 1.32 V the replica sits well below the balanced VBN, so
+the tail has the smaller margin. The MIM crossings share the saturated range of their MOS
 corner, but they take the other resistor corner, which moves the replica's VBN through
-RRB. The smallest margin of all is that of the tail at ss_m40_1v08_bcs, 32 mV.
+RRB. The smallest margin of all is that of the tail at ss_m40_1v08_bcs, 11 mV.
+
+3.1 Tail ratio
+--------------
+
+The tail's drawn width is 46.4 times the reference's, but the narrow reference conducts
+less per micrometre than the 10 um fingers. With both drains held at the gate, the ratio
+of the two currents is 61.0 at TT, 63.9 at SS, -40 C, 1.08 V and 57.6 at FF, 125 C,
+1.32 V, from a probe deck of one reference and the two tail halves on the kit's models,
+run at commit 118b931 and not in the repository. The tail's lower drain voltage then takes
+9 to 22 % off.
+The two effects move in opposite directions across the corners, so the ratio spreads far
+less than that of the former tail of 70 units of 6 / 0.2 um, whose reference and tail
+fingers were alike. The figures of both are given in the following table, those of the
+former tail from ``make sizing`` and ``make characterise-core`` run at commit 758eaee.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TAIL / IREF, 70 units
+     - TAIL / IREF, 16 fingers
+     - Change
+     - VBN, 70 units (V)
+     - VBN, 16 fingers (V)
+   * - tt
+     - 56.55
+     - 50.86
+     - -10.1 %
+     - 0.864
+     - 0.871
+   * - ss_m40_1v08
+     - 51.28
+     - 49.79
+     - -2.9 %
+     - 0.905
+     - 0.917
+   * - ff_125_1v32
+     - 64.82
+     - 52.63
+     - -18.8 %
+     - 0.811
+     - 0.806
+
+A ratio within 5 % of the former one at all three corners cannot be had with one
+reference width, because the former figures span 26 % and the present ones 6 %. The
+reference was chosen for the SS, -40 C corners, where the pushing is largest and grows
+with the current (section 6). A reference of 3.3 um with RRB at 10.5 um kept TT and
+SS, -40 C within 5 % (54.3 and 53.0) but gave -105.6 MHz/V at ss_m40_1v08 and
+-114.3 MHz/V at ss_m40_1v08_bcs in ``python3 -m chukar.measure.core_tank`` on the sizes of
+commit 4683bf5. With RRB at 9 um and the same reference, changed in the working tree, the
+pushing runs gave -86.2 and -96.8 MHz/V, but the tail's margin at ss_m40_1v08_bcs fell to
+-2.5 mV. The
+chosen 3.45 um with RRB at 9.5 um leaves the current at FF, 125 C, 1.32 V 19 % below its
+former level.
 
 4 Capacitance budget
 ====================
@@ -264,7 +333,7 @@ items are listed in the following table.
    * - Item
      - Differential C (fF)
    * - Core, AC solve at the DC point
-     - 188.5
+     - 187.4
    * - Core, added by extraction
      - 98.8
    * - Routes, 50 x 10 um of TopMetal1 per node over a Metal3 shield, estimate
@@ -278,7 +347,7 @@ items are listed in the following table.
    * - Inductor, in its model
      - 13.1
    * - Fixed MIM, remainder
-     - 136.4
+     - 137.4
 
 The range is then solved at the corners that bound it, with the core, banks and inductor
 at each corner, the extraction's addition unchanged, and the fixed MIM moved by the
@@ -298,11 +367,11 @@ corner's MIM factor. The results are given in the following table.
      - 5.3 min
    * - f_top
      - ff_125_1v32_wcs
-     - 5.468
+     - 5.474
      - 5.3 min
    * - f_bottom
      - ss_m40_1v08_bcs
-     - 4.748
+     - 4.746
      - 4.9 max
 
 5 Loss budget and start-up margin
@@ -310,7 +379,7 @@ corner's MIM factor. The results are given in the following table.
 
 The loss budget at TT is given in the following table, as conductances across the tank at
 resonance. The core's net figure is the real part of its admittance, which includes its
-own output conductance of 0.91 mS.
+own output conductance of 0.85 mS.
 
 .. list-table::
    :header-rows: 1
@@ -331,8 +400,8 @@ own output conductance of 0.91 mS.
      - 0.006 (0.037)
      - 0.014, on
    * - Core, net
-     - -11.39
-     - -11.44
+     - -10.65
+     - -10.70
 
 The start-up margin is (gmn + gmp) Rp / 2 with the effective gm of the AC solve, that is
 the core's negative conductance times the tank's parallel resistance. It is given for
@@ -350,34 +419,34 @@ below 1.5 at any corner.
      - Margin, lowest code, NQS banks
    * - tt
      - 344
-     - 3.93
-     - 6.13
-     - 4.86
+     - 3.68
+     - 5.73
+     - 4.54
    * - ss_m40_1v08
-     - 394
-     - 4.58
-     - 7.81
-     - 5.75
+     - 393
+     - 4.48
+     - 7.63
+     - 5.61
    * - ff_125_1v32
-     - 279
-     - 3.06
-     - 4.56
-     - 3.88
+     - 280
+     - 2.67
+     - 3.97
+     - 3.38
    * - ss_125_1v08
      - 233
-     - 2.26
-     - 3.85
-     - 3.35
+     - 2.07
+     - 3.54
+     - 3.08
    * - ss_m40_1v08_bcs
      - 464
-     - 5.24
-     - 8.04
-     - 6.04
+     - 5.15
+     - 7.89
+     - 5.92
    * - ff_125_1v32_wcs
-     - 241
-     - 2.77
-     - 4.52
-     - 3.81
+     - 242
+     - 2.41
+     - 3.92
+     - 3.30
 
 6 Schematic runs
 ================
@@ -410,73 +479,73 @@ given in the following table, the last two rows with the NQS loss of the off ban
      - Mean current (mA)
    * - tt
      - lowest
-     - 1.163
-     - 7.5
-     - 5.466
-     - 2.73
+     - 1.133
+     - 4.4
+     - 5.489
+     - 2.48
    * - tt
      - highest
+     - 0.991
+     - 6.4
+     - 4.591
+     - 2.65
+   * - ss_m40_1v08
+     - lowest
+     - 1.110
+     - 5.9
+     - 5.442
+     - 2.02
+   * - ss_m40_1v08
+     - highest
+     - 1.006
+     - 9.2
+     - 4.466
+     - 2.35
+   * - ss_125_1v08
+     - lowest
+     - 0.929
+     - 5.0
+     - 5.465
+     - 2.35
+   * - ss_125_1v08
+     - highest
+     - 0.704
+     - 9.7
+     - 4.475
+     - 2.53
+   * - ff_125_1v32
+     - lowest
      - 1.036
-     - 10.3
-     - 4.579
-     - 2.89
-   * - ss_m40_1v08
-     - lowest
-     - 1.118
-     - 10.4
-     - 5.426
-     - 2.13
-   * - ss_m40_1v08
+     - 3.8
+     - 5.562
+     - 2.81
+   * - ff_125_1v32
      - highest
-     - 1.019
-     - 14.9
-     - 4.459
-     - 2.43
-   * - ss_125_1v08
-     - lowest
-     - 0.968
-     - 6.9
-     - 5.449
-     - 2.63
-   * - ss_125_1v08
-     - highest
-     - 0.769
-     - 12.0
-     - 4.468
+     - 0.867
+     - 5.7
+     - 4.732
      - 2.85
-   * - ff_125_1v32
-     - lowest
-     - 1.128
-     - 5.6
-     - 5.515
-     - 3.33
-   * - ff_125_1v32
-     - highest
-     - 0.979
-     - 7.7
-     - 4.704
-     - 3.47
    * - ss_m40_1v08, NQS banks
      - lowest
-     - 1.066
-     - 11.8
-     - 5.441
-     - 2.31
+     - 1.055
+     - 6.7
+     - 5.455
+     - 2.22
    * - ss_125_1v08, NQS banks
      - lowest
-     - 0.926
-     - 7.4
-     - 5.459
-     - 2.70
+     - 0.881
+     - 5.4
+     - 5.475
+     - 2.40
 
-Every start-up run reaches 0.6 V within 15 ns of EN, the slowest being the highest code at
-SS, -40 C, 1.08 V (14.9 ns). The lowest amplitude is 0.769 V, at the highest code at SS,
-125 C, 1.08 V. The mean current of every run, the pushing runs included, stays below
-5 mA, the largest being 3.55 mA in the pushing run at ff_125_1v32_wcs and 1.32 V.
+Every start-up run reaches 0.6 V within 10 ns of EN, the slowest being the highest code at
+SS, 125 C, 1.08 V (9.7 ns). The lowest amplitude is 0.704 V, at the same run. The mean
+current of every run, the pushing runs included, stays below 5 mA, the largest being
+2.92 mA in the pushing run at ff_125_1v32_wcs and 1.32 V.
 
 The pushing runs hold EN high, start the oscillation with a 30 mA impulse of 10 ps, and
 measure from the settling time of the sizing code to 13 ns. The settling time is five
-times the slower of the gate bias and mirror time constants (1.54 and 0.41 ns at TT),
+times the slower of the gate bias and mirror time constants (1.54 and 0.23 ns at TT),
 rounded up to the next 0.5 ns, which gives 7.70 ns and a window from 8 ns at TT. Code is
 coarse 32, fine 4. The runs cover every corner of ``signoff/dco.limits.toml``, the two MIM
 crossings included, although the pushing row names only the first four. The results are
@@ -494,57 +563,58 @@ unit figures).
      - Banks alone (MHz/V)
    * - tt
      - 1.17, 1.23
-     - 4.95709, 4.95673
-     - -6.0
-     - 11.6
+     - 4.97226, 4.97290
+     - 10.8
+     - 11.7
    * - ss_m40_1v08
      - 1.08, 1.14
-     - 4.86057, 4.85570
-     - -81.2
-     - 10.4
+     - 4.87159, 4.86663
+     - -82.8
+     - 10.5
    * - ff_125_1v32
      - 1.26, 1.32
-     - 5.05723, 5.05783
-     - 10.0
-     - 12.1
+     - 5.09103, 5.09398
+     - 49.2
+     - 12.3
    * - ss_125_1v08
      - 1.08, 1.14
-     - 4.87889, 4.87851
-     - -6.3
-     - 9.9
+     - 4.88969, 4.89077
+     - 17.8
+     - 10.0
    * - ss_m40_1v08_bcs
      - 1.08, 1.14
-     - 5.09651, 5.09085
-     - -94.3
-     - 10.8
+     - 5.10797, 5.10248
+     - -91.4
+     - 10.9
    * - ff_125_1v32_wcs
      - 1.26, 1.32
-     - 4.82880, 4.82957
-     - 12.8
-     - 11.8
+     - 4.85923, 4.86248
+     - 54.1
+     - 12.1
 
-Every pushing figure lies below 100 MHz/V in magnitude, the largest being -94.3 MHz/V at
-ss_m40_1v08_bcs and, among the corners of the pushing row, -81.2 MHz/V at ss_m40_1v08.
+Every pushing figure lies below 100 MHz/V in magnitude, the largest being -91.4 MHz/V at
+ss_m40_1v08_bcs and, among the corners of the pushing row, -82.8 MHz/V at ss_m40_1v08.
 Both lie at SS, -40 C, where row 27 of the design review traces the pushing to the
-replica's VBN following VDD. In every window the zero-crossing and FFT frequencies agree within 0.05 MHz, at
-the 10 kHz that the report prints. ``make core-runs`` fails when any of these figures
+replica's VBN following VDD. There the pushing grows with VBN and with the tail current
+(section 3.1). In every window the zero-crossing and FFT frequencies agree within
+0.05 MHz, at the 10 kHz that the report prints. ``make core-runs`` fails when any of these figures
 misses the limits of ``signoff/dco.limits.toml``, and ``make test`` runs it. Every run
 meets its limits.
 
-At TT the start-up run at the lowest code oscillates at 5.466 GHz, 1.5 % below the
-budget's 5.55 GHz, and the pushing runs at coarse 32, fine 4 lie 0.9 % below the budget's
-5.002 GHz at that code. ``tests/test_measure_core_tank.py`` holds one TT run of the bench
+At TT the start-up run at the lowest code oscillates at 5.489 GHz, 1.1 % below the
+budget's 5.55 GHz, and the pushing runs at coarse 32, fine 4 lie 0.6 % below the budget's
+5.001 GHz at that code. ``tests/test_measure_core_tank.py`` holds one TT run of the bench
 within 2 % of the budget's resonance at coarse 32, fine 4.
 
 7 Leeson figure
 ===============
 
 ``chukar/sizing/leeson.py`` evaluates the expression of the thesis "DiCAD Design
-Methodology" (Section 4.4) on the sized tank at coarse 32, fine 4 and TT: 5.002 GHz, a
+Methodology" (Section 4.4) on the sized tank at coarse 32, fine 4 and TT: 5.001 GHz, a
 loaded Q of 11.70 and 1.72 mW in the tank, with F = 2, give -123.6 dBc/Hz at 1 MHz. The
 tank power takes the current-limited amplitude (4 / pi) I Rp, which exceeds the supply,
-so it is held at VDD (1.2 V). With the 1.080 V of the TT pushing run at 1.17 V, the power
-would be 1.39 mW and the figure -122.6 dBc/Hz. It holds no flicker noise.
+so it is held at VDD (1.2 V). With the 1.044 V of the TT pushing run at 1.17 V, the power
+would be 1.30 mW and the figure -122.3 dBc/Hz. It holds no flicker noise.
 
 8 Design iterations
 ===================
@@ -569,12 +639,20 @@ replica and its enable devices, the solve at ``pre_layout=0`` and the extraction
 the budget. Those changes and the attempts behind them are recorded in rows 26 to 36 of
 the design review.
 
+The tail was then redrawn from 70 units of 6 / 0.2 um to 16 fingers of 10 / 0.2 um, with
+the reference narrowed to 3.45 um and RRB lengthened from 9 to 9.5 um. The extracted
+``tail_mirror`` went from 88 MOS devices to 34 (``signoff extract`` at commits 758eaee
+and 118b931). The choice of the reference and of RRB,
+and the two sizes tried before it, are given in section 3.1.
+
 9 Open points
 =============
 
-The pushing at ss_m40_1v08_bcs, -94.3 MHz/V, is the figure closest to its limit, and the
+The pushing at ss_m40_1v08_bcs, -91.4 MHz/V, is the figure closest to its limit, and the
 replica's supply sensitivity adds to it. The amplitude at the highest code at SS,
-125 C, 1.08 V is 0.769 V against the 0.6 V limit. The extraction's addition to the core
+125 C, 1.08 V is 0.704 V against the 0.6 V limit. The tail's margin at ss_m40_1v08_bcs is
+11 mV, and its ratio to IREF lies 10 to 19 % below its former value at TT and at FF,
+125 C, 1.32 V. The extraction's addition to the core
 is taken at TT and used unchanged at every corner. The on-state loss of the banks with
 the NQS models was not solved, because the unit figures hold the off state only. The
 inductor model leaves out current crowding across the width, so its Q of 13.2 is likely
