@@ -19,6 +19,8 @@ PROCESSES       = ("tt", "ss", "ff")
 PASSIVE_CORNERS = {"typ": "typ", "typical": "typ", "bcs": "bcs", "wcs": "wcs"}
 CORNER_KEYS     = {"name", "process", "vdd", "temp", "cap", "res"}
 
+SOLVERS = ("klu", "sparse")
+
 DECK_NAME  = "deck.cir"
 LOG_NAME   = "ngspice.log"
 OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
@@ -122,8 +124,11 @@ def corners_from_limits(path) -> list[Corner]:
 # ----------------------------------------------------------------------------
 
 
-def header(corner: Corner, kit: Kit | None = None) -> list[str]:
-    """Model libraries, temperature and the OSDI preamble for one corner."""
+def header(corner: Corner, kit: Kit | None = None, solver: str = "klu") -> list[str]:
+    """Model libraries, temperature, solver and the OSDI preamble for one
+    corner; sparse is ngspice's default solver, kept for comparisons."""
+    if solver not in SOLVERS:
+        raise SpiceError(f"solver {solver!r} is not one of {SOLVERS}")
     kit = kit or default_kit()
     models = {name: kit.require(kit.models / name) for name in ("cornerMOSlv.lib", "cornerCAP.lib", "cornerRES.lib")}
     osdi = [kit.require(kit.osdi / name) for name in OSDI_FILES]
@@ -137,6 +142,7 @@ def header(corner: Corner, kit: Kit | None = None) -> list[str]:
         f".lib {models['cornerRES.lib']} res_{corner.res}",
         f".temp {corner.temp_c:g}",
         ".option itl1=100 itl2=50 itl4=10",
+        f".option {solver}",
         ".control",
         *(f"pre_osdi {path}" for path in osdi),
         "set num_threads=1",
@@ -171,7 +177,7 @@ ERROR_LINES = [
 
 FIGURE_LINE = re.compile(r"^\s*([a-z_@][a-z0-9_.@\[\]():#]*)\s*=\s*(\S+)(?:\s.*)?$")
 
-SPICE_INIT = "set num_threads=1\nset rndseed=1\n"
+SPICE_INIT = "set num_threads=1\nset rndseed=1\noption klu\n"
 
 
 def figures_from_output(text: str) -> tuple[dict, dict]:
@@ -212,7 +218,8 @@ def run(deck_text: str, folder, expect=(), timeout_s: float | None = None) -> di
     deck.write_text(deck_text if deck_text.endswith("\n") else deck_text + "\n")
 
     # ngspice reads .spiceinit from the folder it runs in before the deck, so
-    # every run gets one thread and a fixed seed whatever the deck says
+    # every run gets one thread and a fixed seed whatever the deck says, and
+    # KLU unless the deck asks for sparse
     (folder / ".spiceinit").write_text(SPICE_INIT)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
 

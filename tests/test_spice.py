@@ -56,6 +56,24 @@ def test_run_has_one_thread_and_a_fixed_seed(tmp_path):
     assert figures["seed"] == 1
 
 
+def solver_line(folder: Path) -> str:
+    lines = [line for line in (folder / "ngspice.log").read_text().splitlines() if "Direct Linear Solver" in line]
+    assert len(lines) == 1
+    return lines[0].strip()
+
+
+def test_run_uses_klu_without_the_header(tmp_path):
+    spice.run(DIVIDER, tmp_path / "bare", expect=("ratio",))
+    assert solver_line(tmp_path / "bare") == "Using KLU as Direct Linear Solver"
+
+
+def test_run_keeps_the_sparse_solver_that_a_deck_asks_for(tmp_path):
+    deck = DIVIDER.replace("* divider\n", "* divider\n.option sparse\n")
+    figures = spice.run(deck, tmp_path / "sparse", expect=("ratio",))
+    assert solver_line(tmp_path / "sparse").startswith("Using SPARSE")
+    assert figures["ratio"] == pytest.approx(0.75, rel=1e-6)
+
+
 @pytest.mark.parametrize(
     "line, message",
     [
@@ -175,9 +193,24 @@ def test_header_runs_a_kit_device(tmp_path, kit):
         ]
     )
     figures = spice.run(deck, tmp_path / "device", expect=("drain_a",))
+    assert solver_line(tmp_path / "device") == "Using KLU as Direct Linear Solver"
 
     # about 1/(k' W/L (VDD - Vt)) = 630 ohm at 1 mV, k' 300 uA/V2 and Vt 0.51 V
     assert figures["drain_a"] == pytest.approx(1e-3 / 630, rel=0.25)
+
+
+def test_header_chooses_the_solver(kit):
+    assert ".option klu" in spice.header(spice.TYPICAL, kit)
+    lines = spice.header(spice.TYPICAL, kit, solver="sparse")
+    assert ".option sparse" in lines and ".option klu" not in lines
+    # a netlist line, outside .control
+    assert lines.index(".option sparse") < lines.index(".control")
+
+
+@pytest.mark.parametrize("solver", ["KLU", "umfpack", "", None])
+def test_header_refuses_an_unknown_solver(kit, solver):
+    with pytest.raises(SpiceError, match="solver"):
+        spice.header(spice.TYPICAL, kit, solver=solver)
 
 
 def test_header_of_wrong_kit_fails():
