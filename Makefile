@@ -4,7 +4,9 @@
 
 PYTHON ?= python3
 
-.PHONY: all views sizing lef digest characterise characterise-core core-runs check-layout test pytest signoff clean
+EXTRACTED = xpair_p xpair_n tail_mirror sc_unit sc_fine
+
+.PHONY: all views sizing lef digest characterise characterise-core core-runs rate solvers check-layout test pytest signoff clean
 
 all: views sizing
 
@@ -34,6 +36,17 @@ characterise-core: views
 # schematic start-up, pushing and current of the sized core
 core-runs:
 	$(PYTHON) -m chukar.measure.core_tank --out build/core_tank
+
+# CPU seconds per simulated ns of the extracted DCO, 10 ns at TT; a
+# benchmark, which make test leaves out
+rate: views
+	signoff extract signoff/dco.toml $(EXTRACTED)
+	$(PYTHON) -m chukar.measure.rate --out build/rate
+
+# 51 ns start-up with KLU and with ngspice's default solver
+solvers: views
+	signoff extract signoff/dco.toml $(EXTRACTED)
+	$(PYTHON) -m chukar.measure.rate --solvers --out build/rate
 
 # every matched structure in a closed guard ring of its tap kind
 check-layout: views

@@ -180,6 +180,24 @@ def test_startup_deck(rfmode):
     assert len(marked) == (2 if rfmode else 0)
 
 
+def test_startup_deck_stop_and_solver():
+    netlists = {name: UNIT.format(name=name) for name in core_cells.EXTRACTED_CELLS}
+    run = StartupRun("ss_m40_1v08", 0, 0, False)
+    lines = core_cells.startup_deck(fake_design(), run, netlists).splitlines()
+    assert "tran 5p 5.1e-08 0 2p" in lines and ".option klu" in lines
+
+    lines = core_cells.startup_deck(fake_design(), run, netlists, stop_s=10e-9, solver="sparse").splitlines()
+    assert "tran 5p 1e-08 0 2p" in lines
+    assert ".option sparse" in lines and ".option klu" not in lines
+
+
+@pytest.mark.parametrize("stop_s", [1e-9, 0.0, -10e-9, math.nan, "10n", None, True])
+def test_startup_deck_refuses_a_stop_before_enable(stop_s):
+    netlists = {name: UNIT.format(name=name) for name in core_cells.EXTRACTED_CELLS}
+    with pytest.raises(MeasureError, match="stop time"):
+        core_cells.startup_deck(fake_design(), StartupRun("ss_m40_1v08", 0, 0, False), netlists, stop_s=stop_s)
+
+
 LIMITS = core_tank.Limits(amplitude_v=0.6, current_a=5e-3, pushing_mhz_per_v=100.0, agreement_hz=1e6)
 
 

@@ -274,7 +274,16 @@ def run_with_fallback(deck_for, folder: Path) -> tuple[tuple[str, str], float]:
     raise MeasureError("no setting to run with")
 
 
-def startup_deck(design: Design, run: StartupRun, netlists: dict[str, str], setting: tuple[str, str] = SETTINGS[0]) -> str:
+def startup_deck(
+    design: Design,
+    run: StartupRun,
+    netlists: dict[str, str],
+    setting: tuple[str, str] = SETTINGS[0],
+    stop_s: float = core_tank.STARTUP_STOP_S,
+    solver: str = "klu",
+) -> str:
+    if not is_number(stop_s) or stop_s <= core_tank.ENABLE_AT_S:
+        raise MeasureError(f"start-up stop time {stop_s!r} s does not follow EN at {core_tank.ENABLE_AT_S:g} s")
     figures = design.corners[run.corner]
     corner = figures.corner
     units = {"sc_unit": netlists["sc_unit"], "sc_fine": netlists["sc_fine"]}
@@ -283,7 +292,7 @@ def startup_deck(design: Design, run: StartupRun, netlists: dict[str, str], sett
     enable = f"PULSE(0 {corner.vdd_v:g} {core_tank.ENABLE_AT_S:g} {core_tank.ENABLE_RISE_S:g} {core_tank.ENABLE_RISE_S:g} 1 2)"
     template = string.Template(STARTUP.read_text())
     return template.substitute(
-        header="\n".join(spice.header(corner)),
+        header="\n".join(spice.header(corner, solver=solver)),
         inductor=core_tank.INDUCTOR,
         cells="\n".join([netlists[name] for name in (*PAIRS, MIRROR)] + list(units.values())),
         spiral=core_tank.spiral_parameters(design),
@@ -296,7 +305,7 @@ def startup_deck(design: Design, run: StartupRun, netlists: dict[str, str], sett
         enable=enable,
         kick_a=f"{core_tank.KICK_A:g}",
         kick_at=f"{core_tank.ENABLE_AT_S:g}",
-        stop=f"{core_tank.STARTUP_STOP_S:g}",
+        stop=f"{stop_s:g}",
         record=core_tank.RECORD,
         step=setting[0],
         method=setting[1],
@@ -326,10 +335,12 @@ class StartupResult:
         return abs(self.frequency_hz - self.frequency_fft_hz)
 
 
-def execute_startup(design: Design, run: StartupRun, netlists: dict[str, str], folder: Path) -> StartupResult:
+def execute_startup(
+    design: Design, run: StartupRun, netlists: dict[str, str], folder: Path, solver: str = "klu"
+) -> StartupResult:
     record = folder / core_tank.RECORD
     record.unlink(missing_ok=True)
-    setting, seconds = run_with_fallback(lambda chosen: startup_deck(design, run, netlists, chosen), folder)
+    setting, seconds = run_with_fallback(lambda chosen: startup_deck(design, run, netlists, chosen, solver=solver), folder)
     stand_in = core_tank.Run("startup", run.corner, run.coarse_code, run.fine_code, design.corners[run.corner].corner.vdd_v)
     result = core_tank.figures_of(stand_in, record, core_tank.STARTUP_WINDOW)
     return StartupResult(

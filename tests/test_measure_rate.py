@@ -1,0 +1,194 @@
+# ----------------------------------------------------------------------------
+# test_measure_rate.py    simulation rate and solver agreement
+# ----------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from chukar.measure import rate
+from chukar.measure.core_cells import StartupResult
+from chukar.measure.rate import RateError, Timing
+
+# the lines of ngspice-45's 'rusage all' that the rate reads, among others
+LOG = """Total elapsed time (seconds) = 21.408
+Netlist loading time = 0.412
+Total iterations = 31890
+Transient timepoints = 5010
+Accepted timepoints = 5006
+Rejected timepoints = 4
+Total analysis time (seconds) = 19.25
+Matrix load time = 10.1
+Transient analysis time = 15.5
+Transient load time = 8.3
+"""
+
+
+# ----------------------------------------------------------------------------
+# Timing figures
+# ----------------------------------------------------------------------------
+
+
+def test_timing_figures_of_a_log():
+    assert rate.timing_figures(LOG) == {"analysis_s": 19.25, "transient_s": 15.5, "points": 5006}
+
+
+@pytest.mark.parametrize("label", list(rate.TIMING_LABELS.values()))
+def test_missing_timing_figure_fails(label):
+    text = "\n".join(line for line in LOG.splitlines() if not line.startswith(label))
+    with pytest.raises(RateError, match="printed no"):
+        rate.timing_figures(text)
+
+
+@pytest.mark.parametrize("token", ["15.5.1", "nan", "inf", "-0.1", "", "15.5s", "0x10"])
+def test_garbled_timing_figure_fails(token):
+    text = LOG.replace("Transient analysis time = 15.5", f"Transient analysis time = {token}")
+    with pytest.raises(RateError):
+        rate.timing_figures(text)
+
+
+def test_timing_figure_printed_twice_fails():
+    with pytest.raises(RateError, match="2 times"):
+        rate.timing_figures(LOG + "Transient analysis time = 15.5\n")
+
+
+def test_transient_label_is_not_read_from_its_longer_neighbours():
+    # 'Transient analysis time' must not match 'Transient load time' lines
+    text = LOG.replace("Transient analysis time = 15.5\n", "")
+    with pytest.raises(RateError, match="Transient analysis time"):
+        rate.timing_figures(text)
+
+
+# ----------------------------------------------------------------------------
+# Arithmetic
+# ----------------------------------------------------------------------------
+
+
+def timing(**changes) -> Timing:
+    figures = dict(simulated_s=10e-9, wall_s=25.0, cpu_s=20.0, analysis_s=19.25, transient_s=15.5, points=5006)
+    figures.update(changes)
+    return Timing(**figures)
+
+
+def test_rate_counts_the_transient_alone():
+    # 15.5 s of transient over 10 ns; 19.25 - 15.5 s of operating point;
+    # 20 - 19.25 s of load and output; 20 of 25 s on a core
+    figures = timing()
+    assert figures.rate_s_per_ns == pytest.approx(1.55)
+    assert figures.operating_point_s == pytest.approx(3.75)
+    assert figures.load_s == pytest.approx(0.75)
+    assert figures.core_share == pytest.approx(0.8)
+
+
+def test_transient_just_past_the_analysis_fails():
+    assert timing(transient_s=19.25).operating_point_s == 0
+    with pytest.raises(RateError, match="longer than the whole analysis"):
+        timing(transient_s=19.2501)
+
+
+def test_analysis_just_past_the_process_fails():
+    assert timing(analysis_s=20.0).load_s == 0
+    with pytest.raises(RateError, match="longer than the process"):
+        timing(analysis_s=20.0001)
+
+
+@pytest.mark.parametrize(
+    "changes",
+    [
+        {"simulated_s": 0.0},
+        {"transient_s": 0.0},
+        {"wall_s": -1.0},
+        {"cpu_s": math.nan},
+        {"analysis_s": None},
+        {"transient_s": "15.5"},
+        {"simulated_s": True},
+    ],
+)
+def test_timing_refuses_garbled_times(changes):
+    with pytest.raises(RateError):
+        timing(**changes)
+
+
+def test_rusage_follows_the_one_transient():
+    deck = "* title\nV1 a 0 1\n.control\ntran 5p 1e-08 0 2p\nwrdata x v(a)\n.endc\n.end"
+    lines = rate.with_rusage(deck).splitlines()
+    assert lines[lines.index("tran 5p 1e-08 0 2p") + 1] == "rusage all"
+    for wrong in ("* title\n.control\nop\n.endc\n", "* title\n.control\ntran 1p 1n\ntran 1p 2n\n.endc\n"):
+        with pytest.raises(RateError, match="tran lines"):
+            rate.with_rusage(wrong)
+
+
+def test_timed_run_of_a_small_deck(tmp_path):
+    deck = "* rc\nV1 a 0 PULSE(0 1 1n 1n 1n 5n 10n)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 5p 20n 0 2p\n.endc\n.end\n"
+    figures = rate.timed_run(deck, tmp_path, 20e-9)
+    assert figures.points >= 10000
+    assert 0 < figures.transient_s <= figures.analysis_s <= figures.cpu_s
+    assert "Using KLU" in (tmp_path / "ngspice.log").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Solver agreement
+# ----------------------------------------------------------------------------
+
+F_HZ, AMPLITUDE_V = 5.4e9, 1.1
+
+
+# a figure a fraction 'apart' above the other, or below it by the same
+# fraction of itself
+FREQUENCY_SCALES = [(1.000999, 0), (1.001001, 1), (1 / 1.000999, 0), (1 / 1.001001, 1)]
+AMPLITUDE_SCALES = [(1.00999, 0), (1.01001, 1), (1 / 1.00999, 0), (1 / 1.01001, 1)]
+
+
+@pytest.mark.parametrize("scale, count", FREQUENCY_SCALES)
+def test_frequency_just_inside_and_past_the_bound(scale, count):
+    found = rate.solver_misses((F_HZ * scale, AMPLITUDE_V), (F_HZ, AMPLITUDE_V))
+    assert len(found) == count and all(line.startswith("frequency") for line in found)
+    # the other order
+    found = rate.solver_misses((F_HZ, AMPLITUDE_V), (F_HZ * scale, AMPLITUDE_V))
+    assert len(found) == count
+
+
+@pytest.mark.parametrize("scale, count", AMPLITUDE_SCALES)
+def test_amplitude_just_inside_and_past_the_bound(scale, count):
+    found = rate.solver_misses((F_HZ, AMPLITUDE_V * scale), (F_HZ, AMPLITUDE_V))
+    assert len(found) == count and all(line.startswith("amplitude") for line in found)
+    found = rate.solver_misses((F_HZ, AMPLITUDE_V), (F_HZ, AMPLITUDE_V * scale))
+    assert len(found) == count
+
+
+def test_both_figures_past_their_bounds():
+    found = rate.solver_misses((F_HZ * 1.002, AMPLITUDE_V * 0.98), (F_HZ, AMPLITUDE_V))
+    assert [line.split(":")[0] for line in found] == ["frequency", "amplitude"]
+
+
+@pytest.mark.parametrize("klu", [(None, AMPLITUDE_V), (F_HZ, math.nan), (F_HZ, "1.1")])
+def test_missing_figure_is_a_miss(klu):
+    assert len(rate.solver_misses(klu, (F_HZ, AMPLITUDE_V))) == 1
+    assert len(rate.solver_misses((F_HZ, AMPLITUDE_V), klu)) == 1
+
+
+def test_zero_reference_is_a_miss():
+    assert len(rate.solver_misses((F_HZ, AMPLITUDE_V), (F_HZ, 0.0))) == 1
+
+
+@pytest.mark.parametrize("bound", [0.0, -1e-3, math.nan, None])
+def test_bad_bound_fails(bound):
+    with pytest.raises(RateError, match="bound"):
+        rate.solver_misses((F_HZ, AMPLITUDE_V), (F_HZ, AMPLITUDE_V), frequency_bound=bound)
+
+
+def startup(frequency_hz, amplitude_v, seconds) -> StartupResult:
+    fft_hz = None if frequency_hz is None else frequency_hz + 2e5
+    return StartupResult(rate.COMPARED_RUN, amplitude_v, frequency_hz, fft_hz, 2e-3, 20e-9, None, seconds)
+
+
+def test_comparison_lines():
+    lines, found = rate.comparison_lines({"klu": startup(5.4027e9, 1.1, 153.0), "sparse": startup(5.4e9, 1.1, 204.0)})
+    assert lines[1].split() == ["klu", "1.1000", "5.402700", "0.200", "153.0", "3.00"]
+    assert lines[2].split()[-2:] == ["204.0", "4.00"]
+    assert lines[3].endswith("frequency: +0.0500 %")
+    assert len(found) == 0
+
+    lines, found = rate.comparison_lines({"klu": startup(None, 0.05, 153.0), "sparse": startup(5.4e9, 1.1, 204.0)})
+    assert lines[1].split()[1:3] == ["0.0500", "-"]
+    assert [line.split(":")[0] for line in found] == ["frequency", "amplitude"]
