@@ -21,13 +21,18 @@ CORNER_KEYS     = {"name", "process", "vdd", "temp", "cap", "res"}
 
 SOLVERS = ("klu", "sparse")
 
-DECK_NAME  = "deck.cir"
-LOG_NAME   = "ngspice.log"
+DECK_NAME    = "deck.cir"
+LOG_NAME     = "ngspice.log"
+KLU_LOG_NAME = "ngspice_klu.log"
 OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 
 class SpiceError(RuntimeError):
     """An ngspice run that failed or did not print what it was asked for."""
+
+
+class SingularMatrix(SpiceError):
+    """A run that warned of a singular matrix."""
 
 
 class CornerError(ValueError):
@@ -166,7 +171,6 @@ ERROR_LINES = [
         r"unknown (model|parameter|subcircuit|device)",
         r"is not a valid .* line",
         r"timestep too small",
-        r"singular matrix",
         r"not available or has zero length",
         r"no such (vector|command|function)",
         r"undefined (parameter|variable|subcircuit)",
@@ -174,6 +178,10 @@ ERROR_LINES = [
         r"\bnot found\b",
     )
 ]
+
+SINGULAR_LINE = re.compile(r"singular matrix", re.IGNORECASE)
+SPARSE_LINE   = re.compile(r"^\s*\.options?\b.*\bsparse\b", re.IGNORECASE | re.MULTILINE)
+KLU_LINE      = re.compile(r"^\s*\.option\s+klu\s*$", re.IGNORECASE | re.MULTILINE)
 
 FIGURE_LINE = re.compile(r"^\s*([a-z_@][a-z0-9_.@\[\]():#]*)\s*=\s*(\S+)(?:\s.*)?$")
 
@@ -204,13 +212,36 @@ def figures_from_output(text: str) -> tuple[dict, dict]:
     return figures, garbled
 
 
+def sparse_deck(deck_text: str) -> str:
+    """The deck with ngspice's default solver in place of KLU."""
+    if KLU_LINE.search(deck_text):
+        return KLU_LINE.sub(".option sparse", deck_text)
+    title, _, rest = deck_text.partition("\n")
+    return f"{title}\n.option sparse\n{rest}"
+
+
 def run(deck_text: str, folder, expect=(), timeout_s: float | None = None) -> dict:
     """Run one deck in its own folder and return the figures it printed."""
     folder = Path(folder)
     lines = deck_text.splitlines()
     if not lines or lines[0].lstrip().startswith("."):
         raise SpiceError("the first line of a deck is its title, and this deck has none")
+    (folder / KLU_LOG_NAME).unlink(missing_ok=True)
 
+    # KLU has no absolute pivot tolerance, and it warns of a singular matrix
+    # during gmin stepping where the default solver does not (the core's DC
+    # sweep at SS, -40 C). A KLU run that warns is run again with the default
+    # solver, which must then be clean; its own log stays beside.
+    try:
+        return run_once(deck_text, folder, expect, timeout_s)
+    except SingularMatrix:
+        if SPARSE_LINE.search(deck_text):
+            raise
+    (folder / LOG_NAME).replace(folder / KLU_LOG_NAME)
+    return run_once(sparse_deck(deck_text), folder, expect, timeout_s)
+
+
+def run_once(deck_text: str, folder: Path, expect, timeout_s: float | None) -> dict:
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / DECK_NAME
     log = folder / LOG_NAME
@@ -246,6 +277,8 @@ def run(deck_text: str, folder, expect=(), timeout_s: float | None = None) -> di
 
     # error lines
     for line in output.splitlines():
+        if SINGULAR_LINE.search(line):
+            raise SingularMatrix(f"ngspice reported '{line.strip()}' in {folder}")
         if any(pattern.search(line) for pattern in ERROR_LINES):
             raise SpiceError(f"ngspice reported '{line.strip()}' in {folder}")
 

@@ -59,6 +59,20 @@ def test_transient_label_is_not_read_from_its_longer_neighbours():
         rate.timing_figures(text)
 
 
+def test_solver_of_a_log():
+    assert rate.solver_used("Circuit: * x\nUsing KLU as Direct Linear Solver\n") == "klu"
+    assert rate.solver_used("Using SPARSE 1.3 as Direct Linear Solver\n") == "sparse"
+    for text in ("no solver line", "Using KLU as Direct Linear Solver\nUsing SPARSE 1.3 as Direct Linear Solver\n"):
+        with pytest.raises(RateError, match="solvers, not one"):
+            rate.solver_used(text)
+
+
+def test_timed_run_refuses_a_run_without_klu(tmp_path):
+    deck = "* rc\n.option sparse\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 5p 1n 0 2p\n.endc\n.end\n"
+    with pytest.raises(RateError, match="did not use KLU"):
+        rate.timed_run(deck, tmp_path, 1e-9)
+
+
 # ----------------------------------------------------------------------------
 # Arithmetic
 # ----------------------------------------------------------------------------

@@ -74,6 +74,54 @@ def test_run_keeps_the_sparse_solver_that_a_deck_asks_for(tmp_path):
     assert figures["ratio"] == pytest.approx(0.75, rel=1e-6)
 
 
+FLOATING = """* floating node
+I1 0 a 1m
+C1 a 0 1p
+V1 b 0 1
+R1 b 0 1k
+.control
+op
+print v(b)
+.endc
+.end
+"""
+
+
+def test_singular_matrix_with_both_solvers_raises(tmp_path):
+    with pytest.raises(SpiceError, match="singular matrix:  check node a"):
+        spice.run(FLOATING, tmp_path / "floating", expect=("v(b)",))
+    assert solver_line(tmp_path / "floating").startswith("Using SPARSE")
+    assert "Using KLU" in (tmp_path / "floating" / spice.KLU_LOG_NAME).read_text()
+
+
+def test_singular_matrix_of_a_sparse_deck_is_not_run_again(tmp_path):
+    with pytest.raises(SpiceError, match="singular matrix"):
+        spice.run(FLOATING.replace("* floating node\n", "* floating node\n.option sparse\n"), tmp_path / "sparse")
+    assert not (tmp_path / "sparse" / spice.KLU_LOG_NAME).exists()
+
+
+def test_klu_warning_runs_again_with_the_default_solver(monkeypatch, tmp_path):
+    decks = []
+
+    def run_once(deck, folder, expect, timeout_s):
+        decks.append(deck)
+        (folder / spice.LOG_NAME).write_text(f"run {len(decks)}")
+        if len(decks) == 1:
+            raise spice.SingularMatrix("ngspice reported 'Warning: singular matrix'")
+        return {"ratio": 0.75}
+
+    tmp_path.joinpath("run").mkdir()
+    monkeypatch.setattr(spice, "run_once", run_once)
+    deck = "* title\n.option klu\nV1 a 0 1\n.end\n"
+    assert spice.run(deck, tmp_path / "run", expect=("ratio",)) == {"ratio": 0.75}
+    assert decks == [deck, "* title\n.option sparse\nV1 a 0 1\n.end\n"]
+    assert (tmp_path / "run" / spice.KLU_LOG_NAME).read_text() == "run 1"
+
+
+def test_sparse_deck_without_the_header():
+    assert spice.sparse_deck(DIVIDER).splitlines()[:2] == ["* divider", ".option sparse"]
+
+
 @pytest.mark.parametrize(
     "line, message",
     [

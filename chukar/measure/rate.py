@@ -44,6 +44,17 @@ class RateError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 
+SOLVER_LINES = {"klu": "Using KLU as Direct Linear Solver", "sparse": "Using SPARSE 1.3 as Direct Linear Solver"}
+
+
+def solver_used(text: str) -> str:
+    """The one solver that an ngspice log names."""
+    found = {solver for solver, line in SOLVER_LINES.items() if line in text}
+    if len(found) != 1:
+        raise RateError(f"the log names {len(found)} solvers, not one")
+    return found.pop()
+
+
 def timing_figures(text: str) -> dict[str, float]:
     """The figures of TIMING_LABELS from an ngspice log, each printed once as
     a finite number of zero or more."""
@@ -130,7 +141,10 @@ def timed_run(deck: str, folder: Path, simulated_s: float) -> Timing:
     cpu_before, started = children_cpu_s(), time.monotonic()
     spice.run(with_rusage(deck), folder)
     wall_s, cpu_s = time.monotonic() - started, children_cpu_s() - cpu_before
-    figures = timing_figures((folder / spice.LOG_NAME).read_text())
+    text = (folder / spice.LOG_NAME).read_text()
+    if solver_used(text) != "klu":
+        raise RateError(f"the timed run in {folder} did not use KLU")
+    figures = timing_figures(text)
     return Timing(simulated_s, wall_s, cpu_s, figures["analysis_s"], figures["transient_s"], int(figures["points"]))
 
 
@@ -185,7 +199,11 @@ def compare_solvers(design, netlists: dict[str, str], out: Path) -> dict[str, St
             solver: pool.submit(core_cells.execute_startup, design, COMPARED_RUN, netlists, out / solver, solver)
             for solver in spice.SOLVERS
         }
-        return {solver: job.result() for solver, job in jobs.items()}
+        results = {solver: job.result() for solver, job in jobs.items()}
+    for solver in results:
+        if solver_used((out / solver / spice.LOG_NAME).read_text()) != solver:
+            raise RateError(f"the {solver} run did not use {solver}")
+    return results
 
 
 def comparison_lines(results: dict[str, StartupResult]) -> tuple[list[str], list[str]]:
