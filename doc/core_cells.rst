@@ -401,3 +401,81 @@ column of the report). Two ngspice runs of the bench's deck at SS, 125 C, highes
 as extracted, one with each setting (deck of commit 0a6d14a, run outside the bench
 script), gave the same figures within 0.04 % of amplitude (0.7633 and 0.7630 V) and 0.08 % of frequency
 (4.4758 and 4.4723 GHz).
+
+5 Simulation rate
+=================
+
+Every ngspice run of the project uses the KLU solver. ``chukar/spice.py`` writes
+``.option klu`` into the header of every deck and ``option klu`` into the ``.spiceinit`` of
+every run folder, so decks written without the header use it as well, and sign-off's
+``[spice]`` options in ``signoff/dco.toml`` carry it. A deck may still ask for ngspice's
+default solver with ``.option sparse``. KLU has no absolute pivot tolerance and warns of a
+singular matrix during gmin stepping where the default solver does not, as the sizing
+code's DC sweep of the core does at SS, -40 C, 1.08 V. A KLU run that warns is therefore
+run again with the default solver, which must then be clean, and the KLU log is kept
+beside it as ``ngspice_klu.log``. Two runs of that sweep deck, one with each solver
+(commit 1560f4c, run outside the bench scripts), agreed within 10 pA of supply current
+and 1 nV of every device voltage that it writes, over all 157 points.
+
+``make rate`` times one start-up run of the extracted cells with KLU. The deck is that of
+section 4 (63 ``sc_unit`` and 8 ``sc_fine``) at TT and the lowest code, stopped at 10 ns.
+``chukar/measure/rate.py`` adds ``rusage all`` after the transient and reads ngspice's own
+CPU figures of its single-thread process. The operating point is the total analysis time
+less the transient time, the load is the process's CPU time less the total analysis
+time, and the rate is the transient time over the 10 ns simulated. The sizing code's runs,
+which the deck needs, finish before the timed run starts. The load averages of the
+machine are printed with the figures, because other runs share its eight cores, and a
+rate in CPU time does not include waiting for a core but does include the slowing by
+shared caches.
+
+The rate of the present cells is given in the following table, with the load averages
+over 1, 5 and 15 minutes before the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Load averages
+     - Wall (s)
+     - Load (s)
+     - Operating point (s)
+     - Transient (s)
+     - Rate (s/ns)
+   * - f6b4760
+     - 3.88, 3.09, 3.36
+     - 40.95
+     - 1.38
+     - 0.34
+     - 39.19
+     - 3.92
+
+The start-up of 51 ns at TT and the lowest code was run once with each solver, both runs
+at once, by ``make solvers`` (``python3 -m chukar.measure.rate --solvers``) at commit
+f6b4760, with load averages of 3.68, 3.22 and 3.39 at the start. The two must agree within
+0.1 % in frequency and 1 % in amplitude, the difference taken over the smaller figure. The
+results are given in the following table, with the wall time of the whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver
+     - Amplitude (V)
+     - Frequency (GHz)
+     - Wall (s)
+     - Wall over 51 ns (s/ns)
+   * - KLU
+     - 1.1508
+     - 5.446801
+     - 318.5
+     - 6.24
+   * - default
+     - 1.1509
+     - 5.446806
+     - 369.4
+     - 7.24
+
+KLU differs from the default solver by -0.0001 % in frequency and -0.0039 % in amplitude,
+and took 14 % less wall time. The wall rate over 51 ns is well above the 10 ns rate of
+``make rate``. The load and the operating point explain under 2 s of it, and the rest was
+not measured (the two runs shared the machine, and the oscillation is at full amplitude
+after 10 ns).
