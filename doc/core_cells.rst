@@ -417,19 +417,32 @@ beside it as ``ngspice_klu.log``. Two runs of that sweep deck, one with each sol
 (commit 1560f4c, run outside the bench scripts), agreed within 10 pA of supply current
 and 1 nV of every device voltage that it writes, over all 157 points.
 
+The schematic runs of ``chukar.measure.core_tank`` (``make core-runs``, with two workers,
+at commit f6b4760) warn in the same way in 5 of their 22 runs, every run of the corner
+ss_m40_1v08 (worst-case MIM) and none of its best-case MIM variant. The warning names the
+``NOI`` node of a PSP device of the mirror, in the operating point before gmin stepping,
+and these runs are therefore made twice. The start-up run at SS, -40 C, lowest code, run with KLU to its end outside the
+bench script, agreed with its default-solver run within 0.003 % in amplitude (1.11772 and
+1.11775 V), 0.0006 % in frequency (5.425880 and 5.425848 GHz) and 0.002 % in current.
+Every figure of that report agrees with the report of the same command at commit 758eaee,
+before KLU, within 0.03 MHz in frequency, 1 uA in current and 0.4 MHz/V in pushing, and
+every run meets its limits.
+
 ``make rate`` times one start-up run of the extracted cells with KLU. The deck is that of
 section 4 (63 ``sc_unit`` and 8 ``sc_fine``) at TT and the lowest code, stopped at 10 ns.
 ``chukar/measure/rate.py`` adds ``rusage all`` after the transient and reads ngspice's own
 CPU figures of its single-thread process. The operating point is the total analysis time
-less the transient time, the load is the process's CPU time less the total analysis
-time, and the rate is the transient time over the 10 ns simulated. The sizing code's runs,
+less the transient time, the load (start, models, netlist and output) is the process's
+CPU time less the total analysis time, and the rate is the transient time over the 10 ns simulated. The sizing code's runs,
 which the deck needs, finish before the timed run starts. The load averages of the
 machine are printed with the figures, because other runs share its eight cores, and a
 rate in CPU time does not include waiting for a core but does include the slowing by
 shared caches.
 
 The rate of the present cells is given in the following table, with the load averages
-over 1, 5 and 15 minutes before the run.
+over 1, 5 and 15 minutes before each run. The code is the same at both commits. The CPU
+rate fell by 27 % from the first run to the second, so a single figure taken under load
+is a rough one.
 
 .. list-table::
    :header-rows: 1
@@ -448,6 +461,13 @@ over 1, 5 and 15 minutes before the run.
      - 0.34
      - 39.19
      - 3.92
+   * - 786e97a
+     - 2.70, 3.24, 3.46
+     - 29.85
+     - 0.98
+     - 0.19
+     - 28.66
+     - 2.87
 
 The start-up of 51 ns at TT and the lowest code was run once with each solver, both runs
 at once, by ``make solvers`` (``python3 -m chukar.measure.rate --solvers``) at commit
