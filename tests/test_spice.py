@@ -9,6 +9,7 @@ import pytest
 
 from chukar import spice
 from chukar.kit import Kit, KitError, default_kit, pdk_root
+from chukar.sizing import core
 from chukar.spice import Corner, CornerError, SpiceError
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "dco.limits.toml"
@@ -98,6 +99,14 @@ def test_singular_matrix_of_a_sparse_deck_is_not_run_again(tmp_path):
     with pytest.raises(SpiceError, match="singular matrix"):
         spice.run(FLOATING.replace("* floating node\n", "* floating node\n.option sparse\n"), tmp_path / "sparse")
     assert not (tmp_path / "sparse" / spice.KLU_LOG_NAME).exists()
+
+
+def test_core_sweep_at_ss_m40_warns_with_klu_alone(tmp_path, kit):
+    # a miss of KLU, kept: the default solver gives the same sweep clean
+    corner = {corner.name: corner for corner in spice.corners_from_limits(LIMITS)}["ss_m40_1v08"]
+    spice.run(core.sweep_deck(core.design(), corner, kit), tmp_path)
+    assert "singular matrix" in (tmp_path / spice.KLU_LOG_NAME).read_text()
+    assert solver_line(tmp_path).startswith("Using SPARSE")
 
 
 def test_klu_warning_runs_again_with_the_default_solver(monkeypatch, tmp_path):

@@ -27,7 +27,8 @@ COMPARED_RUN = StartupRun("tt", 0, 0, False)
 FREQUENCY_BOUND = 1e-3
 AMPLITUDE_BOUND = 1e-2
 
-# figures of ngspice's 'rusage all', in user CPU seconds of its own process
+# figures of ngspice's 'rusage all'; its times are user CPU seconds of its
+# own process
 TIMING_LABELS = {
     "analysis_s": "Total analysis time (seconds)",
     "transient_s": "Transient analysis time",
