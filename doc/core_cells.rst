@@ -440,9 +440,10 @@ rate in CPU time does not include waiting for a core but does include the slowin
 shared caches.
 
 The rate of the present cells is given in the following table, with the load averages
-over 1, 5 and 15 minutes before each run. The code is the same at both commits. The CPU
-rate fell by 27 % from the first run to the second, so a single figure taken under load
-is a rough one.
+over 1, 5 and 15 minutes before each run. The timed code is the same at the three
+commits. The three figures span 2.87 to 3.92 s/ns, and the run on the quiet machine lies
+between the two under load, so the machine's load does not explain the spread, and a
+single run is a rough figure.
 
 .. list-table::
    :header-rows: 1
@@ -468,6 +469,13 @@ is a rough one.
      - 0.19
      - 28.66
      - 2.87
+   * - 6513ca2
+     - 0.55, 0.14, 0.74
+     - 35.85
+     - 0.99
+     - 0.20
+     - 34.64
+     - 3.46
 
 The start-up of 51 ns at TT and the lowest code was run once with each solver, both runs
 at once, by ``make solvers`` (``python3 -m chukar.measure.rate --solvers``) at commit
