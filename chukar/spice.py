@@ -19,13 +19,20 @@ PROCESSES       = ("tt", "ss", "ff")
 PASSIVE_CORNERS = {"typ": "typ", "typical": "typ", "bcs": "bcs", "wcs": "wcs"}
 CORNER_KEYS     = {"name", "process", "vdd", "temp", "cap", "res"}
 
-DECK_NAME  = "deck.cir"
-LOG_NAME   = "ngspice.log"
+SOLVERS = ("klu", "sparse")
+
+DECK_NAME    = "deck.cir"
+LOG_NAME     = "ngspice.log"
+KLU_LOG_NAME = "ngspice_klu.log"
 OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 
 class SpiceError(RuntimeError):
     """An ngspice run that failed or did not print what it was asked for."""
+
+
+class SingularMatrix(SpiceError):
+    """A run that warned of a singular matrix."""
 
 
 class CornerError(ValueError):
@@ -122,8 +129,11 @@ def corners_from_limits(path) -> list[Corner]:
 # ----------------------------------------------------------------------------
 
 
-def header(corner: Corner, kit: Kit | None = None) -> list[str]:
-    """Model libraries, temperature and the OSDI preamble for one corner."""
+def header(corner: Corner, kit: Kit | None = None, solver: str = "klu") -> list[str]:
+    """Model libraries, temperature, solver and the OSDI preamble for one
+    corner; sparse is ngspice's default solver, kept for comparisons."""
+    if solver not in SOLVERS:
+        raise SpiceError(f"solver {solver!r} is not one of {SOLVERS}")
     kit = kit or default_kit()
     models = {name: kit.require(kit.models / name) for name in ("cornerMOSlv.lib", "cornerCAP.lib", "cornerRES.lib")}
     osdi = [kit.require(kit.osdi / name) for name in OSDI_FILES]
@@ -137,6 +147,7 @@ def header(corner: Corner, kit: Kit | None = None) -> list[str]:
         f".lib {models['cornerRES.lib']} res_{corner.res}",
         f".temp {corner.temp_c:g}",
         ".option itl1=100 itl2=50 itl4=10",
+        f".option {solver}",
         ".control",
         *(f"pre_osdi {path}" for path in osdi),
         "set num_threads=1",
@@ -160,7 +171,6 @@ ERROR_LINES = [
         r"unknown (model|parameter|subcircuit|device)",
         r"is not a valid .* line",
         r"timestep too small",
-        r"singular matrix",
         r"not available or has zero length",
         r"no such (vector|command|function)",
         r"undefined (parameter|variable|subcircuit)",
@@ -169,9 +179,13 @@ ERROR_LINES = [
     )
 ]
 
+SINGULAR_LINE = re.compile(r"singular matrix", re.IGNORECASE)
+SPARSE_LINE   = re.compile(r"^\s*\.options?\b.*\bsparse\b", re.IGNORECASE | re.MULTILINE)
+KLU_LINE      = re.compile(r"^\s*\.option\s+klu\s*$", re.IGNORECASE | re.MULTILINE)
+
 FIGURE_LINE = re.compile(r"^\s*([a-z_@][a-z0-9_.@\[\]():#]*)\s*=\s*(\S+)(?:\s.*)?$")
 
-SPICE_INIT = "set num_threads=1\nset rndseed=1\n"
+SPICE_INIT = "set num_threads=1\nset rndseed=1\noption klu\n"
 
 
 def figures_from_output(text: str) -> tuple[dict, dict]:
@@ -198,13 +212,36 @@ def figures_from_output(text: str) -> tuple[dict, dict]:
     return figures, garbled
 
 
+def sparse_deck(deck_text: str) -> str:
+    """The deck with ngspice's default solver in place of KLU."""
+    if KLU_LINE.search(deck_text):
+        return KLU_LINE.sub(".option sparse", deck_text)
+    title, _, rest = deck_text.partition("\n")
+    return f"{title}\n.option sparse\n{rest}"
+
+
 def run(deck_text: str, folder, expect=(), timeout_s: float | None = None) -> dict:
     """Run one deck in its own folder and return the figures it printed."""
     folder = Path(folder)
     lines = deck_text.splitlines()
     if not lines or lines[0].lstrip().startswith("."):
         raise SpiceError("the first line of a deck is its title, and this deck has none")
+    (folder / KLU_LOG_NAME).unlink(missing_ok=True)
 
+    # KLU has no absolute pivot tolerance, and it warns of a singular matrix
+    # during gmin stepping where the default solver does not (the core's DC
+    # sweep at SS, -40 C). A KLU run that warns is run again with the default
+    # solver, which must then be clean; its own log stays beside.
+    try:
+        return run_once(deck_text, folder, expect, timeout_s)
+    except SingularMatrix:
+        if SPARSE_LINE.search(deck_text):
+            raise
+    (folder / LOG_NAME).replace(folder / KLU_LOG_NAME)
+    return run_once(sparse_deck(deck_text), folder, expect, timeout_s)
+
+
+def run_once(deck_text: str, folder: Path, expect, timeout_s: float | None) -> dict:
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / DECK_NAME
     log = folder / LOG_NAME
@@ -212,7 +249,8 @@ def run(deck_text: str, folder, expect=(), timeout_s: float | None = None) -> di
     deck.write_text(deck_text if deck_text.endswith("\n") else deck_text + "\n")
 
     # ngspice reads .spiceinit from the folder it runs in before the deck, so
-    # every run gets one thread and a fixed seed whatever the deck says
+    # every run gets one thread and a fixed seed whatever the deck says, and
+    # KLU unless the deck asks for sparse
     (folder / ".spiceinit").write_text(SPICE_INIT)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
 
@@ -239,6 +277,8 @@ def run(deck_text: str, folder, expect=(), timeout_s: float | None = None) -> di
 
     # error lines
     for line in output.splitlines():
+        if SINGULAR_LINE.search(line):
+            raise SingularMatrix(f"ngspice reported '{line.strip()}' in {folder}")
         if any(pattern.search(line) for pattern in ERROR_LINES):
             raise SpiceError(f"ngspice reported '{line.strip()}' in {folder}")
 

@@ -9,6 +9,7 @@ import pytest
 
 from chukar import spice
 from chukar.kit import Kit, KitError, default_kit, pdk_root
+from chukar.sizing import core
 from chukar.spice import Corner, CornerError, SpiceError
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "dco.limits.toml"
@@ -54,6 +55,80 @@ def test_run_has_one_thread_and_a_fixed_seed(tmp_path):
     figures = spice.run(deck, tmp_path / "settings", expect=("threads", "seed"))
     assert figures["threads"] == 1
     assert figures["seed"] == 1
+
+
+def solver_line(folder: Path) -> str:
+    lines = [line for line in (folder / "ngspice.log").read_text().splitlines() if "Direct Linear Solver" in line]
+    assert len(lines) == 1
+    return lines[0].strip()
+
+
+def test_run_uses_klu_without_the_header(tmp_path):
+    spice.run(DIVIDER, tmp_path / "bare", expect=("ratio",))
+    assert solver_line(tmp_path / "bare") == "Using KLU as Direct Linear Solver"
+
+
+def test_run_keeps_the_sparse_solver_that_a_deck_asks_for(tmp_path):
+    deck = DIVIDER.replace("* divider\n", "* divider\n.option sparse\n")
+    figures = spice.run(deck, tmp_path / "sparse", expect=("ratio",))
+    assert solver_line(tmp_path / "sparse").startswith("Using SPARSE")
+    assert figures["ratio"] == pytest.approx(0.75, rel=1e-6)
+
+
+FLOATING = """* floating node
+I1 0 a 1m
+C1 a 0 1p
+V1 b 0 1
+R1 b 0 1k
+.control
+op
+print v(b)
+.endc
+.end
+"""
+
+
+def test_singular_matrix_with_both_solvers_raises(tmp_path):
+    with pytest.raises(SpiceError, match="singular matrix:  check node a"):
+        spice.run(FLOATING, tmp_path / "floating", expect=("v(b)",))
+    assert solver_line(tmp_path / "floating").startswith("Using SPARSE")
+    assert "Using KLU" in (tmp_path / "floating" / spice.KLU_LOG_NAME).read_text()
+
+
+def test_singular_matrix_of_a_sparse_deck_is_not_run_again(tmp_path):
+    with pytest.raises(SpiceError, match="singular matrix"):
+        spice.run(FLOATING.replace("* floating node\n", "* floating node\n.option sparse\n"), tmp_path / "sparse")
+    assert not (tmp_path / "sparse" / spice.KLU_LOG_NAME).exists()
+
+
+def test_core_sweep_at_ss_m40_warns_with_klu_alone(tmp_path, kit):
+    # a miss of KLU, kept: the default solver gives the same sweep clean
+    corner = {corner.name: corner for corner in spice.corners_from_limits(LIMITS)}["ss_m40_1v08"]
+    spice.run(core.sweep_deck(core.design(), corner, kit), tmp_path)
+    assert "singular matrix" in (tmp_path / spice.KLU_LOG_NAME).read_text()
+    assert solver_line(tmp_path).startswith("Using SPARSE")
+
+
+def test_klu_warning_runs_again_with_the_default_solver(monkeypatch, tmp_path):
+    decks = []
+
+    def run_once(deck, folder, expect, timeout_s):
+        decks.append(deck)
+        (folder / spice.LOG_NAME).write_text(f"run {len(decks)}")
+        if len(decks) == 1:
+            raise spice.SingularMatrix("ngspice reported 'Warning: singular matrix'")
+        return {"ratio": 0.75}
+
+    tmp_path.joinpath("run").mkdir()
+    monkeypatch.setattr(spice, "run_once", run_once)
+    deck = "* title\n.option klu\nV1 a 0 1\n.end\n"
+    assert spice.run(deck, tmp_path / "run", expect=("ratio",)) == {"ratio": 0.75}
+    assert decks == [deck, "* title\n.option sparse\nV1 a 0 1\n.end\n"]
+    assert (tmp_path / "run" / spice.KLU_LOG_NAME).read_text() == "run 1"
+
+
+def test_sparse_deck_without_the_header():
+    assert spice.sparse_deck(DIVIDER).splitlines()[:2] == ["* divider", ".option sparse"]
 
 
 @pytest.mark.parametrize(
@@ -175,9 +250,24 @@ def test_header_runs_a_kit_device(tmp_path, kit):
         ]
     )
     figures = spice.run(deck, tmp_path / "device", expect=("drain_a",))
+    assert solver_line(tmp_path / "device") == "Using KLU as Direct Linear Solver"
 
     # about 1/(k' W/L (VDD - Vt)) = 630 ohm at 1 mV, k' 300 uA/V2 and Vt 0.51 V
     assert figures["drain_a"] == pytest.approx(1e-3 / 630, rel=0.25)
+
+
+def test_header_chooses_the_solver(kit):
+    assert ".option klu" in spice.header(spice.TYPICAL, kit)
+    lines = spice.header(spice.TYPICAL, kit, solver="sparse")
+    assert ".option sparse" in lines and ".option klu" not in lines
+    # a netlist line, outside .control
+    assert lines.index(".option sparse") < lines.index(".control")
+
+
+@pytest.mark.parametrize("solver", ["KLU", "umfpack", "", None])
+def test_header_refuses_an_unknown_solver(kit, solver):
+    with pytest.raises(SpiceError, match="solver"):
+        spice.header(spice.TYPICAL, kit, solver=solver)
 
 
 def test_header_of_wrong_kit_fails():
