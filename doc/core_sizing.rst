@@ -597,9 +597,11 @@ ss_m40_1v08_bcs and, among the corners of the pushing row, -82.8 MHz/V at ss_m40
 Both lie at SS, -40 C, where row 27 of the design review traces the pushing to the
 replica's VBN following VDD. There the pushing grows with VBN and with the tail current
 (section 3.1). In every window the zero-crossing and FFT frequencies agree within
-0.05 MHz, at the 10 kHz that the report prints. ``make core-runs`` fails when any of these figures
-misses the limits of ``signoff/dco.limits.toml``, and ``make test`` runs it. Every run
-meets its limits.
+0.044 MHz (the difference column of ``make core-runs``). ``make core-runs`` fails when
+any of these figures misses the limits of ``signoff/dco.limits.toml``, when a window is
+dead, when the two frequency figures differ by more than the 1 MHz of the agreement rows,
+and when VDD does not deliver the mean current. ``make test`` runs it. Every run meets its
+limits.
 
 At TT the start-up run at the lowest code oscillates at 5.489 GHz, 1.1 % below the
 budget's 5.55 GHz, and the pushing runs at coarse 32, fine 4 lie 0.6 % below the budget's

@@ -176,17 +176,74 @@ def test_fixed_cap_refused_when_loads_fill_the_tank(sized):
 
 
 def test_bank_item_hand_figures(sized):
-    # 63 coarse units off: (C_off + 1.479 fF) each, loss 63 w C_off / Q_off
+    # 63 coarse units off: (C_off + extraction's addition) each, loss 63 w
+    # C_off / Q_off, and with the RF switch on the segmented resistor
     figures = sized.typical.units["sc_unit"]
     omega = 2 * math.pi * 5e9
+    extra_off, extra_on = budget.UNIT_EXTRA_F[("sc_unit", "off")], budget.UNIT_EXTRA_F[("sc_unit", "on")]
     item = bank_item("sc_unit", 63, figures, "off", omega)
-    assert item.capacitance_f == pytest.approx(63 * (figures.off_cap_f + 1.479e-15), rel=1e-9, abs=0)
+    assert item.capacitance_f == pytest.approx(63 * (figures.off_cap_f + extra_off), rel=1e-9, abs=0)
     assert item.conductance_s == pytest.approx(63 * omega * figures.off_cap_f / figures.off_q, rel=1e-9, abs=0)
-    assert item.nqs_s == pytest.approx(63 * omega * figures.off_cap_nqs_f / figures.off_q_nqs, rel=1e-9, abs=0)
+    assert item.nqs_s == pytest.approx(63 * omega * figures.off_cap_segmented_f / figures.off_q_segmented, rel=1e-9, abs=0)
+    assert item.nqs_s > item.conductance_s
 
     on = bank_item("sc_unit", 1, figures, "on", omega)
-    assert on.capacitance_f == pytest.approx(figures.on_cap_f + 1.440e-15, rel=1e-9, abs=0)
+    assert on.capacitance_f == pytest.approx(figures.on_cap_f + extra_on, rel=1e-9, abs=0)
     assert on.nqs_s == on.conductance_s
+
+
+# ----------------------------------------------------------------------------
+# Bias resistor bounds
+# ----------------------------------------------------------------------------
+
+
+def bias_case(sized, quality, time_constant_s):
+    """The typical coarse unit with its cell Q on the segmented model set to
+    quality, and the cold one with the given time constant."""
+    typical = sized.typical.units["sc_unit"]
+    extra = budget.UNIT_EXTRA_F[("sc_unit", "off")]
+    scale = typical.off_cap_segmented_f / (typical.off_cap_segmented_f + extra)
+    typical = dataclasses.replace(typical, off_q_segmented=quality * scale)
+    cold = dataclasses.replace(sized.corners["ss_m40_1v08"].units["sc_unit"], bias_time_constant_s=time_constant_s)
+    return typical, cold
+
+
+def test_design_meets_the_bias_bounds(sized):
+    budget.check_bias(sized.typical.units["sc_unit"], sized.corners["ss_m40_1v08"].units["sc_unit"])
+
+
+def test_segmented_q_just_past_its_bound(sized):
+    typical, cold = bias_case(sized, 17.81, 1e-9)
+    assert budget.cell_off_q_segmented("sc_unit", typical) == pytest.approx(17.81, rel=1e-9)
+    budget.check_bias(typical, cold)
+    typical, cold = bias_case(sized, 17.79, 1e-9)
+    with pytest.raises(SizingError, match="segmented resistor is not above 17.8"):
+        budget.check_bias(typical, cold)
+
+
+def test_time_constant_just_past_its_bound(sized):
+    budget.check_bias(*bias_case(sized, 20.0, 5.99e-9))
+    with pytest.raises(SizingError, match="time constant 6.01 ns"):
+        budget.check_bias(*bias_case(sized, 20.0, 6.01e-9))
+
+
+def test_bias_bounds_read_each_corner_in_its_place(sized):
+    # the Q is that of the TT figures and the time constant that of the cold
+    # ones, so swapping the two figures must fail
+    typical, cold = bias_case(sized, 20.0, 5.0e-9)
+    slow_typical = dataclasses.replace(typical, bias_time_constant_s=7e-9)
+    budget.check_bias(slow_typical, cold)
+    with pytest.raises(SizingError, match="time constant"):
+        budget.check_bias(cold, slow_typical)
+
+
+def test_cell_q_counts_the_lossless_addition(sized):
+    # 2 fF at Q 10 with 1 fF of lossless capacitance beside it is Q 15
+    figures = dataclasses.replace(sized.typical.units["sc_unit"], off_cap_segmented_f=2e-15, off_q_segmented=10.0)
+    extra = budget.UNIT_EXTRA_F[("sc_unit", "off")]
+    assert budget.cell_off_q_segmented("sc_unit", figures) == pytest.approx(10 * (2e-15 + extra) / 2e-15, rel=1e-12)
+    with pytest.raises(KeyError):
+        budget.cell_off_q_segmented("sc_other", figures)
 
 
 def test_bank_item_state_refused(sized):
