@@ -643,3 +643,113 @@ which pass on both and fail on the mutants.
        line uses it.
      - ``tests/test_spice.py`` (``test_workers``), ``tests/test_measure_core_tank.py``
        (``test_run_all_refuses_workers``).
+
+8 Findings of the bank bias and the simulation rate
+===================================================
+
+The bank units were redrawn with their bias through ``rhigh`` resistors from the inverted
+bit, a bit driver was added, the tail was cut to 16 fingers and every run moved to the KLU
+solver. The rows below cover design-review findings 18, 19, 25, 26 and 27 and the cases
+found on the way. Unit figures are those of ``make sizing`` and ``make characterise`` at
+commit 54ae9da, driver figures those of ``python3 -m chukar.sizing.driver`` at 4ea62ce,
+mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cells
+--skip-startup`` at 118b931, and solver and rate figures those of ``make rate`` and
+``python3 -m chukar.measure.rate --solvers`` at f6b4760 and 6513ca2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 50
+     - Design-review finding 18: the extracted DCO ran at 3.6 s of one core per simulated
+       ns (2.95 s/ns with KLU) against the 1.3 s/ns of the plan, because the units' 284
+       bias transistors were three quarters of all MOS and the tail had 70 fingers.
+     - high
+     - Resistor bias in the units (no MOS but the switch in ``sc_unit``, the switch and
+       two pull-downs in ``sc_fine``), a tail of 16 fingers of 10 um, and KLU in every
+       run. ``make rate`` measures the rate of a 10 ns start-up at TT on one core.
+     - ``make rate``: 3.46 s/ns on the present cells at 6513ca2 on a quiet machine
+       (2.87 and 3.92 s/ns under load). The figure for the new cells is in the closing
+       note of this step and in the core cells report, section 5.
+   * - 51
+     - Design-review finding 19: with ``rfmode=1`` the MOS pull-up of the old unit is a
+       distributed RC line at 5 GHz, and the off-state Q of ``sc_unit`` fell from 132 to
+       17.8.
+     - high
+     - The pull-ups and the coarse unit's pull-downs are gone, and two ``rhigh``
+       resistors from BN bias the switch terminals.
+     - ``make characterise`` at 54ae9da: the extracted ``sc_unit`` at TT has an off-state
+       Q of 37.2 quasi-static, 31.1 with the RF switch and 20.5 with the RF switch and the
+       segmented resistor. ``tests/test_switched_cap.py`` (devices of each cell).
+   * - 52
+     - Design-review finding 25: the kit's resistor model puts the body capacitance at the
+       two ends, so it cannot show the distributed loss at 5 GHz.
+     - high
+     - The sizing models the resistor as a 20-segment ladder with the kit's area and
+       perimeter capacitance, states the off-state Q on both models, and the loss budget
+       carries the segmented figure. ``make sizing`` fails when the coarse unit's
+       segmented Q at TT, with the capacitance that extraction adds, is not above 17.8.
+     - ``tests/test_sizing_budget.py`` (17.79 and 17.81, the corners in their places),
+       ``tests/test_sizing_unit.py``. The bound holds with 18.1 in the sizing, a margin of
+       2 %, and the extracted cell gives 20.5.
+   * - 53
+     - Design-review finding 26: the resistor's Q and its settling pull apart over the
+       corners.
+     - medium
+     - The Q is stated at TT and at the low-resistance corner and 125 C, the time constant
+       at TT and at the high-resistance corner and -40 C, with a bound of 6 ns on the
+       latter. Every sweep and carry code will start from its own operating point.
+     - ``make sizing``: segmented off-state Q of ``sc_unit`` 11.5 at TT and 8.5 at
+       ff_125_1v32 (unit alone), time constant 1.54 ns at TT and 2.40 ns at ss_m40_1v08.
+       ``tests/test_sizing_budget.py`` (5.99 and 6.01 ns).
+   * - 54
+     - Design-review finding 27: through its resistor alone the dithered fine cell starts
+       to conduct 0.77 to 1.11 ns after its bit rises.
+     - medium
+     - ``sc_fine`` keeps an NMOS pull-down gated by B on each terminal.
+     - ``make characterise`` at 54ae9da: turn-on of the extracted ``sc_fine`` 0.216 ns at
+       TT, 0.362 ns at ss_m40_1v08 and 0.128 ns at ff_125_1v32.
+   * - 55
+     - The 70-unit tail cannot be redrawn as 16 equal fingers at the same width, because
+       the kit's NMOS finger is at most 10 um. A narrow reference beside 10 um fingers
+       conducts less per um, so the drawn ratio of 46.4 gives 57.6 to 63.9, and TAIL/IREF
+       moves by -10.1 % at TT and -18.8 % at ff_125_1v32 against the 5 % asked. A 3.3 um
+       reference that held TT and SS within 5 % made the schematic pushing -105.6 and
+       -114.3 MHz/V at the two SS, -40 C corners.
+     - medium
+     - A 3.45 um reference and a 9.5 um replica resistor, chosen for the pushing at
+       SS, -40 C. The ratio's spread over the three corners fell from 26 % to 6 %. The
+       5 % requirement is a listed miss.
+     - ``make sizing`` and ``make core-runs`` at 118b931 (tail margins 11 mV at
+       ss_m40_1v08_bcs and 22 mV at ss_125_1v08, pushing -82.8 and -91.4 MHz/V at the SS,
+       -40 C corners), ``tests/test_mirror.py``.
+   * - 56
+     - With KLU the operating point at ss_m40_1v08 warns of a singular matrix at a PSP
+       noise node of the mirror, which the project's runner treats as an error. 5 of the
+       22 schematic runs and the sizing sweep at that corner were affected.
+     - medium
+     - A KLU run that warns of a singular matrix is run again with the default solver,
+       which must then run clean. Run to the end with KLU, the start-up agreed within
+       0.003 % in amplitude and 0.0006 % in frequency.
+     - ``tests/test_spice.py`` (the fallback, and the sizing sweep at ss_m40_1v08 kept as
+       a listed miss of KLU alone). ``python3 -m chukar.measure.rate --solvers`` at
+       f6b4760: KLU and the default solver agree within 0.0001 % in frequency and 0.004 %
+       in amplitude at TT, lowest code, 51 ns, and KLU took 14 % less wall time.
+   * - 57
+     - With ``rfmode=1`` on the switch, the unit bench's transient stops on "timestep too
+       small" after the bit falls.
+     - low
+     - The RF kinds of the unit are measured in AC only. Listed as a miss.
+     - ``make characterise`` at 54ae9da.
+   * - 58
+     - Magic writes a floating net with about 2 fF to VSS at each resistor of both units,
+       coupled by 0.23 fF (``sc_unit``) or 0.17 fF (``sc_fine``) to its terminal. If it is
+       the resistor's body, that capacitance is counted twice.
+     - low
+     - Stated in the units' report. Not investigated further.
+     - ``signoff extract`` at 54ae9da.
