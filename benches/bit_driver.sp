@@ -1,16 +1,17 @@
 * bit_driver: output resistance and settling of one bank bit's BN net
 * The dollar placeholders are filled by chukar/sizing/driver.py for each set
-* of sizes, load and corner. The schematic inverter drives the stand-in
-* loads of one bit, and a second set of equal loads is driven by an ideal
-* step of the same edge, which gives the settling of the resistors alone.
+* of sizes, load and corner. The schematic inverter drives the bias
+* resistors of one bit, each as the coarse unit draws it, and a second set of
+* equal loads is driven by an ideal step of the same edge, which gives the
+* settling of the resistors alone.
 
 $header
 
 $driver
 
-* one unit terminal: its rhigh bias resistor, the junction and plate at the far end
+* one unit terminal: its rhigh bias resistor, the switch terminal at the far end
 .subckt unit_load BN
-XR BN T 0 rhigh w=$resistor_w l=$resistor_l
+$load_resistor
 CT T 0 $terminal_cap
 .ends unit_load
 
@@ -36,7 +37,7 @@ VOLA OLA 0 $low_above
 VOLB OLB 0 $low_below
 
 * one resistor at half the supply
-XRM RM 0 0 rhigh w=$resistor_w l=$resistor_l
+$probe_resistor
 VRM RM 0 $half
 
 .control

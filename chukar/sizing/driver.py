@@ -14,11 +14,12 @@ import numpy as np
 from chukar import spice
 from chukar.kit import Kit, default_kit
 from chukar.primitives.bit_driver import BitDriver
-from chukar.primitives.devices import MosDevice, check_count, check_kit, check_length
-from chukar.sizing.unit import SizingError
-from chukar.sizing.window import LIMITS_FILE
+from chukar.primitives.devices import MosDevice, Resistor, check_count, check_kit, check_length
+from chukar.sizing import unit
+from chukar.sizing.unit import SizingError, UnitSizes
+from chukar.sizing.window import LIMITS_FILE, unit_steps_f
 from chukar.spice import Corner, corners_from_limits
-from chukar.units import is_number, nm_to_spice
+from chukar.units import is_number
 
 BENCH = Path(__file__).resolve().parents[2] / "benches" / "bit_driver.sp"
 WAVEFORMS = "waveforms.dat"
@@ -35,15 +36,7 @@ SHARE_TARGET    = 0.07     # what the sizing aims at, below the limit
 # lowest rhigh resistance, where the driver's share is largest.
 CORNERS = ("tt", "ss_m40_1v08", "ss_125_1v08", "ss_m40_1v08_bcs")
 
-BIT_UNITS        = 32       # coarse units on the largest bit
-RESISTOR_W_NM    = 500
-RESISTOR_L_NM    = 36_000
-
-# Junction of the switch terminal and the Metal5 bottom plate to the
-# substrate, an estimate until the units with resistor bias are sized.
-# The MIM itself is left out, because a larger far-end capacitance only
-# lowers the driver's share.
-TERMINAL_CAP_F = 3e-15
+BIT_UNITS = 32       # coarse units on the largest bit
 
 # bench timing
 EDGE_S        = 50e-12
@@ -63,27 +56,56 @@ ROUNDS         = 6
 # ----------------------------------------------------------------------------
 
 
+def coarse_unit(folder, kit: Kit | None = None) -> UnitSizes:
+    """sc_unit as the build sizes it, for the coarse step of the design window."""
+    kit = kit or default_kit()
+    return unit.sized_units({"sc_unit": unit_steps_f()["sc_unit"]}, folder, kit=kit)["sc_unit"][0]
+
+
 @dataclass(frozen=True)
 class BitLoad:
-    """The units' bias resistors on one BN net, two for each unit."""
+    """The units' bias resistors on one BN net, two for each unit.
 
+    Without terminal_cap_f the far end of each resistor takes the unit
+    sizing's terminal figure at each corner, less the resistor's own end,
+    which the kit's model already places there.
+    """
+
+    unit: UnitSizes
     units: int = BIT_UNITS
-    resistor_w_nm: int = RESISTOR_W_NM
-    resistor_l_nm: int = RESISTOR_L_NM
-    terminal_cap_f: float = TERMINAL_CAP_F
-    kit: Kit = field(default_factory=default_kit, compare=False, repr=False)
+    terminal_cap_f: float | None = None
 
     def __post_init__(self):
-        check_kit(self.kit)
+        if not isinstance(self.unit, UnitSizes):
+            raise SizingError(f"a bit load needs the unit's sizes, not {self.unit!r}")
         check_count("units", self.units, 1, 1024, "bit_units")
-        for name in ("resistor_w_nm", "resistor_l_nm"):
-            check_length(self.kit, name, getattr(self, name))
-        if not is_number(self.terminal_cap_f) or not 0 < self.terminal_cap_f < 1e-12:
-            raise SizingError(f"terminal_cap_f = {self.terminal_cap_f!r} F is not a capacitance of a unit terminal")
+        if self.terminal_cap_f is not None:
+            check_terminal_cap(self.terminal_cap_f)
+
+    @property
+    def kit(self) -> Kit:
+        return self.unit.kit
+
+    @property
+    def resistor(self) -> Resistor:
+        return self.unit.resistor
 
     @property
     def resistors(self) -> int:
         return 2 * self.units
+
+    def far_cap_f(self, corner: Corner, folder) -> float:
+        """Capacitance beyond the resistor's model at its far end."""
+        if self.terminal_cap_f is not None:
+            return self.terminal_cap_f
+        figures = unit.unit_figures(self.unit, corner, self.kit, Path(folder))
+        return check_terminal_cap(figures.terminal_cap_f - self.resistor.capacitance_f / 2)
+
+
+def check_terminal_cap(value) -> float:
+    if not is_number(value) or not 0 < value < 1e-12:
+        raise SizingError(f"terminal_cap_f = {value!r} F is not a capacitance of a unit terminal")
+    return value
 
 
 # ----------------------------------------------------------------------------
@@ -154,16 +176,18 @@ def extracted_driver(path) -> str:
     return text
 
 
-def deck(sizes: DriverSizes, load: BitLoad, corner: Corner, kit: Kit | None = None, driver_text: str | None = None) -> str:
+def deck(
+    sizes: DriverSizes, load: BitLoad, corner: Corner, far_cap_f: float, kit: Kit | None = None, driver_text: str | None = None
+) -> str:
     vdd = corner.vdd_v
     half = PROBE_V / 2
     template = string.Template(BENCH.read_text())
     return template.substitute(
         header="\n".join(spice.header(corner, kit or sizes.kit)),
         driver=driver_text or sizes.cell("bit_driver").subckt(),
-        resistor_w=nm_to_spice(load.resistor_w_nm),
-        resistor_l=nm_to_spice(load.resistor_l_nm),
-        terminal_cap=f"{load.terminal_cap_f:.6g}",
+        load_resistor=load.resistor.spice("R", "BN", "T", "0"),
+        probe_resistor=load.resistor.spice("RM", "RM", "0", "0"),
+        terminal_cap=f"{check_terminal_cap(far_cap_f):.6g}",
         vdd=f"{vdd:g}",
         half=f"{vdd / 2:g}",
         edge=f"{EDGE_S:g}",
@@ -262,6 +286,8 @@ class DriverFigures:
     rout_high_ohm: float
     rout_low_ohm: float
     resistor_ohm: float
+    resistor_cap_f: float
+    terminal_cap_f: float
     resistors: int
     bn_fall_s: float
     bn_rise_s: float
@@ -284,6 +310,11 @@ class DriverFigures:
         return self.resistor_ohm / self.resistors
 
     @property
+    def far_cap_f(self) -> float:
+        """Half the resistor's body and the terminal beyond it."""
+        return self.resistor_cap_f / 2 + self.terminal_cap_f
+
+    @property
     def fall_share(self) -> float:
         return self.far_fall_s / self.ideal_fall_s - 1
 
@@ -303,8 +334,9 @@ def driver_figures(
     folder = Path(folder)
     waveforms = folder / WAVEFORMS
     waveforms.unlink(missing_ok=True)
+    far_cap = load.far_cap_f(corner, folder / "unit")
     printed = spice.run(
-        deck(sizes, load, corner, kit, driver_text), folder, expect=("rout_high_ohm", "rout_low_ohm", "resistor_ohm")
+        deck(sizes, load, corner, far_cap, kit, driver_text), folder, expect=("rout_high_ohm", "rout_low_ohm", "resistor_ohm")
     )
     wave = read_waveforms(waveforms)
     vdd = corner.vdd_v
@@ -327,6 +359,8 @@ def driver_figures(
         rout_high_ohm=printed["rout_high_ohm"],
         rout_low_ohm=printed["rout_low_ohm"],
         resistor_ohm=printed["resistor_ohm"],
+        resistor_cap_f=load.resistor.capacitance_f,
+        terminal_cap_f=far_cap,
         resistors=load.resistors,
         bn_fall_s=settle("bn", driven_fall, second, 0.0),
         bn_rise_s=settle("bn", driven_rise, end, vdd),
@@ -429,17 +463,21 @@ def table(sizes: DriverSizes, figures: list[DriverFigures]) -> list[str]:
     lines = [
         f"bit_driver: nmos {sizes.nmos_w_nm / 1000:g} / {sizes.l_nm / 1000:g} um, "
         f"pmos {sizes.pmos_w_nm / 1000:g} / {sizes.l_nm / 1000:g} um, {sizes.fingers} fingers",
-        f"{'corner':16} {'Rout hi':>8} {'Rout lo':>8} {'R/64':>7} {'BN fall':>8} {'BN rise':>8} "
+        f"{'corner':16} {'Rout hi':>8} {'Rout lo':>8} {'R/64':>7} {'C far':>6} {'BN fall':>8} {'BN rise':>8} "
         f"{'far fall':>9} {'far rise':>9} {'R fall':>7} {'R rise':>7} {'share f':>8} {'share r':>8}",
     ]
     for item in figures:
         lines.append(
             f"{item.corner:16} {item.rout_high_ohm:8.1f} {item.rout_low_ohm:8.1f} {item.load_ohm:7.0f} "
+            f"{item.far_cap_f * 1e15:6.2f} "
             f"{item.bn_fall_s * 1e9:8.3f} {item.bn_rise_s * 1e9:8.3f} {item.far_fall_s * 1e9:9.3f} "
             f"{item.far_rise_s * 1e9:9.3f} {item.ideal_fall_s * 1e9:7.3f} {item.ideal_rise_s * 1e9:7.3f} "
             f"{item.fall_share:8.1%} {item.rise_share:8.1%}"
         )
-    lines.append("ohm and ns; R fall and R rise are the terminals on an ideal step; shares are the driver's addition")
+    lines.append(
+        "ohm, fF and ns; C far is the resistor's far end; R fall and R rise are the terminals on an ideal step; "
+        "shares are the driver's addition"
+    )
     return lines
 
 
@@ -447,10 +485,10 @@ def main(argv: list[str] | None = None) -> None:
     parser = argparse.ArgumentParser(description="Output resistance and BN settling of the bit driver.")
     parser.add_argument("--out", type=Path, default=Path("build/sizing/bit_driver"))
     parser.add_argument("--size", action="store_true", help="size afresh from the design instead of checking it")
-    parser.add_argument("--terminal-cap", type=float, default=TERMINAL_CAP_F, help="far-end capacitance of each resistor, F")
+    parser.add_argument("--terminal-cap", type=float, help="far-end capacitance beyond each resistor, F, in place of the unit's")
     parser.add_argument("--extracted", type=Path, help="an extracted bit_driver netlist to run in place of the schematic")
     arguments = parser.parse_args(argv)
-    load = BitLoad(terminal_cap_f=arguments.terminal_cap)
+    load = BitLoad(coarse_unit(arguments.out / "sc_unit"), terminal_cap_f=arguments.terminal_cap)
     if arguments.size and arguments.extracted:
         parser.error("--size runs the schematic and takes no extracted netlist")
     if arguments.size:
