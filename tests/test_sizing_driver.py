@@ -8,7 +8,8 @@ import math
 import numpy as np
 import pytest
 
-from chukar.sizing import driver
+from chukar.kit import default_kit
+from chukar.sizing import driver, unit
 from chukar.sizing.driver import BitLoad, DriverFigures, DriverSizes
 from chukar.sizing.unit import SizingError
 from chukar.spice import SpiceError
@@ -17,9 +18,20 @@ BAND = 0.012
 
 
 @pytest.fixture(scope="module")
-def figures(tmp_path_factory):
+def coarse(tmp_path_factory):
+    return driver.coarse_unit(tmp_path_factory.mktemp("coarse"))
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory, coarse):
     folder = tmp_path_factory.mktemp("driver")
-    return {item.corner: item for item in driver.all_figures(driver.design(), BitLoad(), folder)}
+    return {item.corner: item for item in driver.all_figures(driver.design(), BitLoad(coarse), folder)}
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    """sc_unit's sizes without a sizing run, for the checks that simulate nothing."""
+    return unit.provisional(default_kit(), 3090, 5820)
 
 
 def made(corner="tt", fall=1.05, rise=1.05, **changes):
@@ -28,7 +40,9 @@ def made(corner="tt", fall=1.05, rise=1.05, **changes):
         corner=corner,
         rout_high_ohm=60.0,
         rout_low_ohm=55.0,
-        resistor_ohm=117e3,
+        resistor_ohm=71.66e3,
+        resistor_cap_f=2.2e-15,
+        terminal_cap_f=5.55e-15,
         resistors=64,
         bn_fall_s=0.7e-9,
         bn_rise_s=0.7e-9,
@@ -47,11 +61,11 @@ def made(corner="tt", fall=1.05, rise=1.05, **changes):
 
 
 def test_elmore_share_at_one_point():
-    # 100 ohm into 64 x 1.75 fF near ends and 64 x (1.75 + 3) fF far ends,
-    # against 117 kohm x 4.75 fF: 100 x 416 fF / 555.75 fs = 0.07485
-    share = driver.elmore_share(100.0, 117e3, 3.5e-15, 3e-15, 64)
-    assert share == pytest.approx(100 * 416e-15 / (117e3 * 4.75e-15), rel=1e-12)
-    assert share == pytest.approx(0.07485, abs=1e-5)
+    # 100 ohm into 64 x 1.1 fF near ends and 64 x (1.1 + 5.55) fF far ends,
+    # against 71.66 kohm x 6.65 fF: 100 x 496 fF / 476.539 fs = 0.10408
+    share = driver.elmore_share(100.0, 71.66e3, 2.2e-15, 5.55e-15, 64)
+    assert share == pytest.approx(100 * 496e-15 / (71.66e3 * 6.65e-15), rel=1e-12)
+    assert share == pytest.approx(0.10408, abs=1e-5)
 
 
 def test_settling_of_one_pole_is_tau_ln_100():
@@ -66,9 +80,10 @@ def test_settling_of_one_pole_is_tau_ln_100():
 
 def test_resistors_alone_settle_as_their_far_end_pole(figures):
     # the ideal step reaches the far end through R alone, and the kit's
-    # model puts half of the 3.5 fF body there
+    # model puts half of the 2.2 fF body there
     typical = figures["tt"]
-    tau = typical.resistor_ohm * (3.5e-15 / 2 + driver.TERMINAL_CAP_F)
+    assert typical.resistor_cap_f == pytest.approx(2.2e-15, rel=0.01)
+    tau = typical.resistor_ohm * typical.far_cap_f
     assert typical.ideal_fall_s == pytest.approx(tau * math.log(100), rel=0.03)
     assert typical.ideal_rise_s == pytest.approx(typical.ideal_fall_s, rel=0.01)
 
@@ -76,8 +91,37 @@ def test_resistors_alone_settle_as_their_far_end_pole(figures):
 def test_driver_share_near_its_elmore_estimate(figures):
     # the bench adds the inverter's own delay and drain capacitance
     for item in figures.values():
-        estimate = driver.elmore_share(max(item.rout_high_ohm, item.rout_low_ohm), item.resistor_ohm, 3.5e-15, driver.TERMINAL_CAP_F, 64)
+        rout = max(item.rout_high_ohm, item.rout_low_ohm)
+        estimate = driver.elmore_share(rout, item.resistor_ohm, item.resistor_cap_f, item.terminal_cap_f, 64)
         assert estimate * 0.8 < item.worst_share < estimate * 1.6, item.corner
+
+
+# ----------------------------------------------------------------------------
+# Load from the unit
+# ----------------------------------------------------------------------------
+
+
+def test_far_end_is_the_unit_terminal_less_the_resistor_end(figures, coarse, tmp_path):
+    typical = figures["tt"]
+    terminal = unit.unit_figures(coarse, driver.corners(("tt",))[0], folder=tmp_path)
+    assert typical.terminal_cap_f == pytest.approx(terminal.terminal_cap_f - coarse.resistor.capacitance_f / 2, rel=1e-9)
+    assert typical.far_cap_f == pytest.approx(terminal.terminal_cap_f, rel=1e-9)
+
+    # the two benches hold the resistor at different levels
+    assert typical.resistor_ohm == pytest.approx(terminal.resistor_ohm, rel=1e-4)
+
+
+def test_bench_draws_the_unit_resistor(coarse):
+    assert (coarse.resistor_w_nm, coarse.resistor_l_nm, coarse.resistor_bends) == (500, 5000, 3)
+    text = driver.deck(driver.design(), BitLoad(coarse), driver.corners(("tt",))[0], 5.55e-15)
+    assert "XR BN T 0 rhigh w=0.5u l=5u b=3" in text
+    assert "XRM RM 0 0 rhigh w=0.5u l=5u b=3" in text
+    assert "CT T 0 5.55e-15" in text
+
+
+def test_terminal_override_skips_the_unit(drawn, tmp_path):
+    assert BitLoad(drawn, terminal_cap_f=18e-15).far_cap_f(driver.corners(("tt",))[0], tmp_path) == 18e-15
+    assert not any(tmp_path.iterdir())
 
 
 # ----------------------------------------------------------------------------
@@ -100,7 +144,7 @@ def test_output_resistance_well_below_the_load(figures):
 
 
 def test_load_resistance_follows_the_corner(figures):
-    assert figures["tt"].load_ohm == pytest.approx(117e3 / 64, rel=0.03)
+    assert figures["tt"].load_ohm == pytest.approx(71.66e3 / 64, rel=0.03)
     assert figures["ss_m40_1v08"].load_ohm > figures["tt"].load_ohm > figures["ss_m40_1v08_bcs"].load_ohm
 
 
@@ -177,19 +221,35 @@ def test_garbled_waveform_file_is_refused(tmp_path):
         driver.read_waveforms(tmp_path / "missing.dat")
 
 
-def test_load_and_sizes_are_checked(tmp_path):
+def test_load_and_sizes_are_checked(tmp_path, drawn):
     with pytest.raises(SizingError, match="terminal_cap_f"):
-        BitLoad(terminal_cap_f=-1e-15)
+        BitLoad(drawn, terminal_cap_f=-1e-15)
     with pytest.raises(SizingError, match="terminal_cap_f"):
-        BitLoad(terminal_cap_f=math.nan)
+        BitLoad(drawn, terminal_cap_f=math.nan)
+    with pytest.raises(SizingError, match="terminal_cap_f"):
+        BitLoad(drawn, terminal_cap_f="5e-15")
+    with pytest.raises(SizingError, match="unit's sizes"):
+        BitLoad(None)
+    with pytest.raises(SizingError, match="unit's sizes"):
+        BitLoad(drawn.resistor)
     with pytest.raises(ValueError, match="bit_units"):
-        BitLoad(units=0)
+        BitLoad(drawn, units=0)
     with pytest.raises(ValueError, match="grid"):
-        BitLoad(resistor_l_nm=36_002)
+        drawn.replace(resistor_l_nm=5_002)
+    with pytest.raises(SizingError, match="terminal_cap_f"):
+        driver.deck(driver.design(), BitLoad(drawn), driver.corners(("tt",))[0], 0.0)
     with pytest.raises(ValueError, match="leave a drain"):
         dataclasses.replace(driver.design(), nmos_w_nm=11_000, pmos_w_nm=33_000, fingers=11)
     with pytest.raises(SizingError, match="not in"):
         driver.corners(("tt", "nowhere"))
+
+
+def test_terminal_cap_just_past_its_bound(drawn):
+    assert BitLoad(drawn, units=1024, terminal_cap_f=0.9999e-12).terminal_cap_f == 0.9999e-12
+    with pytest.raises(SizingError, match="terminal_cap_f"):
+        BitLoad(drawn, terminal_cap_f=1.0001e-12)
+    with pytest.raises(ValueError, match="bit_units"):
+        BitLoad(drawn, units=1025)
 
 
 def test_finger_count_just_past_the_widest_finger():
@@ -218,11 +278,11 @@ def test_elmore_share_refuses_a_resistor_without_settling():
 # ----------------------------------------------------------------------------
 
 
-def test_extracted_driver_replaces_the_schematic(tmp_path):
+def test_extracted_driver_replaces_the_schematic(tmp_path, drawn):
     path = tmp_path / "bit_driver.spice"
     path.write_text(".subckt bit_driver B BN VDD VSS\nX0 BN B VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
     text = driver.extracted_driver(path)
-    deck = driver.deck(driver.design(), BitLoad(), driver.corners(("tt",))[0], driver_text=text)
+    deck = driver.deck(driver.design(), BitLoad(drawn), driver.corners(("tt",))[0], 5.55e-15, driver_text=text)
     assert "X0 BN B VSS VSS sg13_lv_nmos w=1u l=0.13u" in deck
     assert "XMN " not in deck
 

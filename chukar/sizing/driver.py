@@ -145,10 +145,10 @@ class DriverSizes:
 def design(kit: Kit | None = None) -> DriverSizes:
     """The driver as sized for the 32-unit bit by size_driver."""
     return DriverSizes(
-        nmos_w_nm = 12_600,
-        pmos_w_nm = 32_040,
+        nmos_w_nm = 18_720,
+        pmos_w_nm = 48_780,
         l_nm      = 130,
-        fingers   = 12,
+        fingers   = 18,
         kit       = kit or default_kit(),
     )
 
