@@ -514,7 +514,7 @@ The ports are listed in the following table.
      - ground rail at the bottom edge, over the substrate tap
 
 The sizes are set in ``chukar/sizing/driver.py`` and listed in the following table, with the
-cell size of the LEF view built at commit 4ea62ce.
+cell size of the LEF view built at commit 659bc9a.
 
 .. list-table::
    :header-rows: 1
@@ -524,34 +524,44 @@ cell size of the LEF view built at commit 4ea62ce.
      - Fingers
      - Finger width
    * - NMOS
-     - 12.6 / 0.13 um
-     - 12
-     - 1.05 um
+     - 18.72 / 0.13 um
+     - 18
+     - 1.04 um
    * - PMOS
-     - 32.04 / 0.13 um
-     - 12
-     - 2.67 um
+     - 48.78 / 0.13 um
+     - 18
+     - 2.71 um
    * - Cell
-     - 8.20 x 7.97 um
+     - 11.26 x 8.00 um
      -
      -
 
-The bench ``benches/bit_driver.sp`` drives 64 stand-in loads from the schematic inverter.
-Each load is the kit's ``rhigh`` of 0.5 x 36 um, whose model puts half of its 3.5 fF body
-at each end, with 3 fF at its far end for the switch junction and the bottom plate. A
-second set of equal loads is driven by an ideal step with the same 50 ps edge, which gives
-the settling of the resistors alone. Each time runs from the 50 % point of the input edge
-to the last entry into 1 % of VDD around the final rail. The fall is the edge on which B
-rises. The driver's share is the far-end settling with the inverter over that with the
-ideal step, less one. It must stay within 10 %, and the sizing aims at 7 %. The output
-resistance is the slope at each rail from two forced levels 1 mV apart. ``python3 -m
-chukar.sizing.driver --size`` widens each device by its edge's share over 7 % until every
-corner meets that aim, and the sizes of the table above meet it on the first round. Besides TT and
-SS, -40 C, 1.08 V the bench runs the two slow corners with the lowest ``rhigh`` resistance,
-where the driver's share is largest.
+The bench ``benches/bit_driver.sp`` drives 64 loads from the schematic inverter. Each load
+is the bias resistor of ``sc_unit`` as the unit sizing sets it (``rhigh`` 0.5 / 5 um with 3
+bends, 2.20 fF of body, half at each end in the kit's model). The unit is sized afresh on
+every run, as the build does. The capacitance at the far end is the unit sizing's terminal
+figure at each corner (switch junction, kit resistor end, Metal5 bottom plate and via drop,
+with the bit low), less the resistor end that the bench's own resistor already places
+there. The MIM is left out, because a larger far-end capacitance only lowers the driver's
+share. A second set of equal loads is driven by an ideal step with the same 50 ps edge,
+which gives the settling of the resistors alone. Each time runs from the 50 % point of the
+input edge to the last entry into 1 % of VDD around the final rail. The fall is the edge on
+which B rises. The driver's share is the far-end settling with the inverter over that with
+the ideal step, less one. It must stay within 10 %, and the sizing aims at 7 %. The output
+resistance is the slope at each rail from two forced levels 1 mV apart. Besides TT and SS,
+-40 C, 1.08 V the bench runs the two slow corners with the lowest ``rhigh`` resistance, where
+the driver's share is largest.
 
-The figures below were printed by ``python3 -m chukar.sizing.driver`` at commit 4ea62ce.
-Resistances are in ohm and times in ns.
+On the drawn units the previous inverter (12.6 / 32.04 um in 12 fingers) added 10.0 % at
+``ss_125_1v08`` and 10.1 % at ``ss_m40_1v08_bcs``, above the bound, in ``python3 -m
+chukar.sizing.driver`` at commit e5dc928. The resistor is 71.7 kohm against the 117 kohm of
+the earlier stand-in, so R/64 fell from 1826 to 1120 ohm at TT. ``python3 -m
+chukar.sizing.driver --size`` at that commit widened each device by its edge's share over
+7 % and met that aim with the sizes of the table above on its fourth round.
+
+The figures below were printed by ``python3 -m chukar.sizing.driver`` at commit 659bc9a.
+Resistances are in ohm, capacitances in fF and times in ns. C far is the capacitance at the
+resistor's far end, half its body and the terminal beyond it.
 
 .. list-table::
    :header-rows: 1
@@ -560,6 +570,7 @@ Resistances are in ohm and times in ns.
      - Rout high
      - Rout low
      - R/64
+     - C far
      - BN fall
      - BN rise
      - Terminal fall
@@ -568,66 +579,68 @@ Resistances are in ohm and times in ns.
      - Share fall
      - Share rise
    * - tt
-     - 61.9
-     - 55.3
-     - 1826
-     - 0.670
-     - 0.730
-     - 2.679
-     - 2.683
-     - 2.563
+     - 40.7
+     - 37.2
+     - 1120
+     - 6.65
+     - 0.613
+     - 0.652
+     - 2.294
+     - 2.296
+     - 2.193
      - 4.6 %
      - 4.7 %
    * - ss_m40_1v08
-     - 77.4
-     - 67.1
-     - 2655
-     - 0.826
-     - 0.932
-     - 3.876
-     - 3.880
-     - 3.725
-     - 4.0 %
+     - 50.8
+     - 45.2
+     - 1627
+     - 6.80
+     - 0.780
+     - 0.856
+     - 3.390
+     - 3.394
+     - 3.258
+     - 4.1 %
      - 4.2 %
    * - ss_125_1v08
-     - 90.0
-     - 84.4
-     - 1813
-     - 0.938
-     - 0.966
-     - 2.722
-     - 2.719
-     - 2.545
+     - 59.1
+     - 56.8
+     - 1111
+     - 6.86
+     - 0.864
+     - 0.877
+     - 2.404
+     - 2.401
+     - 2.247
      - 7.0 %
-     - 6.9 %
+     - 6.8 %
    * - ss_m40_1v08_bcs
-     - 77.4
-     - 67.1
-     - 1595
-     - 0.781
-     - 0.844
-     - 2.390
-     - 2.394
-     - 2.238
+     - 50.8
+     - 45.2
+     - 979
+     - 6.79
+     - 0.715
+     - 0.760
+     - 2.091
+     - 2.095
+     - 1.958
      - 6.8 %
      - 7.0 %
 
-The output resistance is 2.5 to 5.0 % of R/64. The resistors alone settle in 4.6 time
-constants of R times the far-end capacitance, 2.563 ns at TT against 2.557 ns from 116.9
-kOhm and 4.75 fF. The same command with ``--extracted build/extracted/bit_driver.spice``,
-after ``signoff extract signoff/dco.toml bit_driver`` at commit 4ea62ce, gave every figure
-within 1 ps and 0.1 % of the table, because the cell's 10 fF of wiring is small against the
-112 fF of resistor bodies at BN. With the coarse MIM of about 15 fF added at each far end
-(``--terminal-cap 18e-15``) the terminals settle in 9.7 to 16.0 ns and the share falls to
-2.9 to 5.5 %, because the near-end bodies then weigh less.
+The output resistance is 3.1 to 5.3 % of R/64. The resistors alone settle in 4.6 time
+constants of R times C far, 2.193 ns at TT against 2.194 ns from 71.66 kohm and 6.65 fF. The
+same command with ``--extracted build/signoff/dco/netlists/bit_driver.spice``, the netlist of
+the sign-off run below, gave every figure within 2 ps and 0.1 % of the table, because the
+cell's 14.8 fF of wiring is small against the 70 fF of near-end resistor bodies at BN. With
+the coarse MIM of 14.8 fF at TT added at each far end (``--terminal-cap 20.4e-15``) the
+terminals settle in 6.5 to 10.7 ns and the share falls to 3.2 to 5.8 %.
 
-The cell passed drc, lvs (2 devices and 4 ports match), pex (10.06 fF of wiring), lef and
+The cell passed drc, lvs (2 devices and 4 ports match), pex (14.79 fF of wiring), lef and
 rebuilt in ``signoff run signoff/dco.toml --only drc,lvs,pex,lef,rebuilt`` at commit
-4ea62ce. That run is not a sign-off, because it leaves checks out.
+659bc9a. That run is not a sign-off, because it leaves checks out.
 
-The 3 fF at each far end is an estimate until the units with resistor bias are drawn, and
-a larger figure only lowers the share. The BN route of the bank is not in the bench. The
-inverter adds 44.6 um of gate to the bit's own load of 32 switch gates.
+The BN route of the bank is not in the bench. The inverter adds 67.5 um of gate to the bit's
+own load of 32 switch gates.
 
 6 Open points
 =============
