@@ -357,9 +357,9 @@ R and L. The fixed capacitor (the budget's remainder, moved by the corner's MIM 
 the 20 fF loads are ideal stand-ins. EN rises at 1 ns with the tank seeded by the 64 uV
 impulse of the schematic runs, and the amplitude is the differential peak 45 to 50 ns
 after EN. Every run is made twice, once as extracted and once with ``rfmode=1`` added to
-every MOS of the units. The runs were made at commit 803e217 with the former tail of 70
-units, whose 70 tail devices the extracted mirror then held, and they have not been run
-on the present tail. The results are given in the following table.
+every MOS of the units. The runs in the first table were made at commit 803e217 with the
+former units, biased by MOS pull-ups and pull-downs, and the former tail of 70 units. The
+runs on the present cells follow it. The results are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -444,6 +444,80 @@ mean current that VDD does not deliver and zero-crossing and FFT frequencies mor
 for all eight runs. Its two frequency figures differ by at most 0.034 MHz. At the highest code the units' switches are on and ``rfmode=1`` changes
 nothing that the table shows; at the lowest code it lowers the amplitude by 33 to 41 mV,
 the loss of the off banks' pull-ups.
+
+``make characterise-core`` on the present cells (units biased through ``rhigh`` from BN,
+each bank's BN driven by a source at the inverted bit level, the 16-finger tail, KLU) was
+run at commit 2f4eccc. Seven of the eight runs gave the figures in the following table.
+The run at SS, 125 C, highest code with ``rfmode=1`` on the units failed at the first
+time step (2e-14 s) with both numerical settings of the bench, naming the node
+``xpairp.untied_substrate``, and the same deck with ngspice's default solver failed in
+the same way. That run is a listed miss, and because the script stops on it, the figures
+below were read from the records of the other seven runs with the bench's own
+measurement, outside the script.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Units
+     - Amplitude (V)
+     - 0.6 V after EN (ns)
+     - Frequency (GHz)
+     - Mean current (mA)
+   * - ss_m40_1v08
+     - lowest
+     - as extracted
+     - 1.099
+     - 8.2
+     - 5.422
+     - 2.08
+   * - ss_m40_1v08
+     - lowest
+     - rfmode=1
+     - 1.099
+     - 8.1
+     - 5.477
+     - 2.08
+   * - ss_m40_1v08
+     - highest
+     - as extracted
+     - 1.007
+     - 11.5
+     - 4.469
+     - 2.34
+   * - ss_m40_1v08
+     - highest
+     - rfmode=1
+     - 1.007
+     - 11.5
+     - 4.466
+     - 2.35
+   * - ss_125_1v08
+     - lowest
+     - as extracted
+     - 0.898
+     - 6.8
+     - 5.451
+     - 2.38
+   * - ss_125_1v08
+     - lowest
+     - rfmode=1
+     - 0.900
+     - 6.7
+     - 5.507
+     - 2.38
+   * - ss_125_1v08
+     - highest
+     - as extracted
+     - 0.709
+     - 11.7
+     - 4.484
+     - 2.52
+
+Each of the seven reaches 0.6 V, and the two frequency figures of every window differ by
+0.015 MHz at most. With ``rfmode=1`` on the units the lowest code runs 55 MHz higher and
+loses no amplitude, where the former MOS-biased units lost 33 to 41 mV.
 
 The rate is the wall time of each ngspice run over the 51 ns simulated, with the eight
 runs sharing the machine's eight cores: 6.4 to 8.2 s/ns as extracted and 19.2 to 22.3 s/ns
@@ -535,6 +609,14 @@ single run is a rough figure.
      - 0.20
      - 34.64
      - 3.46
+
+The present cells (units biased through ``rhigh``, the 16-finger tail) ran ``make rate`` at
+commit d2bd715 with load averages of 0.83, 2.77 and 2.75: 35.98 s of wall time, 0.75 s of
+load, 0.13 s of operating point and 35.07 s of transient, 3.51 s/ns. That is no faster
+than the former cells and misses the 1.8 s/ns aimed at. The share of each cell in the
+transient time has not been measured yet. The units now hold 142 ``rhigh`` instances of
+the kit's OSDI resistor model in place of 284 MOS, and the pairs keep ``rfmode=1`` on every
+finger, so those two are the first candidates.
 
 The start-up of 51 ns at TT and the lowest code was run once with each solver, both runs
 at once, by ``make solvers`` (``python3 -m chukar.measure.rate --solvers``) at commit
