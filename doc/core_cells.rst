@@ -447,7 +447,7 @@ the loss of the off banks' pull-ups.
 
 ``make characterise-core`` on the present cells (units biased through ``rhigh`` from BN,
 each bank's BN driven by a source at the inverted bit level, the 16-finger tail, KLU) was
-run at commit 2f4eccc. Seven of the eight runs gave the figures in the following table.
+run at commit a183a8c. Seven of the eight runs gave the figures in the following table.
 The run at SS, 125 C, highest code with ``rfmode=1`` on the units failed at the first
 time step (2e-14 s) with both numerical settings of the bench, naming the node
 ``xpairp.untied_substrate``, and the same deck with ngspice's default solver failed in

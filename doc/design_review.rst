@@ -673,9 +673,10 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
      - Resistor bias in the units (no MOS but the switch in ``sc_unit``, the switch and
        two pull-downs in ``sc_fine``), a tail of 16 fingers of 10 um, and KLU in every
        run. ``make rate`` measures the rate of a 10 ns start-up at TT on one core.
-     - ``make rate``: 3.46 s/ns on the present cells at 6513ca2 on a quiet machine
-       (2.87 and 3.92 s/ns under load). The figure for the new cells is in the closing
-       note of this step and in the core cells report, section 5.
+     - ``make rate``: 3.46 s/ns on the former cells at 6513ca2 on a quiet machine
+       (2.87 and 3.92 s/ns under load), and 3.51 s/ns on the present cells at d2bd715
+       (load averages 0.83, 2.77 and 2.75), which misses the 1.8 s/ns aimed at. The share
+       of each cell is not measured yet (core cells report, section 5).
    * - 51
      - Design-review finding 19: with ``rfmode=1`` the MOS pull-up of the old unit is a
        distributed RC line at 5 GHz, and the off-state Q of ``sc_unit`` fell from 132 to

@@ -112,6 +112,7 @@ def test_analysis_just_past_the_process_fails():
         {"simulated_s": 0.0},
         {"transient_s": 0.0},
         {"wall_s": -1.0},
+        {"wall_s": 0.0},
         {"cpu_s": math.nan},
         {"analysis_s": None},
         {"transient_s": "15.5"},

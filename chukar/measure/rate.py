@@ -95,8 +95,8 @@ class Timing:
             value = getattr(self, key)
             if not is_number(value) or value < 0:
                 raise RateError(f"{key} = {value!r} is no time")
-        if self.simulated_s == 0 or self.transient_s == 0:
-            raise RateError("a rate needs simulated time and transient time above zero")
+        if self.simulated_s == 0 or self.transient_s == 0 or self.wall_s == 0:
+            raise RateError("a rate needs simulated, transient and wall time above zero")
         if self.transient_s > self.analysis_s:
             raise RateError(f"transient {self.transient_s:g} s is longer than the whole analysis {self.analysis_s:g} s")
         if self.analysis_s > self.cpu_s:
@@ -118,7 +118,7 @@ class Timing:
     @property
     def core_share(self) -> float:
         """The part of the wall time in which the run held a core."""
-        return self.cpu_s / self.wall_s if self.wall_s > 0 else math.nan
+        return self.cpu_s / self.wall_s
 
 
 def with_rusage(deck: str) -> str:
