@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 EXTRACTED = xpair_p xpair_n tail_mirror sc_unit sc_fine
 
-.PHONY: all views sizing lef digest characterise characterise-core core-runs rate solvers check-layout test pytest signoff clean
+.PHONY: all views sizing lef digest characterise characterise-core core-runs rate rate-shares solvers check-layout test pytest signoff clean
 
 all: views sizing
 
@@ -42,6 +42,11 @@ core-runs:
 rate: views
 	signoff extract signoff/dco.toml $(EXTRACTED)
 	$(PYTHON) -m chukar.measure.rate --out build/rate
+
+# the rate benchmark again with each cell kind simplified in turn
+rate-shares: views
+	signoff extract signoff/dco.toml $(EXTRACTED)
+	$(PYTHON) -m chukar.measure.rate --shares --out build/rate
 
 # 51 ns start-up with KLU and with ngspice's default solver
 solvers: views

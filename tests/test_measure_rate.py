@@ -207,3 +207,91 @@ def test_comparison_lines():
     lines, found = rate.comparison_lines({"klu": startup(None, 0.05, 153.0), "sparse": startup(5.4e9, 1.1, 204.0)})
     assert lines[1].split()[1:3] == ["0.0500", "-"]
     assert [line.split(":")[0] for line in found] == ["frequency", "amplitude"]
+
+
+# ----------------------------------------------------------------------------
+# Share of each cell
+# ----------------------------------------------------------------------------
+
+NETLISTS = {
+    "xpair_p": ".subckt xpair_p OUTP OUTN VDD\nX0 OUTN OUTP VDD VDD sg13_lv_pmos w=6.25u l=0.13u rfmode=1\n"
+    "X1 VDD OUTP OUTN VDD sg13_lv_pmos w=6.25u l=0.13u rfmode=1\nCw0 OUTP VDD 1e-15\n.ends xpair_p\n",
+    "xpair_n": ".subckt xpair_n OUTP OUTN TAIL VBN VSS\nX0 OUTN gn TAIL VSS sg13_lv_nmos w=6.25u l=0.13u rfmode=1\n"
+    "X1 gn VBN VSS rppd l=10u w=0.5u b=0\nCw0 gn VSS 2e-15\n.ends xpair_n\n",
+    "tail_mirror": ".subckt tail_mirror IREF EN TAIL VBN VDD VSS\nX0 TAIL VBN VSS VSS sg13_lv_nmos w=10u l=0.2u\n.ends tail_mirror\n",
+    "sc_unit": ".subckt sc_unit P N B BN VSS\nX0 N tn cap_cmim l=3.09u w=3.09u\nX1 tp BN VSS rhigh l=5u w=0.5u b=3 ps=0.18u\n"
+    "X2 tn B tp VSS sg13_lv_nmos w=5.82u l=0.13u\nX4 BN tn VSS rhigh l=5u w=0.5u b=3 ps=0.18u\n.ends sc_unit\n",
+    "sc_fine": ".subckt sc_fine P N B BN VSS\nX1 tp BN VSS rhigh l=5u w=0.5u b=3\nX2 tn B tp VSS sg13_lv_nmos w=2u l=0.13u\n.ends sc_fine\n",
+}
+
+SCHEMATICS = {
+    "xpair_p": ".subckt xpair_p OUTP OUTN VDD\nXMP1A OUTP OUTN VDD VDD sg13_lv_pmos w=12.5u l=0.13u ng=2 rfmode=1\n.ends xpair_p\n",
+    "xpair_n": ".subckt xpair_n OUTP OUTN TAIL VBN VSS\nXMN1A OUTP GP TAIL VSS sg13_lv_nmos w=12.5u l=0.13u ng=2 rfmode=1\n.ends xpair_n\n",
+    "tail_mirror": ".subckt tail_mirror IREF EN TAIL VBN VDD VSS\nXMT TAIL VBN VSS VSS sg13_lv_nmos w=160u l=0.2u ng=16\n.ends tail_mirror\n",
+}
+
+
+def test_pairs_lose_rfmode_and_nothing_else_changes():
+    changed = rate.without_pair_rf(NETLISTS)
+    assert all("rfmode" not in changed[cell] for cell in ("xpair_p", "xpair_n"))
+    assert changed["xpair_p"].count("sg13_lv_pmos") == 2
+    assert {cell: changed[cell] for cell in ("tail_mirror", "sc_unit", "sc_fine")} == {
+        cell: NETLISTS[cell] for cell in ("tail_mirror", "sc_unit", "sc_fine")
+    }
+    with pytest.raises(RateError, match="xpair_n holds no rfmode"):
+        rate.without_pair_rf({**NETLISTS, "xpair_n": NETLISTS["xpair_n"].replace(" rfmode=1", "")})
+
+
+def test_pair_pieces_keep_the_wiring():
+    changed = rate.with_pair_pieces(NETLISTS, SCHEMATICS)
+    assert changed["xpair_p"].splitlines() == [
+        ".subckt xpair_p OUTP OUTN VDD",
+        "XMP1A OUTP OUTN VDD VDD sg13_lv_pmos w=12.5u l=0.13u ng=2 rfmode=1",
+        "Cw0 OUTP VDD 1e-15",
+        ".ends xpair_p",
+    ]
+    assert "rppd" not in changed["xpair_n"] and "Cw0 gn VSS 2e-15" in changed["xpair_n"]
+    with pytest.raises(RateError, match="no devices"):
+        rate.with_pair_pieces(NETLISTS, {**SCHEMATICS, "xpair_p": ".subckt xpair_p OUTP OUTN VDD\n.ends xpair_p\n"})
+    with pytest.raises(RateError, match=".subckt lines"):
+        rate.with_pair_pieces({**NETLISTS, "xpair_n": NETLISTS["xpair_n"].replace(".subckt", "*")}, SCHEMATICS)
+
+
+def test_plain_resistors_in_both_units():
+    changed = rate.with_plain_resistors(NETLISTS, 71660.0)
+    assert "rhigh" not in changed["sc_unit"] + changed["sc_fine"]
+    assert "R1 tp BN 71660" in changed["sc_unit"] and "R4 BN tn 71660" in changed["sc_unit"]
+    assert "X2 tn B tp VSS sg13_lv_nmos" in changed["sc_unit"]
+    for value in (0.0, -1.0, math.nan, None):
+        with pytest.raises(RateError, match="resistance"):
+            rate.with_plain_resistors(NETLISTS, value)
+    with pytest.raises(RateError, match="sc_fine holds no rhigh"):
+        rate.with_plain_resistors({**NETLISTS, "sc_fine": NETLISTS["sc_fine"].replace("rhigh", "rppd")}, 71660.0)
+
+
+def test_units_as_capacitors():
+    changed = rate.with_unit_capacitors(NETLISTS, {"sc_unit": 3.47e-15, "sc_fine": 1.8e-15})
+    assert changed["sc_unit"] == ".subckt sc_unit P N B BN VSS\nC0 P N 3.47e-15\n.ends sc_unit\n"
+    assert changed["sc_fine"].splitlines()[1] == "C0 P N 1.8e-15"
+    for off in ({"sc_unit": 3.47e-15}, {"sc_unit": 3.47e-15, "sc_fine": 0.0}, {"sc_unit": math.inf, "sc_fine": 1e-15}):
+        with pytest.raises(RateError, match="off-state capacitance"):
+            rate.with_unit_capacitors(NETLISTS, off)
+
+
+def test_share_is_the_full_median_less_the_variant_median():
+    # 19.2 and 15.0 s over 10 ns are medians of 1.92 and 1.50 s/ns
+    full = [timing(transient_s=value, analysis_s=20.0) for value in (19.0, 20.0, 19.2)]
+    variant = [timing(transient_s=value) for value in (15.0, 14.0, 16.0)]
+    for order in ((("as extracted", full), ("pairs quasi-static", variant)), (("pairs quasi-static", variant), ("as extracted", full))):
+        lines = rate.share_lines(dict(order))
+        row = next(line for line in lines if line.startswith("pairs quasi-static"))
+        assert row.split()[-4:] == ["1.500", "1.400", "1.600", "+0.420"]
+    row = next(line for line in rate.share_lines(dict(order)) if line.startswith("as extracted"))
+    assert row.split()[-4:] == ["1.920", "1.900", "2.000", "-"]
+
+
+def test_share_needs_every_run():
+    with pytest.raises(RateError, match="as extracted"):
+        rate.share_lines({"pairs quasi-static": [timing()]})
+    with pytest.raises(RateError, match="no timed run"):
+        rate.share_lines({"as extracted": [timing()], "pairs quasi-static": []})

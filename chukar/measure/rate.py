@@ -7,6 +7,7 @@ import math
 import os
 import re
 import resource
+import statistics
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -226,6 +227,109 @@ def comparison_lines(results: dict[str, StartupResult]) -> tuple[list[str], list
 
 
 # ----------------------------------------------------------------------------
+# Share of each cell
+# ----------------------------------------------------------------------------
+
+# Each variant changes one cell kind of the timed deck, so that the rate it
+# gives, taken from the full deck's, is that kind's share. The shares
+# overlap, because the matrix solve of every point grows with the whole
+# circuit, so they do not sum to the full rate.
+
+
+def without_pair_rf(netlists: dict[str, str]) -> dict[str, str]:
+    """The pairs with the kit's quasi-static MOS model in place of rfmode=1."""
+    changed = dict(netlists)
+    for cell in core_cells.PAIRS:
+        text = netlists[cell]
+        if " rfmode=1" not in text:
+            raise RateError(f"{cell} holds no rfmode=1 device")
+        changed[cell] = text.replace(" rfmode=1", "")
+    return changed
+
+
+def with_pair_pieces(netlists: dict[str, str], schematics: dict[str, str]) -> dict[str, str]:
+    """The pairs' extracted finger devices replaced by the devices of their
+    own netlists, one multi-finger device per piece, wiring capacitance kept."""
+    changed = dict(netlists)
+    for cell in core_cells.PAIRS:
+        devices = [line for line in schematics[cell].splitlines() if line[:1].upper() == "X"]
+        kept = [line for line in netlists[cell].splitlines() if line[:1].upper() != "X"]
+        if not devices or len(kept) == len(netlists[cell].splitlines()):
+            raise RateError(f"{cell}: no devices to exchange")
+        header = [index for index, line in enumerate(kept) if line.lower().startswith(".subckt")]
+        if len(header) != 1:
+            raise RateError(f"{cell}: {len(header)} .subckt lines, not one")
+        changed[cell] = "\n".join(kept[: header[0] + 1] + devices + kept[header[0] + 1 :]) + "\n"
+    return changed
+
+
+def with_plain_resistors(netlists: dict[str, str], resistance_ohm: float) -> dict[str, str]:
+    """The units' rhigh devices as plain resistors of one value."""
+    if not is_number(resistance_ohm) or resistance_ohm <= 0:
+        raise RateError(f"resistance {resistance_ohm!r} is not a positive number")
+    changed = dict(netlists)
+    for cell in core_cells.UNITS:
+        pattern = re.compile(r"^X(\S+) (\S+) (\S+) \S+ rhigh( .*)?$", re.MULTILINE)
+        text, count = pattern.subn(lambda match: f"R{match[1]} {match[2]} {match[3]} {resistance_ohm:.6g}", netlists[cell])
+        if count == 0:
+            raise RateError(f"{cell} holds no rhigh device")
+        changed[cell] = text
+    return changed
+
+
+def with_unit_capacitors(netlists: dict[str, str], off_cap_f: dict[str, float]) -> dict[str, str]:
+    """Each unit as one capacitor of its off-state differential capacitance,
+    so that the tank keeps its frequency at the lowest code."""
+    changed = dict(netlists)
+    for cell in core_cells.UNITS:
+        value = off_cap_f.get(cell)
+        if not is_number(value) or value <= 0:
+            raise RateError(f"{cell}: off-state capacitance {value!r} is not a positive number")
+        header = [line for line in netlists[cell].splitlines() if line.lower().startswith(".subckt")]
+        if len(header) != 1:
+            raise RateError(f"{cell}: {len(header)} .subckt lines, not one")
+        changed[cell] = f"{header[0]}\nC0 P N {value:.6g}\n.ends {cell}\n"
+    return changed
+
+
+def with_schematic_mirror(netlists: dict[str, str], schematics: dict[str, str]) -> dict[str, str]:
+    return {**netlists, core_cells.MIRROR: schematics[core_cells.MIRROR]}
+
+
+def share_variants(design, netlists: dict[str, str], schematics: dict[str, str]) -> dict[str, dict[str, str]]:
+    resistance = design.units["sc_unit"][0].resistor.resistance_ohm
+    off_cap = {cell: design.typical.units[cell].off_cap_f for cell in core_cells.UNITS}
+    return {
+        "as extracted": netlists,
+        "pairs quasi-static": without_pair_rf(netlists),
+        "pairs as pieces": with_pair_pieces(netlists, schematics),
+        "unit rhigh as plain R": with_plain_resistors(netlists, resistance),
+        "units as capacitors": with_unit_capacitors(netlists, off_cap),
+        "mirror as schematic": with_schematic_mirror(netlists, schematics),
+    }
+
+
+def share_lines(timings: dict[str, list[Timing]]) -> list[str]:
+    """Median rate of each variant over its repeats, its spread, and its
+    share, the full deck's median less its own."""
+    medians = {}
+    for name, runs in timings.items():
+        if not runs:
+            raise RateError(f"variant '{name}' has no timed run")
+        medians[name] = statistics.median(timing.rate_s_per_ns for timing in runs)
+    if "as extracted" not in medians:
+        raise RateError("no timed run of the deck as extracted")
+    full = medians["as extracted"]
+    lines = [f"{'variant':24} {'runs':>4} {'points':>7} {'s/ns':>6} {'least':>6} {'most':>6} {'share s/ns':>11}"]
+    for name, runs in timings.items():
+        rates = [timing.rate_s_per_ns for timing in runs]
+        share = "-" if name == "as extracted" else f"{full - medians[name]:+.3f}"
+        points = statistics.median(timing.points for timing in runs)
+        lines.append(f"{name:24} {len(runs):4d} {points:7.0f} {medians[name]:6.3f} {min(rates):6.3f} {max(rates):6.3f} {share:>11}")
+    return lines
+
+
+# ----------------------------------------------------------------------------
 # Commands
 # ----------------------------------------------------------------------------
 
@@ -235,6 +339,9 @@ def main(argv: list[str] | None = None) -> None:
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
     parser.add_argument("--out", type=Path, default=Path("build/rate"))
     parser.add_argument("--solvers", action="store_true", help="51 ns start-up with KLU and the default solver")
+    parser.add_argument("--shares", action="store_true", help="the timed run again with each cell kind simplified")
+    parser.add_argument("--schematics", type=Path, default=Path("build/spice"))
+    parser.add_argument("--repeat", type=int, default=3, help="timed runs of each variant, taken in turn")
     arguments = parser.parse_args(argv)
     out = arguments.out.resolve()
     netlists = {cell: core_cells.extracted_netlist(arguments.extracted, cell) for cell in core_cells.EXTRACTED_CELLS}
@@ -247,6 +354,25 @@ def main(argv: list[str] | None = None) -> None:
         lines, found = comparison_lines(compare_solvers(design, netlists, out / "solvers"))
         lines += [f"miss: {line}" for line in found] or ["KLU agrees with the default solver"]
         name = "solvers.txt"
+    elif arguments.shares:
+        schematics = {cell: (arguments.schematics / f"{cell}.spice").read_text() for cell in (*core_cells.PAIRS, core_cells.MIRROR)}
+        if arguments.repeat < 1:
+            parser.error(f"--repeat {arguments.repeat} is not a count of runs")
+        decks = {
+            label: core_cells.startup_deck(design, RATE_RUN, variant, stop_s=RATE_STOP_S)
+            for label, variant in share_variants(design, netlists, schematics).items()
+        }
+        loads_before = os.getloadavg()
+        timings = {label: [] for label in decks}
+        for turn in range(arguments.repeat):
+            for label, deck in decks.items():
+                folder = out / "shares" / f"{label.replace(' ', '_')}_{turn}"
+                timings[label].append(timed_run(deck, folder, RATE_STOP_S))
+        lines = [
+            f"load averages before      {' '.join(f'{load:.2f}' for load in loads_before)}",
+            f"load averages after       {' '.join(f'{load:.2f}' for load in os.getloadavg())}",
+        ] + share_lines(timings)
+        name = "shares.txt"
     else:
         # the sizing runs above are finished, so the timed run is alone
         deck = core_cells.startup_deck(design, RATE_RUN, netlists, stop_s=RATE_STOP_S)
