@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 EXTRACTED = xpair_p xpair_n tail_mirror sc_unit sc_fine
 
-.PHONY: all views sizing lef digest characterise characterise-core core-runs rate solvers check-layout test pytest signoff clean
+.PHONY: all views sizing lef digest characterise characterise-core mirror-ratio core-runs rate solvers check-layout test pytest signoff clean
 
 all: views sizing
 
@@ -32,6 +32,11 @@ characterise: views
 characterise-core: views
 	signoff extract signoff/dco.toml xpair_p xpair_n tail_mirror sc_unit sc_fine
 	$(PYTHON) -m chukar.measure.core_cells --out build/core_cells
+
+# tail mirror ratio split into width and drain factors, the present tail
+# against the former 70 units
+mirror-ratio:
+	$(PYTHON) -m chukar.measure.mirror_ratio --out build/mirror_ratio
 
 # schematic start-up, pushing and current of the sized core
 core-runs:

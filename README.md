@@ -39,6 +39,7 @@ The make targets are listed in the following table.
 | `make characterise-core` | the extracted pairs and mirror against the sizing code, and the start-up runs on the extracted core and bank units (`doc/core_cells.rst`) |
 | `make rate` | one 10 ns start-up of the extracted core and units at TT on one core, with KLU, printing seconds per simulated ns with the load and operating point apart (a benchmark, not a test) |
 | `make solvers` | one 51 ns start-up of the extracted cells with KLU and with the default solver, held to 0.1 % in frequency and 1 % in amplitude |
+| `make mirror-ratio` | the tail mirror's TAIL / IREF split into its width and drain factors, with channel-length modulation and DIBL switched off in turn in a copy of the kit's NMOS model, for the present tail and the former one of 70 units |
 | `make core-runs` | schematic start-up, pushing and current of the sized core, held to the specification's limits |
 | `make check-layout` | the own layout check, which holds every matched structure in `build/gds` to a closed guard ring |
 | `make test` | pytest, the layout check, `make core-runs`, then `signoff run signoff/dco.toml`, then `signoff/pending` |
