@@ -343,9 +343,193 @@ point agree to the printed digit, so one figure stands for all three.
      - 0.806
 
 The ratio stays within 5 % of its former value only at SS, -40 C, 1.08 V (-2.9 %). It lies
-10.1 % below at TT and 18.8 % below at FF, 125 C, 1.32 V, because the new ratio spreads
-over 6 % across the corners against 26 % before, and the reference was chosen for the
-pushing at SS, -40 C (section 3.1 of ``doc/core_sizing.rst``).
+10.1 % below at TT and 18.8 % below at FF, 125 C, 1.32 V, because the new ratio rises by
+6 % from SS, -40 C to FF, 125 C against 26 % before, and the reference was chosen for the
+pushing at SS, -40 C (Core sizing of the DCO at its DC point, section 3.1).
+
+``make mirror-ratio`` (``python3 -m chukar.measure.mirror_ratio --out build/mirror_ratio``)
+at commit 671345c splits each ratio into the drawn ratio, a width factor and a drain
+factor. The width factor is the current per um of one tail finger over that of the
+reference, both with the drain at the reference's gate (VREF). The drain factor is the
+tail's current with its drain at the TAIL level of the sizing code's DC point over its
+current with the drain at VREF. Each figure is a DC solve of the kit's models at
+``pre_layout=0`` with 50 uA in the reference. The former tail's TAIL levels are those of
+the sizing code's DC point at commit 758eaee, which the command holds as a table, because
+the present code cannot build that tail. The drain factor is solved again with the PSP
+model's channel-length modulation terms (ALPL, ALP1L1, ALP2L1) and its DIBL term (CFL) set
+to zero in a copy of the kit's NMOS model. The CLM and DIBL columns give the drain factor
+over the one without that term. The factors are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail
+     - VREF - TAIL (V)
+     - Width factor
+     - Drain factor
+     - Drain factor, no CLM
+     - CLM
+     - DIBL
+     - TAIL / IREF
+   * - tt
+     - 70 units
+     - 0.224
+     - 1.0000
+     - 0.8079
+     - 0.9754
+     - 0.8282
+     - 0.9994
+     - 56.55
+   * - ss_m40_1v08
+     - 70 units
+     - 0.345
+     - 1.0000
+     - 0.7326
+     - 0.9702
+     - 0.7550
+     - 0.9989
+     - 51.28
+   * - ff_125_1v32
+     - 70 units
+     - 0.079
+     - 1.0000
+     - 0.9260
+     - 0.9836
+     - 0.9414
+     - 0.9999
+     - 64.82
+   * - tt
+     - 16 fingers
+     - 0.262
+     - 1.3145
+     - 0.8343
+     - 0.9636
+     - 0.8658
+     - 0.9995
+     - 50.86
+   * - ss_m40_1v08
+     - 16 fingers
+     - 0.383
+     - 1.3775
+     - 0.7794
+     - 0.9548
+     - 0.8163
+     - 0.9991
+     - 49.79
+   * - ff_125_1v32
+     - 16 fingers
+     - 0.122
+     - 1.2414
+     - 0.9142
+     - 0.9723
+     - 0.9402
+     - 0.9998
+     - 52.63
+
+The former reference was one of the tail's own units, so its width factor is 1 and its
+ratio with equal drains is exactly 70. Its rise of 26 % from SS, -40 C to FF, 125 C came
+from the drain factor alone. VREF falls by 0.19 V from SS, -40 C to FF, 125 C while the
+TAIL level rises by 0.08 V, so the drain difference shrinks from 0.345 to 0.079 V, and
+channel-length modulation at L = 0.2 um turns it into most of the loss. Without the CLM
+terms the drain factor would be 0.970 to 0.984, which is what the tail loses by sitting a
+few tens of mV above its saturation voltage. The model's DIBL term moves the ratio by
+0.11 % at most.
+
+In the present mirror a 10 um finger carries 24 to 38 % more current per um than the
+3.45 um reference, most at SS, -40 C, which is the narrow-width effect of the model. That
+factor falls by 10 % from SS, -40 C to FF, 125 C, while the drain factor rises by 17 %.
+The drain factor rises less than the former 26 % for two reasons. The narrow reference
+sits higher (VREF 0.583 and 0.405 V against 0.531 and 0.343 V), and the tail, at 2.1 to
+2.6 times the former current per um, loses less of its current per volt of drain
+difference (0.58 to 0.70 per V against 0.78 to 0.94 per V).
+
+Within 5 % of the former figures at all three corners, the ratio must rise by at least
+14.4 % from SS, -40 C to FF, 125 C (61.58 over 53.84). The pushing at SS, -40 C, which
+grows with the tail current there, leaves little room above the present SS figure. Three
+attempts were made on the schematic core, each changing the reference and the replica's
+unit together, because the unit is the reference's copy. They were run through the code
+of ``make sizing`` (``chukar.sizing.core.dc_point``) and of ``make core-runs`` (every run of
+``chukar.measure.core_tank``, three workers) at commit 5da60be, from a script outside the
+repository that changed the sizes and wrote the reference and the unit as series strings
+of tail fingers. These figures are therefore not reproducible from a commit. The present
+mirror's row comes from the same script. The results are given in the following table,
+with TAIL / IREF at tt, ss_m40_1v08 and ff_125_1v32 and its change from the former
+figure, the tail's margin at ss_m40_1v08_bcs, the pushing at ss_m40_1v08 and
+ss_m40_1v08_bcs, the slowest start-up to 0.6 V and the MOS count of the mirror's netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Reference and replica unit
+     - L (um)
+     - RRB (um)
+     - TAIL / IREF
+     - Change (%)
+     - Tail margin (mV)
+     - Pushing (MHz/V)
+     - Start-up (ns)
+     - MOS
+   * - present
+     - one 3.45 um device
+     - 0.2
+     - 9.5
+     - 50.86, 49.79, 52.63
+     - -10.1, -2.9, -18.8
+     - 10.9
+     - -81.5, -87.0
+     - 9.63
+     - 20
+   * - 1
+     - 4 fingers of 10 um in series
+     - 0.2
+     - 9.5
+     - 60.39, 57.76, 61.95
+     - +6.8, +12.6, -4.4
+     - 19.5
+     - -123.1, -133.3
+     - 10.54
+     - 26
+   * - 2
+     - 2 parallel strings of 7 fingers of 10 um
+     - 0.13
+     - 8.0
+     - 53.83, 51.58, 55.87
+     - -4.8, +0.6, -13.8
+     - 14.2
+     - -91.8, -101.2
+     - 19.42
+     - 46
+   * - 3
+     - 3 parallel strings of 10 fingers of 10 um
+     - 0.13
+     - 8.0
+     - 52.59, 50.11, 54.40
+     - -7.0, -2.3, -16.1
+     - 20.4
+     - -90.0, -98.3
+     - 29.84
+     - 78
+
+Attempt 1 removes the narrow-width effect and brings TT and FF within 7 %, but it raises
+the ratio at SS, -40 C by 16 % and misses the pushing limit at both SS, -40 C corners. Its
+tail margin at SS, 125 C falls from 21.8 to 5.7 mV. Attempts 2 and 3 take L = 0.13 um,
+where channel-length modulation is stronger, and a shorter RRB, which lowers VBN and gives
+back most of the NMOS pair's margin at SS, -40 C (38.6 and 36.7 mV against 44.6 mV).
+Attempt 2 brings TT and SS within 5 %, leaves FF 13.8 % low and misses the pushing limit at
+ss_m40_1v08_bcs. Attempt 3 meets every limit of ``make core-runs``, but it leaves FF 16.1 %
+low and lowers the tail's margin at FF, 125 C from 60.8 to 32.4 mV. It also takes the
+slowest start-up from 9.6 to 29.8 ns, because its strings add 60 gates of 10 um to the
+mirror's gate line. In a transient of the core alone at ss_m40_1v08 (same script, EN
+rising at 1 ns) that line reached 95 % of its level 8.0 ns after EN, against 2.6 ns in
+the present mirror. In the whole core the ratio rose by only 7.3, 8.3 and 8.6 % from
+SS, -40 C to FF, 125 C, because the TAIL level follows the replica and the tail current.
+
+No attempt meets the 5 % requirement, so the present mirror is kept and the requirement
+is a listed miss (row 59 of the design review table). The best figure of a design that
+meets every limit is attempt 3's -16.1 % at FF, 125 C, against the present -18.8 %, at
+the cost of the start-up time and of 58 more MOS.
 
 4 Start-up on the extracted cells
 =================================

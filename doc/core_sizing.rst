@@ -264,15 +264,18 @@ RRB. The smallest margin of all is that of the tail at ss_m40_1v08_bcs, 11 mV.
 --------------
 
 The tail's drawn width is 46.4 times the reference's, but the narrow reference conducts
-less per micrometre than the 10 um fingers. With both drains held at the gate, the ratio
-of the two currents is 61.0 at TT, 63.9 at SS, -40 C, 1.08 V and 57.6 at FF, 125 C,
-1.32 V, from a probe deck of one reference and the two tail halves on the kit's models,
-run at commit 118b931 and not in the repository. The tail's lower drain voltage then takes
-9 to 22 % off.
-The two effects move in opposite directions across the corners, so the ratio spreads far
-less than that of the former tail of 70 units of 6 / 0.2 um, whose reference and tail
-fingers were alike. The figures of both are given in the following table, those of the
-former tail from ``make sizing`` and ``make characterise-core`` run at commit 758eaee.
+less per micrometre than the 10 um fingers. With both drains at the reference's gate, the
+ratio of the two currents is 61.0 at TT, 63.9 at SS, -40 C, 1.08 V and 57.6 at FF, 125 C,
+1.32 V (``make mirror-ratio`` at commit 671345c). The tail's lower drain voltage then
+takes 8.6 to 22.1 % off, most of it through channel-length modulation at L = 0.2 um. The
+former tail of 70 units of 6 / 0.2 um had its reference among its own units, so its ratio
+rose with the corner through the drain factor alone. The reference's gate and drain fall
+by 0.19 V from SS, -40 C to FF, 125 C while the tail's drain rises by 0.08 V, which takes
+the drain difference from 0.345 to 0.079 V. In the present mirror the narrow-width factor
+falls as the drain factor rises, so the ratio spreads far less. The split of each ratio is
+given in section 3.2 of Core cells of the DCO. The figures of both tails are given in the
+following table, those of the former tail from ``make sizing`` and
+``make characterise-core`` run at commit 758eaee.
 
 .. list-table::
    :header-rows: 1
@@ -313,6 +316,17 @@ pushing runs gave -86.2 and -96.8 MHz/V, but the tail's margin at ss_m40_1v08_bc
 -2.5 mV. The
 chosen 3.45 um with RRB at 9.5 um leaves the current at FF, 125 C, 1.32 V 19 % below its
 former level.
+
+To meet 5 % at all three corners the ratio must rise by at least 14.4 % from SS, -40 C to
+FF, 125 C. Three further attempts drew the reference and the replica's unit as series
+strings of 10 um tail fingers, which removes the narrow-width factor, with tail and
+reference at L = 0.2 um and at L = 0.13 um. In the whole core their ratios rose by only
+7.3 to 8.6 % over the corners, because the TAIL level follows the replica and the tail
+current. The string of four fingers at 0.2 um and two strings of seven at 0.13 um missed
+the pushing limit at SS, -40 C. Three strings of ten at 0.13 um met every limit of
+``make core-runs`` but left FF, 125 C 16.1 % low and slowed the start-up at SS, -40 C to
+29.8 ns. The runs and figures are given in section 3.2 of Core cells of the DCO. The
+present mirror is kept, and the 5 % requirement is a listed miss.
 
 4 Capacitance budget
 ====================
@@ -654,7 +668,9 @@ The pushing at ss_m40_1v08_bcs, -91.4 MHz/V, is the figure closest to its limit,
 replica's supply sensitivity adds to it. The amplitude at the highest code at SS,
 125 C, 1.08 V is 0.704 V against the 0.6 V limit. The tail's margin at ss_m40_1v08_bcs is
 11 mV, and its ratio to IREF lies 10 to 19 % below its former value at TT and at FF,
-125 C, 1.32 V. The extraction's addition to the core
+125 C, 1.32 V. No mirror arrangement tried meets 5 % at all three corners, and those that
+come closer miss the pushing limit at SS, -40 C or slow the start-up, so the ratio is left
+to the rework of the bias for the pushing. The extraction's addition to the core
 is taken at TT and used unchanged at every corner. The on-state loss of the banks with
 the NQS models was not solved, because the unit figures hold the off state only. The
 inductor model leaves out current crowding across the width, so its Q of 13.2 is likely

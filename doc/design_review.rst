@@ -754,3 +754,21 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
      - low
      - Stated in the units' report. Not investigated further.
      - ``signoff extract`` at 54ae9da.
+   * - 59
+     - The former tail's TAIL / IREF rose by 26 % from SS, -40 C to FF, 125 C because the
+       reference's drain sat 0.345 V above the tail's at SS, -40 C and 0.079 V at FF,
+       125 C, and channel-length modulation at L = 0.2 um turned that into drain factors
+       of 0.733 and 0.926. In the 16-finger tail the 3.45 um reference's narrow-width
+       factor (1.378 to 1.241) falls as the drain factor rises, so the ratio rises by 6 %
+       and stays 10.1 % low at TT and 18.8 % low at FF, 125 C against the 5 % asked.
+     - medium
+     - None. The present mirror is kept and the 5 % requirement is a listed miss. Series
+       strings of tail fingers as reference and replica unit, at L = 0.2 and 0.13 um,
+       made the ratio rise by 7.3 to 8.6 % from SS, -40 C to FF, 125 C, against the
+       14.4 % needed. Two of them missed the
+       pushing limit at SS, -40 C, and the one that met every limit left FF, 125 C 16.1 %
+       low and slowed the start-up to 29.8 ns.
+     - ``make mirror-ratio`` at 671345c (width, drain, CLM and DIBL factors),
+       ``tests/test_measure_mirror_ratio.py``. The attempts through the code of
+       ``make sizing`` and ``make core-runs`` at 5da60be with the mirror's netlist changed
+       outside the repository (Core cells of the DCO, section 3.2).
