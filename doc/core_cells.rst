@@ -795,12 +795,114 @@ single run is a rough figure.
      - 3.46
 
 The present cells (units biased through ``rhigh``, the 16-finger tail) ran ``make rate`` at
-commit d2bd715 with load averages of 0.83, 2.77 and 2.75: 35.98 s of wall time, 0.75 s of
-load, 0.13 s of operating point and 35.07 s of transient, 3.51 s/ns. That is no faster
-than the former cells and misses the 1.8 s/ns aimed at. The share of each cell in the
-transient time has not been measured yet. The units now hold 142 ``rhigh`` instances of
-the kit's OSDI resistor model in place of 284 MOS, and the pairs keep ``rfmode=1`` on every
-finger, so those two are the first candidates.
+commit d2bd715 with load averages of 0.83, 2.77 and 2.75 and gave 3.51 s/ns. Both cell
+sets were then timed again on a quiet machine within half an hour, with the figures in the
+following table. The former cells ran from a work tree of commit 6513ca2, and the present
+ones at commit 5da60be (the same cells again at commit 9924c8f, after the mirror study).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Commit
+     - Load averages
+     - Wall (s)
+     - Load (s)
+     - Operating point (s)
+     - Transient (s)
+     - Rate (s/ns)
+   * - former (MOS bias, tail of 70 units)
+     - 6513ca2
+     - 0.77, 0.33, 0.14
+     - 37.67
+     - 1.10
+     - 0.19
+     - 36.36
+     - 3.64
+   * - present
+     - 5da60be
+     - 0.64, 0.27, 0.12
+     - 23.50
+     - 0.64
+     - 0.09
+     - 22.76
+     - 2.28
+   * - present
+     - 9924c8f
+     - 0.75, 0.22, 0.84
+     - 21.12
+     - 0.47
+     - 0.08
+     - 20.55
+     - 2.06
+
+The new cells run at 0.57 to 0.63 of the former cells' time, but 2.06 to 2.28 s/ns still
+misses the 1.8 s/ns aimed at. ``make rate-shares`` (``python3 -m chukar.measure.rate
+--shares``) times the same deck again with one cell kind simplified at a time, three turns
+over the six decks, and gives each variant's median rate. The share of a cell kind is the
+full deck's median less the variant's. The shares overlap, because the matrix solve of
+every point grows with the whole circuit, so they do not add up to the full rate. The run
+at commit 9924c8f (load averages 0.85, 0.30 and 0.85 at the start, 1.64, 0.95 and 0.97 at
+the end) gave the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Accepted points
+     - Median (s/ns)
+     - Least (s/ns)
+     - Most (s/ns)
+     - Share (s/ns)
+   * - as extracted
+     - 5176
+     - 2.265
+     - 1.928
+     - 2.301
+     - 
+   * - pairs with the quasi-static model (no ``rfmode=1``)
+     - 5029
+     - 1.419
+     - 1.314
+     - 1.425
+     - 0.847
+   * - pairs as the pieces of their own netlist (12 and 16 instances in place of 52 and 24, dummies, coupling capacitors and resistors counted), wiring kept
+     - 5091
+     - 1.229
+     - 1.168
+     - 1.349
+     - 1.036
+   * - unit ``rhigh`` as plain resistors of the sizing value
+     - 5185
+     - 1.817
+     - 1.795
+     - 2.212
+     - 0.448
+   * - each unit as one capacitor of its off-state value
+     - 5309
+     - 1.269
+     - 1.220
+     - 1.303
+     - 0.996
+   * - mirror as its own netlist
+     - 5207
+     - 2.197
+     - 1.967
+     - 2.407
+     - 0.068
+
+The pairs and the units each take about 1 s/ns, and the mirror next to nothing. In the
+pairs the cost is the number of RF devices. Sign-off's extraction writes each finger as its
+own ``rfmode=1`` device with its own internal nodes, and the same widths written as one
+multi-finger device per piece run at 1.23 s/ns, faster than the quasi-static fingers. In
+the units, the OSDI resistor model takes 0.2 to 0.45 s/ns of the 1 s/ns, and the rest is
+the 71 switches and the four internal nodes of each unit (two switch terminals and the two
+nets that extraction leaves floating under the resistor bodies, row 58). Any one of three
+changes would reach 1.8 s/ns: fewer and wider pair fingers (the kit allows 10 um against
+6.25 um now, 15 fingers per side of the PMOS pair in place of 24), extraction that merges
+parallel fingers of one device, which sign-off does not do, or fewer nodes per unit. The
+single runs scatter by up to 20 % on the same deck (1.17 to 1.35 s/ns for the pieces), so
+shares below about 0.2 s/ns are not resolved.
 
 The start-up of 51 ns at TT and the lowest code was run once with each solver, both runs
 at once, by ``make solvers`` (``python3 -m chukar.measure.rate --solvers``) at commit

@@ -673,10 +673,11 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
      - Resistor bias in the units (no MOS but the switch in ``sc_unit``, the switch and
        two pull-downs in ``sc_fine``), a tail of 16 fingers of 10 um, and KLU in every
        run. ``make rate`` measures the rate of a 10 ns start-up at TT on one core.
-     - ``make rate``: 3.46 s/ns on the former cells at 6513ca2 on a quiet machine
-       (2.87 and 3.92 s/ns under load), and 3.51 s/ns on the present cells at d2bd715
-       (load averages 0.83, 2.77 and 2.75), which misses the 1.8 s/ns aimed at. The share
-       of each cell is not measured yet (core cells report, section 5).
+     - ``make rate`` on a quiet machine: 3.64 s/ns on the former cells (6513ca2) and
+       2.28 and 2.06 s/ns on the present cells (5da60be, 9924c8f), which misses the
+       1.8 s/ns aimed at. ``make rate-shares`` at 9924c8f puts about 1 s/ns each on the
+       pairs' finger-by-finger RF devices and on the units, and 0.07 s/ns on the mirror
+       (core cells report, section 5). The miss stays listed.
    * - 51
      - Design-review finding 19: with ``rfmode=1`` the MOS pull-up of the old unit is a
        distributed RC line at 5 GHz, and the off-state Q of ``sc_unit`` fell from 132 to
