@@ -28,10 +28,10 @@ characterise: views
 	$(PYTHON) -m chukar.measure.sc_unit
 
 # extracted pairs and mirror against the sizing, and start-up on the
-# extracted core and bank units
+# extracted core and bank units; WORKERS caps the ngspice runs at once
 characterise-core: views
 	signoff extract signoff/dco.toml xpair_p xpair_n tail_mirror sc_unit sc_fine
-	$(PYTHON) -m chukar.measure.core_cells --out build/core_cells
+	$(PYTHON) -m chukar.measure.core_cells --out build/core_cells $(if $(WORKERS),--workers $(WORKERS))
 
 # schematic start-up, pushing and current of the sized core
 core-runs:

@@ -6,6 +6,7 @@ import math
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from chukar import spice
@@ -321,10 +322,92 @@ def test_every_setting_failing_fails(monkeypatch, tmp_path):
         core_cells.run_with_fallback(lambda chosen: "deck", tmp_path)
 
 
+@pytest.mark.parametrize("setting", core_cells.SETTINGS)
+def test_every_setting_keeps_the_maximum_step(setting):
+    netlists = {name: UNIT.format(name=name) for name in core_cells.EXTRACTED_CELLS}
+    lines = core_cells.startup_deck(fake_design(), StartupRun("ss_m40_1v08", 63, 8, True), netlists, setting).splitlines()
+    assert f"tran {setting[0]} 5.1e-08 0 2p" in lines
+    assert f".option rshunt=1e12 {setting[1]}".strip() in [line.strip() for line in lines]
+
+
 def test_first_run_kept_when_it_starts(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, [None])
     setting, _ = core_cells.run_with_fallback(lambda chosen: "deck", tmp_path)
     assert setting == core_cells.SETTINGS[0] and len(decks) == 1
+
+
+# ----------------------------------------------------------------------------
+# Failed runs
+# ----------------------------------------------------------------------------
+
+
+def passing_result(run):
+    return StartupResult(run, 0.8, 5.6e9, 5.6e9, 3e-3, 12e-9, None, 51.0)
+
+
+def test_failed_run_among_passing_ones(monkeypatch, tmp_path, capsys):
+    # the sixth of eight runs fails at its first step; the other seven are
+    # still printed with their figures, and the command exits with 1
+    runs = core_cells.startup_plan()
+    failing = runs[5]
+
+    def execute(design, run, netlists, folder):
+        if run == failing:
+            raise spice.SpiceError("doAnalyses: TRAN:  Timestep too small; time = 2e-14, timestep = 2.5e-24")
+        return passing_result(run)
+
+    monkeypatch.setattr(core_cells, "sized_design", lambda folder: None)
+    monkeypatch.setattr(core_cells, "characterise", lambda design, extracted, built, out, workers: ["cells"])
+    monkeypatch.setattr(core_cells, "wiring_balance", lambda folder: ([], []))
+    monkeypatch.setattr(core_cells, "extracted_netlist", lambda folder, cell: "")
+    monkeypatch.setattr(core_cells, "execute_startup", execute)
+    with pytest.raises(SystemExit) as stop:
+        core_cells.main(["--out", str(tmp_path), "--workers", "2"])
+    assert stop.value.code == 1
+
+    printed = capsys.readouterr().out.splitlines()
+    rows = {line.split()[0]: line for line in printed if line.startswith("startup_")}
+    assert set(rows) == {run.name for run in runs}
+    assert rows[failing.name].split()[1:] == ["-"] * 7 + ["failed"]
+    assert all(rows[run.name].split()[1:3] == ["0.800", "5.6000"] for run in runs if run != failing)
+    misses = [line for line in printed if line.startswith("miss:")]
+    assert len(misses) == 1 and failing.name in misses[0] and "Timestep too small" in misses[0]
+    assert (tmp_path / "report.txt").read_text().splitlines() == printed
+
+
+def record_writer(records):
+    """spice.run that writes each run's record in turn: a sine, garbled
+    text, or nothing."""
+    written = iter(records)
+
+    def run(deck, folder, expect=()):
+        content = next(written)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        if content == "sine":
+            time_s = np.linspace(0, core_tank.STARTUP_STOP_S, 25_501)
+            differential = np.where(time_s >= 3e-9, 0.8, 0.0) * np.sin(2 * math.pi * 5e9 * time_s)
+            supply = np.full_like(time_s, -3e-3)
+            columns = [column for values in (differential / 2, -differential / 2, supply) for column in (time_s, values)]
+            np.savetxt(Path(folder) / core_tank.RECORD, np.column_stack(columns), fmt="%.12e")
+        elif content is not None:
+            (Path(folder) / core_tank.RECORD).write_text(content)
+        return {}
+
+    return run
+
+
+@pytest.mark.parametrize("record", [None, "", "0 0.1 0 -0.1 0 nan\n", "0 0.1 0 -0.1\n", "time v(outp)\n"])
+def test_missing_or_garbled_record_fails(monkeypatch, tmp_path, record):
+    runs = [StartupRun("ss_m40_1v08", 0, 0, False), StartupRun("ss_m40_1v08", 63, 8, False)]
+    monkeypatch.setattr(core_cells, "startup_plan", lambda: runs)
+    monkeypatch.setattr(core_cells, "extracted_netlist", lambda folder, cell: UNIT.format(name=cell))
+    monkeypatch.setattr(core_cells.spice, "run", record_writer(["sine", record]))
+    results, lines = core_cells.startup(fake_design(), tmp_path, tmp_path, 1)
+
+    assert results[0].failure is None and results[0].amplitude_v == pytest.approx(0.8, rel=1e-3)
+    assert results[1].failure and lines[2].split()[0] == runs[1].name and lines[2].endswith("failed")
+    found = core_cells.startup_misses(results, LIMITS)
+    assert len(found) == 1 and found[0].startswith(f"{runs[1].name}: run failed")
 
 
 # ----------------------------------------------------------------------------

@@ -243,13 +243,18 @@ def bit_level(code: int, units: int, vdd_v: float) -> float:
     raise MeasureError(f"code {code} of {units} units: the bench drives whole banks only")
 
 
-# With rfmode=1 on the units, the first time step after the operating point
-# fails to converge in some runs, and which setting fails changes from run
-# to run (row 29 of the design review). A run that fails there is run again
-# with the next setting; every setting keeps the 2 ps maximum step.
+# The kit's OSDI build of PSP ignores the initial condition of idt(), so
+# ngspice starts the NQS charge of every rfmode=1 device from zero at the
+# first time step. Each unit switch that is on at the operating point then
+# refills its channel within picoseconds, and whether Newton gets through
+# that depends on the first step, which is the output step over 100 (row 29
+# of the design review). A run that fails there is run again with the next
+# setting; every setting keeps the 2 ps maximum step.
 SETTINGS = (
     ("5p", ""),
     ("2p", "method=gear"),
+    ("1p", ""),
+    ("0.5p", "method=gear"),
 )
 FIRST_STEP_FAILURE = re.compile(r"Timestep too small; time = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?![\w.+-])")
 FIRST_STEP_S = 1e-12
@@ -329,7 +334,8 @@ class StartupResult:
     reach_s: float | None
     dead_reason: str | None
     seconds: float
-    setting: tuple[str, str] = SETTINGS[0]
+    setting: tuple[str, str] | None = SETTINGS[0]
+    failure: str | None = None
 
     @property
     def rate_s_per_ns(self) -> float:
@@ -363,6 +369,16 @@ def execute_startup(
     )
 
 
+# what a run that gives no figures raises, from ngspice, the deck writer or the record
+RUN_FAILURES = (SpiceError, MeasureError, core_tank.RunError, ValueError)
+
+
+def failed_startup(run: StartupRun, error: Exception) -> StartupResult:
+    """A run that gave no figures, kept so that the report lists it."""
+    reason = " ".join(str(error).split()) or type(error).__name__
+    return StartupResult(run, None, None, None, math.nan, None, None, math.nan, None, reason)
+
+
 def startup_plan() -> list[StartupRun]:
     return [
         StartupRun(corner, coarse, fine, rfmode)
@@ -373,11 +389,14 @@ def startup_plan() -> list[StartupRun]:
 
 
 def startup_misses(results: list[StartupResult], limits: core_tank.Limits) -> list[str]:
-    """Every run whose window is dead, whose figures disagree, whose current
-    is off or whose amplitude is below the level."""
+    """Every run that failed, whose window is dead, whose figures disagree,
+    whose current is off or whose amplitude is below the level."""
     found = []
     for result in results:
         name = result.run.name
+        if result.failure is not None:
+            found.append(f"{name}: run failed, {result.failure}")
+            continue
         found += core_tank.run_misses(name, result.dead_reason, result.disagreement_hz, result.current_a, limits)
         if result.amplitude_v is None or result.amplitude_v < limits.amplitude_v:
             found.append(f"{name}: amplitude {result.amplitude_v} V is below {limits.amplitude_v:g} V")
@@ -506,12 +525,20 @@ def startup(design: Design, extracted: Path, out: Path, workers: int) -> tuple[l
     runs = startup_plan()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(execute_startup, design, run, netlists, out / run.name) for run in runs]
-        results = [job.result() for job in jobs]
+        results = []
+        for run, job in zip(runs, jobs):
+            try:
+                results.append(job.result())
+            except RUN_FAILURES as error:
+                results.append(failed_startup(run, error))
 
     lines = [
         f"{'run':40} {'amp V':>7} {'f GHz':>9} {'dF MHz':>7} {'I mA':>7} {'0.6 V ns':>9} {'s/ns':>6} {'setting':>16}  dead"
     ]
     for result in results:
+        if result.failure is not None:
+            lines.append(f"{result.run.name:40} {'-':>7} {'-':>9} {'-':>7} {'-':>7} {'-':>9} {'-':>6} {'-':>16}  failed")
+            continue
         amplitude = "-" if result.amplitude_v is None else f"{result.amplitude_v:.3f}"
         frequency = "-" if result.frequency_hz is None else f"{result.frequency_hz * 1e-9:.4f}"
         apart = "-" if result.disagreement_hz is None else f"{result.disagreement_hz * 1e-6:.3f}"
