@@ -14,8 +14,9 @@ Unless a section says otherwise, every figure of section 3 was printed at commit
 by ``signoff extract signoff/dco.toml xpair_p xpair_n tail_mirror sc_unit sc_fine``
 followed by ``python3 -m chukar.measure.core_cells --out build/core_cells --skip-startup
 --workers 2``, on the netlists that the extraction wrote at that commit. The start-up
-figures of section 4 were printed by ``make characterise-core`` at commit 803e217, with
-the former tail of 70 units, and were not run again on the present tail. Cell areas are
+figures of the former cells in section 4 were printed by ``make characterise-core`` at
+commit 803e217, with the former tail of 70 units, and those of the present cells by
+``make characterise-core WORKERS=3`` at commit 651341b. Cell areas are
 those of ``signoff run signoff/dco.toml`` in the CI run of commit 07c181a, except that of
 ``tail_mirror``, which ``signoff run signoff/dco.toml --only drc,lvs,pex,lef,rebuilt``
 gave at commit 118b931.
@@ -445,15 +446,11 @@ for all eight runs. Its two frequency figures differ by at most 0.034 MHz. At th
 nothing that the table shows; at the lowest code it lowers the amplitude by 33 to 41 mV,
 the loss of the off banks' pull-ups.
 
-``make characterise-core`` on the present cells (units biased through ``rhigh`` from BN,
-each bank's BN driven by a source at the inverted bit level, the 16-finger tail, KLU) was
-run at commit a183a8c. Seven of the eight runs gave the figures in the following table.
-The run at SS, 125 C, highest code with ``rfmode=1`` on the units failed at the first
-time step (2e-14 s) with both numerical settings of the bench, naming the node
-``xpairp.untied_substrate``, and the same deck with ngspice's default solver failed in
-the same way. That run is a listed miss, and because the script stops on it, the figures
-below were read from the records of the other seven runs with the bench's own
-measurement, outside the script.
+``make characterise-core WORKERS=3`` on the present cells (units biased through ``rhigh``
+from BN, each bank's BN driven by a source at the inverted bit level, the 16-finger tail,
+KLU) was run at commit 651341b, three ngspice runs at a time. Every run reached 0.6 V and
+the command exited with 0. The results are given in the following table, with the
+numerical setting that each run took (section 4.1).
 
 .. list-table::
    :header-rows: 1
@@ -465,75 +462,254 @@ measurement, outside the script.
      - 0.6 V after EN (ns)
      - Frequency (GHz)
      - Mean current (mA)
+     - Rate (s/ns)
+     - Setting
    * - ss_m40_1v08
      - lowest
      - as extracted
      - 1.099
-     - 8.2
-     - 5.422
-     - 2.08
+     - 8.20
+     - 5.4218
+     - 2.075
+     - 3.88
+     - 5 ps
    * - ss_m40_1v08
      - lowest
      - rfmode=1
      - 1.099
-     - 8.1
-     - 5.477
-     - 2.08
+     - 8.12
+     - 5.4769
+     - 2.079
+     - 5.64
+     - 5 ps
    * - ss_m40_1v08
      - highest
      - as extracted
      - 1.007
-     - 11.5
-     - 4.469
-     - 2.34
+     - 11.53
+     - 4.4687
+     - 2.336
+     - 3.58
+     - 5 ps
    * - ss_m40_1v08
      - highest
      - rfmode=1
      - 1.007
-     - 11.5
-     - 4.466
-     - 2.35
+     - 11.55
+     - 4.4664
+     - 2.347
+     - 13.16
+     - 2 ps, Gear
    * - ss_125_1v08
      - lowest
      - as extracted
      - 0.898
-     - 6.8
-     - 5.451
-     - 2.38
+     - 6.80
+     - 5.4506
+     - 2.382
+     - 2.99
+     - 5 ps
    * - ss_125_1v08
      - lowest
      - rfmode=1
      - 0.900
-     - 6.7
-     - 5.507
-     - 2.38
+     - 6.66
+     - 5.5066
+     - 2.381
+     - 4.44
+     - 5 ps
    * - ss_125_1v08
      - highest
      - as extracted
      - 0.709
-     - 11.7
-     - 4.484
-     - 2.52
+     - 11.72
+     - 4.4838
+     - 2.519
+     - 3.15
+     - 5 ps
+   * - ss_125_1v08
+     - highest
+     - rfmode=1
+     - 0.708
+     - 11.72
+     - 4.4836
+     - 2.519
+     - 4.30
+     - 1 ps
 
-Each of the seven reaches 0.6 V, and the two frequency figures of every window differ by
-0.015 MHz at most. With ``rfmode=1`` on the units the lowest code runs 55 MHz higher and
-loses no amplitude, where the former MOS-biased units lost 33 to 41 mV.
+The lowest amplitude is 0.708 V, at SS, 125 C, 1.08 V and the highest code with
+``rfmode=1`` on the units, and the two frequency figures of every window differ by
+0.014 MHz at most. With ``rfmode=1`` on the units the lowest code runs 55 to 56 MHz higher
+and loses no amplitude, where the former MOS-biased units lost 33 to 41 mV. At the highest
+code, where every switch is on, ``rfmode=1`` changes the amplitude by 0.3 mV at most. The
+2.3 MHz lower frequency of that run at SS, -40 C comes from the Gear integration that it
+took, and the same run with trapezoidal integration lies within 0.2 MHz of the run as
+extracted (section 4.1). The seven runs of commit a183a8c, whose figures were read
+outside the script, gave the same figures to the digits that their table showed.
 
-The rate is the wall time of each ngspice run over the 51 ns simulated, with the eight
-runs sharing the machine's eight cores: 6.4 to 8.2 s/ns as extracted and 19.2 to 22.3 s/ns
-with ``rfmode=1`` on the units. This is five to six times the 1.3 s/ns that the CI budget
-assumes for the extracted top, so the start-up line of that budget does not hold for
-these netlists, which write every finger of the pairs as its own device.
+The rate is the wall time of each ngspice run over the 51 ns simulated, with three runs at
+a time on the machine's eight cores: 2.99 to 3.88 s/ns as extracted, 4.30 to 5.64 s/ns
+with ``rfmode=1`` on the units and trapezoidal integration, and 13.16 s/ns for the run
+that took Gear. As extracted this is 2.3 to 3.0 times the 1.3 s/ns that the CI budget
+assumes for the extracted top, so the start-up line of that budget does not hold for these
+netlists, which write every finger of the pairs as its own device.
 
-With ``rfmode=1`` on the units the first time step after the operating point failed to
-converge in some runs, and which numerical setting failed changed from run to run. The
-bench therefore runs with a 5 ps output step and the 2 ps maximum step, and a run that
-fails within the first picosecond is run again with Gear integration and a 2 ps output
-step. Only the run at SS, -40 C, highest code with ``rfmode=1`` needed it (the setting
-column of the report). Two ngspice runs of the bench's deck at SS, 125 C, highest code,
-as extracted, one with each setting (deck of commit 0a6d14a, run outside the bench
-script), gave the same figures within 0.04 % of amplitude (0.7633 and 0.7630 V) and 0.08 % of frequency
-(4.4758 and 4.4723 GHz).
+4.1 Restart of the NQS charge
+-----------------------------
+
+At commit a183a8c the run at SS, 125 C, highest code with ``rfmode=1`` on the units failed
+at the first time step (2e-14 s) with both numerical settings that the bench then had, and
+with ngspice's default solver, naming the node ``xpairp.untied_substrate``. The script
+stopped on it. The cause lies in the kit's model and not in that node. With ``rfmode=1``
+the kit's PSP card sets ``swnqs=5``, and the model integrates each NQS collocation charge
+with ``idt()``, its quasi-static value being the initial condition. The OSDI build of the
+model ignores that initial condition (the OpenVAF issue "Properly support idt/idtmod
+initial condition"). The operating point holds the right charge, but ngspice starts each
+integral from zero at the first time step, so every device that conducts at the operating
+point loses its channel charge there and refills it through its terminals within
+picoseconds. At the highest code these are every unit switch and the two pull-down devices
+of every ``sc_fine``. The pairs carry ``rfmode=1`` in every run, but with EN low they hold
+little channel charge.
+
+Probe runs outside the bench script show the restart (decks of the bench written at
+commit 5da60be, stopped at 0.2 or 1.2 ns, and a bench of one switch alone). One switch of
+``sc_unit`` with ``rfmode=1`` at SS, 125 C, its gate at 1.08 V and drain and source to
+ground through 1 kohm, holds an NQS state of -13.0 at the operating point and -0.002 after
+the first step of 0.1 fs. It regains 97 % of its value within 1 ps and the rest within
+100 ps, while drain and source dip to -0.37 V. In the records of the runs at commit
+651341b with ``rfmode=1`` at the highest code, the tank nodes dip by up to 64 mV and VDD
+delivers up to 169 mA in the first steps. In the probe runs, internal nodes of the fine
+units' pull-down devices reach hundreds of volts at the first step. The step is
+common-mode and decays before EN. At 0.99 ns the tank nodes of the runs at commit 651341b
+lie within 55 uV of the operating point and differ from each other by less than 1 uV, and
+in the probe runs the coarse units' switch nodes lie within 10 uV of it and the fine
+units' within 1.8 mV. The runs as extracted show no such step.
+
+Whether Newton gets through those first steps depends on the whole circuit and on the
+first step, which ngspice derives from the output step. The attempts on the failing deck
+(commit 5da60be, stopped at 0.2 ns unless noted, outside the script) are listed in the
+following table. Those that change the circuit were made only to locate the cause.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the deck
+     - Result
+   * - ``reltol=1e-4``, ``vntol=1e-4``, ``chgtol=1e-10`` or ``trtol=1e6``
+     - fails at the first step
+   * - ``itl4`` of 30 or 100
+     - fails at the first step
+   * - Gear, also of first order (``maxord=1``)
+     - fails at the first step
+   * - ngspice's default solver
+     - fails at the first step
+   * - ``Rsubstrate`` of 1 ohm in place of 1 mohm
+     - fails at the first step
+   * - ``Rsubstrate`` left out, or ``untied_substrate`` joined to ground
+     - runs
+   * - ``rshunt`` left out
+     - runs
+   * - temperature 27 C or 100 C
+     - runs
+   * - ``rfmode=1`` on ``sc_unit`` alone, or on ``sc_fine`` alone
+     - runs
+   * - output step 0.5 or 1 ps, trapezoidal or Gear, stopped at 1.2 ns
+     - runs
+   * - output step 0.1, 0.2, 2 or 5 ps, trapezoidal or Gear, stopped at 1.2 ns
+     - fails at the first step
+   * - output and maximum step of 0.1 ps
+     - fails at the first step
+   * - both bits raised from 0 to VDD in the first 0.1 ns, BN at its level throughout,
+       run to 51 ns
+     - runs, but the 0.6 V time as extracted moves from 11.73 to 12.50 ns
+
+No tolerance or integration method mends it, and small changes anywhere move the outcome
+either way. The same deck at SS, -40 C ran with every output step from 0.1 to 2 ps and
+failed with 5 ps. Raising the bits in the transient gives the switches no charge to lose,
+but it was not taken. The tank, which only leakage holds while EN is low, and the switch
+nodes behind the ``rhigh`` resistors had not settled at EN, and the start-up moved by
+0.77 ns. In probe runs with EN held low the tank lay 52 mV above its operating point at
+1 ns and was still 1.4 mV off after 20 ns.
+
+The bench therefore keeps the operating point and runs again with the next setting a run
+that fails within the first picosecond. The settings are a 5 ps output step, 2 ps with
+Gear, 1 ps, and 0.5 ps with Gear, each with the 2 ps maximum step. At commit 651341b the
+run at SS, 125 C, highest code with ``rfmode=1`` took the third and the one at SS, -40 C
+the second. Each of the two was run again on its deck of commit 651341b with another
+setting, outside the script (``ngspice -b`` in a copy of the run folder, figures read with
+the bench's own measurement). The results are given in the following table, together with
+the runs as extracted at the same corner and code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Units
+     - Setting
+     - Amplitude (V)
+     - Frequency (GHz)
+     - Mean current (mA)
+     - 0.6 V after EN (ns)
+   * - ss_125_1v08
+     - rfmode=1
+     - 1 ps, in the script
+     - 0.70846
+     - 4.48358
+     - 2.5191
+     - 11.725
+   * - ss_125_1v08
+     - rfmode=1
+     - 0.5 ps, Gear
+     - 0.70810
+     - 4.48004
+     - 2.5152
+     - 11.737
+   * - ss_125_1v08
+     - as extracted
+     - 5 ps, in the script
+     - 0.70864
+     - 4.48376
+     - 2.5194
+     - 11.725
+   * - ss_m40_1v08
+     - rfmode=1
+     - 2 ps, Gear, in the script
+     - 1.00695
+     - 4.46641
+     - 2.3467
+     - 11.547
+   * - ss_m40_1v08
+     - rfmode=1
+     - 1 ps
+     - 1.00720
+     - 4.46854
+     - 2.3362
+     - 11.535
+   * - ss_m40_1v08
+     - as extracted
+     - 5 ps, in the script
+     - 1.00725
+     - 4.46871
+     - 2.3363
+     - 11.535
+
+Between settings the figures agree within 0.05 % in amplitude, 0.08 % in frequency, 0.45 %
+in current and 0.012 ns in the 0.6 V time. With trapezoidal integration the runs with
+``rfmode=1`` agree with the runs as extracted within 0.03 % in amplitude, 0.004 % in
+frequency and 0.02 % in current, and to the printed 0.001 ns in the 0.6 V time, so the
+restart leaves no trace in the figures. Gear lowers the frequency by 0.05 to 0.08 %, as it
+did on the former cells (4.4758 GHz trapezoidal and 4.4723 GHz Gear at SS, 125 C, highest
+code, as extracted, deck of commit 0a6d14a). The deck as extracted at SS, 125 C, highest
+code, run with a 1 ps output step, gave the figures of the 5 ps run to every digit above.
+
+4.2 Failed runs
+---------------
+
+A run that fails, in ngspice or in reading its record, is printed as a row of dashes
+marked ``failed`` and listed as a miss with its error, the other runs are still
+made and printed, and the command exits with 1. ``tests/test_measure_core_cells.py`` holds
+one run failing at its first step among seven that pass, and a missing, empty or garbled
+record beside one that reads, and checks the rows, the misses and the exit status.
 
 5 Simulation rate
 =================
