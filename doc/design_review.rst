@@ -421,10 +421,13 @@ characterise-core`` (``doc/core_cells.rst``).
      - ``.option rshunt=1e12`` (1 pA per volt on every node) in both start-up benches.
        ``benches/startup_cells.sp`` runs with a 5 ps output step and the 2 ps maximum
        step, and a run that fails within the first picosecond is run again with Gear
-       integration and a 2 ps output step.
+       integration and a 2 ps output step, and since row 60 also with a 1 ps output
+       step and with Gear at 0.5 ps.
      - Every run of ``make core-runs`` at ece508b and of ``make characterise-core`` at
        803e217, where one of the eight start-up runs took the second setting;
-       ``tests/test_measure_core_cells.py`` (the fallback's cases).
+       ``tests/test_measure_core_cells.py`` (the fallback's cases). The cause on the
+       extracted cells is given in row 60. Whether the -40 C failure with EN low has the
+       same cause was not checked.
    * - 30
      - The sizing budgeted the core at the kit's default ``pre_layout=1``, while sign-off's
        extraction writes ``pre_layout=0`` (design-review finding 16). The core's
@@ -773,3 +776,18 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
        ``tests/test_measure_mirror_ratio.py``. The attempts through the code of
        ``make sizing`` and ``make core-runs`` at 5da60be with the mirror's netlist changed
        outside the repository (Core cells of the DCO, section 3.2).
+   * - 60
+     - The start-up run at SS, 125 C, highest code with ``rfmode=1`` on the units failed
+       at the first time step with every setting of the bench. The kit's compiled PSP
+       model ignores the initial condition of its NQS charge integrals, so every
+       conducting ``rfmode=1`` device restarts its channel charge from zero at the first
+       step and refills it within picoseconds (tank nodes 64 mV off, 169 mA from VDD in
+       the first steps). The disturbance has decayed to 55 uV at EN.
+     - medium
+     - A run that fails within the first picosecond is run again with a 1 ps output
+       step and then with Gear at 0.5 ps. A failed run is listed as a miss and the other
+       runs still report. The model defect itself is outside the project and stays.
+     - ``make characterise-core WORKERS=3`` at 651341b: all eight runs reach 0.6 V, the
+       failing run with the 1 ps step. The two fallback runs, run again with another
+       setting, agreed within 0.05 % in amplitude and 0.08 % in frequency.
+       ``tests/test_measure_core_cells.py`` (a failed run among passing ones).
