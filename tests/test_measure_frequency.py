@@ -537,3 +537,104 @@ def test_limits_are_those_of_the_review():
     assert frequency.MAX_PERIOD_SPREAD == 0.25
     assert frequency.MAX_EDGE_PERIODS == 1.5
     assert frequency.LEAST_END_RATIO == 0.5
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+SETTLE_S   = 30e-9
+TAU_S      = 6.6e-9
+DRIFT_HZ   = 17e6
+
+
+@pytest.fixture(scope="module")
+def long_grid():
+    return jittered_grid(SETTLE_S, seed=3)
+
+
+def settling_trace(time_s, drift_hz, tau_s=TAU_S, f_final_hz=F0, flat_after_s=math.inf):
+    """A tone whose frequency falls as f_final + drift exp(-t/tau), held
+    constant after flat_after_s."""
+    held = np.minimum(time_s, flat_after_s)
+    cycles = f_final_hz * time_s + drift_hz * tau_s * -np.expm1(-held / tau_s)
+    cycles += drift_hz * math.exp(-flat_after_s / tau_s) * (time_s - held) if math.isfinite(flat_after_s) else 0
+    return 0.5 * np.sin(2 * math.pi * cycles + 1.0)
+
+
+def mean_distance_hz(drift_hz, tau_s, start_s, length_s):
+    """Mean of drift exp(-t/tau) over a window, the window's distance from the final frequency."""
+    return drift_hz * tau_s / length_s * math.exp(-start_s / tau_s) * -math.expm1(-length_s / tau_s)
+
+
+def test_settled_record(long_grid):
+    result = frequency.settled_window(long_grid, settling_trace(long_grid, 0.0), 20e-9, 22e-9, TAU_S)
+    assert result.window.alive and result.residual_hz < 0.01e6
+    assert result.window.frequency_zc_hz == pytest.approx(F0, abs=0.05e6)
+
+
+def test_drifting_record_is_not_settled(long_grid):
+    result = frequency.settled_window(long_grid, settling_trace(long_grid, DRIFT_HZ), 20e-9, 22e-9, TAU_S)
+    assert not result.window.alive and result.window.frequency_zc_hz is None
+    assert result.window.dead_reason.startswith("not settled")
+    # the projection is the earlier window's distance from the final value
+    assert result.residual_hz == pytest.approx(mean_distance_hz(DRIFT_HZ, TAU_S, 18e-9, 2e-9), rel=0.02)
+
+
+def test_two_close_windows_still_far_from_final(long_grid):
+    # 2 ns windows under 0.1 MHz apart while the later one is still over
+    # 0.15 MHz from the final value
+    trace = settling_trace(long_grid, DRIFT_HZ)
+    previous = measure_window(long_grid, trace, 26e-9, 28e-9)
+    window = measure_window(long_grid, trace, 28e-9, 30e-9)
+    assert abs(window.frequency_zc_hz - previous.frequency_zc_hz) < 0.1e6
+    assert window.frequency_zc_hz - F0 > 0.15e6
+    assert not frequency.settled_window(long_grid, trace, 28e-9, 30e-9, TAU_S).window.alive
+
+
+def test_record_settled_only_in_its_last_window(long_grid):
+    # the last window is steady, but nothing before it shows that
+    trace = settling_trace(long_grid, DRIFT_HZ, flat_after_s=26e-9)
+    last = measure_window(long_grid, trace, 26e-9, 28e-9)
+    assert last.alive
+    result = frequency.settled_window(long_grid, trace, 26e-9, 28e-9, TAU_S)
+    assert not result.window.alive and result.residual_hz > 0.1e6
+    # one window later the change is nil
+    assert frequency.settled_window(long_grid, trace, 28e-9, 30e-9, TAU_S).window.alive
+
+
+# 1 - exp(-5 / 6.6) = 0.53123, so 0.0531 MHz projects to 0.09996 MHz and 0.0532 MHz to 0.10014 MHz
+@pytest.mark.parametrize("change_hz, settled", [(0.0531e6, True), (0.0532e6, False)])
+def test_residual_just_inside_and_past_the_limit(change_hz, settled):
+    for first, second in ((5e9, 5e9 + change_hz), (5e9 + change_hz, 5e9)):
+        previous = frequency.WindowFrequency(15e-9, 20e-9, 0.9, 25, first, first, None)
+        window = frequency.WindowFrequency(20e-9, 25e-9, 0.9, 25, second, second, None)
+        residual = frequency.projected_residual_hz(previous, window, 6.6e-9)
+        assert residual == pytest.approx(change_hz / 0.53123, rel=1e-4)
+        assert (residual <= frequency.SETTLED_RESIDUAL_HZ) is settled
+
+
+def test_dead_window_before_is_not_settled(long_grid):
+    trace = np.where(long_grid < 19e-9, 0.0, settling_trace(long_grid, 0.0))
+    result = frequency.settled_window(long_grid, trace, 20e-9, 22e-9, TAU_S)
+    assert not result.window.alive and result.residual_hz is None
+    assert result.window.dead_reason.startswith("the window before it is dead")
+
+
+@pytest.mark.parametrize("tau_s", [0.0, -1e-9, math.nan, math.inf, None, "6.6e-9"])
+def test_garbled_time_constant_raises(long_grid, tau_s):
+    with pytest.raises(ValueError):
+        frequency.settled_window(long_grid, settling_trace(long_grid, 0.0), 20e-9, 22e-9, tau_s)
+
+
+@pytest.mark.parametrize("limit_hz", [0.0, math.nan, None])
+def test_garbled_residual_limit_raises(long_grid, limit_hz):
+    with pytest.raises(ValueError):
+        frequency.settled_window(long_grid, settling_trace(long_grid, 0.0), 20e-9, 22e-9, TAU_S, limit_hz)
+
+
+def test_residual_needs_abutting_windows_of_one_length():
+    first = frequency.WindowFrequency(10e-9, 15e-9, 0.9, 25, 5e9, 5e9, None)
+    for later in ((16e-9, 21e-9), (15e-9, 17e-9)):
+        with pytest.raises(ValueError):
+            frequency.projected_residual_hz(first, frequency.WindowFrequency(*later, 0.9, 25, 5e9, 5e9, None), TAU_S)

@@ -2,6 +2,7 @@
 # frequency.py    oscillator frequency over a transient window
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import math
 import re
 from dataclasses import dataclass
@@ -221,6 +222,68 @@ def measure_window(time_s, value_v, start_s, stop_s) -> WindowFrequency:
         frequency_fft_hz=float(frequency_fft_hz),
         dead_reason=None,
     )
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+# A frequency that settles as exp(-t/tau) moves by (1 - exp(-w/tau)) of its
+# remaining distance in each window of length w, so the change from the
+# window before, scaled by that fraction, bounds the distance still to go.
+SETTLED_RESIDUAL_HZ = 0.1e6
+
+
+@dataclass(frozen=True)
+class Settling:
+    window: WindowFrequency
+    previous: WindowFrequency
+    tau_s: float
+    residual_hz: float | None
+
+
+def projected_residual_hz(previous: WindowFrequency, window: WindowFrequency, tau_s: float) -> float:
+    """Distance of the earlier window's zero-crossing frequency from its final
+    value, projected from the change to the later window."""
+    tau_s = check_number("tau_s", tau_s)
+    if not tau_s > 0:
+        raise ValueError(f"tau_s = {tau_s!r} is not positive")
+    if not (previous.alive and window.alive):
+        raise ValueError("a residual needs two live windows")
+    length_s = window.stop_s - window.start_s
+    if not math.isclose(previous.stop_s, window.start_s, rel_tol=0, abs_tol=1e-15):
+        raise ValueError(f"the windows {previous.start_s:g} to {previous.stop_s:g} s and {window.start_s:g} to {window.stop_s:g} s do not abut")
+    if not math.isclose(previous.stop_s - previous.start_s, length_s, rel_tol=1e-9, abs_tol=1e-15):
+        raise ValueError("the windows differ in length")
+    return abs(window.frequency_zc_hz - previous.frequency_zc_hz) / -math.expm1(-length_s / tau_s)
+
+
+def settled_window(time_s, value_v, start_s, stop_s, tau_s, limit_hz=SETTLED_RESIDUAL_HZ) -> Settling:
+    """The window start_s to stop_s, measured against the window of equal
+    length before it. A window whose projected residual exceeds limit_hz is
+    returned dead, with the residual in its reason, so that a row that needs
+    its figure fails as missing."""
+    start_s = check_number("start_s", start_s)
+    stop_s = check_number("stop_s", stop_s)
+    limit_hz = check_number("limit_hz", limit_hz)
+    if not limit_hz > 0:
+        raise ValueError(f"limit_hz = {limit_hz!r} is not positive")
+    previous = measure_window(time_s, value_v, 2 * start_s - stop_s, start_s)
+    window = measure_window(time_s, value_v, start_s, stop_s)
+    if window.alive and not previous.alive:
+        reason = f"the window before it is dead ({previous.dead_reason})"
+        window = dead(start_s, stop_s, reason, window.amplitude_v, window.crossings)
+    if not window.alive:
+        return Settling(window, previous, tau_s, None)
+    residual = projected_residual_hz(previous, window, tau_s)
+    if residual > limit_hz:
+        reason = (
+            f"not settled: {residual * 1e-6:.3f} MHz projected from a change of "
+            f"{(window.frequency_zc_hz - previous.frequency_zc_hz) * 1e-6:+.3f} MHz since the window before "
+            f"(tau {tau_s * 1e9:.3g} ns, limit {limit_hz * 1e-6:g} MHz)"
+        )
+        window = dataclasses.replace(window, frequency_zc_hz=None, frequency_fft_hz=None, dead_reason=reason)
+    return Settling(window, previous, tau_s, residual)
 
 
 # ----------------------------------------------------------------------------
