@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import math
 
 import pytest
 
-from chukar.sizing import summary
+from chukar.sizing import budget, summary
 from chukar.sizing.unit import SizingError
 
 
@@ -75,3 +76,53 @@ def test_check_refuses_a_triode_tail(sized):
     weak["ff_125_1v32"] = dataclasses.replace(figures, point=dataclasses.replace(figures.point, tail=tail))
     with pytest.raises(SizingError, match="tail out of saturation"):
         summary.check(dataclasses.replace(sized, corners=weak))
+
+
+def test_current_limited_amplitude_by_hand(sized, table):
+    # (4/pi) I Rp with the tail current and Rp of the sized design
+    point = sized.corners["ss_125_1v08"].point
+    parallel = sized.tank("ss_125_1v08", 63, 8).parallel_ohm()
+    expected = 4 / math.pi * point.tail.ids_a * parallel
+    assert table["ss_125_1v08 current-limited amplitude, highest code"][0] == pytest.approx(expected, rel=1e-9)
+    assert 0.6 < expected < 0.9
+    assert table["ss_125_1v08 Rp, highest code"][0] == pytest.approx(parallel)
+    # the lowest code has the least bank loss, so the highest amplitude
+    rows = [table[f"ss_125_1v08 current-limited amplitude, {label} code"][0] for label in ("lowest", "middle", "highest")]
+    assert rows == sorted(rows, reverse=True)
+    clipping = table["ss_125_1v08 clipping level"][0]
+    assert clipping == pytest.approx(1.08 - point.tail.vdss_v)
+
+
+def with_tail_current(sized, name, scale):
+    corners = dict(sized.corners)
+    figures = corners[name]
+    tail = dataclasses.replace(figures.point.tail, ids_a=figures.point.tail.ids_a * scale)
+    corners[name] = dataclasses.replace(figures, point=dataclasses.replace(figures.point, tail=tail))
+    return dataclasses.replace(sized, corners=corners)
+
+
+def test_amplitude_just_above_and_below_the_floor(sized):
+    # scale the tail so that the smaller of the two highest-code figures
+    # lands 0.1 % either side of 0.6 V
+    least = min(summary.current_limited_amplitudes(sized, "ss_125_1v08")["highest"])
+    summary.check(with_tail_current(sized, "ss_125_1v08", 0.6 / least * 1.001))
+    with pytest.raises(SizingError, match="ss_125_1v08: current-limited amplitude 0.599 V at the highest code"):
+        summary.check(with_tail_current(sized, "ss_125_1v08", 0.6 / least * 0.999))
+
+
+def test_amplitude_floor_at_the_lowest_code_of_the_cold_corner(sized):
+    least = min(summary.current_limited_amplitudes(sized, "ss_m40_1v08")["lowest"])
+    with pytest.raises(SizingError, match="ss_m40_1v08: current-limited amplitude .* at the lowest code"):
+        summary.check(with_tail_current(sized, "ss_m40_1v08", 0.59 / least))
+
+
+@pytest.mark.parametrize("tail_a", [0.0, -1e-3, math.nan, None])
+def test_garbled_tail_current_fails(sized, tail_a):
+    with pytest.raises(SizingError, match="tail current"):
+        budget.current_limited_amplitude_v(sized.tank("tt", 0, 0), tail_a)
+
+
+@pytest.mark.parametrize("vdd_v, vdss_v", [(1.08, 1.08), (1.08, 1.2), (math.nan, 0.2), (1.2, -0.1), (None, 0.2)])
+def test_garbled_clipping_level_fails(vdd_v, vdss_v):
+    with pytest.raises(SizingError):
+        budget.clipping_level_v(vdd_v, vdss_v)

@@ -209,6 +209,26 @@ class Tank:
         return self.core_conductance_s * self.parallel_ohm(nqs)
 
 
+def current_limited_amplitude_v(tank: Tank, tail_a: float, nqs: bool = False) -> float:
+    """(4/pi) I Rp, the differential peak when the tail current is switched
+    fully from side to side each half period; the core's conductance is
+    left out of Rp."""
+    if not is_number(tail_a) or tail_a <= 0:
+        raise SizingError(f"tail current {tail_a!r} A is not a positive current")
+    return 4 / math.pi * tail_a * tank.parallel_ohm(nqs)
+
+
+def clipping_level_v(vdd_v: float, tail_vdss_v: float) -> float:
+    """The differential peak at which the swing reaches the supply, the
+    tail's saturation voltage taken off."""
+    for name, value in (("supply", vdd_v), ("tail saturation voltage", tail_vdss_v)):
+        if not is_number(value) or value < 0:
+            raise SizingError(f"{name} {value!r} V is not a voltage")
+    if tail_vdss_v >= vdd_v:
+        raise SizingError(f"tail saturation voltage {tail_vdss_v:g} V is not below the supply {vdd_v:g} V")
+    return vdd_v - tail_vdss_v
+
+
 def needed_cap_f(spiral: Spiral, frequency_hz: float, temp_c: float, route_ohm: float, route_h: float) -> float:
     """Capacitance across the ports that tunes the inductor and routes."""
     omega = 2 * math.pi * frequency_hz

@@ -20,6 +20,13 @@ START_UP_MARGIN_LEAST = 1.5
 HOT_CORNER  = unit.HOT_CORNER.name
 COLD_CORNER = unit.COLD_CORNER.name
 
+# codes of the current-limited amplitude, and the corners and codes of the
+# start-up rows that it must keep above their 0.6 V floor
+AMPLITUDE_CODES = {"lowest": (0, 0), "middle": (32, 4), "highest": (COARSE_UNITS, FINE_UNITS)}
+START_UP_CORNERS = ("ss_m40_1v08", "ss_125_1v08")
+START_UP_CODES   = ("lowest", "highest")
+AMPLITUDE_LEAST_V = 0.6
+
 # phase-noise row: coarse 32, fine 4 at TT, 1 MHz offset
 NOISE_CODE      = (32, 4)
 NOISE_OFFSET_HZ = 1e6
@@ -189,6 +196,33 @@ def margin_rows(design: Design) -> list[tuple]:
     return table
 
 
+def current_limited_amplitudes(design: Design, name: str) -> dict[str, tuple[float, float]]:
+    """Quasi-static and NQS-bank figure of (4/pi) I Rp at each code of
+    AMPLITUDE_CODES."""
+    tail = design.corners[name].point.tail.ids_a
+    found = {}
+    for label, codes in AMPLITUDE_CODES.items():
+        tank = design.tank(name, *codes)
+        found[label] = (
+            budget.current_limited_amplitude_v(tank, tail),
+            budget.current_limited_amplitude_v(tank, tail, nqs=True),
+        )
+    return found
+
+
+def amplitude_rows(design: Design) -> list[tuple]:
+    table = []
+    for name, figures in design.corners.items():
+        clipping = budget.clipping_level_v(figures.corner.vdd_v, figures.point.tail.vdss_v)
+        table.append((f"{name} clipping level", clipping, "V"))
+        for label, (quasi_static, nqs) in current_limited_amplitudes(design, name).items():
+            table += [
+                (f"{name} current-limited amplitude, {label} code", quasi_static, "V"),
+                (f"{name} current-limited amplitude, {label} code, NQS banks", nqs, "V"),
+            ]
+    return table
+
+
 def noise_rows(design: Design) -> list[tuple]:
     tank = design.tank("tt", *NOISE_CODE)
     frequency = tank.frequency_hz
@@ -218,6 +252,7 @@ def rows(design: Design) -> list[tuple]:
         + choice_rows(design)
         + loss_rows(design)
         + margin_rows(design)
+        + amplitude_rows(design)
         + noise_rows(design)
     )
 
@@ -231,6 +266,14 @@ def check(design: Design) -> None:
         margin = design.tank(name, COARSE_UNITS, FINE_UNITS).margin()
         if margin < START_UP_MARGIN_LEAST:
             raise SizingError(f"{name}: start-up margin {margin:.2f} at the highest code is below {START_UP_MARGIN_LEAST}")
+    for name in START_UP_CORNERS:
+        amplitudes = current_limited_amplitudes(design, name)
+        for label in START_UP_CODES:
+            least = min(amplitudes[label])
+            if least < AMPLITUDE_LEAST_V:
+                raise SizingError(
+                    f"{name}: current-limited amplitude {least:.3f} V at the {label} code is below {AMPLITUDE_LEAST_V} V"
+                )
 
 
 def main() -> None:
