@@ -14,11 +14,11 @@ by ``design()`` in ``chukar/sizing/core.py``.
 
 Every figure of the sizing sections (1 to 5 and 7) was printed by ``make sizing``, and
 every figure of the schematic-run section (6) by ``make core-runs``, both run at commit
-118b931 (``python3 -m chukar.sizing.summary`` and ``python3 -m chukar.measure.core_tank
---out build/core_tank --workers 2``, the commands of the two targets). Device sizes that
-``make sizing`` does not print and the bench settings are those of the code at that
-commit, and a figure whose text names another run comes from that run. Corners are those
-of ``signoff/dco.limits.toml``.
+8509726 (``python3 -m chukar.sizing.summary`` and ``python3 -m chukar.measure.core_tank
+--out build/core_tank --workers 3``, the commands of the two targets, the second with
+three workers). Device sizes that ``make sizing`` does not print and the bench settings
+are those of the code at that commit, and a figure whose text names another run comes
+from that run. Corners are those of ``signoff/dco.limits.toml``.
 
 1 Core
 ======
@@ -160,23 +160,23 @@ estimate that scales the sized banks by 1 / L.
    * - 1.0
      - 13
      - 12.21
-     - 180.7
+     - 220.0
    * - 1.1
      - 14
      - 13.16
-     - 137.4
+     - 173.2
    * - 1.2
      - 16
      - 14.63
-     - 100.6
+     - 133.4
    * - 1.3
      - 17
      - 15.42
-     - 69.0
+     - 99.3
 
 L stays at 1.1 nH. The core, with the capacitance that extraction adds to the pairs, is
-the largest item of the budget, and 1.1 nH leaves 137 fF of fixed MIM beside it. 1.2 nH
-would raise Q by 11 % and still leave 101 fF, but it would change the unit steps and so
+the largest item of the budget, and 1.1 nH leaves 173 fF of fixed MIM beside it. 1.2 nH
+would raise Q by 11 % and still leave 133 fF, but it would change the unit steps and so
 the two unit cells already signed off.
 
 3 DC point
@@ -338,8 +338,8 @@ DC point, with ``pre_layout=0`` on every MOS. The capacitance that extraction ad
 two pairs, 98.84 fF from ``make characterise-core`` at commit 803e217 (``CORE_EXTRA_F`` in
 ``chukar/sizing/budget.py``, row 31 of the design review), is an item of its own. The banks
 take the unit figures of the sizing code plus the wiring that extraction added to each
-unit (1.48 fF coarse, 0.80 fF fine, from ``make characterise`` at commit 06bbf9d). The
-items are listed in the following table.
+unit in the off state (1.17 fF coarse, 0.90 fF fine, from ``make characterise`` at commit
+54ae9da). The items are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -355,13 +355,13 @@ items are listed in the following table.
    * - Loads, 20 fF per node
      - 10.0
    * - 63 coarse units off
-     - 253.9
+     - 218.6
    * - 8 fine units off
-     - 15.5
+     - 15.0
    * - Inductor, in its model
      - 13.1
    * - Fixed MIM, remainder
-     - 137.4
+     - 173.2
 
 The range is then solved at the corners that bound it, with the core, banks and inductor
 at each corner, the extraction's addition unchanged, and the fixed MIM moved by the
@@ -381,11 +381,11 @@ corner's MIM factor. The results are given in the following table.
      - 5.3 min
    * - f_top
      - ff_125_1v32_wcs
-     - 5.474
+     - 5.467
      - 5.3 min
    * - f_bottom
      - ss_m40_1v08_bcs
-     - 4.746
+     - 4.754
      - 4.9 max
 
 5 Loss budget and start-up margin
@@ -393,7 +393,9 @@ corner's MIM factor. The results are given in the following table.
 
 The loss budget at TT is given in the following table, as conductances across the tank at
 resonance. The core's net figure is the real part of its admittance, which includes its
-own output conductance of 0.85 mS.
+own output conductance of 0.85 mS. The NQS figures of the off banks, in parentheses, put
+the kit's RF model (``rfmode=1``) on the switch and replace each ``rhigh`` by the
+segmented line of section 2 of Switched-capacitor units of the DCO.
 
 .. list-table::
    :header-rows: 1
@@ -403,25 +405,25 @@ own output conductance of 0.85 mS.
      - Highest code (mS)
    * - Inductor
      - 1.770
-     - 2.530
+     - 2.527
    * - Routes, 0.18 ohm in series at 27 C
      - 0.004
      - 0.009
    * - Coarse bank, quasi-static (NQS)
-     - 0.078 (0.534)
-     - 0.354, on
+     - 0.236 (0.385)
+     - 0.333, on
    * - Fine bank, quasi-static (NQS)
-     - 0.006 (0.037)
-     - 0.014, on
+     - 0.020 (0.034)
+     - 0.012, on
    * - Core, net
      - -10.65
      - -10.70
 
 The start-up margin is (gmn + gmp) Rp / 2 with the effective gm of the AC solve, that is
 the core's negative conductance times the tank's parallel resistance. It is given for
-each corner in the following table. The NQS column takes the off-state loss of the banks
-with the kit's RF models. The sizing code fails when the margin at the highest code is
-below 1.5 at any corner.
+each corner in the following table. The NQS column takes the off banks' loss given in
+parentheses above. The sizing code fails when the margin at the highest code is below 1.5
+at any corner.
 
 .. list-table::
    :header-rows: 1
@@ -432,35 +434,35 @@ below 1.5 at any corner.
      - Margin, lowest code
      - Margin, lowest code, NQS banks
    * - tt
-     - 344
-     - 3.68
-     - 5.73
-     - 4.54
+     - 347
+     - 3.71
+     - 5.25
+     - 4.86
    * - ss_m40_1v08
-     - 393
-     - 4.48
-     - 7.63
-     - 5.61
+     - 398
+     - 4.53
+     - 7.16
+     - 6.41
    * - ff_125_1v32
-     - 280
-     - 2.67
-     - 3.97
-     - 3.38
+     - 282
+     - 2.69
+     - 3.49
+     - 3.32
    * - ss_125_1v08
-     - 233
-     - 2.07
-     - 3.54
-     - 3.08
+     - 235
+     - 2.09
+     - 3.24
+     - 3.05
    * - ss_m40_1v08_bcs
-     - 464
-     - 5.15
-     - 7.89
-     - 5.92
+     - 470
+     - 5.21
+     - 6.97
+     - 6.38
    * - ff_125_1v32_wcs
-     - 242
-     - 2.41
-     - 3.92
-     - 3.30
+     - 243
+     - 2.42
+     - 3.63
+     - 3.41
 
 6 Schematic runs
 ================
@@ -475,7 +477,9 @@ figures at that corner, code and supply. The fixed capacitor (CFIX) and the extr
 addition (CEXT) are each one capacitor from OUTP to OUTN. The bench sets ``.option
 rshunt=1e12``, 1 Tohm from every node to ground, because at -40 C with EN low the first
 time step otherwise fails to converge with the NMOS gates at a few nV (row 29 of the design
-review). Every run uses one thread and a 2 ps maximum step.
+review). Every run uses one thread, the KLU solver and a 2 ps maximum step. No run of the
+report below warned of a singular matrix, so none was made again with ngspice's default
+solver (section 5 of Core cells of the DCO).
 
 The start-up runs raise EN at 1 ns with a 100 ps edge and seed the tank at the same
 instant with a 10 ps differential current impulse of 6.4 uA, which leaves about 64 uV
@@ -493,67 +497,67 @@ given in the following table, the last two rows with the NQS loss of the off ban
      - Mean current (mA)
    * - tt
      - lowest
-     - 1.133
-     - 4.4
-     - 5.489
-     - 2.48
+     - 1.110
+     - 4.48
+     - 5.498
+     - 2.52
    * - tt
      - highest
-     - 0.991
-     - 6.4
-     - 4.591
-     - 2.65
+     - 0.994
+     - 6.40
+     - 4.593
+     - 2.64
    * - ss_m40_1v08
      - lowest
-     - 1.110
-     - 5.9
-     - 5.442
-     - 2.02
+     - 1.100
+     - 5.98
+     - 5.434
+     - 2.07
    * - ss_m40_1v08
      - highest
-     - 1.006
-     - 9.2
-     - 4.466
-     - 2.35
+     - 1.010
+     - 9.12
+     - 4.465
+     - 2.34
    * - ss_125_1v08
      - lowest
-     - 0.929
-     - 5.0
-     - 5.465
-     - 2.35
+     - 0.900
+     - 5.20
+     - 5.458
+     - 2.39
    * - ss_125_1v08
      - highest
-     - 0.704
-     - 9.7
-     - 4.475
+     - 0.709
+     - 9.63
+     - 4.474
      - 2.53
    * - ff_125_1v32
      - lowest
-     - 1.036
-     - 3.8
-     - 5.562
-     - 2.81
+     - 0.990
+     - 3.99
+     - 5.593
+     - 2.83
    * - ff_125_1v32
      - highest
-     - 0.867
-     - 5.7
-     - 4.732
-     - 2.85
+     - 0.871
+     - 5.71
+     - 4.739
+     - 2.86
    * - ss_m40_1v08, NQS banks
      - lowest
-     - 1.055
-     - 6.7
-     - 5.455
-     - 2.22
+     - 1.081
+     - 6.25
+     - 5.439
+     - 2.14
    * - ss_125_1v08, NQS banks
      - lowest
-     - 0.881
-     - 5.4
-     - 5.475
-     - 2.40
+     - 0.878
+     - 5.38
+     - 5.462
+     - 2.41
 
 Every start-up run reaches 0.6 V within 10 ns of EN, the slowest being the highest code at
-SS, 125 C, 1.08 V (9.7 ns). The lowest amplitude is 0.704 V, at the same run. The mean
+SS, 125 C, 1.08 V (9.63 ns). The lowest amplitude is 0.709 V, at the same run. The mean
 current of every run, the pushing runs included, stays below 5 mA, the largest being
 2.92 mA in the pushing run at ff_125_1v32_wcs and 1.32 V.
 
@@ -577,60 +581,62 @@ unit figures).
      - Banks alone (MHz/V)
    * - tt
      - 1.17, 1.23
-     - 4.97226, 4.97290
-     - 10.8
-     - 11.7
+     - 4.97627, 4.97708
+     - 13.5
+     - 12.6
    * - ss_m40_1v08
      - 1.08, 1.14
-     - 4.87159, 4.86663
-     - -82.8
-     - 10.5
+     - 4.86807, 4.86318
+     - -81.5
+     - 12.2
    * - ff_125_1v32
      - 1.26, 1.32
-     - 5.09103, 5.09398
-     - 49.2
-     - 12.3
+     - 5.10396, 5.10707
+     - 51.8
+     - 12.6
    * - ss_125_1v08
      - 1.08, 1.14
-     - 4.88969, 4.89077
-     - 17.8
-     - 10.0
+     - 4.88579, 4.88716
+     - 22.9
+     - 12.3
    * - ss_m40_1v08_bcs
      - 1.08, 1.14
-     - 5.10797, 5.10248
-     - -91.4
-     - 10.9
+     - 5.11730, 5.11208
+     - -87.0
+     - 12.7
    * - ff_125_1v32_wcs
      - 1.26, 1.32
-     - 4.85923, 4.86248
-     - 54.1
-     - 12.1
+     - 4.85808, 4.86135
+     - 54.4
+     - 12.3
 
-Every pushing figure lies below 100 MHz/V in magnitude, the largest being -91.4 MHz/V at
-ss_m40_1v08_bcs and, among the corners of the pushing row, -82.8 MHz/V at ss_m40_1v08.
+Every pushing figure lies below 100 MHz/V in magnitude, the largest being -87.0 MHz/V at
+ss_m40_1v08_bcs and, among the corners of the pushing row, -81.5 MHz/V at ss_m40_1v08.
 Both lie at SS, -40 C, where row 27 of the design review traces the pushing to the
 replica's VBN following VDD. There the pushing grows with VBN and with the tail current
 (section 3.1). In every window the zero-crossing and FFT frequencies agree within
-0.044 MHz (the difference column of ``make core-runs``). ``make core-runs`` fails when
+0.055 MHz (the difference column of ``make core-runs``). ``make core-runs`` fails when
 any of these figures misses the limits of ``signoff/dco.limits.toml``, when a window is
 dead, when the two frequency figures differ by more than the 1 MHz of the agreement rows,
 and when VDD does not deliver the mean current. ``make test`` runs it. Every run meets its
 limits.
 
-At TT the start-up run at the lowest code oscillates at 5.489 GHz, 1.1 % below the
-budget's 5.55 GHz, and the pushing runs at coarse 32, fine 4 lie 0.6 % below the budget's
-5.001 GHz at that code. ``tests/test_measure_core_tank.py`` holds one TT run of the bench
+At TT the start-up run at the lowest code oscillates at 5.498 GHz, 0.9 % below the
+budget's 5.55 GHz, and the pushing runs at coarse 32, fine 4 lie 0.5 % below the budget's
+5.0035 GHz at that code. ``tests/test_measure_core_tank.py`` holds one TT run of the bench
 within 2 % of the budget's resonance at coarse 32, fine 4.
 
 7 Leeson figure
 ===============
 
 ``chukar/sizing/leeson.py`` evaluates the expression of the thesis "DiCAD Design
-Methodology" (Section 4.4) on the sized tank at coarse 32, fine 4 and TT: 5.001 GHz, a
-loaded Q of 11.70 and 1.72 mW in the tank, with F = 2, give -123.6 dBc/Hz at 1 MHz. The
+Methodology" (Section 4.4) on the sized tank at coarse 32, fine 4 and TT: 5.0035 GHz, a
+loaded Q of 11.42 and 1.76 mW in the tank, with F = 2, give -123.4 dBc/Hz at 1 MHz. The
 tank power takes the current-limited amplitude (4 / pi) I Rp, which exceeds the supply,
-so it is held at VDD (1.2 V). With the 1.044 V of the TT pushing run at 1.17 V, the power
-would be 1.30 mW and the figure -122.3 dBc/Hz. It holds no flicker noise.
+so it is held at VDD (1.2 V). With the 1.036 V of the TT pushing run at 1.17 V (section
+6), the power would be 1.31 mW and the figure -122.2 dBc/Hz. These two figures are scaled
+from the printed ones by the square of the amplitude and are not printed by ``make
+sizing``. The expression holds no flicker noise.
 
 8 Design iterations
 ===================
@@ -661,18 +667,30 @@ the reference narrowed to 3.45 um and RRB lengthened from 9 to 9.5 um. The extra
 and 118b931). The choice of the reference and of RRB,
 and the two sizes tried before it, are given in section 3.1.
 
+The units were then biased through ``rhigh`` resistors from BN in place of their MOS
+pull-ups (section 2 of Switched-capacitor units of the DCO). Against ``make sizing`` at
+commit 118b931, the 63 off coarse units lost 35.3 fF of capacitance and their
+quasi-static loss rose from 0.078 to 0.236 mS at the lowest code at TT. The fixed MIM
+therefore rose from 137.4 to 173.2 fF, and the start-up margin at the lowest code fell by
+6 to 12 % at every corner. Against ``make core-runs`` at that commit, the amplitude at the
+lowest code fell by 0.9 to 4.4 % in the quasi-static runs, and the pushing at coarse 32,
+fine 4 rose from 10.8 to 13.5 MHz/V at TT and from 17.8 to 22.9 MHz/V at SS, 125 C,
+1.08 V. The banks-alone part of the pushing rose by 0.9 and 2.3 MHz/V at those corners.
+The move to KLU changed the figures of ``make core-runs`` by at most 0.4 MHz/V in pushing
+(section 5 of Core cells of the DCO).
+
 9 Open points
 =============
 
-The pushing at ss_m40_1v08_bcs, -91.4 MHz/V, is the figure closest to its limit, and the
+The pushing at ss_m40_1v08_bcs, -87.0 MHz/V, is the figure closest to its limit, and the
 replica's supply sensitivity adds to it. The amplitude at the highest code at SS,
-125 C, 1.08 V is 0.704 V against the 0.6 V limit. The tail's margin at ss_m40_1v08_bcs is
+125 C, 1.08 V is 0.709 V against the 0.6 V limit. The tail's margin at ss_m40_1v08_bcs is
 11 mV, and its ratio to IREF lies 10 to 19 % below its former value at TT and at FF,
 125 C, 1.32 V. No mirror arrangement tried meets 5 % at all three corners, and those that
 come closer miss the pushing limit at SS, -40 C or slow the start-up, so the ratio is left
 to the rework of the bias for the pushing. The extraction's addition to the core
-is taken at TT and used unchanged at every corner. The on-state loss of the banks with
-the NQS models was not solved, because the unit figures hold the off state only. The
+is taken at TT and used unchanged at every corner. The NQS on-state loss of the banks
+was not solved, because the sizing's unit figures hold it for the off state only. The
 inductor model leaves out current crowding across the width, so its Q of 13.2 is likely
 high, and its oxide capacitance counts area and fringe of each wire in full, which for a
 200 um wire beside another is 39 % above Magic's figure (``tests/test_inductor_model.py``,
