@@ -21,7 +21,7 @@ from chukar.units import nm_to_spice, parse_si
 # ----------------------------------------------------------------------------
 # Tank inductance
 # ----------------------------------------------------------------------------
-# 1.1 nH leaves about 100 fF of fixed MIM in the capacitance budget, which
+# 1.1 nH leaves about 173 fF of fixed MIM in the capacitance budget, which
 # is kept as the reserve for the core's wiring until it is extracted. The
 # first drawing's spiral stays as provisional_spiral for its tests.
 
