@@ -90,7 +90,7 @@ def test_current_limited_amplitude_by_hand(sized, table):
     rows = [table[f"ss_125_1v08 current-limited amplitude, {label} code"][0] for label in ("lowest", "middle", "highest")]
     assert rows == sorted(rows, reverse=True)
     clipping = table["ss_125_1v08 clipping level"][0]
-    assert clipping == pytest.approx(1.08 - point.tail.vdss_v)
+    assert clipping == pytest.approx(1.08)
 
 
 def with_tail_current(sized, name, scale):
@@ -122,7 +122,7 @@ def test_garbled_tail_current_fails(sized, tail_a):
         budget.current_limited_amplitude_v(sized.tank("tt", 0, 0), tail_a)
 
 
-@pytest.mark.parametrize("vdd_v, vdss_v", [(1.08, 1.08), (1.08, 1.2), (math.nan, 0.2), (1.2, -0.1), (None, 0.2)])
-def test_garbled_clipping_level_fails(vdd_v, vdss_v):
+@pytest.mark.parametrize("vdd_v", [0.0, -1.2, math.nan, None, "1.2"])
+def test_garbled_clipping_level_fails(vdd_v):
     with pytest.raises(SizingError):
-        budget.clipping_level_v(vdd_v, vdss_v)
+        budget.clipping_level_v(vdd_v)

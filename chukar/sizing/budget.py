@@ -218,15 +218,14 @@ def current_limited_amplitude_v(tank: Tank, tail_a: float, nqs: bool = False) ->
     return 4 / math.pi * tail_a * tank.parallel_ohm(nqs)
 
 
-def clipping_level_v(vdd_v: float, tail_vdss_v: float) -> float:
-    """The differential peak at which the swing reaches the supply, the
-    tail's saturation voltage taken off."""
-    for name, value in (("supply", vdd_v), ("tail saturation voltage", tail_vdss_v)):
-        if not is_number(value) or value < 0:
-            raise SizingError(f"{name} {value!r} V is not a voltage")
-    if tail_vdss_v >= vdd_v:
-        raise SizingError(f"tail saturation voltage {tail_vdss_v:g} V is not below the supply {vdd_v:g} V")
-    return vdd_v - tail_vdss_v
+# A core limited by the supply settles at a differential peak of about VDD
+# on the extracted cells (1.099 V at SS, -40 C, 1.08 V, lowest code), well
+# above VDD less the tail's saturation voltage, so the supply itself is the
+# level at which (4/pi) I Rp stops holding.
+def clipping_level_v(vdd_v: float) -> float:
+    if not is_number(vdd_v) or vdd_v <= 0:
+        raise SizingError(f"supply {vdd_v!r} V is not a voltage")
+    return float(vdd_v)
 
 
 def needed_cap_f(spiral: Spiral, frequency_hz: float, temp_c: float, route_ohm: float, route_h: float) -> float:

@@ -213,7 +213,7 @@ def current_limited_amplitudes(design: Design, name: str) -> dict[str, tuple[flo
 def amplitude_rows(design: Design) -> list[tuple]:
     table = []
     for name, figures in design.corners.items():
-        clipping = budget.clipping_level_v(figures.corner.vdd_v, figures.point.tail.vdss_v)
+        clipping = budget.clipping_level_v(figures.corner.vdd_v)
         table.append((f"{name} clipping level", clipping, "V"))
         for label, (quasi_static, nqs) in current_limited_amplitudes(design, name).items():
             table += [
