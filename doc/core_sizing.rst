@@ -464,6 +464,67 @@ at any corner.
      - 3.63
      - 3.41
 
+5.1 Current-limited amplitude
+-----------------------------
+
+While the tail current is switched fully from side to side, the differential peak is
+(4/pi) I Rp, with I the tail current of the DC point and Rp the tank's parallel resistance
+without the core. ``make sizing`` prints it at the lowest, middle (coarse 32, fine 4) and
+highest codes of every corner, and fails when either figure of the lowest or the highest
+code at ss_m40_1v08 or ss_125_1v08 lies below the 0.6 V of the start-up rows. A figure above
+the supply means that the core is limited by the supply instead, and its amplitude then
+follows VDD. The supply-limited start-up runs on the extracted cells settle at about VDD
+(1.099 V at ss_m40_1v08, lowest code, ``make characterise-core`` at commit 651341b), so the
+supply is taken as the clipping level. The quasi-static figures of ``make sizing`` at commit
+1db9961 are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply (V)
+     - Lowest code (V)
+     - Middle code (V)
+     - Highest code (V)
+   * - tt
+     - 1.20
+     - 1.595
+     - 1.327
+     - 1.124
+   * - ss_m40_1v08
+     - 1.08
+     - 2.003
+     - 1.555
+     - 1.262
+   * - ff_125_1v32
+     - 1.32
+     - 1.232
+     - 1.080
+     - 0.946
+   * - ss_125_1v08
+     - 1.08
+     - 1.139
+     - 0.894
+     - 0.731
+   * - ss_m40_1v08_bcs
+     - 1.08
+     - 1.930
+     - 1.664
+     - 1.437
+   * - ff_125_1v32_wcs
+     - 1.32
+     - 1.279
+     - 1.025
+     - 0.850
+
+At the middle code, where pushing is measured, the core is limited by the supply at tt,
+ss_m40_1v08 and ss_m40_1v08_bcs, and current-limited at the other three corners. The
+figure spans 1.86 times from ss_125_1v08 to ss_m40_1v08_bcs, and 2.28 times from the
+highest code at ss_125_1v08 (0.731 V, which the extracted run reads as 0.709 V) to the
+middle code at ss_m40_1v08_bcs. A fixed tail current that keeps the start-up corner above
+0.6 V therefore leaves the cold corners limited by the supply (finding 23 of the design
+review).
+
 6 Schematic runs
 ================
 
