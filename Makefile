@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 EXTRACTED = xpair_p xpair_n tail_mirror sc_unit sc_fine
 
-.PHONY: all views sizing lef digest characterise characterise-core mirror-ratio core-runs rate rate-shares solvers check-layout test pytest signoff clean
+.PHONY: all views sizing lef digest characterise characterise-core mirror-ratio core-runs pushing-cells settling rate rate-shares solvers check-layout test pytest signoff clean
 
 all: views sizing
 
@@ -41,6 +41,18 @@ mirror-ratio:
 # schematic start-up, pushing and current of the sized core
 core-runs:
 	$(PYTHON) -m chukar.measure.core_tank --out build/core_tank
+
+# pushing at coarse 32, fine 4 on the extracted cells, six corners, read
+# from settled windows
+pushing-cells: views
+	signoff extract signoff/dco.toml $(EXTRACTED)
+	$(PYTHON) -m chukar.measure.pushing_cells --out build/pushing_cells $(if $(WORKERS),--workers $(WORKERS))
+
+# slow nodes and frequency settling on the extracted cells; a probe, which
+# make test leaves out
+settling: views
+	signoff extract signoff/dco.toml $(EXTRACTED)
+	$(PYTHON) -m chukar.measure.settling --out build/settling $(if $(WORKERS),--workers $(WORKERS))
 
 # CPU seconds per simulated ns of the extracted DCO, 10 ns at TT; a
 # benchmark, which make test leaves out

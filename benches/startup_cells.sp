@@ -2,9 +2,10 @@
 * The dollar placeholders are filled by chukar/measure/core_cells.py for each
 * corner and code. The core is the extracted xpair_p, xpair_n and
 * tail_mirror; the banks are 63 extracted sc_unit and 8 extracted sc_fine
-* instances, every unit of a bank on one bit. Each bank's inverted bit level
-* on BN comes from a source until bit_driver is drawn. The fixed capacitor
-* is an ideal stand-in until tank_cap is drawn.
+* instances. A unit that is on takes the bank's bit on B and its inverted
+* level on BN, and a unit that is off takes the two the other way round.
+* Each bank's inverted bit level comes from a source until bit_driver is
+* drawn. The fixed capacitor is an ideal stand-in until tank_cap is drawn.
 
 $header
 * At -40 C with EN low the NMOS gates sit at a few nV, and the first time
@@ -33,7 +34,7 @@ CLN OUTN 0 20f
 
 * supplies, bias and code
 VDD VDD 0 $vdd
-IREF 0 IREF 50u
+IREF 0 IREF $iref
 VEN EN 0 $enable
 VCB CB 0 $coarse_bit
 VCBN CBN 0 $coarse_inverted
@@ -42,9 +43,10 @@ VFBN FBN 0 $fine_inverted
 
 * differential current impulse of 10 ps into the tank
 IKICK OUTN OUTP PULSE(0 $kick_a $kick_at 1p 1p 10p 1)
+$initial
 
 .control
 tran $step $stop 0 2p
-wrdata $record v(outp) v(outn) vdd#branch
+wrdata $record $vectors
 .endc
 .end

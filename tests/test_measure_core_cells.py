@@ -149,11 +149,45 @@ def test_bank_lines():
         core_cells.bank_lines("sc_unit", 63, "CB", "CB")
 
 
+def test_bank_lines_part_on():
+    # 32 of 63 on: the first 32 on CB and CBN, the other 31 the other way round
+    lines = core_cells.bank_lines("sc_unit", 63, "CB", "CBN", 32)
+    assert [line.split()[3:5] for line in lines] == [["CB", "CBN"]] * 32 + [["CBN", "CB"]] * 31
+    for on in (-1, 64, True, 3.0):
+        with pytest.raises(MeasureError, match="units on"):
+            core_cells.bank_lines("sc_unit", 63, "CB", "CBN", on)
+
+
 def test_bit_levels():
     assert core_cells.bit_level(0, 63, 1.08) == 0.0
     assert core_cells.bit_level(63, 63, 1.08) == 1.08
-    with pytest.raises(MeasureError, match="whole banks"):
-        core_cells.bit_level(32, 63, 1.08)
+    assert core_cells.bit_level(32, 63, 1.08) == 1.08
+    for code in (-1, 64, True, 32.0):
+        with pytest.raises(MeasureError, match="not a code"):
+            core_cells.bit_level(code, 63, 1.08)
+
+
+def test_startup_deck_mid_code_held_and_initial():
+    netlists = {name: UNIT.format(name=name) for name in core_cells.EXTRACTED_CELLS}
+    run = StartupRun("ss_m40_1v08", 32, 4, False, vdd_v=1.14, iref_a=30e-6, held=True)
+    assert run.name == "held_ss_m40_1v08_c32_f4_1.14_iref30u"
+    deck = core_cells.startup_deck(
+        fake_design(), run, netlists, vectors=("v(outp)", "v(vbn)"), initial={"vbn": 0.9, "xpairn.gp": 0.85}
+    )
+    lines = deck.splitlines()
+    assert sum(line.split()[3:5] == ["CB", "CBN"] for line in lines if line.startswith("XSC_UNIT_")) == 32
+    assert sum(line.split()[3:5] == ["FBN", "FB"] for line in lines if line.startswith("XSC_FINE_")) == 4
+    assert "VDD VDD 0 1.14" in lines and "VEN EN 0 1.14" in lines and "VCB CB 0 1.14" in lines
+    assert "IREF 0 IREF 3e-05" in lines
+    assert "IKICK OUTN OUTP PULSE(0 0.03 1e-10 1p 1p 10p 1)" in lines
+    assert ".ic v(vbn)=0.9 v(xpairn.gp)=0.85" in lines
+    assert "wrdata tank.dat v(outp) v(vbn)" in lines
+
+
+@pytest.mark.parametrize("levels", [{"vbn x": 0.9}, {"vbn": "0.9"}, {"vbn": math.nan}])
+def test_initial_levels_refused(levels):
+    with pytest.raises(MeasureError):
+        core_cells.initial_lines(levels)
 
 
 UNIT = ".subckt {name} P N B BN VSS\nX0 P B N VSS sg13_lv_nmos w=1u l=0.13u pre_layout=0\n.ends {name}\n"
@@ -261,8 +295,14 @@ def test_startup_report_gives_both_figures(monkeypatch, tmp_path):
 
 
 def test_startup_rate():
-    # 51 s for 51 ns of simulated time
-    assert startup_result(0.7).rate_s_per_ns == pytest.approx(1.0)
+    # 51 s over the whole run
+    assert startup_result(0.7).rate_s_per_ns == pytest.approx(51.0 / (core_cells.STARTUP_STOP_S * 1e9))
+
+
+def test_startup_window_ends_the_run():
+    start, stop = core_cells.STARTUP_WINDOW
+    assert stop == core_cells.STARTUP_STOP_S
+    assert stop - start >= 2e-9
 
 
 def test_startup_plan_covers_both_model_kinds():
@@ -368,7 +408,7 @@ def test_failed_run_among_passing_ones(monkeypatch, tmp_path, capsys):
     printed = capsys.readouterr().out.splitlines()
     rows = {line.split()[0]: line for line in printed if line.startswith("startup_")}
     assert set(rows) == {run.name for run in runs}
-    assert rows[failing.name].split()[1:] == ["-"] * 7 + ["failed"]
+    assert rows[failing.name].split()[1:] == ["-"] * 8 + ["failed"]
     assert all(rows[run.name].split()[1:3] == ["0.800", "5.6000"] for run in runs if run != failing)
     misses = [line for line in printed if line.startswith("miss:")]
     assert len(misses) == 1 and failing.name in misses[0] and "Timestep too small" in misses[0]
@@ -384,7 +424,7 @@ def record_writer(records):
         content = next(written)
         Path(folder).mkdir(parents=True, exist_ok=True)
         if content == "sine":
-            time_s = np.linspace(0, core_tank.STARTUP_STOP_S, 25_501)
+            time_s = np.arange(0, core_cells.STARTUP_STOP_S + 1e-12, 2e-12)
             differential = np.where(time_s >= 3e-9, 0.8, 0.0) * np.sin(2 * math.pi * 5e9 * time_s)
             supply = np.full_like(time_s, -3e-3)
             columns = [column for values in (differential / 2, -differential / 2, supply) for column in (time_s, values)]

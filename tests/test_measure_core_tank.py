@@ -205,18 +205,24 @@ def test_record_missing_and_garbled(tmp_path):
 # ----------------------------------------------------------------------------
 
 
-def test_pushing_window_from_settling(sized):
+def test_pushing_window_ends_the_run(sized):
     settle = core.settling(sized.core, sized.corners["tt"].point).settle_s
     start, stop = core_tank.pushing_window(sized, "tt")
-    assert settle <= start < settle + 0.5e-9
     assert stop == core_tank.PUSHING_STOP_S
+    assert stop - start == core_tank.PUSHING_WINDOW_S
+    assert start - core_tank.PUSHING_WINDOW_S >= settle
 
 
-def test_pushing_window_too_short(sized, monkeypatch):
-    slow = core.Settling(bias_s=2e-9, mirror_s=0.1e-9)
+def test_pushing_window_after_a_slow_core(sized, monkeypatch):
+    # a core that settles just after the window before the last one starts
+    start = core_tank.PUSHING_STOP_S - 2 * core_tank.PUSHING_WINDOW_S
+    slow = core.Settling(bias_s=start / 5 + 1e-12, mirror_s=0.1e-9)
     monkeypatch.setattr(core, "settling", lambda sizes, point: slow)
-    with pytest.raises(RunError, match="settles in 10.00 ns"):
+    with pytest.raises(RunError, match="settles in"):
         core_tank.pushing_window(sized, "tt")
+    slow = core.Settling(bias_s=start / 5 - 1e-12, mirror_s=0.1e-9)
+    monkeypatch.setattr(core, "settling", lambda sizes, point: slow)
+    assert core_tank.pushing_window(sized, "tt")[0] == start + core_tank.PUSHING_WINDOW_S
 
 
 def test_plan_covers_the_corners(sized):
@@ -444,3 +450,32 @@ def test_stand_in_at_another_supply(sized, tmp_path):
     assert high.bank_cap_f < low.bank_cap_f
     assert low.bank_cap_f - high.bank_cap_f < 1e-15
 
+
+
+# ----------------------------------------------------------------------------
+# Settled pushing windows
+# ----------------------------------------------------------------------------
+
+
+def drifting_record(path, drift_hz_per_s):
+    time_s = np.arange(0, core_tank.PUSHING_STOP_S + 0.5e-12, 1e-12)
+    instant = 5e9 + drift_hz_per_s * time_s
+    differential = 0.9 * np.sin(2 * math.pi * np.cumsum(instant) * 1e-12)
+    return write_record(path, time_s, 0.6 + differential / 2, 0.6 - differential / 2, np.full_like(time_s, -2.5e-3))
+
+
+@pytest.mark.parametrize("drift_hz_per_s, settled", [(0.0, True), (5e6 / 1e-9 * 1e-3, True), (0.1e6 / 1e-9, False)])
+def test_pushing_window_reads_settled_only(tmp_path, sized, drift_hz_per_s, settled):
+    # 5 kHz per ns moves a 4 ns window by 20 kHz, a residual of about
+    # 0.06 MHz with tau 8.86 ns; 0.1 MHz per ns gives about 1.1 MHz
+    path = drifting_record(tmp_path / "tank.dat", drift_hz_per_s)
+    window = core_tank.pushing_window(sized, "tt")
+    figures = core_tank.figures_of(Run("pushing", "tt", 32, 4, 1.2), path, window, core_tank.SETTLING_TAU_S)
+    expected = drift_hz_per_s * core_tank.PUSHING_WINDOW_S / -math.expm1(-core_tank.PUSHING_WINDOW_S / core_tank.SETTLING_TAU_S)
+    assert figures.residual_hz == pytest.approx(expected, abs=2e3)
+    if settled:
+        assert figures.dead_reason is None and figures.frequency_zc_hz is not None
+    else:
+        assert figures.dead_reason.startswith("not settled") and figures.frequency_zc_hz is None
+        found = core_tank.misses([figures, pushing(1.26, 5e9)], LIMITS)
+        assert any("not settled" in line for line in found)

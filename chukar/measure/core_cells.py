@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import dataclasses
 import math
 import re
 import string
@@ -14,6 +15,7 @@ from pathlib import Path
 
 from chukar import spice
 from chukar.measure import core_tank, extracted
+from chukar.measure.frequency import SETTLING_TAU_S
 from chukar.sizing import budget, core
 from chukar.sizing.design import Design, sized_design
 from chukar.sizing.window import COARSE_UNITS, F_TOP_HZ, FINE_UNITS, LIMITS_FILE
@@ -33,6 +35,11 @@ STARTUP_CORNERS      = ("ss_m40_1v08", "ss_125_1v08")
 
 IREF_A    = core.IREF_A
 AGREEMENT = 0.05
+
+# The start-up runs last until the frequency has settled to its window's
+# residual, which the 51 ns of the schematic runs do not give.
+STARTUP_STOP_S = 66e-9
+STARTUP_WINDOW = (61e-9, 66e-9)
 
 # instance line of each core cell in the benches, by its port order
 PAIR_INSTANCES = {
@@ -213,34 +220,64 @@ def disagreements(rows: list[tuple[str, float, float]], bound: float = AGREEMENT
 
 @dataclass(frozen=True)
 class StartupRun:
+    """One run of the start-up bench. With held set, EN is high from the
+    start and the pushing runs' impulse starts the oscillation, and vdd_v,
+    when given, replaces the corner's supply."""
+
     corner: str
     coarse_code: int
     fine_code: int
     unit_rfmode: bool
+    vdd_v: float | None = None
+    iref_a: float = IREF_A
+    held: bool = False
 
     @property
     def name(self) -> str:
         models = "_rf" if self.unit_rfmode else ""
-        return f"startup_{self.corner}_c{self.coarse_code}_f{self.fine_code}{models}"
+        supply = "" if self.vdd_v is None else f"_{self.vdd_v:.2f}"
+        bias = "" if math.isclose(self.iref_a, IREF_A) else f"_iref{self.iref_a * 1e6:g}u"
+        kind = "held" if self.held else "startup"
+        return f"{kind}_{self.corner}_c{self.coarse_code}_f{self.fine_code}{models}{supply}{bias}"
 
 
-def bank_lines(cell: str, count: int, bit: str, inverted: str) -> list[str]:
-    """count instances of a unit, every one on the tank nodes, one bit and
-    that bit's inverted level."""
+def bank_lines(cell: str, count: int, bit: str, inverted: str, on: int | None = None) -> list[str]:
+    """count instances of a unit on the tank nodes. The first `on` of them
+    (every one unless given) take the bit on B and its inverted level on BN,
+    and the rest take the two the other way round."""
     if isinstance(count, bool) or not isinstance(count, int) or count < 1:
         raise MeasureError(f"{cell}: {count!r} is no count of units")
     if bit == inverted:
         raise MeasureError(f"{cell}: the bit and its inverted level are both on node {bit}")
-    return [f"X{cell.upper()}_{index} OUTP OUTN {bit} {inverted} 0 {cell}" for index in range(count)]
+    on = count if on is None else on
+    if isinstance(on, bool) or not isinstance(on, int) or not 0 <= on <= count:
+        raise MeasureError(f"{cell}: {on!r} units on is not a count from 0 to {count}")
+    return [
+        f"X{cell.upper()}_{index} OUTP OUTN {bit} {inverted} 0 {cell}"
+        if index < on
+        else f"X{cell.upper()}_{index} OUTP OUTN {inverted} {bit} 0 {cell}"
+        for index in range(count)
+    ]
 
 
 def bit_level(code: int, units: int, vdd_v: float) -> float:
-    """The level of a whole bank's bits: every unit on or every unit off."""
-    if code == 0:
-        return 0.0
-    if code == units:
-        return vdd_v
-    raise MeasureError(f"code {code} of {units} units: the bench drives whole banks only")
+    """The level of a bank's bit: 0 V at code 0 and VDD at any other code,
+    whose off units take the bit the other way round."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= units:
+        raise MeasureError(f"code {code!r} is not a code of a bank of {units} units")
+    return 0.0 if code == 0 else vdd_v
+
+
+def initial_lines(levels: dict[str, float] | None) -> str:
+    """An .ic line that starts the named nodes at the given levels."""
+    if not levels:
+        return ""
+    for node, level in levels.items():
+        if not isinstance(node, str) or not re.fullmatch(r"[A-Za-z0-9_.]+", node):
+            raise MeasureError(f"{node!r} is no node name for an .ic line")
+        if not is_number(level):
+            raise MeasureError(f"initial level of {node} is {level!r}, not a number of volts")
+    return ".ic " + " ".join(f"v({node})={level:.6g}" for node, level in levels.items())
 
 
 # The kit's OSDI build of PSP ignores the initial condition of idt(), so
@@ -289,36 +326,50 @@ def startup_deck(
     setting: tuple[str, str] = SETTINGS[0],
     stop_s: float = core_tank.STARTUP_STOP_S,
     solver: str = "klu",
+    vectors: tuple[str, ...] = core_tank.VECTORS,
+    initial: dict[str, float] | None = None,
 ) -> str:
     if not is_number(stop_s) or stop_s <= core_tank.ENABLE_AT_S:
         raise MeasureError(f"start-up stop time {stop_s!r} s does not follow EN at {core_tank.ENABLE_AT_S:g} s")
+    if not is_number(run.iref_a) or run.iref_a <= 0:
+        raise MeasureError(f"IREF {run.iref_a!r} A is not a positive current")
     figures = design.corners[run.corner]
     corner = figures.corner
+    if run.vdd_v is not None:
+        corner = dataclasses.replace(corner, vdd_v=run.vdd_v)
     units = {"sc_unit": netlists["sc_unit"], "sc_fine": netlists["sc_fine"]}
     if run.unit_rfmode:
         units = {name: spice.set_mos_parameter(text, "rfmode", 1) for name, text in units.items()}
     coarse_bit = bit_level(run.coarse_code, COARSE_UNITS, corner.vdd_v)
     fine_bit = bit_level(run.fine_code, FINE_UNITS, corner.vdd_v)
-    enable = f"PULSE(0 {corner.vdd_v:g} {core_tank.ENABLE_AT_S:g} {core_tank.ENABLE_RISE_S:g} {core_tank.ENABLE_RISE_S:g} 1 2)"
+    if run.held:
+        enable = f"{corner.vdd_v:g}"
+        kick, kick_at = core_tank.PUSHING_KICK_A, core_tank.PUSHING_KICK_AT
+    else:
+        enable = f"PULSE(0 {corner.vdd_v:g} {core_tank.ENABLE_AT_S:g} {core_tank.ENABLE_RISE_S:g} {core_tank.ENABLE_RISE_S:g} 1 2)"
+        kick, kick_at = core_tank.KICK_A, core_tank.ENABLE_AT_S
     template = string.Template(STARTUP.read_text())
     return template.substitute(
         header="\n".join(spice.header(corner, solver=solver)),
         inductor=core_tank.INDUCTOR,
         cells="\n".join([netlists[name] for name in (*PAIRS, MIRROR)] + list(units.values())),
         spiral=core_tank.spiral_parameters(design),
-        coarse="\n".join(bank_lines("sc_unit", COARSE_UNITS, "CB", "CBN")),
-        fine="\n".join(bank_lines("sc_fine", FINE_UNITS, "FB", "FBN")),
+        coarse="\n".join(bank_lines("sc_unit", COARSE_UNITS, "CB", "CBN", run.coarse_code or COARSE_UNITS)),
+        fine="\n".join(bank_lines("sc_fine", FINE_UNITS, "FB", "FBN", run.fine_code or FINE_UNITS)),
         coarse_bit=f"{coarse_bit:g}",
         fine_bit=f"{fine_bit:g}",
         coarse_inverted=f"{corner.vdd_v - coarse_bit:g}",
         fine_inverted=f"{corner.vdd_v - fine_bit:g}",
         fixed_cap=f"{design.fixed_cap_f * figures.mim_factor:.6g}",
         vdd=f"{corner.vdd_v:g}",
+        iref=f"{run.iref_a:g}",
         enable=enable,
-        kick_a=f"{core_tank.KICK_A:g}",
-        kick_at=f"{core_tank.ENABLE_AT_S:g}",
+        kick_a=f"{kick:g}",
+        kick_at=f"{kick_at:g}",
+        initial=initial_lines(initial),
         stop=f"{stop_s:g}",
         record=core_tank.RECORD,
+        vectors=" ".join(vectors),
         step=setting[0],
         method=setting[1],
     )
@@ -336,10 +387,11 @@ class StartupResult:
     seconds: float
     setting: tuple[str, str] | None = SETTINGS[0]
     failure: str | None = None
+    residual_hz: float | None = None
 
     @property
     def rate_s_per_ns(self) -> float:
-        return self.seconds / (core_tank.STARTUP_STOP_S * 1e9)
+        return self.seconds / (STARTUP_STOP_S * 1e9)
 
     @property
     def disagreement_hz(self) -> float | None:
@@ -353,9 +405,11 @@ def execute_startup(
 ) -> StartupResult:
     record = folder / core_tank.RECORD
     record.unlink(missing_ok=True)
-    setting, seconds = run_with_fallback(lambda chosen: startup_deck(design, run, netlists, chosen, solver=solver), folder)
+    setting, seconds = run_with_fallback(
+        lambda chosen: startup_deck(design, run, netlists, chosen, stop_s=STARTUP_STOP_S, solver=solver), folder
+    )
     stand_in = core_tank.Run("startup", run.corner, run.coarse_code, run.fine_code, design.corners[run.corner].corner.vdd_v)
-    result = core_tank.figures_of(stand_in, record, core_tank.STARTUP_WINDOW)
+    result = core_tank.figures_of(stand_in, record, STARTUP_WINDOW, SETTLING_TAU_S)
     return StartupResult(
         run,
         result.amplitude_v,
@@ -366,6 +420,7 @@ def execute_startup(
         result.dead_reason,
         seconds,
         setting,
+        residual_hz=result.residual_hz,
     )
 
 
@@ -533,19 +588,21 @@ def startup(design: Design, extracted: Path, out: Path, workers: int) -> tuple[l
                 results.append(failed_startup(run, error))
 
     lines = [
-        f"{'run':40} {'amp V':>7} {'f GHz':>9} {'dF MHz':>7} {'I mA':>7} {'0.6 V ns':>9} {'s/ns':>6} {'setting':>16}  dead"
+        f"{'run':40} {'amp V':>7} {'f GHz':>9} {'dF MHz':>7} {'res MHz':>8} {'I mA':>7} {'0.6 V ns':>9} {'s/ns':>6} "
+        f"{'setting':>16}  dead"
     ]
     for result in results:
         if result.failure is not None:
-            lines.append(f"{result.run.name:40} {'-':>7} {'-':>9} {'-':>7} {'-':>7} {'-':>9} {'-':>6} {'-':>16}  failed")
+            lines.append(f"{result.run.name:40} {'-':>7} {'-':>9} {'-':>7} {'-':>8} {'-':>7} {'-':>9} {'-':>6} {'-':>16}  failed")
             continue
         amplitude = "-" if result.amplitude_v is None else f"{result.amplitude_v:.3f}"
         frequency = "-" if result.frequency_hz is None else f"{result.frequency_hz * 1e-9:.4f}"
         apart = "-" if result.disagreement_hz is None else f"{result.disagreement_hz * 1e-6:.3f}"
+        residual = "-" if result.residual_hz is None else f"{result.residual_hz * 1e-6:.3f}"
         reach = "-" if result.reach_s is None else f"{result.reach_s * 1e9:.2f}"
         lines.append(
-            f"{result.run.name:40} {amplitude:>7} {frequency:>9} {apart:>7} {result.current_a * 1e3:7.3f} {reach:>9} "
-            f"{result.rate_s_per_ns:6.2f} {' '.join(result.setting).strip():>16}  {result.dead_reason or ''}"
+            f"{result.run.name:40} {amplitude:>7} {frequency:>9} {apart:>7} {residual:>8} {result.current_a * 1e3:7.3f} "
+            f"{reach:>9} {result.rate_s_per_ns:6.2f} {' '.join(result.setting).strip():>16}  {result.dead_reason or ''}"
         )
     return results, lines
 

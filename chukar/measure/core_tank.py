@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from chukar import spice
-from chukar.measure.frequency import measure_window, read_wrdata
+from chukar.measure.frequency import SETTLING_TAU_S, measure_window, read_wrdata, settled_window
 from chukar.primitives.core import core_netlist
 from chukar.sizing import budget, core
 from chukar.sizing.design import Design, sized_design
@@ -41,10 +41,12 @@ KICK_A = 6.4e-6
 
 # pushing: 60 mV inside the supply range. An .ic across the inductor would
 # force an amp through it at the operating point, so a strong impulse
-# (about 0.3 V across 1 pF) starts the oscillation instead.
+# (about 0.3 V across 1 pF) starts the oscillation instead. The window ends
+# the run and is read against the window before it, which must start after
+# the sizing code's settling time.
 PUSHING_SPAN_V   = 0.06
-PUSHING_STOP_S   = 13e-9
-PUSHING_LEAST_S  = 4e-9
+PUSHING_STOP_S   = 53e-9
+PUSHING_WINDOW_S = 4e-9
 PUSHING_KICK_A   = 30e-3
 PUSHING_KICK_AT  = 0.1e-9
 PUSHING_CODE     = (32, 4)
@@ -180,6 +182,7 @@ class Result:
     reach_s: float | None
     dead_reason: str | None
     bank_cap_f: float = math.nan
+    residual_hz: float | None = None
 
     @property
     def disagreement_hz(self) -> float | None:
@@ -196,24 +199,31 @@ def reach_time_s(time_s: np.ndarray, differential_v: np.ndarray, level_v: float,
 
 
 def pushing_window(design: Design, corner: str) -> tuple[float, float]:
-    """From the settling time of the sizing code, on a 0.5 ns step, to the
-    end of the run."""
+    """The last PUSHING_WINDOW_S of the run. The window before it, against
+    which it is read, must start after the sizing code's settling time."""
     settle = core.settling(design.core, design.corners[corner].point).settle_s
-    start = math.ceil(settle / 0.5e-9) * 0.5e-9
-    if PUSHING_STOP_S - start < PUSHING_LEAST_S:
+    start = PUSHING_STOP_S - PUSHING_WINDOW_S
+    if start - PUSHING_WINDOW_S < settle:
         raise RunError(
-            f"{corner}: the core settles in {settle * 1e9:.2f} ns, which leaves less than "
-            f"{PUSHING_LEAST_S * 1e9:g} ns of a {PUSHING_STOP_S * 1e9:g} ns pushing run"
+            f"{corner}: the core settles in {settle * 1e9:.2f} ns, after the {PUSHING_WINDOW_S * 1e9:g} ns "
+            f"window that precedes the last of a {PUSHING_STOP_S * 1e9:g} ns pushing run"
         )
     return start, PUSHING_STOP_S
 
 
-def figures_of(run: Run, path: Path, window_s: tuple[float, float]) -> Result:
+def figures_of(run: Run, path: Path, window_s: tuple[float, float], tau_s: float | None = None) -> Result:
+    """Figures of a record over a window. With tau_s the window is read
+    against the one before it, and an unsettled frequency is a dead window."""
     waves = read_wrdata(path, list(VECTORS))
     time_s = waves.time_s
     differential = waves.values["v(outp)"] - waves.values["v(outn)"]
     start, stop = window_s
-    window = measure_window(time_s, differential, start, stop)
+    residual = None
+    if tau_s is None:
+        window = measure_window(time_s, differential, start, stop)
+    else:
+        settling = settled_window(time_s, differential, start, stop, tau_s)
+        window, residual = settling.window, settling.residual_hz
 
     inside = (time_s >= start) & (time_s <= stop)
     if inside.sum() < 2:
@@ -224,7 +234,10 @@ def figures_of(run: Run, path: Path, window_s: tuple[float, float]) -> Result:
     if not math.isfinite(current):
         raise RunError(f"{run.name}: the mean supply current is {current!r}")
     reach = reach_time_s(time_s, differential, STARTUP_LEVEL_V, ENABLE_AT_S) if run.kind == "startup" else None
-    return Result(run, window.amplitude_v, window.frequency_zc_hz, window.frequency_fft_hz, current, reach, window.dead_reason)
+    return Result(
+        run, window.amplitude_v, window.frequency_zc_hz, window.frequency_fft_hz, current, reach, window.dead_reason,
+        residual_hz=residual,
+    )
 
 
 def execute(design: Design, run: Run, folder: Path) -> Result:
@@ -235,8 +248,11 @@ def execute(design: Design, run: Run, folder: Path) -> Result:
     record = folder / RECORD
     record.unlink(missing_ok=True)
     spice.run(deck(design, run, standing, core_file.resolve()), folder)
-    window = STARTUP_WINDOW if run.kind == "startup" else pushing_window(design, run.corner)
-    return dataclasses.replace(figures_of(run, record, window), bank_cap_f=standing.bank_cap_f)
+    if run.kind == "startup":
+        figures = figures_of(run, record, STARTUP_WINDOW)
+    else:
+        figures = figures_of(run, record, pushing_window(design, run.corner), SETTLING_TAU_S)
+    return dataclasses.replace(figures, bank_cap_f=standing.bank_cap_f)
 
 
 def pushing_supplies(vdd_v: float) -> tuple[float, float]:
@@ -422,16 +438,20 @@ def run_all(design: Design, runs: list[Run], folder: Path, workers: int | None =
 
 
 def report(results: list[Result], inductance_h: float | None = None) -> list[str]:
-    lines = [f"{'run':44} {'amp V':>7} {'f ZC GHz':>10} {'f FFT GHz':>10} {'dF MHz':>7} {'I mA':>6} {'0.6 V ns':>9}  dead"]
+    lines = [
+        f"{'run':44} {'amp V':>7} {'f ZC GHz':>10} {'f FFT GHz':>10} {'dF MHz':>7} {'res MHz':>8} {'I mA':>6} "
+        f"{'0.6 V ns':>9}  dead"
+    ]
     for result in results:
         amplitude = "-" if result.amplitude_v is None else f"{result.amplitude_v:.3f}"
         zc = "-" if result.frequency_zc_hz is None else f"{result.frequency_zc_hz * 1e-9:.5f}"
         fft = "-" if result.frequency_fft_hz is None else f"{result.frequency_fft_hz * 1e-9:.5f}"
         apart = "-" if result.disagreement_hz is None else f"{result.disagreement_hz * 1e-6:.3f}"
+        residual = "-" if result.residual_hz is None else f"{result.residual_hz * 1e-6:.3f}"
         reach = "-" if result.reach_s is None else f"{result.reach_s * 1e9:.2f}"
         lines.append(
-            f"{result.run.name:44} {amplitude:>7} {zc:>10} {fft:>10} {apart:>7} {result.current_a * 1e3:6.3f} {reach:>9}  "
-            f"{result.dead_reason or ''}"
+            f"{result.run.name:44} {amplitude:>7} {zc:>10} {fft:>10} {apart:>7} {residual:>8} {result.current_a * 1e3:6.3f} "
+            f"{reach:>9}  {result.dead_reason or ''}"
         )
 
     for corner, (low, high) in pushing_pairs(results).items():

@@ -233,6 +233,9 @@ def measure_window(time_s, value_v, start_s, stop_s) -> WindowFrequency:
 # window before, scaled by that fraction, bounds the distance still to go.
 SETTLED_RESIDUAL_HZ = 0.1e6
 
+# the slowest frequency settling fitted on the extracted DCO
+SETTLING_TAU_S = 8.86e-9
+
 
 @dataclass(frozen=True)
 class Settling:

@@ -42,6 +42,8 @@ The make targets are listed in the following table.
 | `make solvers` | one 51 ns start-up of the extracted cells with KLU and with the default solver, held to 0.1 % in frequency and 1 % in amplitude |
 | `make mirror-ratio` | the tail mirror's TAIL / IREF split into its width and drain factors, with channel-length modulation and DIBL switched off in turn in a copy of the kit's NMOS model, for the present tail and the former one of 70 units |
 | `make core-runs` | schematic start-up, pushing and current of the sized core, held to the specification's limits |
+| `make pushing-cells` | pushing at coarse 32, fine 4 on the extracted core and bank units at the six corners, two supplies each, read from settled windows and held to the pushing row of the limits file |
+| `make settling` | the slow nodes and the frequency's settling on the extracted cells, start-up against IREF, and the settle time after an `.ic` start (a probe, not a test) |
 | `make check-layout` | the own layout check, which holds every matched structure in `build/gds` to a closed guard ring |
 | `make test` | pytest, the layout check, `make core-runs`, then `signoff run signoff/dco.toml`, then `signoff/pending` |
 
