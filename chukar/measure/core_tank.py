@@ -45,7 +45,7 @@ KICK_A = 6.4e-6
 # the run and is read against the window before it, which must start after
 # the sizing code's settling time.
 PUSHING_SPAN_V   = 0.06
-PUSHING_STOP_S   = 53e-9
+PUSHING_STOP_S   = 65e-9
 PUSHING_WINDOW_S = 4e-9
 PUSHING_KICK_A   = 30e-3
 PUSHING_KICK_AT  = 0.1e-9

@@ -20,7 +20,7 @@ CODE    = core_tank.PUSHING_CODE
 
 # EN is high from the start, so the run begins at the operating point with
 # the slow nodes at their DC levels, and the window must wait for them
-STOP_S   = 53e-9
+STOP_S   = 65e-9
 WINDOW_S = 4e-9
 
 
