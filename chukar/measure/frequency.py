@@ -234,7 +234,7 @@ def measure_window(time_s, value_v, start_s, stop_s) -> WindowFrequency:
 SETTLED_RESIDUAL_HZ = 0.1e6
 
 # the slowest frequency settling fitted on the extracted DCO
-SETTLING_TAU_S = 9.88e-9
+SETTLING_TAU_S = 10.4e-9
 
 
 @dataclass(frozen=True)

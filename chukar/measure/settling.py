@@ -343,12 +343,36 @@ def describe(probe: Probe, found) -> list[str]:
     return lines
 
 
+def record_fits(folder: Path) -> list[str]:
+    """Frequency fits of the pushing records of a make core-runs folder, from
+    each start of FREQUENCY_FIT_STARTS_S less 15 ns."""
+    lines = []
+    records = sorted(Path(folder).glob("pushing_*/" + core_tank.RECORD))
+    if not records:
+        raise MeasureError(f"no pushing records in {folder}")
+    for record in records:
+        waves = read_wrdata(record, list(core_tank.VECTORS))
+        differential = waves.values["v(outp)"] - waves.values["v(outn)"]
+        centres, frequencies = frequency_steps(waves.time_s, differential, 0.0, waves.time_s[-1])
+        for start in (start - 15e-9 for start in FREQUENCY_FIT_STARTS_S):
+            fit = fit_approach(centres, frequencies, start)
+            lines.append(
+                f"{record.parent.name}: frequency from {start * 1e9:4.1f} ns  final {fit.final * 1e-6:10.3f} MHz  "
+                f"step {fit.step * 1e-6:+8.3f} MHz  tau {fit.tau_s * 1e9:6.2f} ns"
+            )
+    return lines
+
+
 def main(argv: list[str] | None = None) -> None:
     parser = argparse.ArgumentParser(description="Slow nodes and frequency settling of the extracted DCO.")
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
     parser.add_argument("--out", type=Path, default=Path("build/settling"))
     parser.add_argument("--workers", type=spice.workers_argument, default=None)
+    parser.add_argument("--fit-records", type=Path, default=None, help="fit the pushing records of a core-runs folder only")
     arguments = parser.parse_args(argv)
+    if arguments.fit_records is not None:
+        print("\n".join(record_fits(arguments.fit_records)))
+        return
     workers = spice.workers(arguments.workers)
     out = arguments.out.resolve()
     netlists = {cell: core_cells.extracted_netlist(arguments.extracted, cell) for cell in core_cells.EXTRACTED_CELLS}
