@@ -22,14 +22,17 @@ def settling_rows():
 
 
 def test_settling_constant_is_the_slowest_measured():
-    rows = settling_rows()
+    # fits whose whole step lies inside the settled residual do not count
+    rows = [row for row in settling_rows() if abs(float(row["step_mhz"])) * 1e6 >= frequency.SETTLED_RESIDUAL_HZ]
     assert rows, "no measured time constant in the case file"
     slowest = max(float(row["tau_ns"]) for row in rows)
-    assert frequency.SETTLING_TAU_S == pytest.approx(slowest * 1e-9, abs=0.05e-9)
+    assert frequency.SETTLING_TAU_S == pytest.approx(slowest * 1e-9, abs=0.005e-9)
 
 
 def test_settling_case_file_covers_the_probe_corners():
-    assert {row["corner"] for row in settling_rows()} >= set(settling.PROBE_CORNERS)
+    rows = settling_rows()
+    for cells in ("schematic", "extracted"):
+        assert {row["corner"] for row in rows if row["cells"] == cells} >= set(settling.PROBE_CORNERS)
 
 
 def test_fit_hand_figures():

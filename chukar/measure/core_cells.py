@@ -38,8 +38,8 @@ AGREEMENT = 0.05
 
 # The start-up runs last until the frequency has settled to its window's
 # residual, which the 51 ns of the schematic runs do not give.
-STARTUP_STOP_S = 66e-9
-STARTUP_WINDOW = (61e-9, 66e-9)
+STARTUP_STOP_S = 81e-9
+STARTUP_WINDOW = (76e-9, 81e-9)
 
 # instance line of each core cell in the benches, by its port order
 PAIR_INSTANCES = {
