@@ -1110,3 +1110,274 @@ and took 14 % less wall time. The wall rate over 51 ns is well above the 10 ns r
 ``make rate``. The load and the operating point explain under 2 s of it, and the rest was
 not measured (the two runs shared the machine, and the oscillation is at full amplitude
 after 10 ns).
+
+6 Settling
+==========
+
+After EN rises, the DCO's amplitude settles within about 12 ns, but its frequency keeps
+moving for several times as long. ``make settling`` (``chukar/measure/settling.py``) runs
+the bench of section 4 at coarse 32, fine 4 and records the core's bias nodes with the
+tank. It takes the mean of each node over every oscillation period and fits
+``final + step exp(-(t - start) / tau)`` to the means from the time at which every peak
+lies within 2 % of the final amplitude, and again from 30 ns. The frequency is the
+zero-crossing figure of successive 2.5 ns windows (a 2 ns window holds only 9 rising
+crossings below 5 GHz), fitted in the same way from the amplitude's settling and from 20,
+30 and 40 ns. Every figure of this section was printed by ``make settling WORKERS=3`` at
+commit b8e729b, where EN rises at 1 ns and each start-up run stops at 71 ns.
+
+6.1 Slow nodes
+--------------
+
+The time constants of the core's nodes in the start-up runs are given in the following
+table, each fitted from the amplitude's settling (12.5 ns at TT, 12.7 ns at ss_m40_1v08 and
+13.5 ns at ss_m40_1v08_bcs, rounded to the window) and, in parentheses, from 30 ns. The
+mirror gate line is the IREF node, which drives the gates of the tail, and replica PB is
+the gate of the replica's PMOS load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - tt (ns)
+     - ss_m40_1v08 (ns)
+     - ss_m40_1v08_bcs (ns)
+     - Step at TT (mV)
+   * - VBN
+     - 9.09 (8.46)
+     - 9.82 (8.80)
+     - 7.69 (7.05)
+     - -140.6
+   * - GP
+     - 8.98 (8.47)
+     - 9.99 (8.87)
+     - 7.77 (7.07)
+     - -179.6
+   * - GN
+     - 8.95 (8.47)
+     - 9.97 (8.87)
+     - 7.76 (7.07)
+     - -180.0
+   * - TAIL
+     - 8.77 (8.49)
+     - 10.85 (9.24)
+     - 8.28 (7.21)
+     - -63.1
+   * - mirror gate (IREF)
+     - 4.91 (8.58)
+     - 9.94 (8.97)
+     - 7.81 (7.23)
+     - +3.0
+   * - replica PB
+     - 11.86 (8.39)
+     - 9.97 (8.61)
+     - 7.75 (6.92)
+     - +6.5
+   * - output common mode
+     - 4.82 (6.52)
+     - 7.02 (7.41)
+     - 6.04 (6.62)
+     - +6.0
+
+From 30 ns every bias node of the core settles with one time constant, 8.4 to 8.6 ns at
+TT, 8.6 to 9.2 ns at ss_m40_1v08 and 6.9 to 7.2 ns at ss_m40_1v08_bcs. It is the loop
+of the replica that makes VBN. With EN low, VBN sits at VDD (section 3.2). When the
+amplitude has settled, VBN still lies 134 to 149 mV above its final level, and it falls
+at this time constant, with the gates behind the rppd resistors and the tail following
+it. The sizing code's settling time covers only the gates'
+RC (1.54 ns at TT) and the mirror gate (0.23 ns), so it does not see this mode. The
+switch terminals of the bank units, recorded with EN held high at TT (one unit of each
+state in each bank), settle with 1.2 to 1.7 ns and are not slow nodes.
+
+6.2 Frequency
+-------------
+
+The fits of the frequency are given in the following table. The step is the frequency's
+distance from its final value at the start of the fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start (ns)
+     - Step (MHz)
+     - tau (ns)
+     - Final (MHz)
+   * - tt
+     - 10.0, 20, 30, 40
+     - 25.74, 7.79, 2.30, 0.69
+     - 8.41, 8.19, 8.36, 8.21
+     - 4968.13
+   * - ss_m40_1v08
+     - 12.5, 20, 30, 40
+     - 32.55, 13.24, 3.66, 1.07
+     - 8.21, 7.76, 8.15, 8.54
+     - 4870.00
+   * - ss_m40_1v08_bcs
+     - 12.5, 20, 30, 40
+     - 36.46, 12.24, 2.73, 0.62
+     - 6.87, 6.59, 6.66, 6.84
+     - 5123.61
+
+The frequency falls with VBN, by 26 to 36 MHz from the amplitude's settling to the end.
+The earlier estimate of 6.6 ns, from two windows at TT, lies below every fit at TT and at
+ss_m40_1v08. The
+schematic core of ``make core-runs`` settles in the same way from its own operating point
+(EN held high), with fits of 6.4 to 10.4 ns from 5, 15 and 25 ns, by
+``python3 -m chukar.measure.settling --fit-records`` at commit 217dc17 on the pushing
+records of ``make core-runs`` at commit caa68e1 (53 ns runs). The check takes the largest
+time constant of any fit whose step is 0.1 MHz or more, 10.4 ns (schematic, TT, 1.23 V,
+from 25 ns), as ``SETTLING_TAU_S`` in ``chukar/measure/frequency.py``. A fit with a smaller
+step lies inside the settled residual whatever its time constant.
+``tests/cases/frequency_settling.csv`` holds every fit, and
+``tests/test_measure_settling.py`` holds the constant to the largest one.
+
+6.3 Settled windows
+-------------------
+
+``settled_window`` reads a window against the window of equal length before it. A
+frequency that settles as exp(-t / tau) moves by 1 - exp(-w / tau) of its remaining
+distance in a window of length w, so the change between the two windows over that fraction
+is the projected residual. A window whose residual exceeds 0.1 MHz is returned dead with a
+reason that starts with "not settled", and the row that needs it is a miss. The benches
+that now read their frequency in this way are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Start
+     - Run (ns)
+     - Window (ns)
+     - Before
+   * - ``make core-runs``, pushing
+     - EN held high, 30 mA impulse
+     - 65
+     - 61 to 65
+     - 13 ns, window from the sizing code's settling time (8 ns at TT)
+   * - ``make characterise-core``, start-up
+     - EN at 1 ns
+     - 81
+     - 76 to 81
+     - 51 ns, window 46 to 51 ns
+   * - ``make pushing-cells``
+     - EN held high, 30 mA impulse
+     - 65
+     - 61 to 65
+     - new
+
+With ``SETTLING_TAU_S`` the frequency of the start-up runs settles (projected residual
+under 0.1 MHz at the end of a 2.5 ns window) 60.0 ns after EN at TT and at ss_m40_1v08,
+and 54.4 ns after EN at ss_m40_1v08_bcs.
+
+HELD_PARAGRAPH
+
+6.4 Start-up against IREF
+-------------------------
+
+The time from EN to 0.6 V of differential amplitude at ss_m40_1v08_bcs, coarse 32, fine 4,
+is given in the following table for five reference currents (``make settling`` at commit
+b8e729b, 41 ns runs, the 50 uA row from the 71 ns run of section 6.1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - IREF (uA)
+     - 0.6 V after EN (ns)
+   * - 30
+     - 29.28
+   * - 40
+     - 16.68
+   * - 50
+     - 10.84
+   * - 60
+     - 7.50
+   * - 70
+     - 5.30
+
+The start-up time falls roughly as the inverse square of IREF above 40 uA, and at 30 uA
+it is 2.7 times that at 50 uA.
+
+7 Pushing on the extracted cells
+================================
+
+``make pushing-cells`` (``chukar/measure/pushing_cells.py``) runs the bench of section 4
+at coarse 32, fine 4, with EN held high from the start and the oscillation started at
+0.1 ns by the 30 mA impulse of 10 ps of the schematic pushing runs. Each corner runs at two
+supplies 60 mV apart, inside 1.08 to 1.32 V and starting at the corner's own supply where
+it lies on an edge of that range. A run stops at 65 ns, and its frequency is the
+zero-crossing figure of 61 to 65 ns, read against 57 to 61 ns as section 6 describes. The
+command lists as a miss every pushing whose magnitude exceeds the ``pushing`` row of
+``signoff/dco.limits.toml`` (100 MHz/V), every dead or unsettled window, every failed run
+and every mean current that VDD does not deliver or that reaches 5 mA, and it then exits
+with 1.
+
+``make pushing-cells WORKERS=3`` at commit 217dc17 (15.5 min of wall time, three ngspice
+runs at a time) gave the figures in the following table. The residual is the projected
+distance of the frequency from its final value (section 6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supplies (V)
+     - Amplitude (V)
+     - Frequencies (GHz)
+     - Residual (MHz)
+     - Mean current (mA)
+     - Pushing (MHz/V)
+   * - tt
+     - 1.17, 1.23
+     - 1.024, 1.059
+     - 4.969087, 4.967579
+     - 0.006, 0.002
+     - 2.570, 2.634
+     - -25.1
+   * - ss_m40_1v08
+     - 1.08, 1.14
+     - 1.050, 1.105
+     - 4.869975, 4.861478
+     - 0.073, 0.009
+     - 2.243, 2.360
+     - -141.6
+   * - ff_125_1v32
+     - 1.26, 1.32
+     - 0.902, 0.925
+     - 5.088068, 5.089324
+     - 0.001, 0.001
+     - 2.793, 2.837
+     - 20.9
+   * - ss_125_1v08
+     - 1.08, 1.14
+     - 0.796, 0.838
+     - 4.893765, 4.893153
+     - 0.005, 0.021
+     - 2.474, 2.551
+     - -10.2
+   * - ss_m40_1v08_bcs
+     - 1.08, 1.14
+     - 1.068, 1.124
+     - 5.123625, 5.114007
+     - 0.066, 0.036
+     - 2.136, 2.244
+     - -160.3
+   * - ff_125_1v32_wcs
+     - 1.26, 1.32
+     - 0.867, 0.890
+     - 4.840456, 4.841849
+     - 0.004, 0.004
+     - 2.872, 2.923
+     - 23.2
+
+Every window settled, and the largest residual is 0.073 MHz. The two corners at SS,
+-40 C miss the limit, with -141.6 MHz/V at ss_m40_1v08 and -160.3 MHz/V at
+ss_m40_1v08_bcs, and the command exits with 1. At ss_m40_1v08 the frequency falls by
+8.497 MHz over the 60 mV, which is -141.6 MHz/V. The schematic runs of ``make core-runs``
+give -82.8 and -91.4 MHz/V at the same corners (Core sizing of the DCO, section 6), so
+the extracted cells push about 1.7 times as hard there. The other four corners lie within
+25.1 MHz/V. Both misses stay listed until the core is changed.
+
+``tests/test_measure_pushing_cells.py`` checks one pushing figure by hand (5.000 and
+5.003 GHz 60 mV apart give 50 MHz/V), a pushing just past the limit in both signs, every
+corner above the limit listed, the worst corner found in either order, a current just past
+its limit, a failed run, a drifting record, and a record that is missing, garbled or too
+short.

@@ -653,7 +653,8 @@ which pass on both and fail on the mutants.
 The bank units were redrawn with their bias through ``rhigh`` resistors from the inverted
 bit, a bit driver was added, the tail was cut to 16 fingers and every run moved to the KLU
 solver. The rows below cover design-review findings 18, 19, 25, 26 and 27 and the cases
-found on the way. Unit figures are those of ``make sizing`` and ``make characterise`` at
+found on the way, and rows 61 and 62 cover findings 20 and 24 on the settling of the
+frequency (Core cells of the DCO, sections 6 and 7). Unit figures are those of ``make sizing`` and ``make characterise`` at
 commit 54ae9da, driver figures those of ``python3 -m chukar.sizing.driver`` at 4ea62ce,
 mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cells
 --skip-startup`` at 118b931, and solver and rate figures those of ``make rate`` and
@@ -791,3 +792,38 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
        failing run with the 1 ps step. The two fallback runs, run again with another
        setting, agreed within 0.05 % in amplitude and 0.08 % in frequency.
        ``tests/test_measure_core_cells.py`` (a failed run among passing ones).
+   * - 61
+     - Design-review finding 20: a frequency was read before it had settled. After EN the
+       replica's loop brings VBN, the NMOS pair's gates and TAIL to their levels with a
+       time constant of 7 to 10 ns, and the frequency of the extracted DCO at coarse 32,
+       fine 4 still moves by 26 to 36 MHz after the amplitude has settled. The schematic
+       pushing runs, held high from their operating point, read 8 to 13 ns, where the
+       frequency was still moving by up to 1.6 MHz per 2.5 ns.
+     - high
+     - Every pushing run of ``make core-runs``, every start-up run of ``make
+       characterise-core`` and every run of ``make pushing-cells`` reads its frequency
+       through ``settled_window`` with ``SETTLING_TAU_S`` (10.4 ns, the slowest fit), so a
+       projected residual above 0.1 MHz is a dead window and a miss. The runs were
+       lengthened to 65 and 81 ns. On the extracted cells the settled pushing at SS,
+       -40 C misses the limit (-141.6 and -160.3 MHz/V), and the misses stay listed.
+     - ``tests/test_measure_settling.py`` (the constant against
+       ``tests/cases/frequency_settling.csv``), ``tests/test_measure_core_tank.py`` (a
+       drifting record is dead), ``tests/test_measure_pushing_cells.py``. ``make
+       settling WORKERS=3`` at b8e729b, ``make pushing-cells WORKERS=3`` at 217dc17.
+   * - 62
+     - Design-review finding 24: the sweep and carry lines ignore the settling. Each code
+       of those benches is to start from its own operating point, but from the operating
+       point with EN high the frequency at coarse 32, fine 4 takes HELD_TT ns at TT and
+       HELD_SS ns at ss_m40_1v08 to settle, because the onset of the oscillation lifts VBN
+       by 35 to 61 mV. Started by ``.ic`` at the levels of a settled run, the six slow
+       nodes are lifted in the same way (44 to 92 mV) and the frequency had not settled
+       after 31 ns.
+     - high
+     - Not fixed, because the sweep and carry benches are not built yet
+       (``dco:spec:overlap*``, ``dco:spec:coarse_step_*``, ``dco:spec:carry_*`` in
+       ``signoff/pending``). Those benches must read every code through
+       ``settled_window``, and an ``.ic`` of the bias nodes alone does not give a settled
+       frequency about 1 ns after the start. A start that sets the tank's swing as well,
+       or runs of about 45 ns per code, is needed.
+     - ``make settling WORKERS=3`` at b8e729b (held and ``.ic`` runs at tt,
+       ss_m40_1v08 and ss_m40_1v08_bcs, Core cells of the DCO, section 6.3).
