@@ -1269,7 +1269,17 @@ With ``SETTLING_TAU_S`` the frequency of the start-up runs settles (projected re
 under 0.1 MHz at the end of a 2.5 ns window) 60.0 ns after EN at TT and at ss_m40_1v08,
 and 54.4 ns after EN at ss_m40_1v08_bcs.
 
-HELD_PARAGRAPH
+With EN held high from the start, as in the pushing runs, the run begins at the DC
+operating point. The onset of the oscillation within the first nanosecond then lifts VBN
+by 35 mV at TT, 61 mV at ss_m40_1v08 and 58 mV at ss_m40_1v08_bcs above its final level,
+and it returns at the same time constant. The frequency settles 36.25 ns after the start at
+TT, 41.25 ns at ss_m40_1v08 and 36.88 ns at ss_m40_1v08_bcs (53 ns runs). An ``.ic`` that
+starts VBN, GP, GN, TAIL, the mirror gate and replica PB at the means of the last 4 ns of
+the start-up run does not shorten this. The onset lifts VBN by 44, 93 and 90 mV from the
+levels set, and the frequency had not settled at the end of the 31 ns runs. The time
+from an ``.ic`` start to a settled frequency is therefore longer than 31 ns at all three
+corners, far from the 1 ns that the sweep and carry benches would need (row 62 of the
+design review).
 
 6.4 Start-up against IREF
 -------------------------

@@ -813,10 +813,10 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
    * - 62
      - Design-review finding 24: the sweep and carry lines ignore the settling. Each code
        of those benches is to start from its own operating point, but from the operating
-       point with EN high the frequency at coarse 32, fine 4 takes HELD_TT ns at TT and
-       HELD_SS ns at ss_m40_1v08 to settle, because the onset of the oscillation lifts VBN
+       point with EN high the frequency at coarse 32, fine 4 takes 36.25 ns at TT and
+       41.25 ns at ss_m40_1v08 to settle, because the onset of the oscillation lifts VBN
        by 35 to 61 mV. Started by ``.ic`` at the levels of a settled run, the six slow
-       nodes are lifted in the same way (44 to 92 mV) and the frequency had not settled
+       nodes are lifted in the same way (44 to 93 mV) and the frequency had not settled
        after 31 ns.
      - high
      - Not fixed, because the sweep and carry benches are not built yet

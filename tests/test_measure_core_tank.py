@@ -466,8 +466,8 @@ def drifting_record(path, drift_hz_per_s):
 
 @pytest.mark.parametrize("drift_hz_per_s, settled", [(0.0, True), (5e6 / 1e-9 * 1e-3, True), (0.1e6 / 1e-9, False)])
 def test_pushing_window_reads_settled_only(tmp_path, sized, drift_hz_per_s, settled):
-    # 5 kHz per ns moves a 4 ns window by 20 kHz, a residual of about
-    # 0.06 MHz with tau 10.4 ns; 0.1 MHz per ns gives about 1.2 MHz
+    # 5 kHz per ns moves an 8 ns window by 40 kHz, a residual of about
+    # 0.075 MHz with tau 10.4 ns; 0.1 MHz per ns gives about 1.5 MHz
     path = drifting_record(tmp_path / "tank.dat", drift_hz_per_s)
     window = core_tank.pushing_window(sized, "tt")
     figures = core_tank.figures_of(Run("pushing", "tt", 32, 4, 1.2), path, window, core_tank.SETTLING_TAU_S)

@@ -43,10 +43,12 @@ KICK_A = 6.4e-6
 # force an amp through it at the operating point, so a strong impulse
 # (about 0.3 V across 1 pF) starts the oscillation instead. The window ends
 # the run and is read against the window before it, which must start after
-# the sizing code's settling time.
+# the sizing code's settling time. Over 4 ns the zero-crossing figure
+# scatters by about 30 kHz, a third of what the residual allows, so the
+# window is 8 ns.
 PUSHING_SPAN_V   = 0.06
 PUSHING_STOP_S   = 65e-9
-PUSHING_WINDOW_S = 4e-9
+PUSHING_WINDOW_S = 8e-9
 PUSHING_KICK_A   = 30e-3
 PUSHING_KICK_AT  = 0.1e-9
 PUSHING_CODE     = (32, 4)
