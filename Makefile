@@ -65,7 +65,7 @@ rate-shares: views
 	signoff extract signoff/dco.toml $(EXTRACTED)
 	$(PYTHON) -m chukar.measure.rate --shares --out build/rate
 
-# 51 ns start-up with KLU and with ngspice's default solver
+# 81 ns start-up with KLU and with ngspice's default solver
 solvers: views
 	signoff extract signoff/dco.toml $(EXTRACTED)
 	$(PYTHON) -m chukar.measure.rate --solvers --out build/rate

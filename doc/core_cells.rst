@@ -1252,7 +1252,7 @@ that now read their frequency in this way are listed in the following table.
    * - ``make core-runs``, pushing
      - EN held high, 30 mA impulse
      - 65
-     - 61 to 65
+     - 57 to 65
      - 13 ns, window from the sizing code's settling time (8 ns at TT)
    * - ``make characterise-core``, start-up
      - EN at 1 ns
@@ -1262,8 +1262,21 @@ that now read their frequency in this way are listed in the following table.
    * - ``make pushing-cells``
      - EN held high, 30 mA impulse
      - 65
-     - 61 to 65
+     - 57 to 65
      - new
+
+The window of the pushing runs is 8 ns, because over 4 ns the zero-crossing figure
+scatters by about 30 kHz, a third of what the residual allows with a time constant of
+10.4 ns. At commit 355efbf, with 4 ns windows, two of the 12 schematic pushing runs of
+``make core-runs`` came out dead with residuals of 0.103 and 0.104 MHz from changes of
+-0.033 MHz, in the opposite sense to the settling before them. ``make characterise-core``
+was not run with its 81 ns start-up runs on this branch, so the settled start-up figures
+of the extracted cells at codes 0 and 63, 8 are still open.
+
+``make core-runs`` runs in ``make test``. With three workers it took 2 min 53 s of wall
+time with the 13 ns pushing runs (commit 68ea914) and 5 min 17 s with the 65 ns runs
+(commit 355efbf), both while another CI run shared the machine. The pytest case that runs
+one schematic pushing run at TT grows from 13 to 65 ns in the same way.
 
 With ``SETTLING_TAU_S`` the frequency of the start-up runs settles (projected residual
 under 0.1 MHz at the end of a 2.5 ns window) 60.0 ns after EN at TT and at ss_m40_1v08,
@@ -1315,7 +1328,7 @@ at coarse 32, fine 4, with EN held high from the start and the oscillation start
 0.1 ns by the 30 mA impulse of 10 ps of the schematic pushing runs. Each corner runs at two
 supplies 60 mV apart, inside 1.08 to 1.32 V and starting at the corner's own supply where
 it lies on an edge of that range. A run stops at 65 ns, and its frequency is the
-zero-crossing figure of 61 to 65 ns, read against 57 to 61 ns as section 6 describes. The
+zero-crossing figure of 57 to 65 ns, read against 49 to 57 ns as section 6.3 describes. The
 command lists as a miss every pushing whose magnitude exceeds the ``pushing`` row of
 ``signoff/dco.limits.toml`` (100 MHz/V), every dead or unsettled window, every failed run
 and every mean current that VDD does not deliver or that reaches 5 mA, and it then exits
@@ -1323,7 +1336,12 @@ with 1.
 
 ``make pushing-cells WORKERS=3`` at commit 217dc17 (15.5 min of wall time, three ngspice
 runs at a time) gave the figures in the following table. The residual is the projected
-distance of the frequency from its final value (section 6).
+distance of the frequency from its final value (section 6.3). At that commit the window
+was 61 to 65 ns, read against 57 to 61 ns. Over 4 ns the zero-crossing figure scatters by
+about 30 kHz, a third of what the residual allows, so the window was widened to 8 ns at
+commit bc167d8, and the command was not run again at that commit. The records of the
+217dc17 run, read by ``settled_window`` outside the bench script with the 8 ns windows,
+give residuals of 0.032 MHz at most and frequencies within 11 kHz of the table.
 
 .. list-table::
    :header-rows: 1
@@ -1382,8 +1400,9 @@ Every window settled, and the largest residual is 0.073 MHz. The two corners at 
 -40 C miss the limit, with -141.6 MHz/V at ss_m40_1v08 and -160.3 MHz/V at
 ss_m40_1v08_bcs, and the command exits with 1. At ss_m40_1v08 the frequency falls by
 8.497 MHz over the 60 mV, which is -141.6 MHz/V. The schematic runs of ``make core-runs``
-give -82.8 and -91.4 MHz/V at the same corners (Core sizing of the DCO, section 6), so
-the extracted cells push about 1.7 times as hard there. The other four corners lie within
+at commit bc167d8 give -77.2 and -88.2 MHz/V at the same corners from settled windows
+(Core sizing of the DCO, section 6), so the extracted cells push about 1.8 times as hard
+there. The other four corners lie within
 25.1 MHz/V. Both misses stay listed until the core is changed.
 
 ``tests/test_measure_pushing_cells.py`` checks one pushing figure by hand (5.000 and

@@ -558,11 +558,17 @@ current of every run, the pushing runs included, stays below 5 mA, the largest b
 2.92 mA in the pushing run at ff_125_1v32_wcs and 1.32 V.
 
 The pushing runs hold EN high, start the oscillation with a 30 mA impulse of 10 ps, and
-measure from the settling time of the sizing code to 13 ns. The settling time is five
-times the slower of the gate bias and mirror time constants (1.54 and 0.23 ns at TT),
-rounded up to the next 0.5 ns, which gives 7.70 ns and a window from 8 ns at TT. Code is
-coarse 32, fine 4. The runs cover every corner of ``signoff/dco.limits.toml``, the two MIM
-crossings included, although the pushing row names only the first four. The results are
+run to 65 ns at coarse 32, fine 4. The frequency is the zero-crossing figure of 57 to
+65 ns, read against 49 to 57 ns through ``settled_window`` with a time constant of
+10.4 ns (Core cells of the DCO, section 6.3), and a projected residual above 0.1 MHz
+makes the window dead. The window before must start after the sizing code's settling
+time, five times the slower of the gate bias and mirror time constants (1.54 and 0.23 ns
+at TT, which gives 7.70 ns). That estimate leaves out the replica loop, which settles with
+7 to 10 ns. Until commit 355efbf the runs stopped at 13 ns and read from the sizing
+code's settling time, where the frequency was still moving by up to 1.6 MHz per 2.5 ns.
+The runs cover every corner of ``signoff/dco.limits.toml``, the two MIM crossings
+included, although the pushing row names only the first four. The results of ``python3
+-m chukar.measure.core_tank --out build/core_tank --workers 2`` at commit bc167d8 are
 given in the following table, with the part that the banks alone give (the report's
 "banks alone" figure, -f dC / 2C from the change of their capacitance with VDD in the
 unit figures).
@@ -573,47 +579,55 @@ unit figures).
    * - Corner
      - Supplies (V)
      - Frequencies (GHz)
+     - Residual (MHz)
      - Pushing (MHz/V)
      - Banks alone (MHz/V)
    * - tt
      - 1.17, 1.23
-     - 4.97226, 4.97290
-     - 10.8
-     - 11.7
+     - 4.97753, 4.97820
+     - 0.018, 0.016
+     - 11.2
+     - 12.6
    * - ss_m40_1v08
      - 1.08, 1.14
-     - 4.87159, 4.86663
-     - -82.8
-     - 10.5
+     - 4.87055, 4.86592
+     - 0.023, 0.009
+     - -77.2
+     - 12.2
    * - ff_125_1v32
      - 1.26, 1.32
-     - 5.09103, 5.09398
-     - 49.2
-     - 12.3
+     - 5.10371, 5.10674
+     - 0.003, 0.005
+     - 50.5
+     - 12.6
    * - ss_125_1v08
      - 1.08, 1.14
-     - 4.88969, 4.89077
-     - 17.8
-     - 10.0
+     - 4.88799, 4.88983
+     - 0.014, 0.030
+     - 30.7
+     - 12.3
    * - ss_m40_1v08_bcs
      - 1.08, 1.14
-     - 5.10797, 5.10248
-     - -91.4
-     - 10.9
+     - 5.11970, 5.11441
+     - 0.012, 0.017
+     - -88.2
+     - 12.7
    * - ff_125_1v32_wcs
      - 1.26, 1.32
-     - 4.85923, 4.86248
-     - 54.1
-     - 12.1
+     - 4.85818, 4.86132
+     - 0.001, 0.003
+     - 52.3
+     - 12.3
 
-Every pushing figure lies below 100 MHz/V in magnitude, the largest being -91.4 MHz/V at
-ss_m40_1v08_bcs and, among the corners of the pushing row, -82.8 MHz/V at ss_m40_1v08.
+Every pushing figure lies below 100 MHz/V in magnitude, the largest being -88.2 MHz/V at
+ss_m40_1v08_bcs and, among the corners of the pushing row, -77.2 MHz/V at ss_m40_1v08.
 Both lie at SS, -40 C, where row 27 of the design review traces the pushing to the
 replica's VBN following VDD. There the pushing grows with VBN and with the tail current
-(section 3.1). In every window the zero-crossing and FFT frequencies agree within
-0.044 MHz (the difference column of ``make core-runs``). ``make core-runs`` fails when
-any of these figures misses the limits of ``signoff/dco.limits.toml``, when a window is
-dead, when the two frequency figures differ by more than the 1 MHz of the agreement rows,
+(section 3.1). On the extracted cells the same corners push harder and miss the limit
+(Core cells of the DCO, section 7). In every pushing window the zero-crossing and FFT
+frequencies agree within 0.011 MHz (the difference column of ``make core-runs``).
+``make core-runs`` fails when any of these figures misses the limits of
+``signoff/dco.limits.toml``, when a window is dead or its frequency has not settled, when the two frequency figures differ by more than the 1 MHz of the agreement rows,
 and when VDD does not deliver the mean current. ``make test`` runs it. Every run meets its
 limits.
 

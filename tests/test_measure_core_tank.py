@@ -209,7 +209,7 @@ def test_pushing_window_ends_the_run(sized):
     settle = core.settling(sized.core, sized.corners["tt"].point).settle_s
     start, stop = core_tank.pushing_window(sized, "tt")
     assert stop == core_tank.PUSHING_STOP_S
-    assert stop - start == core_tank.PUSHING_WINDOW_S
+    assert stop - start == pytest.approx(core_tank.PUSHING_WINDOW_S, abs=1e-18)
     assert start - core_tank.PUSHING_WINDOW_S >= settle
 
 
@@ -222,7 +222,7 @@ def test_pushing_window_after_a_slow_core(sized, monkeypatch):
         core_tank.pushing_window(sized, "tt")
     slow = core.Settling(bias_s=start / 5 - 1e-12, mirror_s=0.1e-9)
     monkeypatch.setattr(core, "settling", lambda sizes, point: slow)
-    assert core_tank.pushing_window(sized, "tt")[0] == start + core_tank.PUSHING_WINDOW_S
+    assert core_tank.pushing_window(sized, "tt")[0] == pytest.approx(start + core_tank.PUSHING_WINDOW_S, abs=1e-18)
 
 
 def test_plan_covers_the_corners(sized):

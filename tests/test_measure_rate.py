@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from chukar.measure import rate
+from chukar.measure import core_cells, rate
 from chukar.measure.core_cells import StartupResult
 from chukar.measure.rate import RateError, Timing
 
@@ -199,8 +199,10 @@ def startup(frequency_hz, amplitude_v, seconds) -> StartupResult:
 
 def test_comparison_lines():
     lines, found = rate.comparison_lines({"klu": startup(5.4027e9, 1.1, 153.0), "sparse": startup(5.4e9, 1.1, 204.0)})
-    assert lines[1].split() == ["klu", "1.1000", "5.402700", "0.200", "153.0", "3.00"]
-    assert lines[2].split()[-2:] == ["204.0", "4.00"]
+    # the wall rate is over the whole start-up run
+    run_ns = core_cells.STARTUP_STOP_S * 1e9
+    assert lines[1].split() == ["klu", "1.1000", "5.402700", "0.200", "153.0", f"{153.0 / run_ns:.2f}"]
+    assert lines[2].split()[-2:] == ["204.0", f"{204.0 / run_ns:.2f}"]
     assert lines[3].endswith("frequency: +0.0500 %")
     assert len(found) == 0
 

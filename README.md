@@ -39,7 +39,7 @@ The make targets are listed in the following table.
 | `make characterise-core` | the extracted pairs and mirror against the sizing code, and the start-up runs on the extracted core and bank units (`doc/core_cells.rst`) |
 | `make rate` | one 10 ns start-up of the extracted core and units at TT on one core, with KLU, printing seconds per simulated ns with the load and operating point apart (a benchmark, not a test) |
 | `make rate-shares` | the same run three times over with each cell kind simplified in turn (pairs quasi-static, pairs as their schematic pieces, unit resistors as plain resistors, units as capacitors, mirror as schematic), printing each variant's median rate and its share of the full rate |
-| `make solvers` | one 51 ns start-up of the extracted cells with KLU and with the default solver, held to 0.1 % in frequency and 1 % in amplitude |
+| `make solvers` | one 81 ns start-up of the extracted cells with KLU and with the default solver, held to 0.1 % in frequency and 1 % in amplitude |
 | `make mirror-ratio` | the tail mirror's TAIL / IREF split into its width and drain factors, with channel-length modulation and DIBL switched off in turn in a copy of the kit's NMOS model, for the present tail and the former one of 70 units |
 | `make core-runs` | schematic start-up, pushing and current of the sized core, held to the specification's limits |
 | `make pushing-cells` | pushing at coarse 32, fine 4 on the extracted core and bank units at the six corners, two supplies each, read from settled windows and held to the pushing row of the limits file |
