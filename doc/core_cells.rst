@@ -1122,8 +1122,10 @@ tank. It takes the mean of each node over every oscillation period and fits
 lies within 2 % of the final amplitude, and again from 30 ns. The frequency is the
 zero-crossing figure of successive 2.5 ns windows (a 2 ns window holds only 9 rising
 crossings below 5 GHz), fitted in the same way from the amplitude's settling and from 20,
-30 and 40 ns. Every figure of this section was printed by ``make settling WORKERS=3`` at
-commit b8e729b, where EN rises at 1 ns and each start-up run stops at 71 ns.
+30 and 40 ns. Every figure of this section was printed by ``python3 -m
+chukar.measure.settling --workers 3`` (the command of ``make settling``) at commit b8e729b,
+where EN rises at 1 ns and each start-up run stops at 71 ns, unless the text names
+another run.
 
 6.1 Slow nodes
 --------------
@@ -1224,7 +1226,8 @@ ss_m40_1v08. The
 schematic core of ``make core-runs`` settles in the same way from its own operating point
 (EN held high), with fits of 6.4 to 10.4 ns from 5, 15 and 25 ns, by
 ``python3 -m chukar.measure.settling --fit-records`` at commit 217dc17 on the pushing
-records of ``make core-runs`` at commit caa68e1 (53 ns runs). The check takes the largest
+records of ``python3 -m chukar.measure.core_tank --workers 3`` at commit caa68e1 (53 ns
+runs). The check takes the largest
 time constant of any fit whose step is 0.1 MHz or more, 10.4 ns (schematic, TT, 1.23 V,
 from 25 ns), as ``SETTLING_TAU_S`` in ``chukar/measure/frequency.py``. A fit with a smaller
 step lies inside the settled residual whatever its time constant.
@@ -1298,7 +1301,7 @@ design review).
 -------------------------
 
 The time from EN to 0.6 V of differential amplitude at ss_m40_1v08_bcs, coarse 32, fine 4,
-is given in the following table for five reference currents (``make settling`` at commit
+is given in the following table for five reference currents (the same command at commit
 b8e729b, 41 ns runs, the 50 uA row from the 71 ns run of section 6.1).
 
 .. list-table::
@@ -1334,8 +1337,8 @@ command lists as a miss every pushing whose magnitude exceeds the ``pushing`` ro
 and every mean current that VDD does not deliver or that reaches 5 mA, and it then exits
 with 1.
 
-``make pushing-cells WORKERS=3`` at commit 217dc17 (15.5 min of wall time, three ngspice
-runs at a time) gave the figures in the following table. The residual is the projected
+``python3 -m chukar.measure.pushing_cells --workers 3`` (the command of ``make
+pushing-cells``) at commit 217dc17 (15.5 min of wall time, three ngspice runs at a time) gave the figures in the following table. The residual is the projected
 distance of the frequency from its final value (section 6.3). At that commit the window
 was 61 to 65 ns, read against 57 to 61 ns. Over 4 ns the zero-crossing figure scatters by
 about 30 kHz, a third of what the residual allows, so the window was widened to 8 ns at

@@ -565,7 +565,9 @@ makes the window dead. The window before must start after the sizing code's sett
 time, five times the slower of the gate bias and mirror time constants (1.54 and 0.23 ns
 at TT, which gives 7.70 ns). That estimate leaves out the replica loop, which settles with
 7 to 10 ns. Until commit 355efbf the runs stopped at 13 ns and read from the sizing
-code's settling time, where the frequency was still moving by up to 1.6 MHz per 2.5 ns.
+code's settling time. In those runs at commit 68ea914 the frequency still changed by up
+to 1.6 MHz from the window of 5 to 9 ns to that of 9 to 13 ns (ss_m40_1v08_bcs, records
+read by ``settled_window`` outside the bench script).
 The runs cover every corner of ``signoff/dco.limits.toml``, the two MIM crossings
 included, although the pushing row names only the first four. The results of ``python3
 -m chukar.measure.core_tank --out build/core_tank --workers 2`` at commit bc167d8 are

@@ -797,8 +797,8 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
        replica's loop brings VBN, the NMOS pair's gates and TAIL to their levels with a
        time constant of 7 to 10 ns, and the frequency of the extracted DCO at coarse 32,
        fine 4 still moves by 26 to 36 MHz after the amplitude has settled. The schematic
-       pushing runs, held high from their operating point, read 8 to 13 ns, where the
-       frequency was still moving by up to 1.6 MHz per 2.5 ns.
+       pushing runs, held high from their operating point, read 8 to 13 ns, and their
+       frequency still changed by up to 1.6 MHz from 5 to 9 ns to 9 to 13 ns.
      - high
      - Every pushing run of ``make core-runs``, every start-up run of ``make
        characterise-core`` and every run of ``make pushing-cells`` reads its frequency
@@ -808,8 +808,11 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
        -40 C misses the limit (-141.6 and -160.3 MHz/V), and the misses stay listed.
      - ``tests/test_measure_settling.py`` (the constant against
        ``tests/cases/frequency_settling.csv``), ``tests/test_measure_core_tank.py`` (a
-       drifting record is dead), ``tests/test_measure_pushing_cells.py``. ``make
-       settling WORKERS=3`` at b8e729b, ``make pushing-cells WORKERS=3`` at 217dc17.
+       drifting record is dead), ``tests/test_measure_pushing_cells.py``. ``python3 -m
+       chukar.measure.settling --workers 3`` at b8e729b, ``python3 -m
+       chukar.measure.pushing_cells --workers 3`` at 217dc17, ``python3 -m
+       chukar.measure.core_tank --workers 2`` at bc167d8 (every schematic window
+       settled, residual 0.030 MHz at most).
    * - 62
      - Design-review finding 24: the sweep and carry lines ignore the settling. Each code
        of those benches is to start from its own operating point, but from the operating
@@ -825,5 +828,5 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
        ``settled_window``, and an ``.ic`` of the bias nodes alone does not give a settled
        frequency about 1 ns after the start. A start that sets the tank's swing as well,
        or runs of about 45 ns per code, is needed.
-     - ``make settling WORKERS=3`` at b8e729b (held and ``.ic`` runs at tt,
+     - ``python3 -m chukar.measure.settling --workers 3`` at b8e729b (held and ``.ic`` runs at tt,
        ss_m40_1v08 and ss_m40_1v08_bcs, Core cells of the DCO, section 6.3).
