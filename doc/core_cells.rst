@@ -1131,10 +1131,10 @@ another run.
 --------------
 
 The time constants of the core's nodes in the start-up runs are given in the following
-table, each fitted from the amplitude's settling (12.5 ns at TT, 12.7 ns at ss_m40_1v08 and
-13.5 ns at ss_m40_1v08_bcs, rounded to the window) and, in parentheses, from 30 ns. The
+table, each fitted from the time at which the amplitude settled (8.69 ns at TT, 11.69 ns
+at ss_m40_1v08 and 12.48 ns at ss_m40_1v08_bcs) and, in parentheses, from 30 ns. The
 mirror gate line is the IREF node, which drives the gates of the tail, and replica PB is
-the gate of the replica's PMOS load.
+the gate of the replica's PMOS mirror, whose output drives VBN.
 
 .. list-table::
    :header-rows: 1
