@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 EXTRACTED = xpair_p xpair_n tail_mirror sc_unit sc_fine
 
-.PHONY: all views sizing lef digest characterise characterise-core mirror-ratio core-runs rate rate-shares solvers check-layout test pytest signoff clean
+.PHONY: all views sizing lef digest characterise characterise-core mirror-ratio core-runs rate rate-shares solvers pushing-parts check-layout test pytest signoff clean
 
 all: views sizing
 
@@ -41,6 +41,12 @@ mirror-ratio:
 # schematic start-up, pushing and current of the sized core
 core-runs:
 	$(PYTHON) -m chukar.measure.core_tank --out build/core_tank
+
+# supply pushing of the extracted DCO split into its parts, and the mend
+# probes; WORKERS caps the ngspice runs at once, 3 unless given
+pushing-parts: views
+	signoff extract signoff/dco.toml $(EXTRACTED)
+	$(PYTHON) -m chukar.measure.pushing_parts --out build/pushing_parts $(if $(WORKERS),--workers $(WORKERS))
 
 # CPU seconds per simulated ns of the extracted DCO, 10 ns at TT; a
 # benchmark, which make test leaves out

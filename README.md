@@ -40,6 +40,7 @@ The make targets are listed in the following table.
 | `make rate` | one 10 ns start-up of the extracted core and units at TT on one core, with KLU, printing seconds per simulated ns with the load and operating point apart (a benchmark, not a test) |
 | `make rate-shares` | the same run three times over with each cell kind simplified in turn (pairs quasi-static, pairs as their schematic pieces, unit resistors as plain resistors, units as capacitors, mirror as schematic), printing each variant's median rate and its share of the full rate |
 | `make solvers` | one 51 ns start-up of the extracted cells with KLU and with the default solver, held to 0.1 % in frequency and 1 % in amplitude |
+| `make pushing-parts` | the pushing of the extracted DCO at coarse 32, fine 4 split into its parts (off units' bias, VBN, amplitude, extracted against schematic pieces), the mend probes (corner bias, amplitude loop) and the capacitance changes behind them, read from settled windows (`doc/core_sizing.rst`, section 10) |
 | `make mirror-ratio` | the tail mirror's TAIL / IREF split into its width and drain factors, with channel-length modulation and DIBL switched off in turn in a copy of the kit's NMOS model, for the present tail and the former one of 70 units |
 | `make core-runs` | schematic start-up, pushing and current of the sized core, held to the specification's limits |
 | `make check-layout` | the own layout check, which holds every matched structure in `build/gds` to a closed guard ring |
