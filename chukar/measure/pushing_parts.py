@@ -534,7 +534,7 @@ def capacitance_lines(rows: list[tuple]) -> list[str]:
 
 
 def table_lines(design: Design, plan: dict[tuple, Probe], found: dict[tuple, Figures]) -> list[str]:
-    lines = [f"{'part':18} {'corner':16} {'VDD':>6} {'IREF uA':>8} {'f GHz':>10} {'amp V':>7} {'I mA':>6} {'VBN V':>7} {'CM V':>7} {'TAIL V':>7} {'res MHz':>8}"]
+    lines = [f"{'part':18} {'corner':16} {'VDD':>6} {'IREF uA':>8} {'f GHz':>10} {'amp V':>7} {'I mA':>6} {'VBN V':>7} {'CM V':>7} {'TAIL V':>7} {'res MHz':>8} {'0.6 V ns':>8}"]
     for key, probe in plan.items():
         figures = found.get(key)
         if figures is None:
@@ -543,9 +543,11 @@ def table_lines(design: Design, plan: dict[tuple, Probe], found: dict[tuple, Fig
         frequency = "dead" if figures.frequency_hz is None else f"{figures.frequency_hz * 1e-9:.6f}"
         amplitude = "-" if figures.amplitude_v is None else f"{figures.amplitude_v:.4f}"
         residual = "-" if figures.residual_hz is None else f"{figures.residual_hz * 1e-6:.3f}"
+        # only a start probe rises from the small impulse at EN
+        reach = f"{figures.reach_s * 1e9:.2f}" if probe.start and figures.reach_s is not None else "-"
         lines.append(
             f"{key[0]:18} {key[1]:16} {probe.vdd_v:6.3f} {probe.iref_a * 1e6:8.3f} {frequency:>10} {amplitude:>7} "
-            f"{figures.current_a * 1e3:6.3f} {figures.vbn_v:7.4f} {figures.common_v:7.4f} {figures.tail_v:7.4f} {residual:>8}"
+            f"{figures.current_a * 1e3:6.3f} {figures.vbn_v:7.4f} {figures.common_v:7.4f} {figures.tail_v:7.4f} {residual:>8} {reach:>8}"
         )
     return lines
 
@@ -575,11 +577,11 @@ def pushing_lines(design: Design, found: dict[tuple, Figures]) -> list[str]:
         for label in SWAPS:
             add(corner, f"pushing, schematic {label}", lambda label=label: pushing(
                 found[(f"schematic {label}", corner, "low")], found[(f"schematic {label}", corner, "high")], low, high))
-        per_amp = add(corner, "df/dA at the low supply", lambda: amplitude_slope(found[("iref step", corner, "low")], base_low), "MHz/V(A)")
+        per_amp = add(corner, "IREF part at 50 uA", lambda: amplitude_slope(found[("iref step", corner, "low")], base_low), "MHz per V of amplitude")
         if per_amp is not None:
             base_high = found.get(("base", corner, "high"))
-            add(corner, "amplitude part", lambda: per_amp * (base_high.amplitude_v - base_low.amplitude_v) / (high - low))
-            add(corner, "remainder, from df/dA", lambda: held_pushing(base_low, base_high, low, high, per_amp))
+            add(corner, "IREF part over the amplitude change", lambda: per_amp * (base_high.amplitude_v - base_low.amplitude_v) / (high - low))
+            add(corner, "remainder after the IREF part", lambda: held_pushing(base_low, base_high, low, high, per_amp))
             add(corner, "pushing, amplitude held by IREF", lambda: held_pushing(base_low, found[("amplitude held", corner, "high")], low, high, per_amp))
         add(corner, "pushing, corner bias", lambda: pushing(found[("corner bias", corner, "low")], found[("corner bias", corner, "high")], low, high))
         add(corner, "corner bias, off units' BN held", lambda: pushing(found[("corner bias", corner, "low")], found[("corner bias held", corner, "high")], low, high))
@@ -594,8 +596,8 @@ def pushing_lines(design: Design, found: dict[tuple, Figures]) -> list[str]:
             per_amp = amplitude_slope(found[("corner step", corner, "low")], bias_low)
             return held_pushing(bias_low, found[("loop", corner, "high")], low, high, per_amp)
 
-        add(corner, "df/dA at the corner bias", lambda: amplitude_slope(found[("corner step", corner, "low")], found[("corner bias", corner, "low")]), "MHz/V(A)")
-        add(corner, "amplitude loop, from df/dA", loop_estimate)
+        add(corner, "IREF part at the corner bias", lambda: amplitude_slope(found[("corner step", corner, "low")], found[("corner bias", corner, "low")]), "MHz per V of amplitude")
+        add(corner, "amplitude loop, from the IREF part", loop_estimate)
         add(corner, "pushing, amplitude loop", loop)
     return lines
 
