@@ -678,3 +678,366 @@ high, and its oxide capacitance counts area and fringe of each wire in full, whi
 200 um wire beside another is 39 % above Magic's figure (``tests/test_inductor_model.py``,
 the sidewall test). With EN low the core still draws the tail's leakage from VDD, because
 the replica then holds the NMOS pair on (row 36 of the design review).
+
+10 Parts of the supply pushing
+==============================
+
+On the extracted cells the pushing at coarse 32, fine 4 misses its limit at SS, -40 C.
+``chukar/measure/pushing_parts.py`` splits it into its parts and tries three mends as
+probes. Every figure of this section comes from ``make pushing-parts`` (``python3 -m
+chukar.measure.pushing_parts --out build/pushing_parts --workers 3``) at commit c2dddd1,
+whose report lists each run with its supply, IREF, settled frequency, amplitude, mean
+current, VBN, output common level and TAIL level.
+
+Each probe is the deck of ``benches/startup_cells.sp`` from ``core_cells.startup_deck``,
+edited in the module: 32 coarse and 4 fine units on the bit, the other 31 and 4 on their
+own off nets, EN high from the start and the 30 mA impulse of the schematic pushing runs.
+The off units' BN follows VDD unless a probe holds it. The frequency is the zero-crossing
+figure of the window 55 to 60 ns, held against the window 50 to 55 ns with tau = 8 ns and
+the 0.1 MHz residual limit of ``frequency.settled_window``. A window that has not settled
+is run again 20 ns longer. The corner-bias runs at ss_m40_1v08 needed 80 ns. Ideal sources
+hold BN, VBN and IREF in these probes only, and no design cell carries them.
+
+10.1 Parts at 50 uA
+-------------------
+
+With the present 50 uA reference the tail sits in triode at both SS, -40 C corners (TAIL
+at 0.115 to 0.148 V) and the swing follows the supply, 0.92 to 0.93 V of amplitude per
+volt of VDD. The pushing and its parts are given in the following table. BN held keeps the
+off units' terminal bias at the lower supply, and VBN held keeps VBN at its figure of the
+lower supply run. The IREF part is the frequency change per volt of amplitude when IREF
+falls by 10 % at the lower supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pushing (MHz/V)
+     - BN held (MHz/V)
+     - VBN held (MHz/V)
+     - Amplitude (V)
+     - VBN (V)
+     - Output common level (V)
+     - IREF part (MHz per V of amplitude)
+   * - ss_m40_1v08_bcs
+     - -159.7
+     - -169.8
+     - -133.7
+     - 1.068, 1.124
+     - 0.880, 0.889
+     - 0.551, 0.596
+     - -550
+   * - ss_m40_1v08
+     - -142.1
+     - -151.9
+     - -111.6
+     - 1.050, 1.105
+     - 0.917, 0.931
+     - 0.552, 0.597
+     - -469
+   * - tt
+     - -25.2
+     - -34.7
+     - -7.5
+     - 1.024, 1.059
+     - 0.868, 0.874
+     - 0.670, 0.721
+     - -540
+   * - ff_125_1v32
+     - 20.9
+     - 11.3
+     - not run
+     - 0.902, 0.925
+     - 0.801, 0.806
+     - 0.824, 0.878
+     - not run
+   * - ss_125_1v08
+     - -10.3
+     - not run
+     - not run
+     - 0.796, 0.838
+     - 0.891, 0.907
+     - 0.603, 0.657
+     - not run
+   * - ff_125_1v32_wcs
+     - 23.2
+     - not run
+     - not run
+     - 0.867, 0.890
+     - 0.865, 0.871
+     - 0.830, 0.884
+     - not run
+
+Only the two SS, -40 C corners miss the limit. The off units' bias gives +9.5 to +10.1
+MHz/V at every corner where it was held, which agrees with the 10.0 to 12.3 MHz/V that the
+unit figures give the banks in the schematic runs (section 6). VBN gives -26.0 MHz/V at
+ss_m40_1v08_bcs, -30.5 MHz/V at ss_m40_1v08 and -17.7 MHz/V at TT, because the replica
+raises VBN by 7 to 14 mV over the 60 mV step and a higher gate bias adds inversion charge
+to the NMOS pair. The rest, -144 and -121 MHz/V at the two SS, -40 C corners, comes with
+the swing.
+
+Trimming IREF does not separate the amplitude from the rest, because IREF moves VBN and
+the output common level as well as the amplitude. A 10 % lower IREF lowers VBN by 29 to 37
+mV, raises the common level by 8 to 14 mV and raises the frequency by 8 to 18 MHz. The
+probe that held the amplitude by IREF at ss_m40_1v08_bcs asked for 33.1 uA, which brought
+the amplitude to 1.015 V instead of 1.068 V, and corrected on the IREF part it gives +301
+MHz/V. That figure rests on a linear correction over 53 mV and is only a sign.
+
+The extracted cells were swapped for their own netlists at ss_m40_1v08_bcs, the three core
+cells together and then both units, each at both supplies, and the core cells again at TT.
+The units' swap at TT was not run. The results are given in the following table. Each swap
+moves the frequency by 290 to 330 MHz, and a capacitance change of a given size moves a
+higher frequency more (as f cubed at one inductance), so the swaps compare parts at
+different frequencies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Frequencies (GHz)
+     - Amplitude (V)
+     - Pushing (MHz/V)
+   * - every cell extracted
+     - 5.123582, 5.113999
+     - 1.068, 1.124
+     - -159.7
+   * - core cells as schematic
+     - 5.450451, 5.442378
+     - 1.084, 1.142
+     - -134.5
+   * - units as schematic
+     - 5.410590, 5.398887
+     - 1.078, 1.135
+     - -195.1
+   * - every cell extracted, TT
+     - 4.969089, 4.967578
+     - 1.024, 1.059
+     - -25.2
+   * - core cells as schematic, TT
+     - 5.271552, 5.269887
+     - 1.059, 1.096
+     - -27.7
+
+At ss_m40_1v08_bcs the schematic core takes 25 MHz/V off the pushing although the
+frequency rises by 327 MHz. Scaled as f cubed to the frequency of the extracted run it
+gives -112 MHz/V, so the extraction's addition to the pairs and the mirror (section 3.1 of
+Core cells of the DCO) adds about -48 MHz/V at equal frequency. The schematic units push
+harder, -195.1 MHz/V, which scaled in the same way is -166 MHz/V, near the extracted
+figure, so the units' wiring adds little pushing of its own. At TT the schematic core
+gives -23.2 MHz/V when scaled in the same way, 2 MHz/V from the extracted figure.
+
+10.2 Capacitances behind the parts
+----------------------------------
+
+The differential capacitance of each part was solved at 5 GHz (the frequency of the lower
+supply run) with the DC levels of each run, its VDD, output common level, TAIL and VBN, by
+the pair bench of ``core_cells`` for the pairs and by one off unit driven across P and N
+with its BN at VDD. These small-signal figures hold the mean levels of the oscillation and
+leave out the swing. The change over the 60 mV step and the pushing that it gives on the
+tank's capacitance at coarse 32, fine 4 (-f dC / 2C, C from the budget) are given in the
+following table, for 50 uA and for the corner bias of section 10.3. The last column is the
+measured pushing less the sum of the four parts, which is left to the swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IREF
+     - Off units, 31 + 4 (fF, MHz/V)
+     - xpair_p (fF, MHz/V)
+     - xpair_n (fF, MHz/V)
+     - Sum (MHz/V)
+     - Measured (MHz/V)
+     - Swing (MHz/V)
+   * - ss_m40_1v08_bcs
+     - 50 uA
+     - -0.199, +10.2
+     - +2.670, -137.0
+     - -0.499, +25.6
+     - -101.2
+     - -159.7
+     - -58.5
+   * - ss_m40_1v08
+     - 50 uA
+     - -0.228, +10.0
+     - +2.551, -112.4
+     - -0.525, +23.1
+     - -79.3
+     - -142.1
+     - -62.8
+   * - tt
+     - 50 uA
+     - -0.208, +9.9
+     - +0.951, -45.1
+     - -0.835, +39.6
+     - +4.4
+     - -25.2
+     - -29.6
+   * - ss_m40_1v08_bcs
+     - corner bias
+     - -0.199, +10.4
+     - +0.680, -35.5
+     - -1.300, +67.8
+     - +42.7
+     - +30.8
+     - -11.9
+   * - ss_m40_1v08
+     - corner bias
+     - -0.228, +10.2
+     - +0.725, -32.4
+     - -1.318, +58.9
+     - +36.7
+     - +34.7
+     - -2.0
+   * - tt
+     - corner bias
+     - -0.208, +10.0
+     - +0.727, -35.0
+     - -1.066, +51.3
+     - +26.3
+     - +32.6
+     - +6.3
+
+Three capacitances dominate. The first is the PMOS pair's gate capacitance, which grows
+with its source-gate level VDD less the output common level. With the tail in triode the
+common level rises by only 45 mV over the 60 mV step at SS, -40 C, the PMOS pair's
+source-gate level rises by 15 mV and its capacitance by 2.6 fF, which gives -112 to -137
+MHz/V. With the corner bias the common level follows VDD more closely (53 mV) and the same
+capacitance gives -32 to -35 MHz/V. The second is the NMOS pair's drain junctions and
+gate-drain capacitance, which fall as the output common level rises with VDD, +23 to +68
+MHz/V, partly offset by the rise of VBN, which adds gate charge (-9 MHz/V at the corner
+bias, -18 to -31 MHz/V at 50 uA, from the VBN-held runs). The third is the off units'
+switch junctions, whose reverse bias is BN and so VDD, +10 MHz/V at every corner and bias.
+The swing adds -59 to -63 MHz/V at SS, -40 C with 50 uA, where the amplitude rises by 0.93
+V per volt of supply, and lies within 12 MHz/V of zero with the corner bias. The off
+units' figures agree with the BN-held runs within 0.6 MHz/V, and the sum of the parts lies
+within 12 MHz/V of the measured pushing with the corner bias.
+
+10.3 Mend candidates
+--------------------
+
+Three mends were tried, each at coarse 32, fine 4. The corner bias sets IREF at each
+corner so that the sizing code's current-limited amplitude (4 / pi) I Rp is 0.85 V, fixed
+over the supply. The amplitude loop starts from the corner bias and trims IREF at the
+upper supply until the amplitude equals that of the lower supply, as an ideal
+peak-detector loop on IREF would. Holding the off units' BN is the third. The figures are
+given in the following table, with the mean supply current of the upper supply run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IREF, corner bias (uA)
+     - Amplitude (V)
+     - Corner bias (MHz/V)
+     - Corner bias, BN held (MHz/V)
+     - Corner bias, VBN held (MHz/V)
+     - Amplitude loop (MHz/V)
+     - IREF of the loop at the upper supply (uA)
+     - Current (mA)
+   * - ss_m40_1v08_bcs
+     - 25.54
+     - 0.891, 0.923
+     - 30.8
+     - 19.8
+     - 39.6
+     - 219.8
+     - 23.41
+     - 1.346
+   * - ss_m40_1v08
+     - 27.33
+     - 0.883, 0.917
+     - 34.7
+     - not run
+     - not run
+     - 224.7
+     - 24.98
+     - 1.455
+   * - tt
+     - 32.03
+     - 0.864, 0.887
+     - 32.6
+     - 22.6
+     - 41.5
+     - 161.6
+     - 30.37
+     - 1.772
+   * - ff_125_1v32
+     - 39.35
+     - 0.797, 0.810
+     - 25.6
+     - not run
+     - not run
+     - 95.0
+     - 38.41
+     - 2.260
+   * - ss_125_1v08
+     - 47.56
+     - 0.782, 0.823
+     - 11.3
+     - not run
+     - not run
+     - not run
+     - -
+     - 2.442
+   * - ff_125_1v32_wcs
+     - 41.46
+     - 0.791, 0.808
+     - 32.9
+     - not run
+     - not run
+     - not run
+     - -
+     - 2.448
+
+The corner bias keeps all six corners within +11.3 to +34.7 MHz/V, inside both the 100
+MHz/V limit and the 80 MHz/V target, and the core draws 1.35 to 2.45 mA against the 5 mA
+limit. The tail leaves triode (TAIL at 0.163 to 0.358 V), and the amplitude moves by 0.22
+to 0.67 V per volt of VDD instead of 0.93. At the three 125 C corners the amplitude is
+0.78 to 0.80 V, below the 0.85 V aimed at, because the sizing code's Rp leaves out part of
+the extraction's loss.
+
+The amplitude loop makes the pushing worse at every corner where it ran, +95 to +225
+MHz/V. To hold the amplitude it lowers IREF by 0.9 to 2.3 uA at the upper supply, and that
+lowers VBN and raises the common level as well, which the IREF part of -313 to -353 MHz
+per volt of amplitude at the corner bias shows. A loop that sets the tail current and
+leaves VBN to a level of its own was not tried.
+
+With the corner bias at ss_125_1v08 (47.6 uA) the start-up at the highest code, with EN
+rising at 1 ns and the 64 uV impulse of the start-up bench, reaches 0.6 V 12.94 ns after
+EN and settles at 0.692 V (read 55 to 60 ns, settled within 0.08 MHz), against 0.709 V and
+11.72 ns with 50 uA (Core cells of the DCO, section 4). An amplitude loop whose IREF
+starts at a ceiling of 50 uA or more starts as the present core does, because at that code
+and corner the current-limited amplitude lies below the loop's 0.85 V and the loop stays
+at its ceiling.
+
+10.4 Mend to build
+------------------
+
+The corner bias is the mend to build. The runs support an IREF that puts the
+current-limited amplitude at about 0.85 V at coarse 32, fine 4 at every corner, 25.5 uA at
+ss_m40_1v08_bcs and 47.6 uA at ss_125_1v08, with the supply left out of it. Most of that
+spread is temperature. The IREF asked for at SS rises by 1.74 times from -40 C to 125 C,
+and a current proportional to absolute temperature rises by 1.71 times over the same
+range. A PTAT reference of 27.3 uA at -40 C gives 46.7 uA at 125 C, 1.9 % below the figure
+of ss_125_1v08, and lies 7 % above the figure of ss_m40_1v08_bcs. At 27 C it gives 35.2
+uA, 10 % above the TT figure, and at ff_125_1v32 it lies 19 % above, which would raise the
+amplitude at both to about 0.95 V if it scales with IREF. Whether those corners then stay
+current-limited at their lower supply was not run.
+
+The cells needed are a PTAT reference current in place of the ideal 50 uA source of the
+benches, with its resistor's process spread trimmed or bounded, and a bench that runs the
+pushing and the start-up of every corner on it. Holding the off units' BN at a level that
+does not follow VDD lowers every figure by about 10 MHz/V. It needs a regulated supply for
+the inverted outputs of the bit driver and is kept in reserve. The amplitude loop on IREF
+is not built.
+
+10.5 Open points of the probes
+------------------------------
+
+The start-up with the corner bias was run only at ss_125_1v08 and the highest code. At the
+other corners the sizing code's current-limited amplitude at the highest code falls to
+0.69 to 0.74 V with the corner bias, and the start-up time with the lower tail current was
+not run. The corner bias was taken from the sizing code's Rp, which at ff_125_1v32 leaves
+the extracted amplitude 6 % low. The probes hold an ideal IREF, so the reference's own
+supply sensitivity is not in these figures.

@@ -791,3 +791,59 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
        failing run with the 1 ps step. The two fallback runs, run again with another
        setting, agreed within 0.05 % in amplitude and 0.08 % in frequency.
        ``tests/test_measure_core_cells.py`` (a failed run among passing ones).
+   * - 70
+     - Design-review finding 21: after extraction the pushing at coarse 32, fine 4 misses
+       its 100 MHz/V limit at SS, -40 C: -159.7 MHz/V at ss_m40_1v08_bcs and -142.1 MHz/V
+       at ss_m40_1v08 (-25.2 MHz/V at TT). With 50 uA in the reference the tail sits in
+       triode (TAIL at 0.115 to 0.148 V) and the amplitude follows the supply, 0.93 V per
+       volt. The off units' bias gives +10 MHz/V, VBN following the supply -26 to
+       -31 MHz/V, and the swing the rest.
+     - high
+     - None yet. The corner bias of row 71 is the mend to build. In probes with an ideal
+       IREF it gives +11.3 to +34.7 MHz/V at the six corners of the pushing runs.
+     - ``make pushing-parts`` at c2dddd1 (Core sizing of the DCO, section 10.1).
+   * - 71
+     - Design-review finding 23: a fixed tail cannot hold both the start-up corner and the
+       pushing corner current-limited. The IREF that puts the current-limited amplitude at
+       0.85 V at coarse 32, fine 4 runs from 25.5 uA at ss_m40_1v08_bcs to 47.6 uA at
+       ss_125_1v08, where the highest code reaches 0.692 V with 47.6 uA and 0.709 V with
+       50 uA.
+     - high
+     - Open. An IREF that follows the corner, about proportional to absolute temperature
+       (1.71 times from -40 C to 125 C against the 1.74 asked at SS), is recommended, with
+       a bench of the pushing and start-up at every corner on that reference.
+     - ``make pushing-parts`` at c2dddd1 (Core sizing of the DCO, sections 10.3 and 10.4).
+   * - 72
+     - An ideal amplitude loop on IREF makes the pushing worse, +95 to +225 MHz/V at the
+       four corners where it ran, because IREF also sets VBN through the replica and the PMOS
+       pair's source-gate voltage, so lowering it to hold the amplitude lowers VBN and
+       raises the output common level, and both raise the frequency.
+     - medium
+     - The amplitude loop on IREF is not built. A loop on the tail current alone, with VBN
+       from a level of its own, was not tried.
+     - ``make pushing-parts`` at c2dddd1 (Core sizing of the DCO, section 10.3).
+   * - 73
+     - The off units' terminals follow VDD through their ``rhigh`` bias from BN, and their
+       switch junctions then give +9.5 to +10.1 MHz/V at 50 uA, in agreement with the 10.0
+       to 12.3 MHz/V of the unit figures in the schematic runs.
+     - low
+     - Kept. A BN level that does not follow VDD would need a regulated supply for the bit
+       driver's inverted outputs, and the corner bias meets the target without it.
+     - ``make pushing-parts`` at c2dddd1 (Core sizing of the DCO, section 10.1).
+   * - 74
+     - The corner-bias runs at ss_m40_1v08 had not settled within 60 ns (0.13 to 0.15 MHz
+       projected residual against 0.1 MHz), because the lower tail current slows the
+       core's settling at -40 C.
+     - low
+     - A probe whose window has not settled is run again 20 ns longer, up to 100 ns, and
+       those three runs settled at 80 ns.
+     - ``make pushing-parts`` at c2dddd1, ``tests/test_measure_pushing_parts.py`` (stop
+       times at and past each bound).
+   * - 75
+     - ``core_cells.startup_deck`` drives whole banks only (``bit_level``), so the start-up
+       bench of the extracted cells cannot run the pushing code of coarse 32, fine 4.
+     - low
+     - ``chukar/measure/pushing_parts.py`` edits the deck, moving the off units to their
+       own bit and BN nets, and fails on a deck that does not hold exactly one line of
+       each unit and source that it edits.
+     - ``tests/test_measure_pushing_parts.py`` (garbled decks).

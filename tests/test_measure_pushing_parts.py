@@ -10,6 +10,7 @@ import pytest
 from chukar.measure import pushing_parts
 from chukar.measure.pushing_parts import Figures, Probe, ProbeError
 from chukar.sizing.window import COARSE_UNITS, FINE_UNITS
+from chukar.spice import TYPICAL
 
 
 def figures(frequency_hz, amplitude_v=1.0) -> Figures:
@@ -214,7 +215,5 @@ def test_unit_bench_drives_the_off_unit_differentially(tmp_path):
     # 10 fF from P to N and 4 fF from each node to ground: 1 V across the
     # nodes draws the current of 10 + 4 / 2 = 12 fF
     netlist = "\n".join([".subckt sc_unit P N B BN VSS", "C1 P N 10f", "C2 P VSS 4f", "C3 N VSS 4f", "R1 B BN 1k", ".ends sc_unit"])
-    from chukar.spice import TYPICAL
-
     printed = pushing_parts.spice.run(pushing_parts.unit_deck(netlist, "sc_unit", TYPICAL, 1.2, 0.8, 5e9), tmp_path, expect=("unit_cap",))
     assert printed["unit_cap"] == pytest.approx(12e-15, rel=1e-6)
