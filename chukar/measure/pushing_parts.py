@@ -56,7 +56,7 @@ OTHER_CORNERS    = ("ss_125_1v08", "ff_125_1v32_wcs")
 SIX_CORNERS      = PRIORITY_CORNERS + OTHER_CORNERS
 PART_CORNERS     = PRIORITY_CORNERS[:3]
 SWAP_CORNERS     = ("ss_m40_1v08_bcs", "tt")
-START_CORNER     = "ss_125_1v08"
+START_CORNERS    = ("ss_125_1v08", "ss_m40_1v08", "ss_m40_1v08_bcs")
 
 CORE_CELLS = (*core_cells.PAIRS, core_cells.MIRROR)
 SWAPS = {"core": CORE_CELLS, "units": core_cells.UNITS}
@@ -354,8 +354,9 @@ def first_plan(design: Design) -> dict[tuple, Probe]:
 
 def last_plan(design: Design) -> dict[tuple, Probe]:
     """The start-up, the swaps and the remaining corners, least needed last."""
-    found = {("start", START_CORNER, "highest"): start_probe(design)}
-    found.update(swap_plan(design, SWAP_CORNERS[0]))
+    found = {("start", corner, "highest"): start_probe(design, corner) for corner in START_CORNERS}
+    for corner in SWAP_CORNERS:
+        found.update(swap_plan(design, corner))
     for corner in SWAP_CORNERS:
         low, high = supplies(design, corner)
         found[("corner bias held", corner, "high")] = Probe(corner, high, iref_a=round(corner_iref_a(design, corner), 9), off_bias_v=low)
@@ -363,8 +364,6 @@ def last_plan(design: Design) -> dict[tuple, Probe]:
         found.update(corner_plan(design, corner))
     for corner in OTHER_CORNERS:
         found.update({key: probe for key, probe in corner_plan(design, corner).items() if key[0] in ("base", "corner bias")})
-    for corner in SWAP_CORNERS[1:]:
-        found.update(swap_plan(design, corner))
     return found
 
 
@@ -404,12 +403,12 @@ def second_plan(design: Design, found: dict[tuple, Figures]) -> dict[tuple, Prob
     return plan
 
 
-def start_probe(design: Design) -> Probe:
-    """Start-up at the highest code with the corner bias, 51 ns from EN."""
+def start_probe(design: Design, corner: str) -> Probe:
+    """Start-up at the highest code with the corner bias."""
     return Probe(
-        START_CORNER,
-        design.corners[START_CORNER].corner.vdd_v,
-        iref_a=round(corner_iref_a(design, START_CORNER), 9),
+        corner,
+        design.corners[corner].corner.vdd_v,
+        iref_a=round(corner_iref_a(design, corner), 9),
         coarse_code=COARSE_UNITS,
         fine_code=FINE_UNITS,
         start=True,
