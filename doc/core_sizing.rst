@@ -685,7 +685,7 @@ the replica then holds the NMOS pair on (row 36 of the design review).
 On the extracted cells the pushing at coarse 32, fine 4 misses its limit at SS, -40 C.
 ``chukar/measure/pushing_parts.py`` splits it into its parts and tries three mends as
 probes. Every figure of this section comes from ``make pushing-parts`` (``python3 -m
-chukar.measure.pushing_parts --out build/pushing_parts --workers 3``) at commit c2dddd1,
+chukar.measure.pushing_parts --out build/pushing_parts --workers 3``) at commit 219e784,
 whose report lists each run with its supply, IREF, settled frequency, amplitude, mean
 current, VBN, output common level and TAIL level.
 
@@ -695,8 +695,9 @@ own off nets, EN high from the start and the 30 mA impulse of the schematic push
 The off units' BN follows VDD unless a probe holds it. The frequency is the zero-crossing
 figure of the window 55 to 60 ns, held against the window 50 to 55 ns with tau = 8 ns and
 the 0.1 MHz residual limit of ``frequency.settled_window``. A window that has not settled
-is run again 20 ns longer. The corner-bias runs at ss_m40_1v08 needed 80 ns. Ideal sources
-hold BN, VBN and IREF in these probes only, and no design cell carries them.
+is run again 20 ns longer. The corner-bias runs at ss_m40_1v08 needed 80 ns, and the
+start-up runs at both SS, -40 C corners 100 ns. Ideal sources hold BN, VBN and IREF in
+these probes only, and no design cell carries them.
 
 10.1 Parts at 50 uA
 -------------------
@@ -785,10 +786,9 @@ MHz/V. That figure rests on a linear correction over 53 mV and is only a sign.
 
 The extracted cells were swapped for their own netlists at ss_m40_1v08_bcs, the three core
 cells together and then both units, each at both supplies, and the core cells again at TT.
-The units' swap at TT was not run. The results are given in the following table. Each swap
-moves the frequency by 290 to 330 MHz, and a capacitance change of a given size moves a
-higher frequency more (as f cubed at one inductance), so the swaps compare parts at
-different frequencies.
+The results are given in the following table. Each swap moves the frequency by 290 to 330
+MHz, and a capacitance change of a given size moves a higher frequency more (as f cubed at
+one inductance), so the swaps compare parts at different frequencies.
 
 .. list-table::
    :header-rows: 1
@@ -817,6 +817,10 @@ different frequencies.
      - 5.271552, 5.269887
      - 1.059, 1.096
      - -27.7
+   * - units as schematic, TT
+     - 5.231305, 5.228728
+     - 1.046, 1.083
+     - -43.0
 
 At ss_m40_1v08_bcs the schematic core takes 25 MHz/V off the pushing although the
 frequency rises by 327 MHz. Scaled as f cubed to the frequency of the extracted run it
@@ -1003,13 +1007,47 @@ lowers VBN and raises the common level as well, which the IREF part of -313 to -
 per volt of amplitude at the corner bias shows. A loop that sets the tail current and
 leaves VBN to a level of its own was not tried.
 
-With the corner bias at ss_125_1v08 (47.6 uA) the start-up at the highest code, with EN
-rising at 1 ns and the 64 uV impulse of the start-up bench, reaches 0.6 V 12.94 ns after
-EN and settles at 0.692 V (read 55 to 60 ns, settled within 0.08 MHz), against 0.709 V and
-11.72 ns with 50 uA (Core cells of the DCO, section 4). An amplitude loop whose IREF
-starts at a ceiling of 50 uA or more starts as the present core does, because at that code
-and corner the current-limited amplitude lies below the loop's 0.85 V and the loop stays
-at its ceiling.
+The start-up with the corner bias was run at the highest code at ss_125_1v08 and at both
+SS, -40 C corners, with EN rising at 1 ns and the 64 uV impulse of the start-up bench. The
+results are given in the following table, with the figures at 50 uA from section 4 of Core
+cells of the DCO for comparison. The amplitude is read at the end of the run. At both SS,
+-40 C corners the frequency settled only in runs of 100 ns, and the amplitude at 55 to 60
+ns was the same to 1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IREF (uA)
+     - 0.6 V after EN (ns)
+     - Amplitude (V)
+     - Current (mA)
+     - 0.6 V after EN at 50 uA (ns)
+   * - ss_125_1v08
+     - 47.56
+     - 12.94
+     - 0.692
+     - 2.414
+     - 11.72
+   * - ss_m40_1v08
+     - 27.33
+     - 33.05
+     - 0.803
+     - 1.444
+     - 11.53
+   * - ss_m40_1v08_bcs
+     - 25.54
+     - 42.78
+     - 0.833
+     - 1.325
+     - not run
+
+Every run reaches 0.6 V within the 50 ns after EN that the start-up allows, but at
+ss_m40_1v08_bcs only by 7 ns, three to four times slower than with 50 uA. A lower tail
+current lowers the pairs' gm and so the start-up margin at the highest code, where the
+tank's loss is largest. An amplitude loop whose IREF starts at a ceiling of 50 uA or more
+starts as the present core does, because until the amplitude reaches its target the loop
+stays at its ceiling.
 
 10.4 Mend to build
 ------------------
@@ -1025,19 +1063,25 @@ uA, 10 % above the TT figure, and at ff_125_1v32 it lies 19 % above, which would
 amplitude at both to about 0.95 V if it scales with IREF. Whether those corners then stay
 current-limited at their lower supply was not run.
 
-The cells needed are a PTAT reference current in place of the ideal 50 uA source of the
-benches, with its resistor's process spread trimmed or bounded, and a bench that runs the
-pushing and the start-up of every corner on it. Holding the off units' BN at a level that
-does not follow VDD lowers every figure by about 10 MHz/V. It needs a regulated supply for
-the inverted outputs of the bit driver and is kept in reserve. The amplitude loop on IREF
-is not built.
+The slow start-up at SS, -40 C makes the corner bias alone too tight there. The mend to
+build is therefore the corner bias with a start-up boost: IREF at 50 uA or more from EN
+until the amplitude first reaches its level, and then the PTAT figure. The cells needed
+are a PTAT reference current in place of the ideal 50 uA source of the benches, with its
+resistor's process spread trimmed or bounded, a switch or comparator that ends the boost
+(a peak detector used once, not as a loop), and a bench that runs the pushing and the
+start-up of every corner on them. Holding the off units' BN at a level that does not
+follow VDD lowers every figure by about 10 MHz/V. It needs a regulated supply for the
+inverted outputs of the bit driver and is kept in reserve. The amplitude loop on IREF is
+not built.
 
 10.5 Open points of the probes
 ------------------------------
 
-The start-up with the corner bias was run only at ss_125_1v08 and the highest code. At the
-other corners the sizing code's current-limited amplitude at the highest code falls to
-0.69 to 0.74 V with the corner bias, and the start-up time with the lower tail current was
-not run. The corner bias was taken from the sizing code's Rp, which at ff_125_1v32 leaves
-the extracted amplitude 6 % low. The probes hold an ideal IREF, so the reference's own
-supply sensitivity is not in these figures.
+The start-up with the corner bias was run only at the highest code of the three SS
+corners, and the boost was not run. The corner bias was taken from the sizing code's Rp,
+which at the 125 C corners leaves the extracted amplitude 6 to 8 % low. The probes hold an
+ideal IREF, so the reference's own supply sensitivity is not in these figures.
+
+At TT the schematic units give -43.0 MHz/V, -36.8 MHz/V scaled to the extracted frequency
+as f cubed, against -25.2 MHz/V extracted, so at TT the units' wiring takes about 12 MHz/V
+off the pushing where at ss_m40_1v08_bcs it adds little. That difference was not pursued.

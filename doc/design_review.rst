@@ -801,18 +801,20 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
      - high
      - None yet. The corner bias of row 71 is the mend to build. In probes with an ideal
        IREF it gives +11.3 to +34.7 MHz/V at the six corners of the pushing runs.
-     - ``make pushing-parts`` at c2dddd1 (Core sizing of the DCO, section 10.1).
+     - ``make pushing-parts`` at 219e784 (Core sizing of the DCO, section 10.1).
    * - 71
      - Design-review finding 23: a fixed tail cannot hold both the start-up corner and the
        pushing corner current-limited. The IREF that puts the current-limited amplitude at
        0.85 V at coarse 32, fine 4 runs from 25.5 uA at ss_m40_1v08_bcs to 47.6 uA at
        ss_125_1v08, where the highest code reaches 0.692 V with 47.6 uA and 0.709 V with
-       50 uA.
+       50 uA. At the cold corners that IREF slows the start-up at the highest code to
+       33.05 ns (ss_m40_1v08) and 42.78 ns (ss_m40_1v08_bcs) against the 50 ns allowed.
      - high
      - Open. An IREF that follows the corner, about proportional to absolute temperature
        (1.71 times from -40 C to 125 C against the 1.74 asked at SS), is recommended, with
-       a bench of the pushing and start-up at every corner on that reference.
-     - ``make pushing-parts`` at c2dddd1 (Core sizing of the DCO, sections 10.3 and 10.4).
+       a start-up boost of IREF to 50 uA or more until the amplitude first reaches its
+       level, and a bench of the pushing and start-up at every corner on them.
+     - ``make pushing-parts`` at 219e784 (Core sizing of the DCO, sections 10.3 and 10.4).
    * - 72
      - An ideal amplitude loop on IREF makes the pushing worse, +95 to +225 MHz/V at the
        four corners where it ran, because IREF also sets VBN through the replica and the PMOS
@@ -821,7 +823,7 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
      - medium
      - The amplitude loop on IREF is not built. A loop on the tail current alone, with VBN
        from a level of its own, was not tried.
-     - ``make pushing-parts`` at c2dddd1 (Core sizing of the DCO, section 10.3).
+     - ``make pushing-parts`` at 219e784 (Core sizing of the DCO, section 10.3).
    * - 73
      - The off units' terminals follow VDD through their ``rhigh`` bias from BN, and their
        switch junctions then give +9.5 to +10.1 MHz/V at 50 uA, in agreement with the 10.0
@@ -829,7 +831,7 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
      - low
      - Kept. A BN level that does not follow VDD would need a regulated supply for the bit
        driver's inverted outputs, and the corner bias meets the target without it.
-     - ``make pushing-parts`` at c2dddd1 (Core sizing of the DCO, section 10.1).
+     - ``make pushing-parts`` at 219e784 (Core sizing of the DCO, section 10.1).
    * - 74
      - The corner-bias runs at ss_m40_1v08 had not settled within 60 ns (0.13 to 0.15 MHz
        projected residual against 0.1 MHz), because the lower tail current slows the
@@ -837,7 +839,7 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
      - low
      - A probe whose window has not settled is run again 20 ns longer, up to 100 ns, and
        those three runs settled at 80 ns.
-     - ``make pushing-parts`` at c2dddd1, ``tests/test_measure_pushing_parts.py`` (stop
+     - ``make pushing-parts`` at 219e784, ``tests/test_measure_pushing_parts.py`` (stop
        times at and past each bound).
    * - 75
      - ``core_cells.startup_deck`` drives whole banks only (``bit_level``), so the start-up
