@@ -830,7 +830,7 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
        or runs of about 45 ns per code, is needed.
      - ``python3 -m chukar.measure.settling --workers 3`` at b8e729b (held and ``.ic`` runs at tt,
        ss_m40_1v08 and ss_m40_1v08_bcs, Core cells of the DCO, section 6.3).
-   * - 70
+   * - 63
      - Design-review finding 21: after extraction the pushing at coarse 32, fine 4 misses
        its 100 MHz/V limit at SS, -40 C: -159.7 MHz/V at ss_m40_1v08_bcs and -142.1 MHz/V
        at ss_m40_1v08 (-25.2 MHz/V at TT). With 50 uA in the reference the tail sits in
@@ -838,10 +838,10 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
        volt. The off units' bias gives +10 MHz/V, VBN following the supply -26 to
        -31 MHz/V, and the swing the rest.
      - high
-     - None yet. The corner bias of row 71 is the mend to build. In probes with an ideal
+     - None yet. The corner bias of row 64 is the mend to build. In probes with an ideal
        IREF it gives +11.3 to +34.7 MHz/V at the six corners of the pushing runs.
      - ``make pushing-parts`` at 219e784 (Core sizing of the DCO, section 10.1).
-   * - 71
+   * - 64
      - Design-review finding 23: a fixed tail cannot hold both the start-up corner and the
        pushing corner current-limited. The IREF that puts the current-limited amplitude at
        0.85 V at coarse 32, fine 4 runs from 25.5 uA at ss_m40_1v08_bcs to 47.6 uA at
@@ -854,7 +854,7 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
        a start-up boost of IREF to 50 uA or more until the amplitude first reaches its
        level, and a bench of the pushing and start-up at every corner on them.
      - ``make pushing-parts`` at 219e784 (Core sizing of the DCO, sections 10.3 and 10.4).
-   * - 72
+   * - 65
      - An ideal amplitude loop on IREF makes the pushing worse, +95 to +225 MHz/V at the
        four corners where it ran, because IREF also sets VBN through the replica and the PMOS
        pair's source-gate voltage, so lowering it to hold the amplitude lowers VBN and
@@ -863,7 +863,7 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
      - The amplitude loop on IREF is not built. A loop on the tail current alone, with VBN
        from a level of its own, was not tried.
      - ``make pushing-parts`` at 219e784 (Core sizing of the DCO, section 10.3).
-   * - 73
+   * - 66
      - The off units' terminals follow VDD through their ``rhigh`` bias from BN, and their
        switch junctions then give +9.5 to +10.1 MHz/V at 50 uA, in agreement with the 10.0
        to 12.3 MHz/V of the unit figures in the schematic runs.
@@ -871,7 +871,7 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
      - Kept. A BN level that does not follow VDD would need a regulated supply for the bit
        driver's inverted outputs, and the corner bias meets the target without it.
      - ``make pushing-parts`` at 219e784 (Core sizing of the DCO, section 10.1).
-   * - 74
+   * - 67
      - The corner-bias runs at ss_m40_1v08 had not settled within 60 ns (0.13 to 0.15 MHz
        projected residual against 0.1 MHz), because the lower tail current slows the
        core's settling at -40 C.
@@ -880,11 +880,23 @@ mirror figures those of ``make sizing`` and ``python3 -m chukar.measure.core_cel
        those three runs settled at 80 ns.
      - ``make pushing-parts`` at 219e784, ``tests/test_measure_pushing_parts.py`` (stop
        times at and past each bound).
-   * - 75
+   * - 68
      - ``core_cells.startup_deck`` drives whole banks only (``bit_level``), so the start-up
        bench of the extracted cells cannot run the pushing code of coarse 32, fine 4.
      - low
      - ``chukar/measure/pushing_parts.py`` edits the deck, moving the off units to their
        own bit and BN nets, and fails on a deck that does not hold exactly one line of
-       each unit and source that it edits.
+       each unit and source that it edits. The start-up bench has since been given any
+       code (row 61), and the probe module still carries its own edit.
      - ``tests/test_measure_pushing_parts.py`` (garbled decks).
+   * - 69
+     - The sizing code gave no amplitude figure, so a corner limited by the supply or a
+       start-up below 0.6 V was seen only in a transient run.
+     - medium
+     - ``make sizing`` prints (4/pi) I Rp at the lowest, middle and highest codes of every
+       corner with the supply as the clipping level, and fails when the lowest or
+       highest code at ss_m40_1v08 or ss_125_1v08 falls below 0.6 V (Core sizing of the
+       DCO at its DC point, section 5.1). It predicts 0.731 V at ss_125_1v08, highest
+       code, where the extracted run reads 0.709 V.
+     - ``tests/test_sizing_summary.py`` (a hand calculation, 0.1 % either side of the
+       floor, garbled tail currents and supplies). ``make sizing`` at 1db9961.
