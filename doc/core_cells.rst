@@ -1272,9 +1272,90 @@ The window of the pushing runs is 8 ns, because over 4 ns the zero-crossing figu
 scatters by about 30 kHz, a third of what the residual allows with a time constant of
 10.4 ns. At commit 355efbf, with 4 ns windows, two of the 12 schematic pushing runs of
 ``make core-runs`` came out dead with residuals of 0.103 and 0.104 MHz from changes of
--0.033 MHz, in the opposite sense to the settling before them. ``make characterise-core``
-was not run with its 81 ns start-up runs on this branch, so the settled start-up figures
-of the extracted cells at codes 0 and 63, 8 are still open.
+-0.033 MHz, in the opposite sense to the settling before them. ``make characterise-core
+WORKERS=4`` at commit cf6442f ran the eight start-up runs for 81 ns and read each from a
+settled window (76 to 81 ns). Every run reached its level, and the largest projected
+residual was 0.051 MHz. The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Units
+     - Amplitude (V)
+     - 0.6 V after EN (ns)
+     - Frequency (GHz)
+     - Residual (MHz)
+     - Mean current (mA)
+   * - ss_m40_1v08
+     - lowest
+     - as extracted
+     - 1.099
+     - 8.20
+     - 5.4213
+     - 0.037
+     - 2.076
+   * - ss_m40_1v08
+     - lowest
+     - rfmode=1
+     - 1.098
+     - 8.12
+     - 5.4764
+     - 0.051
+     - 2.074
+   * - ss_m40_1v08
+     - highest
+     - as extracted
+     - 1.007
+     - 11.53
+     - 4.4684
+     - 0.002
+     - 2.345
+   * - ss_m40_1v08
+     - highest
+     - rfmode=1 (Gear, 2 ps)
+     - 1.006
+     - 11.55
+     - 4.4661
+     - 0.019
+     - 2.351
+   * - ss_125_1v08
+     - lowest
+     - as extracted
+     - 0.898
+     - 6.80
+     - 5.4505
+     - 0.014
+     - 2.384
+   * - ss_125_1v08
+     - lowest
+     - rfmode=1
+     - 0.900
+     - 6.66
+     - 5.5065
+     - 0.001
+     - 2.384
+   * - ss_125_1v08
+     - highest
+     - as extracted
+     - 0.708
+     - 11.72
+     - 4.4837
+     - 0.005
+     - 2.521
+   * - ss_125_1v08
+     - highest
+     - rfmode=1 (Gear, 2 ps)
+     - 0.708
+     - 11.74
+     - 4.4799
+     - 0.006
+     - 2.515
+
+The settled figures lie within 0.5 mV and 0.5 MHz of the 51 ns runs at commit 651341b,
+except the last run, which took the Gear setting here and reads 3.7 MHz lower, the
+known bias of Gear integration.
 
 ``make core-runs`` runs in ``make test``. With three workers it took 2 min 53 s of wall
 time with the 13 ns pushing runs (commit 68ea914) and 5 min 17 s with the 65 ns runs
