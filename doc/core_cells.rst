@@ -1353,7 +1353,7 @@ residual was 0.051 MHz. The figures are given in the following table.
      - 0.006
      - 2.515
 
-The settled figures lie within 0.5 mV and 0.5 MHz of the 51 ns runs at commit 651341b,
+The settled figures lie within 1 mV and 0.5 MHz of the 51 ns runs at commit 651341b,
 except the last run, which took the Gear setting here and reads 3.7 MHz lower, the
 known bias of Gear integration.
 
