@@ -1489,7 +1489,7 @@ at commit bc167d8 give -77.2 and -88.2 MHz/V at the same corners from settled wi
 there. The other four corners lie within
 25.1 MHz/V. Both misses stay listed until the core is changed.
 
-``tests/test_measure_pushing_cells.py`` checks one pushing figure by hand (5.000 and
+``tests/test_measure_pushing_cells.py`` checks one pushing figure against a hand calculation (5.000 and
 5.003 GHz 60 mV apart give 50 MHz/V), a pushing just past the limit in both signs, every
 corner above the limit listed, the worst corner found in either order, a current just past
 its limit, a failed run, a drifting record, and a record that is missing, garbled or too
