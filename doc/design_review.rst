@@ -1002,6 +1002,12 @@ the kit's models, and cannot be printed again by a target of the project.
        layout writer.
      - ``signoff run signoff/dco.toml --only drc,lvs,pex,lef,rebuilt`` on the working
        tree before commit 016c1b3.
+   * - 92
+     - At FF, -40 C, near 1.32 V the start-up of ``ptat_ref`` stays on, so IREF rises with
+       VDD and the pushing on the built cells fails.
+     - high
+     - Not fixed. Pending row ``open:run:crossing_pushing``.
+     - Probe on the extracted cells, outside the make targets.
 
 
 10 Findings of the capacitor cells
