@@ -141,8 +141,7 @@ supply near 1.32 V, MS3 does not lift X to VDD, so the start-up keeps pushing cu
 IREF rises with VDD. The boost is a PMOS pair from VDD into IOUT, MBA (on while EN is
 high) and MBB (4 / 1 um, on while node T is low). T charges from EN through an rhigh of
 0.5 / 55 um onto the gate of a PMOS of 10 / 3 um, so the boost fades over some tens of ns
-after EN rises. EN low holds PG and X at VDD and
-turns MBA off, so that nothing flows.
+after EN rises. EN low holds PG and X at VDD and turns MBA off, so that nothing flows.
 
 The ports of the reference are listed in the following table.
 

@@ -1454,8 +1454,8 @@ results are given in the following table, with the mean VDD current of each run.
      - 2.927, 2.989
      - -10.0
 
-Every window settled, and every corner of the table lies within 45.6 MHz/V, inside both the 100 MHz/V
-of the pushing row and the 80 MHz/V aimed at. The two SS, -40 C corners, which read
+Every window settled, and every corner of the table lies within 45.6 MHz/V, inside both
+the 100 MHz/V of the pushing row and the 80 MHz/V aimed at. The two SS, -40 C corners, which read
 -141.6 and -160.3 MHz/V with the ideal 50 uA, now read +27.9 and -22.5 MHz/V, and the
 amplitude moves by 0.62 and 0.67 V per volt of VDD instead of 0.92 and 0.93. The largest figure is
 at ff_125_1v32, where IREF is highest (section 11.1) and the amplitude moves by 0.52 V
@@ -1525,8 +1525,8 @@ and 142 core-minutes on a quiet machine), gave the figures in the following tabl
 Every window settled, and every corner of the table lies within 48.8 MHz/V, so the drawn
 banks and the resized fixed capacitor keep the pushing inside 80 MHz/V. At the crossing FF,
 -40 C, the pushing on the built cells fails the limit between 1.26 and 1.32 V, because the
-start-up of ``ptat_ref`` stays on there (Core cells of the DCO, section 1.3). The frequencies lie 22 to 64 MHz
-above those of the table above. That run at 016c1b3 held the single units and the former
+start-up of ``ptat_ref`` stays on there (Core cells of the DCO, section 1.3). The
+frequencies lie 22 to 64 MHz above those of the table above. That run at 016c1b3 held the single units and the former
 ideal fixed capacitor of 175.48 fF, before the budget took the arrays' own capacitance and
 ``tank_cap``'s wiring, so the two tables differ in more than the banks' drawing.
 
