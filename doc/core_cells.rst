@@ -138,10 +138,11 @@ The start-up copies the branch current onto node X through MS3 (three units). Wh
 loop carries no current, the pull-down MS2 (0.15 / 2 um) holds X low, and MS1 and MS1C
 (2 / 0.13 um) push current into NB and VC until MS3 lifts X. At FF and TT, -40 C, with a
 supply near 1.32 V, MS3 does not lift X to VDD, so the start-up keeps pushing current and
-IREF rises with VDD. The boost is a PMOS pair from VDD into IOUT, MBA (on while EN is
-high) and MBB (4 / 1 um, on while node T is low). T charges from EN through an rhigh of
-0.5 / 55 um onto the gate of a PMOS of 10 / 3 um, so the boost fades over some tens of ns
-after EN rises. EN low holds PG and X at VDD and turns MBA off, so that nothing flows.
+IREF rises with VDD (row 92 of the design review). The boost is a PMOS pair from VDD into
+IOUT, MBA (on while EN is high) and MBB (4 / 1 um, on while node T is low). T charges from
+EN through an rhigh of 0.5 / 55 um onto the gate of a PMOS of 10 / 3 um, so the boost
+fades over some tens of ns after EN rises. EN low holds PG and X at VDD and turns MBA off,
+so that nothing flows.
 
 The ports of the reference are listed in the following table.
 

@@ -1455,14 +1455,14 @@ results are given in the following table, with the mean VDD current of each run.
      - -10.0
 
 Every window settled, and every corner of the table lies within 45.6 MHz/V, inside both
-the 100 MHz/V of the pushing row and the 80 MHz/V aimed at. The two SS, -40 C corners, which read
--141.6 and -160.3 MHz/V with the ideal 50 uA, now read +27.9 and -22.5 MHz/V, and the
-amplitude moves by 0.62 and 0.67 V per volt of VDD instead of 0.92 and 0.93. The largest figure is
-at ff_125_1v32, where IREF is highest (section 11.1) and the amplitude moves by 0.52 V
-per volt. At ss_m40_1v08 a run of 65 ns, and in the schematic runs also one of 90 ns,
-left the window unsettled, because the replica's loop settles more slowly at 26 uA, so
-both kinds of pushing run now last 120 ns. Row 74 of the design review gives the margin
-that the resistor corner leaves at ff_125_1v32.
+the 100 MHz/V of the pushing row and the 80 MHz/V aimed at. The two SS, -40 C corners,
+which read -141.6 and -160.3 MHz/V with the ideal 50 uA, now read +27.9 and -22.5 MHz/V,
+and the amplitude moves by 0.62 and 0.67 V per volt of VDD instead of 0.92 and 0.93. The
+largest figure is at ff_125_1v32, where IREF is highest (section 11.1) and the amplitude
+moves by 0.52 V per volt. At ss_m40_1v08 a run of 65 ns, and in the schematic runs also
+one of 90 ns, left the window unsettled, because the replica's loop settles more slowly at
+26 uA, so both kinds of pushing run now last 120 ns. Row 74 of the design review gives the
+margin that the resistor corner leaves at ff_125_1v32.
 
 The same bench on the drawn banks, ``make pushing-banks`` at commit 02e3dd2 (the
 extracted ``coarse_bank``, ``fine_bank`` and ``tank_cap`` with their bit drivers in place
@@ -1523,12 +1523,14 @@ and 142 core-minutes on a quiet machine), gave the figures in the following tabl
      - -12.4
 
 Every window settled, and every corner of the table lies within 48.8 MHz/V, so the drawn
-banks and the resized fixed capacitor keep the pushing inside 80 MHz/V. At the crossing FF,
--40 C, the pushing on the built cells fails the limit between 1.26 and 1.32 V, because the
-start-up of ``ptat_ref`` stays on there (Core cells of the DCO, section 1.3). The
-frequencies lie 22 to 64 MHz above those of the table above. That run at 016c1b3 held the single units and the former
-ideal fixed capacitor of 175.48 fF, before the budget took the arrays' own capacitance and
-``tank_cap``'s wiring, so the two tables differ in more than the banks' drawing.
+banks and the resized fixed capacitor keep the pushing inside 80 MHz/V. At the crossing
+FF, -40 C, the pushing on the built cells fails the limit between 1.26 and 1.32 V, because
+the start-up of ``ptat_ref`` stays on there (Core cells of the DCO, section 1.3). Row 92
+of the design review names the probe, run outside the make targets, that showed it. The
+frequencies lie 22 to 64 MHz above those of the table above. That run at 016c1b3 held the
+single units and the former ideal fixed capacitor of 175.48 fF, before the budget took the
+arrays' own capacitance and ``tank_cap``'s wiring, so the two tables differ in more than
+the banks' drawing.
 
 11.4 Start-up on the extracted cells
 ------------------------------------
@@ -1638,8 +1640,8 @@ printed again by a target.
 
 The figures of sections 1 to 9 stand for the former 50 uA design and were not printed
 again. ``make sizing`` and ``make core-runs`` now follow ``ptat_ref``, and the CI run of
-the commit that carries this section prints their present figures. The Monte Carlo of
-the reference's mismatch was not run, nor the start-up at ss_m40_1v08_bcs and the FF
-corners on the extracted cells. At FF, -40 C, 1.32 V the start-up of the reference stays
-on, and the supply pushing on the built cells fails its limit. The other corner crossings
-were not run.
+the commit that carries this section prints their present figures. The Monte Carlo of the
+reference's mismatch was not run, nor the start-up at ss_m40_1v08_bcs and the FF corners
+on the extracted cells. At FF, -40 C, 1.32 V the start-up of the reference stays on, and
+the supply pushing on the built cells fails its limit (row 92 of the design review). The
+other corner crossings were not run.
